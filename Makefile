@@ -1,0 +1,46 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+PYTHON ?= python3
+CONFIG := signoff/meabit.toml
+
+.PHONY: all ctrl gmid decks column test unit signoff clean
+
+all: column
+
+ctrl: build/ctrl/column_ctrl.spice
+
+build/ctrl/column_ctrl.json: rtl/column_ctrl.sv
+	mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -p "read_liberty -lib $(HD_LIB); \
+		read_slang $<; synth -top column_ctrl -flatten; \
+		abc -liberty $(HD_LIB) -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__*_0; \
+		opt_clean; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+		opt_clean; stat; write_json $@"
+
+build/ctrl/column_ctrl.spice: build/ctrl/column_ctrl.json rtl/netlist.py
+	$(PYTHON) rtl/netlist.py $< column_ctrl $@
+
+gmid:
+	$(PYTHON) sizing/gmid.py
+
+decks:
+	$(PYTHON) benches/gen_decks.py
+
+# the whole column at the typical corner
+column: ctrl gmid
+	signoff sim $(CONFIG) column --corner tt
+
+unit: ctrl
+	$(PYTHON) -m pytest -q tests
+
+signoff: ctrl gmid
+	signoff run $(CONFIG)
+
+test: unit signoff
+	@echo "open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+* Meabit capacitance, one cell and a bitline with its latch node
+.include ../spice/bitcell_column.spice
+.include ../spice/write_driver.spice
+.include ../spice/sense_core.spice
+.include ../spice/iso_timer.spice
+.include ../spice/precharge_source.spice
+
+.param vdd=1.8 step=0.1
+
+vsup vdd 0 {vdd}
+vbus bus 0 {vdd}
+
+xcells bl blb wl dwl pre vpre 0 bitcell_column
+xwrite bl blb wen wd wdb vdd 0 write_driver
+xsense bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0 trimn3 trimn2 trimn1 trimn0
++ sao sabo vdd 0 sense_core
+xtimer acc sao sabo iso sae saeb done doneb vbp vdd 0 iso_timer
+xbias vpre vpre vdd 0 precharge_source
+
+* controls: precharge once, then wl for the cell, then the full bank on sa
+vpre_src pre_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+xpre_drive pre_src 0 0 bus bus pre sky130_fd_sc_hd__buf_2
+vwl_src wl_src 0 pwl(0 0 24n 0 24.1n {vdd} 50n {vdd} 50.1n 0)
+xwl_drive wl_src 0 0 bus bus wl sky130_fd_sc_hd__buf_2
+vtrim_src trim_src 0 pwl(0 0 52n 0 52.1n {vdd})
+xtrimp3_drive trim_src 0 0 bus bus trimp3 sky130_fd_sc_hd__buf_2
+xtrimp2_drive trim_src 0 0 bus bus trimp2 sky130_fd_sc_hd__buf_2
+xtrimp1_drive trim_src 0 0 bus bus trimp1 sky130_fd_sc_hd__buf_2
+xtrimp0_drive trim_src 0 0 bus bus trimp0 sky130_fd_sc_hd__buf_2
+vlow_src low_src 0 0
+xdwl_drive low_src 0 0 bus bus dwl sky130_fd_sc_hd__buf_2
+xacc_drive low_src 0 0 bus bus acc sky130_fd_sc_hd__buf_2
+xwen_drive low_src 0 0 bus bus wen sky130_fd_sc_hd__buf_2
+xwd_drive low_src 0 0 bus bus wd sky130_fd_sc_hd__buf_2
+xwdb_drive low_src 0 0 bus bus wdb sky130_fd_sc_hd__buf_2
+xtrimn3_drive low_src 0 0 bus bus trimn3 sky130_fd_sc_hd__buf_2
+xtrimn2_drive low_src 0 0 bus bus trimn2 sky130_fd_sc_hd__buf_2
+xtrimn1_drive low_src 0 0 bus bus trimn1 sky130_fd_sc_hd__buf_2
+xtrimn0_drive low_src 0 0 bus bus trimn0 sky130_fd_sc_hd__buf_2
+
+* probe: a slow step on bl through 1 kohm, and the charge it delivers
+vprobe probe 0 pwl(0 {vdd/3} 5n {vdd/3} 7n {vdd/3+step} 20n {vdd/3+step} 22n {vdd/3}
++ 30n {vdd/3} 32n {vdd/3+step} 46n {vdd/3+step} 48n {vdd/3}
++ 56n {vdd/3} 58n {vdd/3+step})
+xprobe probe bl 0 sky130_fd_pr__res_high_po w=1 l=3
+vp_step p_step 0 {step}
+
+.tran 20p 72n
+
+.control
+save i(vprobe) v(p_step) v(bl)
+run
+let step = v(p_step)[0]
+
+* line with wl low, line with the cell, line with the bank on sa
+meas tran charge_line integ i(vprobe) from=4n to=19n
+meas tran charge_cell integ i(vprobe) from=29n to=45n
+meas tran charge_trim integ i(vprobe) from=55n to=72n
+
+let bitline_code0_ff = -charge_line/step*1e15
+let cell_ff = -(charge_cell - charge_line)/step*1e15
+let bitline_full_bank_ff = -charge_trim/step*1e15
+let bitline_ff = (bitline_code0_ff + bitline_full_bank_ff + abs(bitline_code0_ff - bitline_full_bank_ff))/2
+print cell_ff bitline_code0_ff bitline_full_bank_ff bitline_ff
+.endc
+
+.end
