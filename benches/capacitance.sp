@@ -48,17 +48,21 @@ vp_step p_step 0 {step}
 .tran 20p 72n
 
 .control
-save i(vprobe) v(p_step) v(bl)
+save i(vprobe) v(p_step) v(xcells.cell) @c.xcells.xcap_cell.c1[i]
 run
 let step = v(p_step)[0]
 
-* line with wl low, line with the cell, line with the bank on sa
+* line with wl low, then with the bank on sa
 meas tran charge_line integ i(vprobe) from=4n to=19n
-meas tran charge_cell integ i(vprobe) from=29n to=45n
 meas tran charge_trim integ i(vprobe) from=55n to=72n
-
 let bitline_code0_ff = -charge_line/step*1e15
-let cell_ff = -(charge_cell - charge_line)/step*1e15
+
+* storage capacitor, from its own current while wl is high and the cell follows the line
+* The line's charge would also count the transfer gate's channel, about 3.6 fF.
+meas tran charge_cell integ @c.xcells.xcap_cell.c1[i] from=29n to=45n
+meas tran cell_before find v(xcells.cell) at=29n
+meas tran cell_after find v(xcells.cell) at=45n
+let cell_ff = charge_cell/(cell_after - cell_before)*1e15
 let bitline_full_bank_ff = -charge_trim/step*1e15
 let bitline_ff = (bitline_code0_ff + bitline_full_bank_ff + abs(bitline_code0_ff - bitline_full_bank_ff))/2
 print cell_ff bitline_code0_ff bitline_full_bank_ff bitline_ff

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "benches" / "latch_fixture.spice"
+
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
+UNTRIMMED_WINDOW = 0.1
+RESIDUAL_WINDOW = 0.04
+BISECTIONS = 9
+MAGNITUDE_BITS = (8, 4, 2, 1)
+
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
+FIGURE = re.compile(r"^(untrimmed_mv|residual_mv|trim_code|search_failed)\s*=\s*(\S+)", re.M)
+
+
+def fixture_lines():
+    """The fixture without its own .include lines: the cells come from the netlist file."""
+    lines = FIXTURE.read_text().splitlines()
+    return [line for line in lines if not line.lower().startswith(".include")]
+
+
+def decide(vdd):
+    """One access at the present input and code, leaving decision and margin.
+
+    Sources are altered in place: a reset per access would reparse the netlist.
+    """
+    lines = [
+        "let positive = (code + abs(code))/2",
+        "let negative = (abs(code) - code)/2",
+    ]
+    for bank, magnitude in (("p", "positive"), ("n", "negative")):
+        for bit in range(4):
+            weight = 2 ** bit
+            lines.append(f"let level = {vdd}*(floor({magnitude}/{weight}) - 2*floor({magnitude}/{2 * weight}))")
+            lines.append(f"alter vtrim{bank}{bit}_source dc = $&level")
+    lines += [
+        f"let level = {vdd / 3:.6g} + input/2",
+        "alter vin_bl dc = $&level",
+        f"let level = {vdd / 3:.6g} - input/2",
+        "alter vin_blb dc = $&level",
+        "tran 50p 10n",
+        "let last = length(v(sao)) - 1",
+        "let decision = v(sao)[last] - v(sabo)[last]",
+        f"let margin = abs(decision) - {vdd / 2:.6g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def bisection(name, window, vdd):
+    """Offset in mV by bisection of dv at the present code; the window edges must decide.
+
+    The steps sit 10 uV off the binary grid, so a symmetric latch never starts exactly balanced.
+    """
+    return f"""let low = -{window}
+let high = {window}
+let steps = 0
+while steps < {BISECTIONS + 2}
+  if steps = 0
+    let input = low
+  else
+    if steps = 1
+      let input = high
+    else
+      let input = (low + high)/2 + 1e-5
+    end
+  end
+{indent(decide(vdd), 2)}
+  if margin < 0
+    let failed = failed + 1
+    echo {name}: the access at $&input v did not resolve
+  end
+  if steps < 2
+    if decision*(steps - 0.5) < 0
+      let failed = failed + 1
+      echo {name}: the window edge at $&input v decided the wrong way
+    end
+  else
+    if decision > 0
+      let high = input
+    else
+      let low = input
+    end
+  end
+  let steps = steps + 1
+end
+let {name} = (low + high)/2*1000
+"""
+
+
+def indent(text, spaces):
+    return "\n".join(" " * spaces + line if line else line for line in text.splitlines())
+
+
+def control(corner_temp, corner_vdd):
+    sar = []
+    for bit in MAGNITUDE_BITS:
+        sar.append(f"""let code = sign*(magnitude + {bit})
+{decide(TRIM_VDD)}
+if decision*first > 0
+  let magnitude = magnitude + {bit}
+end
+""")
+
+    return f""".control
+save v(sao) v(sabo)
+
+* vectors made before the first analysis live in the const plot and outlast every run
+let failed = 0
+let code = 0
+let input = 0
+let low = 0
+let high = 0
+let steps = 0
+let first = 0
+let sign = 0
+let magnitude = 0
+let untrimmed = 0
+let residual = 0
+let positive = 0
+let negative = 0
+let level = 0
+let last = 0
+let decision = 0
+let margin = 0
+
+* trim conditions
+alterparam vdd = {TRIM_VDD}
+reset
+option temp = {TRIM_TEMP}
+{bisection("untrimmed", UNTRIMMED_WINDOW, TRIM_VDD)}
+* search: sign from the decision at zero input, then the magnitude bits
+let input = 0
+{decide(TRIM_VDD)}
+let first = decision
+if first = 0
+  let first = 1
+end
+* a one at zero input means a negative offset, which units on sa raise
+let sign = first/abs(first)
+let magnitude = 0
+{"".join(sar)}
+let code = sign*magnitude
+
+* residual at the corner with the code kept
+alterparam vdd = {corner_vdd}
+reset
+option temp = {corner_temp}
+{bisection("residual", RESIDUAL_WINDOW, corner_vdd)}
+let untrimmed_mv = untrimmed
+let residual_mv = abs(residual)
+let trim_code = code
+let search_failed = failed
+print untrimmed_mv residual_mv trim_code search_failed
+.endc
+"""
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    work = Path(os.environ["SIGNOFF_DIR"])
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    work.mkdir(parents=True, exist_ok=True)
+
+    deck = [
+        "* Meabit trim search and residual offset, one mismatch sample",
+        f".include {header}",
+        f".include {netlist}",
+        *fixture_lines(),
+        control(corner_temp, corner_vdd),
+        ".end",
+    ]
+    (work / "trim.sp").write_text("\n".join(deck) + "\n")
+    if not (work / ".spiceinit").exists():
+        (work / ".spiceinit").write_text(SPICEINIT)
+
+    run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=work, capture_output=True, text=True)
+    (work / "trim.log").write_text(run.stdout + run.stderr)
+    figures = {name: float(value) for name, value in FIGURE.findall(run.stdout)}
+
+    if run.returncode != 0 or len(figures) < 4:
+        print(f"trim: ngspice failed, see {work / 'trim.log'}", file=sys.stderr)
+        return 1
+    if figures["search_failed"] != 0:
+        print("trim: a search window edge did not decide as expected", file=sys.stderr)
+        return 1
+
+    print(f"untrimmed_mv = {figures['untrimmed_mv']:.3f}")
+    print(f"residual_mv = {figures['residual_mv']:.3f}")
+    print(f"trim_code = {int(figures['trim_code'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+.subckt sense_core bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0
++ trimn3 trimn2 trimn1 trimn0 sao sabo vdd vss
+
+* precharge and equalize
+* 1 um: lines and latch nodes, about 50 fF each, settle with a 0.1 ns time constant
+xpre_bl bl pre vpre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_blb blb pre vpre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xequalize bl pre blb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* isolation gates
+* narrow: less channel charge dumped on the latch nodes when they open
+xiso_sa bl iso sa vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xiso_sab blb iso sab vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* firing pair
+* lvt in its own well at tail_p: 1.62 v leaves no room for a standard or body-raised pmos
+* above a vdd/3 node and a header
+* 3 um x 0.5 um: 12.6 mv sigma of vt difference
+xpair_sa sa sab tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpair_sab sab sa tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* restoring pair, no path to vss until done
+* small: it only pulls down a node that has already lost
+xpull_sa sa sab tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* bias-limited header
+* same length as the bias diode in iso_timer, twice its width
+xheader_source header vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* full-strength header and footer for the restore
+xheader_full tail_p doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfooter tail_n done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* trim bank on sa
+* the selected unit is its own mos capacitor: gate at vdd over a channel near vdd/3, strong
+* inversion at every corner. a separate switch in front of a capacitor would add its own
+* channel and junction and more than double the smallest step.
+xtrim_sa0 sa trimp0 sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+
+* trim bank on sab
+xtrim_sab0 sab trimn0 sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_sab1 sab trimn1 sab vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+
+* output buffers
+* long weak nmos: threshold well above vdd/3 and little current while idle at vdd/3
+xbuffer_sa_p sa_n sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer_sa_n sa_n sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrive_sa_p sao sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdrive_sa_n sao sa_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xbuffer_sab_p sab_n sab vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer_sab_n sab_n sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrive_sab_p sabo sab_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdrive_sab_n sabo sab_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* estimated wire loads
+* latch nodes: 15 um of met1 across pair, banks and buffer at 0.1 ff/um
+c_wire_sa sa vss 1.5f
+c_wire_sab sab vss 1.5f
+* tails: 10 um of met1 along each pair
+c_wire_tail_p tail_p vss 1f
+c_wire_tail_n tail_n vss 1f
+* pair well: about 4 um x 8 um of nwell over the substrate
+c_well_tail_p tail_p vss 4f
+
+.ends sense_core
