@@ -93,7 +93,7 @@ def drivers(timeline, hostile):
     return lines
 
 
-def deck(title, timeline, params, saves, body, hostile=True, step="50p"):
+def deck(title, timeline, params, saves, body, hostile=True, step="200p"):
     lines = [title, NOTE, ".include ../spice/column.spice", "",
              ".param vdd=1.8 clock_mhz=50" + params, ".param tp={1u/clock_mhz} t0=200n", "",
              "* macro supply, ramped from 0 V", "vsup vdd 0 pwl(0 0 100n {vdd})", "",
@@ -173,7 +173,7 @@ def readout():
              "wrdata readout_one.txt v(xcol.bl) v(xcol.blb) v(xcol.iso) v(vdd)",
              "print data_errors access_ns vs1_mv vbl_mv"]
     saves = "v(xcol.wl) v(xcol.bl) v(xcol.blb) v(xcol.iso) v(xcol.xcells.cell)"
-    return deck("* Meabit readout, access time and bitline signal at {clock_mhz} MHz", timeline, "", saves, body, step="20p")
+    return deck("* Meabit readout, access time and bitline signal at {clock_mhz} MHz", timeline, "", saves, body, step="100p")
 
 
 def retention():

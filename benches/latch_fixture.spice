@@ -19,17 +19,18 @@ xfollower vpre vpre vdd 0 precharge_source
 xwl_hold wl 0 0 sky130_fd_pr__res_high_po w=0.69 l=5
 xdwl_hold dwl 0 0 sky130_fd_pr__res_high_po w=0.69 l=5
 
-* precharge until 0.5 ns, access from 4.5 ns: the lines settle on the input in 4 ns
+* precharge until 0.5 ns, access from 4.5 ns
 vpre_source pre_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 xpre_drive pre_source pre 0 sky130_fd_pr__res_high_po w=0.69 l=5
 vacc_source acc_source 0 pwl(0 0 4.5n 0 4.6n {vdd})
 xacc_drive acc_source acc 0 sky130_fd_pr__res_high_po w=0.69 l=5
 
-* input, dv = bl - blb, through 20 kohm
+* input, dv = bl - blb, through 10 kohm: 0.5 ns with the line and latch, 8 time constants
+* before acc
 vin_bl in_bl 0 {vdd/3 + dv/2}
 vin_blb in_blb 0 {vdd/3 - dv/2}
-xin_bl in_bl bl 0 sky130_fd_pr__res_high_po w=0.69 l=40
-xin_blb in_blb blb 0 sky130_fd_pr__res_high_po w=0.69 l=40
+xin_bl in_bl bl 0 sky130_fd_pr__res_high_po w=0.69 l=20
+xin_blb in_blb blb 0 sky130_fd_pr__res_high_po w=0.69 l=20
 
 * trim code, sign and magnitude
 vtrimp0_source trimp0_source 0 {vdd*(floor(code_p/1) - 2*floor(code_p/2))}

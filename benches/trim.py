@@ -16,7 +16,9 @@ BISECTIONS = 9
 MAGNITUDE_BITS = (8, 4, 2, 1)
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
-FIGURE = re.compile(r"^(untrimmed_mv|residual_mv|trim_code|search_failed)\s*=\s*(\S+)", re.M)
+FIGURE = re.compile(r"^(?:[a-z]+\d*\.)?(untrimmed|residual|trim_code|search_failed)\s*=\s*(\S+)$", re.M)
+ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
+NAMES = ("untrimmed", "residual", "trim_code", "search_failed")
 
 
 def fixture_lines():
@@ -44,7 +46,7 @@ def decide(vdd):
         "alter vin_bl dc = $&level",
         f"let level = {vdd / 3:.6g} - input/2",
         "alter vin_blb dc = $&level",
-        "tran 50p 10n",
+        "tran 50p 12n",
         "let last = length(v(sao)) - 1",
         "let decision = v(sao)[last] - v(sabo)[last]",
         f"let margin = abs(decision) - {vdd / 2:.6g}",
@@ -130,6 +132,7 @@ let decision = 0
 let margin = 0
 
 * trim conditions
+* reset restores the header's .temp, so the temperature is set after it
 alterparam vdd = {TRIM_VDD}
 reset
 option temp = {TRIM_TEMP}
@@ -152,11 +155,9 @@ alterparam vdd = {corner_vdd}
 reset
 option temp = {corner_temp}
 {bisection("residual", RESIDUAL_WINDOW, corner_vdd)}
-let untrimmed_mv = untrimmed
-let residual_mv = abs(residual)
 let trim_code = code
 let search_failed = failed
-print untrimmed_mv residual_mv trim_code search_failed
+print untrimmed residual trim_code search_failed
 .endc
 """
 
@@ -183,19 +184,30 @@ def main():
 
     run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=work, capture_output=True, text=True)
     (work / "trim.log").write_text(run.stdout + run.stderr)
-    figures = {name: float(value) for name, value in FIGURE.findall(run.stdout)}
-
-    if run.returncode != 0 or len(figures) < 4:
-        print(f"trim: ngspice failed, see {work / 'trim.log'}", file=sys.stderr)
+    try:
+        result = figures(run.returncode, run.stdout + run.stderr)
+    except ValueError as error:
+        print(f"trim: {error}, see {work / 'trim.log'}", file=sys.stderr)
         return 1
-    if figures["search_failed"] != 0:
-        print("trim: a search window edge did not decide as expected", file=sys.stderr)
-        return 1
-
-    print(f"untrimmed_mv = {figures['untrimmed_mv']:.3f}")
-    print(f"residual_mv = {figures['residual_mv']:.3f}")
-    print(f"trim_code = {int(figures['trim_code'])}")
+    for name, value in result.items():
+        print(f"{name} = {value:.3f}" if name != "trim_code" else f"{name} = {int(value)}")
     return 0
+
+
+def figures(returncode, log):
+    """untrimmed_mv keeps its sign, for its sigma; residual_mv is a magnitude, since the limit bounds both signs."""
+    if returncode != 0:
+        raise ValueError(f"ngspice exited with {returncode}")
+    if ERROR.search(log):
+        raise ValueError("ngspice reported an error")
+    found = {}
+    for name, value in FIGURE.findall(log):
+        found[name] = float(value)
+    if missing := [name for name in NAMES if name not in found]:
+        raise ValueError(f"ngspice printed no {', '.join(missing)}")
+    if found["search_failed"] != 0:
+        raise ValueError("a search did not decide as expected")
+    return {"untrimmed_mv": found["untrimmed"], "residual_mv": abs(found["residual"]), "trim_code": found["trim_code"]}
 
 
 if __name__ == "__main__":

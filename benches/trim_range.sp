@@ -27,7 +27,7 @@ foreach code 0 15 -15
     end
     alterparam dv = $&input
     reset
-    tran 50p 10n
+    tran 50p 12n
     let last = length(v(sao)) - 1
     let decision = v(sao)[last] - v(sabo)[last]
     let margin = abs(decision) - v(vdd)[last]/2

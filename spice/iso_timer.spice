@@ -1,6 +1,7 @@
 .subckt iso_timer acc sao sabo iso sae saeb done doneb vbp vdd vss
 
 * bias leg
+* 142 kohm, 8 ua at tt; lvt so the leg keeps 0.88 v across the resistor at ss_cold
 xbias_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_resistor vbp vss vss sky130_fd_pr__res_high_po w=0.69 l=300
 * holds vbp while the header and the delay source switch beside it
@@ -11,12 +12,15 @@ xacc_p acc_n acc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xacc_n acc_n acc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * current-starved rise of the delay node, full-strength reset
+* 1.75x the diode into 15 ff (mim and schmitt gates): t_d near 1.45 ns at tt
 xdelay_source delay_source vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xdelay_switch delay acc_n delay_source vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelay_reset delay acc_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdelay_cap delay vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * schmitt trigger
+* long feedback nmos: trip near 1.14 v at tt, low enough to stay under the starved source's
+* headroom
 xschmitt_p1 schmitt_p delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xschmitt_p2 crossed_n delay schmitt_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xschmitt_pf schmitt_p crossed_n vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

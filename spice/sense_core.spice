@@ -8,7 +8,8 @@ xpre_blb blb pre vpre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xequalize bl pre blb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * isolation gates
-* narrow: less channel charge dumped on the latch nodes when they open
+* narrow: less channel charge dumped on the latch nodes when they open; the restore through
+* them has the rest of the access half
 xiso_sa bl iso sa vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xiso_sab blb iso sab vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
@@ -20,12 +21,14 @@ xpair_sa sa sab tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0
 xpair_sab sab sa tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * restoring pair, no path to vss until done
-* small: it only pulls down a node that has already lost
+* small: it only pulls down a node that has already lost, so its mismatch is divided by the
+* gain of the firing phase
 xpull_sa sa sab tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bias-limited header
-* same length as the bias diode in iso_timer, twice its width
+* 4x the bias diode in iso_timer: 32 uA at tt puts the pair near i/gm of 160 mv, which the
+* 0.46 ff unit on an 18 ff node needs for a 5.8 mv first step and a 73 mv range
 xheader_source header vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -34,9 +37,9 @@ xheader_full tail_p doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 xfooter tail_n done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trim bank on sa
-* the selected unit is its own mos capacitor: gate at vdd over a channel near vdd/3, strong
-* inversion at every corner. a separate switch in front of a capacitor would add its own
-* channel and junction and more than double the smallest step.
+* a selected unit is its own mos capacitor, gate at vdd over a channel near vdd/3 and so in
+* strong inversion at every corner. a switch in series with a capacitor would add its own
+* channel and far junction, 1.9 ff for the smallest unit instead of 0.46 ff.
 xtrim_sa0 sa trimp0 sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -49,7 +52,8 @@ xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as
 xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * output buffers
-* long weak nmos: threshold well above vdd/3 and little current while idle at vdd/3
+* long weak nmos: threshold near 0.85 v at tt, well above vdd/3, and little current while
+* idle there
 xbuffer_sa_p sa_n sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuffer_sa_n sa_n sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrive_sa_p sao sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,0 +1,161 @@
+import math
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from sizing import gmid  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# targets
+STEP = 5.0e-3
+RANGE = 60e-3
+PAIR_SIGMA = 12.6e-3
+DELAY = 1.5e-9
+
+# drawn values that the targets are checked against
+PAIR_LENGTH = 0.5
+PAIR_WIDTH = 3.0
+DIODE_WIDTH, DIODE_LENGTH = 2.0, 0.5
+HEADER_RATIO = 4
+DELAY_RATIO = 1.75
+BIAS_RESISTOR = 300.0
+UNIT_WIDTH, UNIT_LENGTH = 0.42, 0.15
+
+# res_high_po and cap_mim_m3_1, nominal, from the kit's model cards
+SHEET, HEAD, TC1, TNOM = 325.0, 345.8, 0.514e-3, 30.0
+RESISTOR_WIDTH = 0.69
+MIM_AREA = 2e-15
+DELAY_MIM = 2.0
+PVT_AVT = 10.89e-3
+
+# schmitt trip at tt from the fixture waveform, the schmitt's gates and the drains on the delay
+# node, and the gates from acc to the node and from the trip to iso
+SCHMITT_TRIP = 1.14
+DELAY_GATES = 5e-15
+LOGIC_DELAY = 0.2e-9
+
+# the latch's offset shift follows x ln(1 + dc/c0), with x about 1.5 i/gm of one pair device:
+# the pair starts in strong inversion while the tail charges, and the common mode keeps moving
+SHIFT_PER_I_GM = 1.5
+
+
+def resistance(width, length, temp=27.0):
+    body = SHEET * (length + 0.247) / (width - 0.001)
+    return body * (1 + TC1 * (temp - TNOM)) + HEAD / (width - 0.001 + 0.1558)
+
+
+def bias_current(corner):
+    """Current of the bias leg: vdd through the lvt diode and the resistor to vss."""
+    _, temp, vdd = gmid.CORNERS[corner]
+    table = gmid.load("pfet_01v8_lvt", DIODE_LENGTH, corner)
+    resistor = resistance(RESISTOR_WIDTH, BIAS_RESISTOR, temp)
+    low, high = 0.0, vdd / resistor
+    for _ in range(60):
+        current = (low + high) / 2
+        vsg = float(np.interp(current / DIODE_WIDTH, table["id_per_um"], table["vgs"]))
+        if current * resistor + vsg > vdd:
+            high = current
+        else:
+            low = current
+    return current
+
+
+def capacitances():
+    """Smallest trim unit's switched capacitance and the latch node's capacitance, by ac at tt.
+
+    The gm/ID tables hold cgg in saturation; a unit with source and drain tied sits at zero
+    drain bias, so its channel charge is measured instead.
+    """
+    core = (ROOT / "spice" / "sense_core.spice").read_text()
+    core = core.replace(".subckt sense_core bl blb", ".subckt sense_core_probe sa sab bl blb")
+    area, perimeter = 0.29 * UNIT_WIDTH, 2 * (UNIT_WIDTH + 0.29)
+    deck = f"""* latch node capacitance
+.lib {gmid.MODELS} tt
+.temp 27
+.param bit=0
+{core.replace(".ends sense_core", ".ends sense_core_probe")}
+vdd vdd 0 1.8
+vbp vbp 0 1.15
+vsa sa 0 dc 0.6 ac 1
+vsab sab 0 0.6
+vline line 0 0.6
+vlow low 0 0
+vhigh high 0 1.8
+vbit unit_gate 0 {{bit}}
+xcore sa sab line line line low low high low high vbp low low low low low low low low sao sabo
++ vdd 0 sense_core_probe
+vunit unit 0 dc 0.6 ac 1
+xunit unit unit_gate unit 0 sky130_fd_pr__nfet_01v8 w={UNIT_WIDTH} l={UNIT_LENGTH}
++ ad={area} as={area} pd={perimeter} ps={perimeter}
+.control
+ac lin 1 100meg 100meg
+print imag(-i(vsa))/(2*pi*1e8) imag(-i(vunit))/(2*pi*1e8)
+alterparam bit=1.8
+reset
+ac lin 1 100meg 100meg
+print imag(-i(vsa))/(2*pi*1e8) imag(-i(vunit))/(2*pi*1e8)
+.endc
+.end
+"""
+    with tempfile.TemporaryDirectory(prefix="size_sense_") as folder:
+        work = Path(folder)
+        (work / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
+        (work / "capacitance.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", "capacitance.sp"], cwd=work, check=True,
+                             capture_output=True, text=True)
+    values = [float(v) for v in re.findall(r"^imag\S*\s*=\s*(\S+)", run.stdout, re.M)]
+    if len(values) != 4:
+        raise RuntimeError("capacitance deck printed no figures")
+    latch, unit_off, _, unit_on = values
+    return latch, unit_on - unit_off
+
+
+def main():
+    latch, unit = capacitances()
+    print(f"latch node at code 0: {latch * 1e15:.1f} fF (ac, tt)")
+    print(f"smallest unit, nfet {UNIT_WIDTH} x {UNIT_LENGTH} um gate-switched: "
+          f"{unit * 1e15:.2f} fF switched; units 2, 4 and 8 scale its width")
+
+    # the log law sets the ratio of range to first step, and from it the shift factor
+    ratio = math.log(1 + 15 * unit / latch) / math.log(1 + unit / latch)
+    shift = STEP / math.log(1 + unit / latch)
+    print(f"range over first step {ratio:.1f}: first step {STEP * 1e3:.1f} mV needs x = "
+          f"{shift * 1e3:.0f} mV, which gives a range of {shift * math.log(1 + 15 * unit / latch) * 1e3:.0f} mV")
+    print(f"i/gm of a pair device for that x: {shift / SHIFT_PER_I_GM * 1e3:.0f} mV")
+
+    # pair area from matching
+    area = 2 * (PVT_AVT / PAIR_SIGMA) ** 2
+    print(f"pair: {area:.2f} um2 for {PAIR_SIGMA * 1e3:.1f} mV sigma of vt difference; "
+          f"drawn {PAIR_WIDTH} x {PAIR_LENGTH} um")
+
+    # bias, tail and delay current at each corner
+    for corner in CORNERS:
+        leg = bias_current(corner)
+        tail = HEADER_RATIO * leg
+        table = gmid.load("pfet_01v8_lvt", PAIR_LENGTH, corner)
+        density = tail / 2 / PAIR_WIDTH
+        gm_id = float(np.interp(density, table["id_per_um"], table["gm_id"]))
+        delay = DELAY_RATIO * leg
+        node = MIM_AREA * (DELAY_MIM + 0.15) ** 2 + DELAY_GATES
+        _, _, vdd = gmid.CORNERS[corner]
+        trip = SCHMITT_TRIP * vdd / 1.8
+        print(f"{corner}: leg {leg * 1e6:.1f} uA, tail {tail * 1e6:.1f} uA, pair gm/id "
+              f"{gm_id:.1f} (i/gm {1e3 / gm_id:.0f} mV), expected shift x "
+              f"{SHIFT_PER_I_GM * 1e3 / gm_id:.0f} mV, t_d {(node * trip / delay + LOGIC_DELAY) * 1e9:.2f} ns")
+
+    # delay ratio for the wanted t_d at tt
+    leg = bias_current("tt")
+    node = MIM_AREA * (DELAY_MIM + 0.15) ** 2 + DELAY_GATES
+    print(f"delay source: {node * SCHMITT_TRIP / (DELAY - LOGIC_DELAY) / leg:.2f} x the diode for "
+          f"{DELAY * 1e9:.1f} ns at tt, drawn {DELAY_RATIO}")
+
+
+if __name__ == "__main__":
+    main()
