@@ -5,7 +5,7 @@ HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON ?= python3
 CONFIG := signoff/meabit.toml
 
-.PHONY: all ctrl gmid decks column test unit signoff clean
+.PHONY: all ctrl gmid sizing decks column test unit signoff clean
 
 all: column
 
@@ -25,6 +25,13 @@ build/ctrl/column_ctrl.spice: build/ctrl/column_ctrl.json rtl/netlist.py
 gmid:
 	$(PYTHON) sizing/gmid.py
 
+# each block's sizes, derived again from the tables
+sizing: gmid
+	mkdir -p build/sizing
+	for block in bitcell follower sense; do \
+		$(PYTHON) sizing/size_$$block.py > build/sizing/$$block.log || exit 1; \
+	done
+
 decks:
 	$(PYTHON) benches/gen_decks.py
 
@@ -38,7 +45,7 @@ unit: ctrl
 signoff: ctrl gmid
 	signoff run $(CONFIG)
 
-test: unit signoff
+test: unit sizing signoff
 	@echo "open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 

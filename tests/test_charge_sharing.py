@@ -1,4 +1,7 @@
-"""The bitline-signal measurement against deltaV = (Vs1 - Vbl)/(1 + Cbl/Cs) on a read simulated at typical."""
+"""The bitline-signal measurement against deltaV = (Vs1 - Vbl)/(1 + Cbl/Cs) on a read simulated at typical.
+
+The read is developed to the end before iso falls, so the equation's full charge sharing applies.
+"""
 
 import os
 import pathlib
@@ -30,7 +33,7 @@ def run_deck(name, folder):
 
 def test_signal_follows_charge_sharing(tmp_path):
     capacitance = run_deck("capacitance.sp", tmp_path)
-    figures = run_deck("readout.sp", tmp_path)
+    figures = run_deck("charge_share.sp", tmp_path)
     expected = signal.charge_sharing(figures["vs1_mv"], figures["vbl_mv"], capacitance["cell_ff"], capacitance["bitline_code0_ff"])
     window = (tmp_path / "readout_window.txt").read_text().split()
     time, bl, blb, iso, vdd = signal.read_wrdata(tmp_path / "readout_one.txt", 4)

@@ -1,0 +1,111 @@
+# Meabit
+
+Meabit is a 1T1C embedded DRAM column macro for SKY130, made for the register banks of an
+accelerator. One column holds 32 rows. Each cell is a cap_mim_m3_1 of 19.85 fF behind an
+nfet_01v8 transfer gate of 0.42/1 um, with its wordline at VDD. The bitlines are precharged to
+VDD/3, which lies between ground and the degraded one that the transfer gate can store, so a
+one and a zero both give a signal of useful size against a matched reference half-line. A
+cross-coupled latch behind NMOS isolation gates resolves that signal, and a signed 5-bit bank
+of MOS capacitors on the latch nodes cancels its offset once in production. The column is read
+and written at 50 MHz from 1.62 to 1.98 V over 0 to 85 C.
+
+## Block diagram
+
+```
+   clk we din sel tm          trim[4:0]                          dout
+    |  |   |   |   |              |                               ^
+ +--v--v---v---v---v--------------v-------------------------------+---+
+ | column_ctrl: input hold latches, interlocks, wordline buffers,     |
+ | trim decode, dout latch                                            |
+ +--+------+------+------+-------+--------------+-----------------^--+
+    |pre   |acc   |wl    |dwl    |wen,wd,wdb    |trimp,trimn      |sao
+    |   +--v------+------+--+    |          +---v-----------------+--+
+    |   | iso_timer         |-iso,saeb,done>| sense_core             |
+    |   | starved delay,    |-----vbp------>| precharge, equalize,   |
+    |   | Schmitt, done     |<--sao,sabo----| iso gates, latch, trim |
+    |   +-------------------+          |    +--+--------+---------+--+
+    |        wl, dwl                   |       |bl      |blb      |vpre
+ +--v--------v----------------+  +-----v----+  |        |   +-----+------------+
+ | bitcell_column             |  |write_    |--+--------+   | precharge_source |
+ | bl: active cell, 31 loads  |--+driver    |  |        |   | 1/3 res_high_po, |
+ | blb: dummy, 31 loads       |----------------+--------+   | lvt OTA follower,|
+ | dummy reset to vpre on pre |<--------------------- vpre -| reservoir C      |
+ +----------------------------+                             +------------------+
+```
+
+Each analog block is one hand-written SPICE subcircuit under `spice/`, with the reason for each
+size beside the device. `spice/column.spice` connects them with the control logic, which is
+synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
+
+| Block | Contents |
+|---|---|
+| bitcell_column | bl: the active cell and 31 load cells; blb: a dummy cell on dwl and 31 loads; a switch on pre resets the dummy's storage node to vpre; estimated met2 wire RC on both lines |
+| precharge_source | three matched res_high_po segments give VDD/3; a five-transistor OTA with a pfet_01v8_lvt pair and tail follows it into a 280 fF reservoir |
+| write_driver | tri-state inverters drive bl and blb from the write data while wen is high |
+| sense_core | precharge and equalize switches, NMOS isolation gates, a latch whose PMOS pair fires through a header limited by vbp and whose full-strength header and footer close at done, two trim banks, identical output buffers |
+| iso_timer | current-starved delay and Schmitt trigger from acc, iso, sae and saeb, the done detector, and the bias leg that gives vbp |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | High half: access. Low half: precharge. |
+| we | in | Write enable. Sampled when clk rises by a latch that is transparent while clk is low, and held through the access half. |
+| din | in | Write data, sampled as we is. |
+| sel | in | Row select of the active row, sampled as we is. |
+| tm | in | Trim mode, sampled as we is: an access with no wordline, in which the latch decides on its own offset. |
+| trim[4:0] | in | Sign and magnitude of the trim code. trim[4] low puts trim[3:0] units on sa (the bl side), which raises the input offset; trim[4] high puts them on sab, which lowers it. Static, from fuses. |
+| dout | out | Data of the last access, read or write, taken when done rises and held until the next access. In trim mode a one means that the latch favours a one at zero input, so the code must rise. |
+| vdd, vss | supply | 1.62 to 1.98 V. |
+
+## Results
+
+Every figure below comes from the schematic netlists of the five blocks and the synthesised
+control logic, simulated in ngspice at the specification's corners by `signoff run
+signoff/meabit.toml`. Nothing is drawn or extracted yet, and no figure comes from a model.
+The run that made the table is named in its last column; the corners are those of the
+specification (tt; ss_cold; ff_hot; sf_hot; fs_cold), and the offset rows use 20 mismatch
+samples at each.
+
+<!-- results: made by doc/results.py from build/signoff/meabit/spec/values.csv -->
+<!-- end of results -->
+
+Rows still open are listed, with their reasons, in `signoff/pending`, which CI prints. The
+design failures met on the way are described in `doc/failures/`, and the design review with
+its covering runs in `doc/design_review.rst`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on its machines (`signoff help`). It
+runs every bench of `signoff/meabit.toml` at every corner of its rows, holds each figure to the
+locked limits in `signoff/meabit.limits.toml`, and plants the faults under `tests/faults/`.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
+`signoff/pending`, a run that misses nothing else ends SIGNOFF OPEN.
+
+## Building and testing
+
+| Command | What it does |
+|---|---|
+| `make` | synthesises the control logic, writes the gm/ID tables and runs the whole column at the typical corner |
+| `make test` | what CI runs: the unit tests, then `signoff run` on the whole configuration, then prints the open items |
+| `make decks` | writes the column, readout and retention decks from `benches/gen_decks.py` |
+
+The tools are ngspice, Yosys with read_slang, the sky130A kit under `$PDK_ROOT`, Python 3.11
+with pytest and NumPy, and `signoff`. `.ci/run` installs the packages that it can and stops if
+a tool is missing.
+
+CI time: see the line below, written from the run of `.ci/run` on a clean clone.
+
+<!-- ci time -->
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file, and the top level |
+| rtl/ | the control logic and the script that writes its netlist |
+| benches/ | plain ngspice decks, the deck generator, the trim command bench and the bitline-signal measurement |
+| sizing/ | the gm/ID tables and the sizing scripts of each block |
+| signoff/ | the configuration, the locked limits and the list of open items |
+| tests/ | unit tests, their cases and the planted faults |
+| doc/ | design review, design-failure notes and the results table's script |
