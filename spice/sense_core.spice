@@ -2,10 +2,11 @@
 + trimn3 trimn2 trimn1 trimn0 sao sabo vdd vss
 
 * precharge and equalize
-* 1 um: lines and latch nodes, about 50 fF each, settle with a 0.1 ns time constant
-xpre_bl bl pre vpre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpre_blb blb pre vpre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xequalize bl pre blb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum width: about 3 kohm into the 45 ff of line and latch at ss_cold, settled in under
+* 1 ns of the 10 ns precharge half, and each drain on a line costs about 0.3 ff
+xpre_bl bl pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpre_blb blb pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xequalize bl pre blb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * isolation gates
 * narrow: less channel charge dumped on the latch nodes when they open; the restore through
@@ -36,20 +37,28 @@ xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58
 xheader_full tail_p doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfooter tail_n done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+
 * trim bank on sa
 * a selected unit is its own mos capacitor, gate at vdd over a channel near vdd/3 and so in
-* strong inversion at every corner. a switch in series with a capacitor would add its own
-* channel and far junction, 1.9 ff for the smallest unit instead of 0.46 ff.
-xtrim_sa0 sa trimp0 sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* strong inversion at every corner. the units are one 0.42 um strip weighted by gate length,
+* so a unit's off-state junction and overlap stay those of the smallest unit. neighbours
+* share a 0.29 um diffusion, and each carries half of it; the strip ends carry a full one.
+xtrim_sa0 sa trimp0 sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.265 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.495 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.955 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 * trim bank on sab
-xtrim_sab0 sab trimn0 sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim_sab1 sab trimn1 sab vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xtrim_sab0 sab trimn0 sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xtrim_sab1 sab trimn1 sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.265 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.495 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.955 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+
+* node capacitors
+* the offset shift of a unit falls as the node grows; 1.9 um plates bring the smallest unit's
+* step to about 5 mv at tt
+xnode_sa sa vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xnode_sab sab vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 
 * output buffers
 * long weak nmos: threshold near 0.85 v at tt, well above vdd/3, and little current while
