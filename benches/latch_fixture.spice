@@ -3,14 +3,14 @@
 .include ../spice/bitcell_column.spice
 .include ../spice/precharge_source.spice
 
-.param dv=0 code=0
+.param dv=0 code=0 half_p=0 half_n=0
 .param code_p={max(code, 0)} code_n={max(-code, 0)}
 
 vsupply vdd 0 {vdd}
 
 * blocks
 xsense bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0 trimn3 trimn2 trimn1 trimn0
-+ sao sabo vdd 0 sense_core
++ trimhalfp trimhalfn sao sabo vdd 0 sense_core
 xtimer acc sao sabo iso sae saeb done doneb vbp vdd 0 iso_timer
 xcells bl blb wl dwl pre vpre 0 bitcell_column
 xfollower vpre vpre vdd 0 precharge_source
@@ -49,3 +49,9 @@ xtrimn0_drive trimn0_source trimn0 0 sky130_fd_pr__res_high_po w=0.69 l=5
 xtrimn1_drive trimn1_source trimn1 0 sky130_fd_pr__res_high_po w=0.69 l=5
 xtrimn2_drive trimn2_source trimn2 0 sky130_fd_pr__res_high_po w=0.69 l=5
 xtrimn3_drive trimn3_source trimn3 0 sky130_fd_pr__res_high_po w=0.69 l=5
+
+* half units, off outside trim mode
+vtrimhalfp_source trimhalfp_source 0 {vdd*half_p}
+vtrimhalfn_source trimhalfn_source 0 {vdd*half_n}
+xtrimhalfp_drive trimhalfp_source trimhalfp 0 sky130_fd_pr__res_high_po w=0.69 l=5
+xtrimhalfn_drive trimhalfn_source trimhalfn 0 sky130_fd_pr__res_high_po w=0.69 l=5

@@ -41,6 +41,13 @@ def decide(vdd):
             weight = 2 ** bit
             lines.append(f"let level = {vdd}*(floor({magnitude}/{weight}) - 2*floor({magnitude}/{2 * weight}))")
             lines.append(f"alter vtrim{bank}{bit}_source dc = $&level")
+    # the half unit goes on the bank opposite the one in use, and only in trim mode
+    lines += [
+        f"let level = {vdd}*trim_mode*negative_bank",
+        "alter vtrimhalfp_source dc = $&level",
+        f"let level = {vdd}*trim_mode*(1 - negative_bank)",
+        "alter vtrimhalfn_source dc = $&level",
+    ]
     lines += [
         f"let level = {vdd / 3:.6g} + input/2",
         "alter vin_bl dc = $&level",
@@ -130,6 +137,8 @@ let level = 0
 let last = 0
 let decision = 0
 let margin = 0
+let trim_mode = 0
+let negative_bank = 0
 
 * trim conditions
 * reset restores the header's .temp, so the temperature is set after it
@@ -137,7 +146,8 @@ alterparam vdd = {TRIM_VDD}
 reset
 option temp = {TRIM_TEMP}
 {bisection("untrimmed", UNTRIMMED_WINDOW, TRIM_VDD)}
-* search: sign from the decision at zero input, then the magnitude bits
+* search: sign from the decision at zero input, then the magnitude bits, in trim mode
+let trim_mode = 1
 let input = 0
 {decide(TRIM_VDD)}
 let first = decision
@@ -146,9 +156,11 @@ if first = 0
 end
 * a one at zero input means a negative offset, which units on sa raise
 let sign = first/abs(first)
+let negative_bank = (1 - sign)/2
 let magnitude = 0
 {"".join(sar)}
 let code = sign*magnitude
+let trim_mode = 0
 
 * residual at the corner with the code kept
 alterparam vdd = {corner_vdd}

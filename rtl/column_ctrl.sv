@@ -17,6 +17,8 @@ module column_ctrl (
     output logic       wdb,
     output logic [3:0] trimp,
     output logic [3:0] trimn,
+    output logic       trimhalfp,
+    output logic       trimhalfn,
     output logic       dout
 );
 
@@ -50,6 +52,11 @@ module column_ctrl (
     // sign-magnitude trim: trim[4] low puts the units on sa, high on sab
     assign trimp = trim[4] ? 4'b0000 : trim[3:0];
     assign trimn = trim[4] ? trim[3:0] : 4'b0000;
+
+    // trim mode adds half a unit against the bank in use, so a search on the sign of the
+    // offset at zero input ends on the nearest code instead of the last one short of zero
+    assign trimhalfp = tm_held & trim[4];
+    assign trimhalfn = tm_held & ~trim[4];
 
     // data out, captured while done is high
     (* keep *) sky130_fd_sc_hd__dlxtp_1 dout_latch (.D(sao), .GATE(done), .Q(dout_raw));

@@ -1,5 +1,5 @@
 .subckt sense_core bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0
-+ trimn3 trimn2 trimn1 trimn0 sao sabo vdd vss
++ trimn3 trimn2 trimn1 trimn0 trimhalfp trimhalfn sao sabo vdd vss
 
 * precharge and equalize
 * minimum width: about 3 kohm into the 45 ff of line and latch at ss_cold, settled in under
@@ -39,24 +39,39 @@ xfooter tail_n done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 
 
 * trim bank on sa
-* a selected unit is its own mos capacitor, gate at vdd over a channel near vdd/3 and so in
-* strong inversion at every corner. the units are one 0.42 um strip weighted by gate length,
-* so a unit's off-state junction and overlap stay those of the smallest unit. neighbours
-* share a 0.29 um diffusion, and each carries half of it; the strip ends carry a full one.
-xtrim_sa0 sa trimp0 sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.265 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.495 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.955 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+* a selected unit is its own mos capacitor, gate at vdd over a channel near vdd/3. lvt keeps
+* it in strong inversion while the firing pair lifts the node: a standard unit at 1.8 v fades
+* near the top of that swing, and its threshold mismatch then moved the half unit by up to
+* 30 % of a step. the units are one 0.42 um strip weighted by gate length, so a unit's
+* off-state junction and overlap stay those of the smallest unit. neighbours share a 0.29 um
+* diffusion, and each carries half of it; the strip ends carry a full one.
+* a unit switches about cox x 0.42 um x (l - 0.028 um), so units 2, 4 and 8 are 0.27, 0.515
+* and 1 um long
+xtrim_sa0 sa trimp0 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.27 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.515 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+
+* half unit, trim mode only, on the same strip
+* no gate is short enough for half the smallest unit, so the half unit is a 0.215 um gate on
+* one node against a 0.15 um gate on the other, both switched by the same bit
+xhalf_sa_long sa trimhalfp sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.215 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xhalf_sa_short sa trimhalfn sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 * trim bank on sab
-xtrim_sab0 sab trimn0 sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xtrim_sab1 sab trimn1 sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.265 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.495 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.955 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xtrim_sab0 sab trimn0 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xtrim_sab1 sab trimn1 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.27 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.515 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+
+* half unit on sab
+xhalf_sab_long sab trimhalfn sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.215 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xhalf_sab_short sab trimhalfp sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 * node capacitors
-* the offset shift of a unit falls as the node grows; 1.9 um plates bring the smallest unit's
-* step to about 5 mv at tt
+* the shift of a unit falls as the node grows. 1.9 um plates set the first step near 4.7 mv
+* at tt, so the half-step search leaves about 2.4 mv there at most, and still keep 47 mv of
+* range at ss_cold
 xnode_sa sa vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 xnode_sab sab vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 
