@@ -144,6 +144,9 @@ def size_cell():
     print(f"  l = {GATE_LENGTH} um, as the cell architecture names it: {chosen * 1e12:.2f} pA at {STORED_ONE} V, "
           f"{LEAKAGE_BUDGET / chosen:.0f}x under the budget")
     print(f"  w = {GATE_WIDTH} um, the kit minimum, since 32 drains load each line")
+    shared_area, shared_perimeter = 0.29 * GATE_WIDTH / 2, (GATE_WIDTH + 0.29)
+    print(f"  rows in pairs share a bitline contact, so each drain is half of one 0.29 um diffusion: "
+          f"ad = {shared_area:.4g} um2, pd = {shared_perimeter:.4g} um")
     print()
     return side
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # targets
-STEP = 5.0e-3
+STEP = 4.7e-3
 RANGE = 60e-3
 PAIR_SIGMA = 12.6e-3
 DELAY = 1.5e-9
@@ -26,7 +26,12 @@ DIODE_WIDTH, DIODE_LENGTH = 2.0, 0.5
 HEADER_RATIO = 4
 DELAY_RATIO = 1.75
 BIAS_RESISTOR = 300.0
+UNIT_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 UNIT_WIDTH, UNIT_LENGTH = 0.42, 0.15
+UNIT_WEIGHTS = (2, 4, 8)
+UNIT_LENGTHS = (0.27, 0.515, 1.0)
+HALF_LENGTH = 0.215
+NODE_PLATE = 1.9
 
 # res_high_po and cap_mim_m3_1, nominal, from the kit's model cards
 SHEET, HEAD, TC1, TNOM = 325.0, 345.8, 0.514e-3, 30.0
@@ -41,9 +46,11 @@ SCHMITT_TRIP = 1.14
 DELAY_GATES = 5e-15
 LOGIC_DELAY = 0.2e-9
 
-# the latch's offset shift follows x ln(1 + dc/c0), with x about 1.5 i/gm of one pair device:
-# the pair starts in strong inversion while the tail charges, and the common mode keeps moving
-SHIFT_PER_I_GM = 1.5
+# the latch's offset shift follows x ln(1 + dc/c0), with x as the trim_range fixture shows it
+# at tt: 4.64 mV for the smallest unit on the drawn node of 19.7 fF (ac).
+# The nodes rise with the tail before the pair regenerates, so x follows that rise more than
+# i/gm, and a quarter of the header current took only 12% off the step.
+SHIFT = 0.235
 
 
 def resistance(width, length, temp=27.0):
@@ -68,14 +75,22 @@ def bias_current(corner):
 
 
 def capacitances():
-    """Smallest trim unit's switched capacitance and the latch node's capacitance, by ac at tt.
+    """Latch node without its plates, and the switched capacitance of a unit at two lengths, by ac at tt.
 
     The gm/ID tables hold cgg in saturation; a unit with source and drain tied sits at zero
     drain bias, so its channel charge is measured instead.
     """
     core = (ROOT / "spice" / "sense_core.spice").read_text()
     core = core.replace(".subckt sense_core bl blb", ".subckt sense_core_probe sa sab bl blb")
-    area, perimeter = 0.29 * UNIT_WIDTH, 2 * (UNIT_WIDTH + 0.29)
+    core = "\n".join(line for line in core.splitlines() if not line.startswith("xnode_"))
+    lengths = (UNIT_LENGTH, 2 * UNIT_LENGTH)
+    units = []
+    for index, length in enumerate(lengths):
+        area, perimeter = 0.29 * UNIT_WIDTH, 2 * (UNIT_WIDTH + 0.29)
+        units.append(f"vunit{index} unit{index} 0 dc 0.6 ac 1\n"
+                     f"xunit{index} unit{index} unit_gate unit{index} 0 {UNIT_DEVICE} w={UNIT_WIDTH} l={length}\n"
+                     f"+ ad={area} as={area} pd={perimeter} ps={perimeter}")
+    probes = " ".join(f"imag(-i(vunit{index}))/(2*pi*1e8)" for index in range(len(lengths)))
     deck = f"""* latch node capacitance
 .lib {gmid.MODELS} tt
 .temp 27
@@ -89,18 +104,16 @@ vline line 0 0.6
 vlow low 0 0
 vhigh high 0 1.8
 vbit unit_gate 0 {{bit}}
-xcore sa sab line line line low low high low high vbp low low low low low low low low sao sabo
-+ vdd 0 sense_core_probe
-vunit unit 0 dc 0.6 ac 1
-xunit unit unit_gate unit 0 sky130_fd_pr__nfet_01v8 w={UNIT_WIDTH} l={UNIT_LENGTH}
-+ ad={area} as={area} pd={perimeter} ps={perimeter}
+xcore sa sab line line line low low high low high vbp low low low low low low low low low low
++ sao sabo vdd 0 sense_core_probe
+{chr(10).join(units)}
 .control
 ac lin 1 100meg 100meg
-print imag(-i(vsa))/(2*pi*1e8) imag(-i(vunit))/(2*pi*1e8)
+print imag(-i(vsa))/(2*pi*1e8) {probes}
 alterparam bit=1.8
 reset
 ac lin 1 100meg 100meg
-print imag(-i(vsa))/(2*pi*1e8) imag(-i(vunit))/(2*pi*1e8)
+print imag(-i(vsa))/(2*pi*1e8) {probes}
 .endc
 .end
 """
@@ -111,24 +124,37 @@ print imag(-i(vsa))/(2*pi*1e8) imag(-i(vunit))/(2*pi*1e8)
         run = subprocess.run(["ngspice", "-b", "capacitance.sp"], cwd=work, check=True,
                              capture_output=True, text=True)
     values = [float(v) for v in re.findall(r"^imag\S*\s*=\s*(\S+)", run.stdout, re.M)]
-    if len(values) != 4:
+    if len(values) != 2 * (1 + len(lengths)):
         raise RuntimeError("capacitance deck printed no figures")
-    latch, unit_off, _, unit_on = values
-    return latch, unit_on - unit_off
+    off, on = values[:1 + len(lengths)], values[1 + len(lengths):]
+    switched = [on[1 + index] - off[1 + index] for index in range(len(lengths))]
+    return off[0], lengths, switched
 
 
 def main():
-    latch, unit = capacitances()
-    print(f"latch node at code 0: {latch * 1e15:.1f} fF (ac, tt)")
-    print(f"smallest unit, nfet {UNIT_WIDTH} x {UNIT_LENGTH} um gate-switched: "
-          f"{unit * 1e15:.2f} fF switched; units 2, 4 and 8 scale its width")
+    latch, lengths, switched = capacitances()
+    print(f"latch node at code 0 without its plates: {latch * 1e15:.1f} fF (ac, tt)")
 
-    # the log law sets the ratio of range to first step, and from it the shift factor
-    ratio = math.log(1 + 15 * unit / latch) / math.log(1 + unit / latch)
-    shift = STEP / math.log(1 + unit / latch)
-    print(f"range over first step {ratio:.1f}: first step {STEP * 1e3:.1f} mV needs x = "
-          f"{shift * 1e3:.0f} mV, which gives a range of {shift * math.log(1 + 15 * unit / latch) * 1e3:.0f} mV")
-    print(f"i/gm of a pair device for that x: {shift / SHIFT_PER_I_GM * 1e3:.0f} mV")
+    # units weighted by length on one strip: the switched part is cox w (l - offset)
+    slope = (switched[1] - switched[0]) / (lengths[1] - lengths[0])
+    offset = lengths[0] - switched[0] / slope
+    unit = switched[0]
+    print(f"smallest unit, {UNIT_DEVICE} {UNIT_WIDTH} x {UNIT_LENGTH} um: {unit * 1e15:.3f} fF switched; "
+          f"length offset {offset:.3f} um")
+    for weight, drawn in zip(UNIT_WEIGHTS, UNIT_LENGTHS):
+        print(f"unit {weight}: {offset + weight * (UNIT_LENGTH - offset):.3f} um long, drawn {drawn}")
+    # the fixture put the half unit at 0.476 of a step with 0.21 um, so it is drawn a little longer
+    print(f"half unit: {offset + 1.5 * (UNIT_LENGTH - offset):.3f} um on one node against "
+          f"{UNIT_LENGTH} um on the other, drawn {HALF_LENGTH}")
+
+    # node plates from the step: set by the shift factor, not by the tables
+    node = SHIFT * unit / STEP
+    plate = node - latch
+    side = math.sqrt(plate / MIM_AREA) - 0.15
+    print(f"first step {STEP * 1e3:.1f} mV with x = {SHIFT * 1e3:.0f} mV needs {node * 1e15:.1f} fF on each node: "
+          f"{plate * 1e15:.1f} fF of plate, {side:.2f} um square; drawn {NODE_PLATE} um")
+    ratio = math.log(1 + 15 * unit / node) / math.log(1 + unit / node)
+    print(f"range over first step {ratio:.1f}: range {SHIFT * math.log(1 + 15 * unit / node) * 1e3:.0f} mV at tt")
 
     # pair area from matching
     area = 2 * (PVT_AVT / PAIR_SIGMA) ** 2
@@ -147,8 +173,7 @@ def main():
         _, _, vdd = gmid.CORNERS[corner]
         trip = SCHMITT_TRIP * vdd / 1.8
         print(f"{corner}: leg {leg * 1e6:.1f} uA, tail {tail * 1e6:.1f} uA, pair gm/id "
-              f"{gm_id:.1f} (i/gm {1e3 / gm_id:.0f} mV), expected shift x "
-              f"{SHIFT_PER_I_GM * 1e3 / gm_id:.0f} mV, t_d {(node * trip / delay + LOGIC_DELAY) * 1e9:.2f} ns")
+              f"{gm_id:.1f} (i/gm {1e3 / gm_id:.0f} mV), t_d {(node * trip / delay + LOGIC_DELAY) * 1e9:.2f} ns")
 
     # delay ratio for the wanted t_d at tt
     leg = bias_current("tt")

@@ -28,8 +28,9 @@ xpull_sa sa sab tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bias-limited header
-* 4x the bias diode in iso_timer: 32 uA at tt puts the pair near i/gm of 160 mv, which the
-* 0.46 ff unit on an 18 ff node needs for a 5.8 mv first step and a 73 mv range
+* 4x the bias diode in iso_timer, 32 ua at tt. the nodes rise together with the tail before
+* the pair regenerates, and a unit's shift follows that rise more than the current: a quarter
+* of the current took only 12 % off the step
 xheader_source header vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -45,7 +46,7 @@ xfooter tail_n done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * 30 % of a step. the units are one 0.42 um strip weighted by gate length, so a unit's
 * off-state junction and overlap stay those of the smallest unit. neighbours share a 0.29 um
 * diffusion, and each carries half of it; the strip ends carry a full one.
-* a unit switches about cox x 0.42 um x (l - 0.028 um), so units 2, 4 and 8 are 0.27, 0.515
+* a unit switches about cox x 0.42 um x (l - 0.03 um), so units 2, 4 and 8 are 0.27, 0.515
 * and 1 um long
 xtrim_sa0 sa trimp0 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.27 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
