@@ -31,7 +31,7 @@ UNIT_WIDTH, UNIT_LENGTH = 0.42, 0.15
 UNIT_WEIGHTS = (2, 4, 8)
 UNIT_LENGTHS = (0.27, 0.515, 1.0)
 HALF_LENGTH = 0.215
-NODE_PLATE = 1.9
+NODE_PLATE = 1.7
 
 # res_high_po and cap_mim_m3_1, nominal, from the kit's model cards
 SHEET, HEAD, TC1, TNOM = 325.0, 345.8, 0.514e-3, 30.0
@@ -47,7 +47,7 @@ DELAY_GATES = 5e-15
 LOGIC_DELAY = 0.2e-9
 
 # the latch's offset shift follows x ln(1 + dc/c0), with x as the trim_range fixture shows it
-# at tt: 4.64 mV for the smallest unit on the drawn node of 19.7 fF (ac).
+# at tt: 4.64 mV for the smallest unit on the drawn node of 19.9 fF (ac).
 # The nodes rise with the tail before the pair regenerates, so x follows that rise more than
 # i/gm, and a quarter of the header current took only 12% off the step.
 SHIFT = 0.235

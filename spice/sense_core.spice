@@ -22,10 +22,11 @@ xpair_sa sa sab tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0
 xpair_sab sab sa tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * restoring pair, no path to vss until done
-* small: it only pulls down a node that has already lost, so its mismatch is divided by the
-* gain of the firing phase
-xpull_sa sa sab tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the nodes reach the buffers' threshold before the firing pair has regenerated much, so done
+* closes the footer on a few mv and this pair's mismatch still counts: 1.68 um x 0.3 um, four
+* times the area of 0.84 um x 0.15 um, took the untrimmed sigma from 12.9 to 11.1 mv at tt
+xpull_sa sa sab tail_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * bias-limited header
 * 4x the bias diode in iso_timer, 32 ua at tt. the nodes rise together with the tail before
@@ -70,11 +71,11 @@ xhalf_sab_long sab trimhalfn sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.215 
 xhalf_sab_short sab trimhalfp sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 * node capacitors
-* the shift of a unit falls as the node grows. 1.9 um plates set the first step near 4.7 mv
-* at tt, so the half-step search leaves about 2.4 mv there at most, and still keep 47 mv of
+* the shift of a unit falls as the node grows. 1.7 um plates set the first step near 4.6 mv
+* at tt, so the half-step search leaves about 2.3 mv there at most, and still keep 47 mv of
 * range at ss_cold
-xnode_sa sa vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
-xnode_sab sab vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xnode_sa sa vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xnode_sab sab vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 
 * output buffers
 * long weak nmos: threshold near 0.85 v at tt, well above vdd/3, and little current while
