@@ -2,7 +2,7 @@
 + trimn3 trimn2 trimn1 trimn0 trimhalfp trimhalfn sao sabo vdd vss
 
 * precharge and equalize
-* minimum width: about 3 kohm into the 45 ff of line and latch at ss_cold, settled in under
+* minimum width: about 3 kohm into the 55 ff of line and latch at ss_cold, settled in under
 * 1 ns of the 10 ns precharge half, and each drain on a line costs about 0.3 ff
 xpre_bl bl pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpre_blb blb pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,7 +38,6 @@ xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58
 * full-strength header and footer for the restore
 xheader_full tail_p doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfooter tail_n done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 
 * trim bank on sa
 * a selected unit is its own mos capacitor, gate at vdd over a channel near vdd/3. lvt keeps
