@@ -1,11 +1,12 @@
 .subckt sense_core bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0
-+ trimn3 trimn2 trimn1 trimn0 sao sabo vdd vss
++ trimn3 trimn2 trimn1 trimn0 trimhalfp trimhalfn sao sabo vdd vss
 
 * precharge and equalize
-* 1 um: lines and latch nodes, about 50 fF each, settle with a 0.1 ns time constant
-xpre_bl bl pre vpre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpre_blb blb pre vpre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xequalize bl pre blb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum width: about 3 kohm into the 55 ff of line and latch at ss_cold, settled in under
+* 1 ns of the 10 ns precharge half, and each drain on a line costs about 0.3 ff
+xpre_bl bl pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpre_blb blb pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xequalize bl pre blb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * isolation gates
 * narrow: less channel charge dumped on the latch nodes when they open; the restore through
@@ -21,14 +22,16 @@ xpair_sa sa sab tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0
 xpair_sab sab sa tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * restoring pair, no path to vss until done
-* small: it only pulls down a node that has already lost, so its mismatch is divided by the
-* gain of the firing phase
-xpull_sa sa sab tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the nodes reach the buffers' threshold before the firing pair has regenerated much, so done
+* closes the footer on a few mv and this pair's mismatch still counts: 1.68 um x 0.3 um, four
+* times the area of 0.84 um x 0.15 um, took the untrimmed sigma from 12.9 to 11.1 mv at tt
+xpull_sa sa sab tail_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * bias-limited header
-* 4x the bias diode in iso_timer: 32 uA at tt puts the pair near i/gm of 160 mv, which the
-* 0.46 ff unit on an 18 ff node needs for a 5.8 mv first step and a 73 mv range
+* 4x the bias diode in iso_timer, 32 ua at tt. the nodes rise together with the tail before
+* the pair regenerates, and a unit's shift follows that rise more than the current: a quarter
+* of the current took only 12 % off the step
 xheader_source header vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -37,19 +40,41 @@ xheader_full tail_p doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 xfooter tail_n done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trim bank on sa
-* a selected unit is its own mos capacitor, gate at vdd over a channel near vdd/3 and so in
-* strong inversion at every corner. a switch in series with a capacitor would add its own
-* channel and far junction, 1.9 ff for the smallest unit instead of 0.46 ff.
-xtrim_sa0 sa trimp0 sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* a selected unit is its own mos capacitor, gate at vdd over a channel near vdd/3. lvt keeps
+* it in strong inversion while the firing pair lifts the node: a standard unit at 1.8 v fades
+* near the top of that swing, and its threshold mismatch then moved the half unit by up to
+* 30 % of a step. the units are one 0.42 um strip weighted by gate length, so a unit's
+* off-state junction and overlap stay those of the smallest unit. neighbours share a 0.29 um
+* diffusion, and each carries half of it; the strip ends carry a full one.
+* a unit switches about cox x 0.42 um x (l - 0.03 um), so units 2, 4 and 8 are 0.27, 0.515
+* and 1 um long
+xtrim_sa0 sa trimp0 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.27 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.515 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+
+* half unit, trim mode only, on the same strip
+* no gate is short enough for half the smallest unit, so the half unit is a 0.215 um gate on
+* one node against a 0.15 um gate on the other, both switched by the same bit
+xhalf_sa_long sa trimhalfp sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.215 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xhalf_sa_short sa trimhalfn sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 * trim bank on sab
-xtrim_sab0 sab trimn0 sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim_sab1 sab trimn1 sab vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xtrim_sab0 sab trimn0 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xtrim_sab1 sab trimn1 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.27 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.515 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+
+* half unit on sab
+xhalf_sab_long sab trimhalfn sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.215 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xhalf_sab_short sab trimhalfp sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+
+* node capacitors
+* the shift of a unit falls as the node grows. 1.7 um plates set the first step near 4.6 mv
+* at tt, so the half-step search leaves about 2.3 mv there at most, and still keep 47 mv of
+* range at ss_cold
+xnode_sa sa vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xnode_sab sab vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 
 * output buffers
 * long weak nmos: threshold near 0.85 v at tt, well above vdd/3, and little current while
