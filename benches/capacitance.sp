@@ -13,7 +13,7 @@ vbus bus 0 {vdd}
 xcells bl blb wl dwl pre vpre 0 bitcell_column
 xwrite bl blb wen wd wdb vdd 0 write_driver
 xsense bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0 trimn3 trimn2 trimn1 trimn0
-+ sao sabo vdd 0 sense_core
++ trimhalfp trimhalfn sao sabo vdd 0 sense_core
 xtimer acc sao sabo iso sae saeb done doneb vbp vdd 0 iso_timer
 xbias vpre vpre vdd 0 precharge_source
 
@@ -37,6 +37,8 @@ xtrimn3_drive low_src 0 0 bus bus trimn3 sky130_fd_sc_hd__buf_2
 xtrimn2_drive low_src 0 0 bus bus trimn2 sky130_fd_sc_hd__buf_2
 xtrimn1_drive low_src 0 0 bus bus trimn1 sky130_fd_sc_hd__buf_2
 xtrimn0_drive low_src 0 0 bus bus trimn0 sky130_fd_sc_hd__buf_2
+xtrimhalfp_drive low_src 0 0 bus bus trimhalfp sky130_fd_sc_hd__buf_2
+xtrimhalfn_drive low_src 0 0 bus bus trimhalfn sky130_fd_sc_hd__buf_2
 
 * probe: a slow step on bl through 1 kohm, and the charge it delivers
 vprobe probe 0 pwl(0 {vdd/3} 5n {vdd/3} 7n {vdd/3+step} 20n {vdd/3+step} 22n {vdd/3}

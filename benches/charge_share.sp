@@ -12,7 +12,7 @@ vbus bus 0 {vdd}
 xcells bl blb wl dwl pre vpre 0 bitcell_column
 xwrite bl blb wen wd wdb vdd 0 write_driver
 xsense bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0 trimn3 trimn2 trimn1 trimn0
-+ sao sabo vdd 0 sense_core
++ trimhalfp trimhalfn sao sabo vdd 0 sense_core
 xbias vpre vpre vdd 0 precharge_source
 
 * write a one from 1 ns, precharge, then share with wl and dwl high until iso falls at 40 ns
@@ -42,6 +42,8 @@ xtrimn3_drive low_src 0 0 bus bus trimn3 sky130_fd_sc_hd__buf_2
 xtrimn2_drive low_src 0 0 bus bus trimn2 sky130_fd_sc_hd__buf_2
 xtrimn1_drive low_src 0 0 bus bus trimn1 sky130_fd_sc_hd__buf_2
 xtrimn0_drive low_src 0 0 bus bus trimn0 sky130_fd_sc_hd__buf_2
+xtrimhalfp_drive low_src 0 0 bus bus trimhalfp sky130_fd_sc_hd__buf_2
+xtrimhalfn_drive low_src 0 0 bus bus trimhalfn sky130_fd_sc_hd__buf_2
 
 .tran 20p 42n
 

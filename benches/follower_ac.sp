@@ -20,7 +20,7 @@ xpre_drive pre_in 0 0 vdd vdd pre sky130_fd_sc_hd__buf_2
 
 * column idle in precharge: isolation gates open, latch and trim off, wordlines low
 xcells bl blb 0 0 pre vpre 0 bitcell_column
-xsense bl blb vpre pre vdd vdd 0 vdd vdd 0 0 0 0 0 0 0 0 sao sabo vdd 0 sense_core
+xsense bl blb vpre pre vdd vdd 0 vdd vdd 0 0 0 0 0 0 0 0 0 0 sao sabo vdd 0 sense_core
 
 .control
 save vpre fb

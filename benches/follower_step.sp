@@ -18,7 +18,7 @@ xpre_drive pre_src 0 0 bus bus pre sky130_fd_sc_hd__buf_2
 .subckt after_access pre vdd
 xbias vpre vpre vdd 0 precharge_source
 xcells bl blb 0 0 pre vpre 0 bitcell_column
-xsense bl blb vpre pre vdd vdd 0 vdd vdd 0 0 0 0 0 0 0 0 sao sabo vdd 0 sense_core
+xsense bl blb vpre pre vdd vdd 0 vdd vdd 0 0 0 0 0 0 0 0 0 0 sao sabo vdd 0 sense_core
 .ends after_access
 
 * a restored one on bl, with the dummy left at 0 V or at a stored one
