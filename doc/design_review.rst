@@ -24,16 +24,17 @@ run.
      - dwl falls when sae rises; a switch on pre resets the dummy's storage node to vpre in
        every precharge.
      - column bench, which puts a sel-low write of the opposite data between each write and
-       its two reads (0 errors at every corner); readout (signal 71.9 mV at ss_cold);
-       follower_step, started with the dummy at 0 V and at a stored one (4.0 ns, 4.8 mV at
+       its two reads (0 errors at every corner); readout (signal 68.8 mV at ss_cold);
+       follower_step, started with the dummy at 0 V and at a stored one (5.4 ns, 4.8 mV at
        ss_cold).
    * - 2
      - Fired by plain switches from VDD/3, the latch's I/gm, and with it the trim step, moved
        by a factor of about 2.5 between ss_cold and ff_hot.
      - serious
      - The latch fires through a header limited by vbp; full-strength switches close at done.
-     - trim_range at every corner (57.4 to 85.7 mV); trim, 20 seeds at 5 corners (open: 10.1
-       mV at sf_hot against 8 mV).
+     - trim_range at every corner (47.4 to 73.0 mV); trim, 20 seeds at 5 corners (worst 2.62 mV
+       at tt and 5.96 mV at ff_hot). The firing pair was later found to barely regenerate
+       before done, which is open (see the note on the firing pair).
    * - 3
      - The hold budget assumed the wrong stored level and capacitor, so 1 nA for 10 us at
        ff_hot would have drained a one below the precharge level.
@@ -45,33 +46,33 @@ run.
      - A pfet_01v8 input pair left the follower's tail in triode at 1.62 V and 0 C.
      - serious
      - pfet_01v8_lvt pair and tail, sized at ss_cold.
-     - follower_step prints the tail's headroom (about 0.28 V at ss_cold); follower_ac at every
-       corner (at least 74.6 degrees).
+     - follower_step prints the tail's headroom (293 mV at ss_cold, 339 mV at sf_hot);
+       follower_ac at every corner (at least 74.6 degrees).
    * - 5
      - The precharge and wordline interlock reduced to acc = clk, leaving non-overlap to a race.
      - moderate
      - pre waits for the driven wl, dwl and wen; acc waits for the driven pre; the interlock
        cells are instantiated and kept through synthesis.
      - column bench, which checks pre against wl, dwl and wen over the whole run (largest
-       overlap 0.03 V at tt).
+       overlap 0.11 V at ff_hot, against half the supply).
    * - 6
      - The dout latch's input loaded sa alone, a systematic offset of several trim steps.
      - moderate
      - Identical buffers on sa and sab; dout and the done detector read the buffered outputs.
-     - trim_range (offset at code 0 near zero without mismatch); trim (untrimmed sigma 12.6 mV
+     - trim_range (offset at code 0 near zero without mismatch); trim (untrimmed sigma 11.1 mV
        over 20 seeds at tt).
    * - 7
      - read_access had no edge to time after a write of the same data.
      - moderate
      - Each timed read follows an access that leaves dout opposite; a missing edge fails the
        run.
-     - readout (4.1 ns at ss_cold).
+     - readout (4.2 ns at ss_cold).
    * - 8
      - The run-time estimate left out the extracted-core runs.
      - moderate
      - Budget of 3,600 CPU s and 300 s for the longest run; one ngspice process per trim
        sample.
-     - CI time in the README.
+     - CI time in the README (2,493 CPU s; longest run about 172 s).
    * - R1
      - we, din, sel and tm were not held, so a controller on the same clock edge could start a
        write into the row being read.
@@ -87,15 +88,18 @@ run.
      - serious
      - Only the PMOS pair fires, through its limited header; the NMOS pair gets its footer at
        done.
-     - trim_range at tt: 72.2 mV with PMOS-only firing against 50.0 mV with both pairs fired
-       together (a variant simulated once by hand, not kept).
+     - trim_range at tt in the first cut: 72.2 mV with PMOS-only firing against 50.0 mV with
+       both pairs fired together (a variant simulated once by hand, not kept). The loss was
+       real but smaller than the case predicted.
    * - R3
      - A latch that fires in weak inversion cannot give both the 45 mV range and a fine step,
        and a large enough bank would push the bitline past 40 fF.
      - serious
-     - The firing pair is biased at an I/gm of about 160 mV; range 57.4 mV at ss_cold.
-     - trim_range; capacitance at code 0 and with the full bank (open: 62.3 fF at fs_cold
-       against 40 fF).
+     - The firing pair is current-limited but not in weak inversion; a cap_mim_m3_1 on each latch
+       node sets the step near 4.6 mV at tt, and half a unit switched in trim mode centres the
+       search.
+     - trim_range (47.4 mV at ss_cold); trim (met at every corner); capacitance at code 0 and
+       with the full bank (open: 58.2 fF at ss_cold against 40 fF).
    * - R4
      - The trim polarity was undefined, so the control logic and a later search could disagree
        and drive a die to the end of the range.

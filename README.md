@@ -42,7 +42,7 @@ synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
 | bitcell_column | bl: the active cell and 31 load cells; blb: a dummy cell on dwl and 31 loads; a switch on pre resets the dummy's storage node to vpre; estimated met2 wire RC on both lines |
 | precharge_source | three matched res_high_po segments give VDD/3; a five-transistor OTA with a pfet_01v8_lvt pair and tail follows it into a 280 fF reservoir |
 | write_driver | tri-state inverters drive bl and blb from the write data while wen is high |
-| sense_core | precharge and equalize switches, NMOS isolation gates, a latch whose PMOS pair fires through a header limited by vbp and whose full-strength header and footer close at done, two trim banks, identical output buffers |
+| sense_core | precharge and equalize switches, NMOS isolation gates, a latch whose PMOS pair fires through a header limited by vbp and whose full-strength header and footer close at done, a 1.7 um cap_mim_m3_1 on each latch node, two trim banks of binary-weighted lvt MOS capacitors with a half unit on each node for trim mode, identical output buffers |
 | iso_timer | current-starved delay and Schmitt trigger from acc, iso, sae and saeb, the done detector, and the bias leg that gives vbp |
 
 ## Pins
@@ -53,7 +53,7 @@ synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
 | we | in | Write enable. Sampled when clk rises by a latch that is transparent while clk is low, and held through the access half. |
 | din | in | Write data, sampled as we is. |
 | sel | in | Row select of the active row, sampled as we is. |
-| tm | in | Trim mode, sampled as we is: an access with no wordline, in which the latch decides on its own offset. |
+| tm | in | Trim mode, sampled as we is: an access with no wordline, in which the latch decides on its own offset. Half a trim unit is switched onto the node opposite the bank in use, so that a search ends on the code nearest to zero offset. |
 | trim[4:0] | in | Sign and magnitude of the trim code. trim[4] low puts trim[3:0] units on sa (the bl side), which raises the input offset; trim[4] high puts them on sab, which lowers it. Static, from fuses. |
 | dout | out | Data of the last access, read or write, taken when done rises and held until the next access. In trim mode a one means that the latch favours a one at zero input, so the code must rise. |
 | vdd, vss | supply | 1.62 to 1.98 V. |
@@ -68,7 +68,41 @@ specification (tt; ss_cold; ff_hot; sf_hot; fs_cold), and the offset rows use 20
 samples at each.
 
 <!-- results: made by doc/results.py from build/signoff/meabit/spec/values.csv -->
+| Row | Limit | Figure | Where | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| function_typical | at most 0 bits | 0 bits | tt | schematic | met | CI, 2026-12-20, signoff run |
+| function | at most 0 bits | 0 bits | all 5 runs | schematic | met | CI, 2026-12-20, signoff run |
+| read_access | at most 6 ns | 4.201 ns | ss_cold | schematic | met | CI, 2026-12-20, signoff run |
+| signal_one | at least 40 mV | 68.75 mV | ss_cold | schematic | met | CI, 2026-12-20, signoff run |
+| power | at most 0.4 mW | 0.1793 mW | tt | schematic | met | CI, 2026-12-20, signoff run |
+| hold_10us | at most 0 bits | 0 bits | ff_hot hold_us=10 | schematic | met | CI, 2026-12-20, signoff run |
+| offset_trimmed_typical | at most 3 mV | 2.616 mV | tt sample 15 | schematic | met | CI, 2026-12-20, signoff run |
+| offset_trimmed | at most 8 mV | 5.962 mV | ff_hot sample 18 | schematic | met | CI, 2026-12-20, signoff run |
+| offset_untrimmed_sigma | reported mV | 11.12 mV | tt, sigma of 20 samples | schematic | reported (stretch) | CI, 2026-12-20, signoff run |
+| trim_range | at least 45 mV | 47.43 mV | ss_cold | schematic | met | CI, 2026-12-20, signoff run |
+| cell_cap | at most 20 fF | 19.85 fF | tt | schematic | met | CI, 2026-12-20, signoff run |
+| bitline_cap | at most 40 fF | 58.22 fF | ss_cold | schematic | missed, pending | CI, 2026-12-20, signoff run |
+| follower_pm_lines | at least 55 deg | 80.42 deg | ff_hot | schematic | met | CI, 2026-12-20, signoff run |
+| follower_pm_open | at least 55 deg | 74.57 deg | ff_hot | schematic | met | CI, 2026-12-20, signoff run |
+| follower_settle | at most 8 ns | 5.432 ns | ss_cold | schematic | met | CI, 2026-12-20, signoff run |
+| follower_level | at most 20 mV | 4.847 mV | ss_cold | schematic | met | CI, 2026-12-20, signoff run |
+| model_signal | at most 15 % | none |  |  | not built, pending |  |
+| trim_logic_bench | at most 0 cases | none |  |  | not built, pending |  |
+| trim_logic_reset | at most 0 bits | none |  |  | not built, pending |  |
+| trim_setup_slow | at least 0 ns | none |  |  | not built, pending |  |
+| trim_setup_fast | at least 0 ns | none |  |  | not built, pending |  |
+| trim_hold_slow | at least 0 ns | none |  |  | not built, pending |  |
+| trim_hold_fast | at least 0 ns | none |  |  | not built, pending |  |
+| trim_route | at most 0 markers | none |  |  | not built, pending |  |
+| hold_50us | at most 0 bits | 0 bits | ff_hot hold_us=50 | schematic | met (stretch) | CI, 2026-12-20, signoff run |
+| function_100mhz | at most 0 bits | 0 bits | tt clock_mhz=100 | schematic | met (stretch) | CI, 2026-12-20, signoff run |
 <!-- end of results -->
+
+The bitline-signal measurement (`benches/bitline_signal.py`) is checked against
+deltaV = (Vs1 - Vbl)/(1 + Cbl/Cs), equation 2 of High Speed DRAMs for ASIC Memory Applications,
+on a read of a one at tt that is left to develop fully before iso falls, with Cs and Cbl taken
+as the capacitance bench takes them (`tests/test_charge_sharing.py`, schematic). It read
+116.8 mV against 117.9 mV from the equation, 1.0% apart, where the test allows 10%.
 
 Rows still open are listed, with their reasons, in `signoff/pending`, which CI prints. The
 design failures met on the way are described in `doc/failures/`, and the design review with
@@ -97,8 +131,7 @@ a tool is missing.
 CI time: see the line below, written from the run of `.ci/run` on a clean clone.
 
 <!-- ci time -->
-
-## Repository
+The last CI run, `.ci/run` on a clean clone on a machine of 8 cores, took 576 s of wall time and 2,493 CPU seconds (2,447 s user and 46 s system) for the build, the unit tests and the whole `signoff run`, under the budget of 3,600 CPU s. Its longest single simulation was the 50 us retention run, about 172 s of wall time with the other runs sharing the machine, under the 300 s budget.
 
 | Folder | Contents |
 |---|---|
