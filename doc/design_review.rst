@@ -72,7 +72,7 @@ run.
      - moderate
      - Budget of 3,600 CPU s and 300 s for the longest run; one ngspice process per trim
        sample.
-     - CI time in the README (2,493 CPU s; longest run about 172 s).
+     - CI time in the README (2,462 CPU s; longest run about 179 s).
    * - R1
      - we, din, sel and tm were not held, so a controller on the same clock edge could start a
        write into the row being read.

@@ -131,7 +131,7 @@ a tool is missing.
 CI time: see the line below, written from the run of `.ci/run` on a clean clone.
 
 <!-- ci time -->
-The last CI run, `.ci/run` on a clean clone on a machine of 8 cores, took 576 s of wall time and 2,493 CPU seconds (2,447 s user and 46 s system) for the build, the unit tests and the whole `signoff run`, under the budget of 3,600 CPU s. Its longest single simulation was the 50 us retention run, about 172 s of wall time with the other runs sharing the machine, under the 300 s budget.
+The last CI run, `.ci/run` on a clean clone on a machine of 8 cores, took 577 s of wall time and 2,462 CPU seconds (2,415 s user and 47 s system) for the build, the unit tests and the whole `signoff run`, under the budget of 3,600 CPU s. Its longest single simulation was the 50 us retention run, about 179 s of wall time with the other runs sharing the machine, under the 300 s budget.
 
 | Folder | Contents |
 |---|---|
