@@ -128,10 +128,10 @@ The tools are ngspice, Yosys with read_slang, the sky130A kit under `$PDK_ROOT`,
 with pytest and NumPy, and `signoff`. `.ci/run` installs the packages that it can and stops if
 a tool is missing.
 
-CI time: see the line below, written from the run of `.ci/run` on a clean clone.
+CI time, from a run of `.ci/run` on a clean clone:
 
 <!-- ci time -->
-The last CI run, `.ci/run` on a clean clone on a machine of 8 cores, took 577 s of wall time and 2,462 CPU seconds (2,415 s user and 47 s system) for the build, the unit tests and the whole `signoff run`, under the budget of 3,600 CPU s. Its longest single simulation was the 50 us retention run, about 179 s of wall time with the other runs sharing the machine, under the 300 s budget.
+A CI run of this design on 2026-12-20, `.ci/run` on a clean clone on a machine of 8 cores, took 577 s of wall time and 2,462 CPU seconds (2,415 s user and 47 s system) for the build, the unit tests and the whole `signoff run`, under the budget of 3,600 CPU s. Its longest single simulation was the 50 us retention run, about 179 s of wall time with the other runs sharing the machine, under the 300 s budget.
 
 | Folder | Contents |
 |---|---|
