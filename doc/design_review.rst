@@ -113,5 +113,6 @@ run.
      - moderate
      - residual_mv, level_error_mv and signal_error_pct are magnitudes; untrimmed_mv keeps its
        sign for its sigma.
-     - unit tests of the trim figures, with a residual of -12 mV; level_error_mv is an absolute
-       value in follower_step; the model is not built yet.
+     - unit tests of the trim figures, with a residual of -12 mV; a unit test that runs
+       follower_step at tt on a copy whose divider taps some 50 mV low (44.0 mV printed, against
+       20 mV); the model is not built yet.
