@@ -93,7 +93,7 @@ def drivers(timeline, hostile):
     return lines
 
 
-def deck(title, timeline, params, saves, body, hostile=True, step="200p"):
+def deck(title, timeline, params, saves, body, hostile=True, step="200p", largest=""):
     lines = [title, NOTE, ".include ../spice/column.spice", "",
              ".param vdd=1.8 clock_mhz=50" + params, ".param tp={1u/clock_mhz} t0=200n", "",
              "* macro supply, ramped from 0 V", "vsup vdd 0 pwl(0 0 100n {vdd})", "",
@@ -102,7 +102,7 @@ def deck(title, timeline, params, saves, body, hostile=True, step="200p"):
              "* timing read back from the circuit, so the control block sees the values in force",
              "vp_tp p_tp 0 {tp}", "vp_t0 p_t0 0 {t0}"] + ["vp_thold p_thold 0 {thold}"] * ("thold" in params) + [""]
     lines += drivers(timeline, hostile) + [""]
-    lines += [f".tran {step} {timeline.at(len(timeline.cycles))}", "",
+    lines += [f".tran {step} {timeline.at(len(timeline.cycles))}" + (f" 0 {largest}" if largest else ""), "",
               ".control", "save v(vdd) v(dout) v(p_tp) v(p_t0) " + "v(p_thold) " * ("thold" in params) + saves, "run", "",
               "let tp = v(p_tp)[0]", "let t0 = v(p_t0)[0]"] + ["let thold = v(p_thold)[0]"] * ("thold" in params) + [
               "meas tran vsupply find v(vdd) at=$&t0", "let vh = vsupply/2", ""]
@@ -181,8 +181,10 @@ def retention():
               Cycle(sel=1, expect=1), Cycle()]
     timeline = Timeline(cycles)
     body = read_checks(timeline) + ["let errors = data_errors", "print errors"]
+    # Steps of up to 10 ns through the hold, where only leakage moves: at ff_hot the cell's level at the
+    # end of a 10 us and a 50 us hold is within 0.6 mV of a run held to 1 ns steps, at a quarter of the time.
     return deck("* Meabit retention, a one held {hold_us} us with wl low and bl driven to 0 V", timeline,
-                " hold_us=10\n.param thold={hold_us*1u}", "", body, hostile=False, step="1n")
+                " hold_us=10\n.param thold={hold_us*1u}", "", body, hostile=False, step="1n", largest="10n")
 
 
 def main():

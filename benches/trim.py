@@ -11,8 +11,11 @@ FIXTURE = ROOT / "benches" / "latch_fixture.spice"
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 UNTRIMMED_WINDOW = 0.1
-RESIDUAL_WINDOW = 0.04
-BISECTIONS = 9
+RESIDUAL_WINDOW = 0.02
+# brackets of 0.78 mV for the untrimmed offset, whose sigma alone is reported, and of 0.16 mV for
+# the residual, which the rows judge; the residual window is over three times the largest residual seen
+UNTRIMMED_BISECTIONS = 7
+RESIDUAL_BISECTIONS = 8
 MAGNITUDE_BITS = (8, 4, 2, 1)
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
@@ -61,7 +64,7 @@ def decide(vdd):
     return "\n".join(lines) + "\n"
 
 
-def bisection(name, window, vdd):
+def bisection(name, window, vdd, bisections):
     """Offset in mV by bisection of dv at the present code; the window edges must decide.
 
     The steps sit 10 uV off the binary grid, so a symmetric latch never starts exactly balanced.
@@ -69,7 +72,7 @@ def bisection(name, window, vdd):
     return f"""let low = -{window}
 let high = {window}
 let steps = 0
-while steps < {BISECTIONS + 2}
+while steps < {bisections + 2}
   if steps = 0
     let input = low
   else
@@ -145,7 +148,7 @@ let negative_bank = 0
 alterparam vdd = {TRIM_VDD}
 reset
 option temp = {TRIM_TEMP}
-{bisection("untrimmed", UNTRIMMED_WINDOW, TRIM_VDD)}
+{bisection("untrimmed", UNTRIMMED_WINDOW, TRIM_VDD, UNTRIMMED_BISECTIONS)}
 * search: sign from the decision at zero input, then the magnitude bits, in trim mode
 let trim_mode = 1
 let input = 0
@@ -166,7 +169,7 @@ let trim_mode = 0
 alterparam vdd = {corner_vdd}
 reset
 option temp = {corner_temp}
-{bisection("residual", RESIDUAL_WINDOW, corner_vdd)}
+{bisection("residual", RESIDUAL_WINDOW, corner_vdd, RESIDUAL_BISECTIONS)}
 let trim_code = code
 let search_failed = failed
 print untrimmed residual trim_code search_failed

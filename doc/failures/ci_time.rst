@@ -1,0 +1,34 @@
+CI time over its budget
+=======================
+
+On a clean clone on 2026-12-20, ``.ci/run`` took 1,307 s of wall time and about 5,020 CPU s
+(4,955 s user), against a budget of 3,600 CPU s, and its longest run, the 50 us retention run
+at ff_hot, took about 455 s against 300 s. An earlier run of the same design had taken
+2,462 CPU s on another machine of 8 cores. The figures are the same in both runs; only the
+time differs.
+
+Three causes were found, each by timing one bench at one corner with ``signoff sim`` on this
+machine:
+
+- ngspice takes two threads for the kit's MOSFET models unless ``num_threads`` is set, and
+  the plain decks ran without it. Two column runs at tt took 400 CPU s; with one thread,
+  346 CPU s.
+- The retention deck's 1 ns time step held the simulator to 1 ns steps through the whole hold,
+  some 50,000 steps in the 50 us run (both retention runs: 547 CPU s).
+- The trim command bench ran 27 latch accesses a sample: nine bisections of a 200 mV window for
+  the untrimmed offset and nine of an 80 mV window for the residual, each with its two window
+  edges (20 samples at tt: 401 CPU s).
+
+Fixes: the configuration sets one thread for every ngspice run; the retention deck lets the
+step grow to 10 ns through the hold (both runs: 71 CPU s; the cell's level at the end of the
+hold moved by 0.6 mV at most); the trim bench brackets the untrimmed offset to 0.78 mV, whose
+sigma alone is reported, and the residual to 0.16 mV in a 40 mV window, 24 accesses a sample
+(20 samples at tt: 229 CPU s, every residual within 0.002 mV of the earlier run).
+
+Two cheaper settings were tried and not kept. Steps of up to 100 ps in the trim accesses moved
+residuals by up to 0.6 mV and changed one sample's code. Steps of up to 1 ns in the column bench
+saved no time and misread three bits at tt, among them the trim-mode access at +15, so the
+column keeps its 200 ps step. Why a coarse step misreads is not analysed yet; the column bench's
+inputs change 0.4 ns after each clock rise, where a coarse step is least accurate.
+
+All figures are from the schematic. The CI time after the fixes is in the README.
