@@ -32,8 +32,8 @@ run.
        by a factor of about 2.5 between ss_cold and ff_hot.
      - serious
      - The latch fires through a header limited by vbp; full-strength switches close at done.
-     - trim_range at every corner (47.4 to 73.0 mV); trim, 20 seeds at 5 corners (worst 2.62 mV
-       at tt and 5.96 mV at ff_hot). The firing pair was later found to barely regenerate
+     - trim_range at every corner (47.4 to 73.0 mV); trim, 20 seeds at 5 corners (worst 2.61 mV
+       at tt and 5.97 mV at ff_hot). The firing pair was later found to barely regenerate
        before done, which is open (see the note on the firing pair).
    * - 3
      - The hold budget assumed the wrong stored level and capacitor, so 1 nA for 10 us at
@@ -59,7 +59,7 @@ run.
      - The dout latch's input loaded sa alone, a systematic offset of several trim steps.
      - moderate
      - Identical buffers on sa and sab; dout and the done detector read the buffered outputs.
-     - trim_range (offset at code 0 near zero without mismatch); trim (untrimmed sigma 11.1 mV
+     - trim_range (offset at code 0 near zero without mismatch); trim (untrimmed sigma 11.3 mV
        over 20 seeds at tt).
    * - 7
      - read_access had no edge to time after a write of the same data.
@@ -72,7 +72,8 @@ run.
      - moderate
      - Budget of 3,600 CPU s and 300 s for the longest run; one ngspice process per trim
        sample.
-     - CI time in the README (2,462 CPU s; longest run about 179 s).
+     - CI time in the README (3,068 CPU s; longest run 173 s); the note on the CI time gives an
+       earlier overrun and its fixes.
    * - R1
      - we, din, sel and tm were not held, so a controller on the same clock edge could start a
        write into the row being read.

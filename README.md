@@ -76,9 +76,9 @@ samples at each.
 | signal_one | at least 40 mV | 68.75 mV | ss_cold | schematic | met | CI, 2026-12-20, signoff run |
 | power | at most 0.4 mW | 0.1793 mW | tt | schematic | met | CI, 2026-12-20, signoff run |
 | hold_10us | at most 0 bits | 0 bits | ff_hot hold_us=10 | schematic | met | CI, 2026-12-20, signoff run |
-| offset_trimmed_typical | at most 3 mV | 2.616 mV | tt sample 15 | schematic | met | CI, 2026-12-20, signoff run |
-| offset_trimmed | at most 8 mV | 5.962 mV | ff_hot sample 18 | schematic | met | CI, 2026-12-20, signoff run |
-| offset_untrimmed_sigma | reported mV | 11.12 mV | tt, sigma of 20 samples | schematic | reported (stretch) | CI, 2026-12-20, signoff run |
+| offset_trimmed_typical | at most 3 mV | 2.614 mV | tt sample 15 | schematic | met | CI, 2026-12-20, signoff run |
+| offset_trimmed | at most 8 mV | 5.966 mV | ff_hot sample 18 | schematic | met | CI, 2026-12-20, signoff run |
+| offset_untrimmed_sigma | reported mV | 11.25 mV | tt, sigma of 20 samples | schematic | reported (stretch) | CI, 2026-12-20, signoff run |
 | trim_range | at least 45 mV | 47.43 mV | ss_cold | schematic | met | CI, 2026-12-20, signoff run |
 | cell_cap | at most 20 fF | 19.85 fF | tt | schematic | met | CI, 2026-12-20, signoff run |
 | bitline_cap | at most 40 fF | 58.22 fF | ss_cold | schematic | missed, pending | CI, 2026-12-20, signoff run |
@@ -131,7 +131,7 @@ a tool is missing.
 CI time, from a run of `.ci/run` on a clean clone:
 
 <!-- ci time -->
-A CI run of this design on 2026-12-20, `.ci/run` on a clean clone on a machine of 8 cores, took 577 s of wall time and 2,462 CPU seconds (2,415 s user and 47 s system) for the build, the unit tests and the whole `signoff run`, under the budget of 3,600 CPU s. Its longest single simulation was the 50 us retention run, about 179 s of wall time with the other runs sharing the machine, under the 300 s budget.
+A CI run of this design on 2026-12-20, `.ci/run` on a clean clone on a machine of 8 cores, took 699 s of wall time and 3,068 CPU seconds (3,022 s user and 45 s system) for the build, the unit tests and the whole `signoff run`, under the budget of 3,600 CPU s. Its longest single simulation was the column run at tt under the planted fault hold_latch_phase, 173 s of wall time from the creation of its log to its last write, with the other runs sharing the machine, under the 300 s budget. An earlier run on the same machine took about 5,020 CPU s; the note on the CI time gives the causes and fixes.
 
 | Folder | Contents |
 |---|---|
