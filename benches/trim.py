@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+"""The trim command benches on the latch fixture: the production search and its residual offset
+(search, one mismatch sample a run), and the trim range without mismatch (range)."""
+
 import os
 import re
 import subprocess
@@ -17,11 +20,15 @@ RESIDUAL_WINDOW = 0.02
 UNTRIMMED_BISECTIONS = 7
 RESIDUAL_BISECTIONS = 8
 MAGNITUDE_BITS = (8, 4, 2, 1)
+# trim range: the offset at codes 0, +15 and -15, without mismatch, bracketed to 0.2 mV
+RANGE_WINDOW = 0.1
+RANGE_BISECTIONS = 10
+RANGE_CODES = (("offset_zero", 0), ("offset_plus", 15), ("offset_minus", -15))
 
-SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
-FIGURE = re.compile(r"^(?:[a-z]+\d*\.)?(untrimmed|residual|trim_code|search_failed)\s*=\s*(\S+)$", re.M)
+FIGURE = re.compile(r"^(?:[a-z]+\d*\.)?(\w+)\s*=\s*(\S+)$", re.M)
 ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
 NAMES = ("untrimmed", "residual", "trim_code", "search_failed")
+RANGE_NAMES = ("offset_zero", "range_mv", "search_failed")
 
 
 def fixture_lines():
@@ -109,20 +116,8 @@ def indent(text, spaces):
     return "\n".join(" " * spaces + line if line else line for line in text.splitlines())
 
 
-def control(corner_temp, corner_vdd):
-    sar = []
-    for bit in MAGNITUDE_BITS:
-        sar.append(f"""let code = sign*(magnitude + {bit})
-{decide(TRIM_VDD)}
-if decision*first > 0
-  let magnitude = magnitude + {bit}
-end
-""")
-
-    return f""".control
-save v(sao) v(sabo)
-
-* vectors made before the first analysis live in the const plot and outlast every run
+def declarations():
+    return """* vectors made before the first analysis live in the const plot and outlast every run
 let failed = 0
 let code = 0
 let input = 0
@@ -142,7 +137,23 @@ let decision = 0
 let margin = 0
 let trim_mode = 0
 let negative_bank = 0
+"""
 
+
+def control(corner_temp, corner_vdd):
+    sar = []
+    for bit in MAGNITUDE_BITS:
+        sar.append(f"""let code = sign*(magnitude + {bit})
+{decide(TRIM_VDD)}
+if decision*first > 0
+  let magnitude = magnitude + {bit}
+end
+""")
+
+    return f""".control
+save v(sao) v(sabo)
+
+{declarations()}
 * trim conditions
 * reset restores the header's .temp, so the temperature is set after it
 alterparam vdd = {TRIM_VDD}
@@ -177,6 +188,26 @@ print untrimmed residual trim_code search_failed
 """
 
 
+def range_control(vdd):
+    """Offset at codes 0, +15 and -15 at the corner, outside trim mode; the range is the lesser shift."""
+    searches = "".join(f"let code = {code}\n{bisection(name, RANGE_WINDOW, vdd, RANGE_BISECTIONS)}" for name, code in RANGE_CODES)
+    return f""".control
+save v(sao) v(sabo)
+
+{declarations()}
+let offset_zero = 0
+let offset_plus = 0
+let offset_minus = 0
+{searches}
+let shift_plus = abs(offset_plus - offset_zero)
+let shift_minus = abs(offset_minus - offset_zero)
+let range_mv = (shift_plus + shift_minus - abs(shift_plus - shift_minus))/2
+let search_failed = failed
+print offset_zero range_mv search_failed
+.endc
+"""
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -185,22 +216,22 @@ def main():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     work.mkdir(parents=True, exist_ok=True)
 
-    deck = [
-        "* Meabit trim search and residual offset, one mismatch sample",
-        f".include {header}",
-        f".include {netlist}",
-        *fixture_lines(),
-        control(corner_temp, corner_vdd),
-        ".end",
-    ]
+    bench = sys.argv[1] if len(sys.argv) > 1 else "search"
+    if bench == "search":
+        title, body, read = "trim search and residual offset, one mismatch sample", control(corner_temp, corner_vdd), figures
+    elif bench == "range":
+        title, body, read = "trim range at the corner", range_control(corner_vdd), range_figures
+    else:
+        print(f"trim: no bench named {bench}; use search or range", file=sys.stderr)
+        return 1
+    deck = [f"* Meabit {title}", f".include {header}", f".include {netlist}", *fixture_lines(), body, ".end"]
     (work / "trim.sp").write_text("\n".join(deck) + "\n")
-    if not (work / ".spiceinit").exists():
-        (work / ".spiceinit").write_text(SPICEINIT)
 
+    # the configuration's .spiceinit, one thread among them, reaches ngspice through signoff's environment
     run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=work, capture_output=True, text=True)
     (work / "trim.log").write_text(run.stdout + run.stderr)
     try:
-        result = figures(run.returncode, run.stdout + run.stderr)
+        result = read(run.returncode, run.stdout + run.stderr)
     except ValueError as error:
         print(f"trim: {error}, see {work / 'trim.log'}", file=sys.stderr)
         return 1
@@ -209,20 +240,29 @@ def main():
     return 0
 
 
-def figures(returncode, log):
-    """untrimmed_mv keeps its sign, for its sigma; residual_mv is a magnitude, since the limit bounds both signs."""
+def printed(returncode, log, names):
+    """The named figures of a run that exited cleanly, reported no error and whose searches all decided."""
     if returncode != 0:
         raise ValueError(f"ngspice exited with {returncode}")
     if ERROR.search(log):
         raise ValueError("ngspice reported an error")
-    found = {}
-    for name, value in FIGURE.findall(log):
-        found[name] = float(value)
-    if missing := [name for name in NAMES if name not in found]:
+    found = {name: float(value) for name, value in FIGURE.findall(log) if name in names}
+    if missing := [name for name in names if name not in found]:
         raise ValueError(f"ngspice printed no {', '.join(missing)}")
     if found["search_failed"] != 0:
         raise ValueError("a search did not decide as expected")
+    return found
+
+
+def figures(returncode, log):
+    """untrimmed_mv keeps its sign, for its sigma; residual_mv is a magnitude, since the limit bounds both signs."""
+    found = printed(returncode, log, NAMES)
     return {"untrimmed_mv": found["untrimmed"], "residual_mv": abs(found["residual"]), "trim_code": found["trim_code"]}
+
+
+def range_figures(returncode, log):
+    found = printed(returncode, log, RANGE_NAMES)
+    return {"offset_mv": found["offset_zero"], "range_mv": found["range_mv"]}
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import tempfile
@@ -7,7 +8,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "gmid"
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+MODELS = KIT / "sky130.lib.spice"
 
 DEVICES = {
     "nfet_01v8": (0.15, 0.5, 1.0),
@@ -77,13 +79,22 @@ def _deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def generate(corner):
-    with tempfile.TemporaryDirectory(prefix="gmid_") as folder:
+def simulate(deck, outputs=()):
+    """Runs deck on one thread in a folder of its own; returns ngspice's output and each wrdata file
+    named in outputs. A failed run or a missing file fails."""
+    with tempfile.TemporaryDirectory(prefix="sizing_") as folder:
         work = Path(folder)
         (work / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
-        (work / "sweep.sp").write_text(_deck(corner))
-        subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, check=True, capture_output=True)
-        data = np.loadtxt(work / "sweep.txt", skiprows=1)
+        (work / "deck.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
+        missing = [name for name in outputs if not (work / name).exists()]
+        if run.returncode != 0 or missing:
+            raise RuntimeError(f"ngspice failed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+        return run.stdout, [np.loadtxt(work / name, skiprows=1, ndmin=2) for name in outputs]
+
+
+def generate(corner):
+    _, (data,) = simulate(_deck(corner), ("sweep.txt",))
 
     # columns: vgs, then current, gm, gds, cgg for each device in deck order
     TABLES.mkdir(parents=True, exist_ok=True)

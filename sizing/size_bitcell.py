@@ -2,9 +2,7 @@
 
 import math
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -12,8 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sizing import gmid  # noqa: E402
 
-KIT = Path("/opt/pdk/sky130A/libs.tech/combined")
-MODELS = KIT / "sky130.lib.spice"
+KIT, MODELS = gmid.KIT, gmid.MODELS
 
 # cell targets
 CELL_CAP_MAX = 20e-15
@@ -66,18 +63,6 @@ def junction(width):
     return f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
 
 
-def simulate(deck, outputs):
-    with tempfile.TemporaryDirectory(prefix="size_bitcell_") as folder:
-        work = Path(folder)
-        (work / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
-        (work / "deck.sp").write_text(deck)
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
-        missing = [name for name in outputs if not (work / name).exists()]
-        if run.returncode != 0 or missing:
-            raise RuntimeError(f"ngspice failed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
-        return [np.loadtxt(work / name, skiprows=1, ndmin=2) for name in outputs]
-
-
 def off_current_sweep(side):
     """Transfer gate off current against storage node voltage, plus the drawn cell's capacitance."""
     process, temperature, _ = HOLD_CORNER
@@ -109,7 +94,7 @@ def off_current_sweep(side):
         ".endc",
         ".end",
     ]
-    sweep, cell = simulate("\n".join(lines) + "\n", ("sweep.txt", "cell.txt"))
+    _, (sweep, cell) = gmid.simulate("\n".join(lines) + "\n", ("sweep.txt", "cell.txt"))
     return sweep[:, 0], np.abs(sweep[:, 1:]), float(cell[0, 1])
 
 

@@ -47,10 +47,10 @@ def gm_id_at_density(table, density):
     return float(np.interp(density, table["id_per_um"], table["gm_id"]))
 
 
-def bias_current(resistor, diode_width, corner):
-    """Current of the bias leg, vdd through the diode and the resistor to vss."""
+def bias_current(resistor, diode_width, corner, diode_length=TAIL_LENGTH):
+    """Current of a bias leg, vdd through an lvt diode and a res_high_po of the given length to vss."""
     _, temp, vdd = gmid.CORNERS[corner]
-    table = gmid.load("pfet_01v8_lvt", TAIL_LENGTH, corner)
+    table = gmid.load("pfet_01v8_lvt", diode_length, corner)
     low, high = 0.0, vdd / resistance(RESISTOR_WIDTH, resistor, temp)
     for _ in range(60):
         current = (low + high) / 2

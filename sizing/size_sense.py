@@ -1,14 +1,13 @@
 import math
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sizing import gmid  # noqa: E402
+from sizing.size_follower import MIM_AREA, bias_current as leg_current  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -33,10 +32,7 @@ UNIT_LENGTHS = (0.27, 0.515, 1.0)
 HALF_LENGTH = 0.215
 NODE_PLATE = 1.7
 
-# res_high_po and cap_mim_m3_1, nominal, from the kit's model cards
-SHEET, HEAD, TC1, TNOM = 325.0, 345.8, 0.514e-3, 30.0
-RESISTOR_WIDTH = 0.69
-MIM_AREA = 2e-15
+# the delay node's plate side (um), and the lvt pair's threshold matching coefficient (V um)
 DELAY_MIM = 2.0
 PVT_AVT = 10.89e-3
 
@@ -46,32 +42,16 @@ SCHMITT_TRIP = 1.14
 DELAY_GATES = 5e-15
 LOGIC_DELAY = 0.2e-9
 
-# the latch's offset shift follows x ln(1 + dc/c0), with x as the trim_range fixture shows it
+# the latch's offset shift follows x ln(1 + dc/c0), with x as the trim_range bench shows it
 # at tt: 4.64 mV for the smallest unit on the drawn node of 19.9 fF (ac).
 # The nodes rise with the tail before the pair regenerates, so x follows that rise more than
 # i/gm, and a quarter of the header current took only 12% off the step.
 SHIFT = 0.235
 
 
-def resistance(width, length, temp=27.0):
-    body = SHEET * (length + 0.247) / (width - 0.001)
-    return body * (1 + TC1 * (temp - TNOM)) + HEAD / (width - 0.001 + 0.1558)
-
-
 def bias_current(corner):
     """Current of the bias leg: vdd through the lvt diode and the resistor to vss."""
-    _, temp, vdd = gmid.CORNERS[corner]
-    table = gmid.load("pfet_01v8_lvt", DIODE_LENGTH, corner)
-    resistor = resistance(RESISTOR_WIDTH, BIAS_RESISTOR, temp)
-    low, high = 0.0, vdd / resistor
-    for _ in range(60):
-        current = (low + high) / 2
-        vsg = float(np.interp(current / DIODE_WIDTH, table["id_per_um"], table["vgs"]))
-        if current * resistor + vsg > vdd:
-            high = current
-        else:
-            low = current
-    return current
+    return leg_current(BIAS_RESISTOR, DIODE_WIDTH, corner, DIODE_LENGTH)
 
 
 def capacitances():
@@ -117,13 +97,8 @@ print imag(-i(vsa))/(2*pi*1e8) {probes}
 .endc
 .end
 """
-    with tempfile.TemporaryDirectory(prefix="size_sense_") as folder:
-        work = Path(folder)
-        (work / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
-        (work / "capacitance.sp").write_text(deck)
-        run = subprocess.run(["ngspice", "-b", "capacitance.sp"], cwd=work, check=True,
-                             capture_output=True, text=True)
-    values = [float(v) for v in re.findall(r"^imag\S*\s*=\s*(\S+)", run.stdout, re.M)]
+    stdout, _ = gmid.simulate(deck)
+    values = [float(v) for v in re.findall(r"^imag\S*\s*=\s*(\S+)", stdout, re.M)]
     if len(values) != 2 * (1 + len(lengths)):
         raise RuntimeError("capacitance deck printed no figures")
     off, on = values[:1 + len(lengths)], values[1 + len(lengths):]

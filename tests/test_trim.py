@@ -38,3 +38,24 @@ def test_failed_search_fails():
 def test_nonzero_exit_fails():
     with pytest.raises(ValueError):
         trim.figures(1, LOG.format(residual="1"))
+
+
+RANGE_LOG = """const.offset_zero = 3.100000e-01
+range_mv = {range}
+search_failed = {failed}
+"""
+
+
+def test_range_figures_read():
+    figures = trim.range_figures(0, RANGE_LOG.format(range="4.743000e+01", failed="0"))
+    assert figures == {"offset_mv": pytest.approx(0.31), "range_mv": pytest.approx(47.43)}
+
+
+def test_range_missing_figure_fails():
+    with pytest.raises(ValueError):
+        trim.range_figures(0, RANGE_LOG.format(range="4.7e+01", failed="0").replace("range_mv", "range"))
+
+
+def test_range_failed_search_fails():
+    with pytest.raises(ValueError):
+        trim.range_figures(0, RANGE_LOG.format(range="4.7e+01", failed="1"))

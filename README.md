@@ -137,7 +137,7 @@ A CI run of this design on 2026-12-20, `.ci/run` on a clean clone on a machine o
 |---|---|
 | spice/ | one block a file, and the top level |
 | rtl/ | the control logic and the script that writes its netlist |
-| benches/ | plain ngspice decks, the deck generator, the trim command bench and the bitline-signal measurement |
+| benches/ | plain ngspice decks, the deck generator, the trim command benches (search and range, on one latch fixture) and the bitline-signal measurement |
 | sizing/ | the gm/ID tables and the sizing scripts of each block |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | tests/ | unit tests, their cases and the planted faults |
