@@ -4,6 +4,7 @@
 
 import os
 import re
+from functools import partial
 import subprocess
 import sys
 from pathlib import Path
@@ -27,7 +28,9 @@ RANGE_CODES = (("offset_zero", 0), ("offset_plus", 15), ("offset_minus", -15))
 
 FIGURE = re.compile(r"^(?:[a-z]+\d*\.)?(\w+)\s*=\s*(\S+)$", re.M)
 ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
-NAMES = ("untrimmed", "residual", "trim_code", "search_failed")
+# the untrimmed offset is measured on the typical process alone, where its sigma is reported
+UNTRIMMED_PROCESS = "tt"
+NAMES = ("residual", "trim_code", "search_failed")
 RANGE_NAMES = ("offset_zero", "range_mv", "search_failed")
 
 
@@ -140,7 +143,7 @@ let negative_bank = 0
 """
 
 
-def control(corner_temp, corner_vdd):
+def control(corner_temp, corner_vdd, untrimmed):
     sar = []
     for bit in MAGNITUDE_BITS:
         sar.append(f"""let code = sign*(magnitude + {bit})
@@ -159,7 +162,7 @@ save v(sao) v(sabo)
 alterparam vdd = {TRIM_VDD}
 reset
 option temp = {TRIM_TEMP}
-{bisection("untrimmed", UNTRIMMED_WINDOW, TRIM_VDD, UNTRIMMED_BISECTIONS)}
+{bisection("untrimmed", UNTRIMMED_WINDOW, TRIM_VDD, UNTRIMMED_BISECTIONS) if untrimmed else ""}
 * search: sign from the decision at zero input, then the magnitude bits, in trim mode
 let trim_mode = 1
 let input = 0
@@ -183,7 +186,7 @@ option temp = {corner_temp}
 {bisection("residual", RESIDUAL_WINDOW, corner_vdd, RESIDUAL_BISECTIONS)}
 let trim_code = code
 let search_failed = failed
-print untrimmed residual trim_code search_failed
+print {"untrimmed " if untrimmed else ""}residual trim_code search_failed
 .endc
 """
 
@@ -217,8 +220,9 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     bench = sys.argv[1] if len(sys.argv) > 1 else "search"
+    untrimmed = os.environ["SIGNOFF_PROCESS"] == UNTRIMMED_PROCESS
     if bench == "search":
-        title, body, read = "trim search and residual offset, one mismatch sample", control(corner_temp, corner_vdd), figures
+        title, body, read = "trim search and residual offset, one mismatch sample", control(corner_temp, corner_vdd, untrimmed), partial(figures, untrimmed=untrimmed)
     elif bench == "range":
         title, body, read = "trim range at the corner", range_control(corner_vdd), range_figures
     else:
@@ -254,10 +258,11 @@ def printed(returncode, log, names):
     return found
 
 
-def figures(returncode, log):
+def figures(returncode, log, untrimmed=True):
     """untrimmed_mv keeps its sign, for its sigma; residual_mv is a magnitude, since the limit bounds both signs."""
-    found = printed(returncode, log, NAMES)
-    return {"untrimmed_mv": found["untrimmed"], "residual_mv": abs(found["residual"]), "trim_code": found["trim_code"]}
+    found = printed(returncode, log, ("untrimmed",) * untrimmed + NAMES)
+    result = {"untrimmed_mv": found["untrimmed"]} if untrimmed else {}
+    return result | {"residual_mv": abs(found["residual"]), "trim_code": found["trim_code"]}
 
 
 def range_figures(returncode, log):

@@ -59,3 +59,14 @@ def test_range_missing_figure_fails():
 def test_range_failed_search_fails():
     with pytest.raises(ValueError):
         trim.range_figures(0, RANGE_LOG.format(range="4.7e+01", failed="1"))
+
+
+def test_untrimmed_left_out_off_the_typical_process():
+    log = LOG.format(residual="-2.500000e+00").replace("const.untrimmed = -2.084300e+01\n", "")
+    figures = trim.figures(0, log, untrimmed=False)
+    assert figures == {"residual_mv": pytest.approx(2.5), "trim_code": 3.0}
+
+
+def test_untrimmed_missing_where_measured_fails():
+    with pytest.raises(ValueError):
+        trim.figures(0, LOG.format(residual="1").replace("const.untrimmed = -2.084300e+01\n", ""))

@@ -31,4 +31,11 @@ saved no time and misread three bits at tt, among them the trim-mode access at +
 column keeps its 200 ps step. Why a coarse step misreads is not analysed yet; the column bench's
 inputs change 0.4 ns after each clock rise, where a coarse step is least accurate.
 
+A second clean-clone run of the same code, beside the project so that the lock was compared,
+took 3,973 CPU s against 3,068 s for the first: this machine's speed moves by some 30% from
+run to run, and a column run at tt took 215 s in one and 173 s in the other. For more margin the
+trim bench now measures the untrimmed offset only on the typical process, the one corner where
+its sigma is reported, which takes nine of the 24 accesses off each sample at the other four
+corners.
+
 All figures are from the schematic. The CI time after the fixes is in the README.
