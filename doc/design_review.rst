@@ -72,8 +72,8 @@ run.
      - moderate
      - Budget of 3,600 CPU s and 300 s for the longest run; one ngspice process per trim
        sample.
-     - CI time in the README (3,068 CPU s; longest run 173 s); the note on the CI time gives an
-       earlier overrun and its fixes.
+     - CI time in the README (2,597 CPU s; longest run 164 s); the note on the CI time gives
+       earlier overruns and their fixes.
    * - R1
      - we, din, sel and tm were not held, so a controller on the same clock edge could start a
        write into the row being read.

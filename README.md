@@ -131,7 +131,7 @@ a tool is missing.
 CI time, from a run of `.ci/run` on a clean clone:
 
 <!-- ci time -->
-A CI run of this design on 2026-12-20, `.ci/run` on a clean clone on a machine of 8 cores, took 699 s of wall time and 3,068 CPU seconds (3,022 s user and 45 s system) for the build, the unit tests and the whole `signoff run`, under the budget of 3,600 CPU s. Its longest single simulation was the column run at tt under the planted fault hold_latch_phase, 173 s of wall time from the creation of its log to its last write, with the other runs sharing the machine, under the 300 s budget. An earlier run on the same machine took about 5,020 CPU s; the note on the CI time gives the causes and fixes.
+A CI run of this design on 2026-12-20, `.ci/run` on a clean clone beside the project (so that the lock was compared) on a machine of 8 cores, took 598 s of wall time and 2,597 CPU seconds (2,555 s user and 42 s system) for the build, the unit tests and the whole `signoff run`, under the budget of 3,600 CPU s. Its longest single simulation was a column run, 164 s of wall time from the creation of its log to its last write, with the other runs sharing the machine, under the 300 s budget. This machine's speed moves by some 30% from run to run; the note on the CI time gives the earlier runs, one of them over the budget, and the fixes.
 
 | Folder | Contents |
 |---|---|
