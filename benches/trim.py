@@ -32,6 +32,10 @@ ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
 UNTRIMMED_PROCESS = "tt"
 NAMES = ("residual", "trim_code", "search_failed")
 RANGE_NAMES = ("offset_zero", "range_mv", "search_failed")
+# decision: one access each way at code 0, and the separation of sa and sab as done rises
+DECISION_INPUT = 5e-3
+DECISION_NAMES = ("separation_plus", "separation_minus", "search_failed")
+FAILED_MEASURE = re.compile(r"(?m)^\s*meas\b.*failed")
 
 
 def fixture_lines():
@@ -211,6 +215,34 @@ print offset_zero range_mv search_failed
 """
 
 
+def decision_control(vdd):
+    """Separation at done, in the direction of the input, for a small input of each sign."""
+    accesses = []
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        accesses.append(f"""let input = {sign * DECISION_INPUT}
+{decide(vdd)}
+if margin < 0
+  let failed = failed + 1
+  echo decision: the access at $&input v did not resolve
+end
+meas tran done_at when v(done)={vdd / 2:.6g} rise=1
+meas tran sa_at find v(xsense.sa) at=done_at
+meas tran sab_at find v(xsense.sab) at=done_at
+let separation_{name} = {sign}*(sa_at - sab_at)*1000
+""")
+    return f""".control
+save v(sao) v(sabo) v(done) v(xsense.sa) v(xsense.sab)
+
+{declarations()}
+let separation_plus = 0
+let separation_minus = 0
+{"".join(accesses)}
+let search_failed = failed
+print separation_plus separation_minus search_failed
+.endc
+"""
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -225,8 +257,10 @@ def main():
         title, body, read = "trim search and residual offset, one mismatch sample", control(corner_temp, corner_vdd, untrimmed), partial(figures, untrimmed=untrimmed)
     elif bench == "range":
         title, body, read = "trim range at the corner", range_control(corner_vdd), range_figures
+    elif bench == "decision":
+        title, body, read = "separation of the latch nodes at done", decision_control(corner_vdd), decision_figures
     else:
-        print(f"trim: no bench named {bench}; use search or range", file=sys.stderr)
+        print(f"trim: no bench named {bench}; use search, range or decision", file=sys.stderr)
         return 1
     deck = [f"* Meabit {title}", f".include {header}", f".include {netlist}", *fixture_lines(), body, ".end"]
     (work / "trim.sp").write_text("\n".join(deck) + "\n")
@@ -263,6 +297,15 @@ def figures(returncode, log, untrimmed=True):
     found = printed(returncode, log, ("untrimmed",) * untrimmed + NAMES)
     result = {"untrimmed_mv": found["untrimmed"]} if untrimmed else {}
     return result | {"residual_mv": abs(found["residual"]), "trim_code": found["trim_code"]}
+
+
+def decision_figures(returncode, log):
+    """separation_mv is the lesser of the two, so a latch that decides against its input gives a negative figure."""
+    if FAILED_MEASURE.search(log):
+        raise ValueError("done did not rise in an access")
+    found = printed(returncode, log, DECISION_NAMES)
+    separation = min(found["separation_plus"], found["separation_minus"])
+    return {"separation_mv": separation, "gain": separation / (DECISION_INPUT * 1000)}
 
 
 def range_figures(returncode, log):

@@ -27,7 +27,7 @@ LEAKAGE_GOAL = 0.06e-9
 # write driver targets
 LINE_CAP = 35e-15
 SWING_FRACTION = 0.8
-SWING_TIME = 0.3e-9
+SWING_TIME = 1.0e-9
 ENABLE_TIME = 50e-12
 DRIVER_CORNER = "ss_cold"
 DRIVER_LENGTH = 0.15
@@ -156,9 +156,9 @@ def size_driver():
     widths = {}
     for device in ("nfet_01v8", "pfet_01v8"):
         width, table = stack_width(device, current)
-        widths[device] = round_up(width)
+        widths[device] = max(round_up(width), MIN_WIDTH)
         print(f"  {device}: {table['id_per_um'][-1] * 1e6:.0f} uA/um at full drive, "
-              f"w = {width:.2f} um, drawn {widths[device]:.1f} um")
+              f"w = {width:.2f} um, drawn {widths[device]:.2f} um (at least the kit minimum)")
 
     pfet = gmid.load("pfet_01v8", DRIVER_LENGTH, DRIVER_CORNER)
     nfet = gmid.load("nfet_01v8", DRIVER_LENGTH, DRIVER_CORNER)

@@ -1,27 +1,28 @@
 .subckt bitcell_column bl blb wl dwl pre vpre vss
 
 * bitline wire estimate, the same on both lines
-* 136 um of 0.14 um met2 in four segments: 32 rows at a 4.0 um pitch (3 um mim plate and
-* 0.84 um capm spacing) and 8 um to the sense core. 0.125 ohm/sq gives 0.89 ohm/um, and the
-* kit's magic extraction rules give about 0.13 fF/um, mostly area and fringe to the grounded
-* met3 bottom plates above (86 aF/um2, 44 aF/um per edge) and fringe to substrate between them.
-rbl1 bl bl_1 30
-cbl1 bl_1 vss 4.4f
-rbl2 bl_1 bl_2 30
-cbl2 bl_2 vss 4.4f
-rbl3 bl_2 bl_3 30
-cbl3 bl_3 vss 4.4f
-rbl4 bl_3 bl_4 30
-cbl4 bl_4 vss 4.4f
+* 72 um of 0.14 um met2 in four segments: 32 rows, 16 on each side of the line, at a 4.0 um
+* pitch (3 um mim plate and 0.84 um capm spacing), and 8 um to the sense core. 0.125 ohm/sq
+* gives 0.89 ohm/um, and the kit's magic extraction rules give about 0.13 fF/um, mostly area and
+* fringe to the grounded met3 bottom plates above (86 aF/um2, 44 aF/um per edge) and fringe to
+* substrate between them.
+rbl1 bl bl_1 16
+cbl1 bl_1 vss 2.34f
+rbl2 bl_1 bl_2 16
+cbl2 bl_2 vss 2.34f
+rbl3 bl_2 bl_3 16
+cbl3 bl_3 vss 2.34f
+rbl4 bl_3 bl_4 16
+cbl4 bl_4 vss 2.34f
 
-rblb1 blb blb_1 30
-cblb1 blb_1 vss 4.4f
-rblb2 blb_1 blb_2 30
-cblb2 blb_2 vss 4.4f
-rblb3 blb_2 blb_3 30
-cblb3 blb_3 vss 4.4f
-rblb4 blb_3 blb_4 30
-cblb4 blb_4 vss 4.4f
+rblb1 blb blb_1 16
+cblb1 blb_1 vss 2.34f
+rblb2 blb_1 blb_2 16
+cblb2 blb_2 vss 2.34f
+rblb3 blb_2 blb_3 16
+cblb3 blb_3 vss 2.34f
+rblb4 blb_3 blb_4 16
+cblb4 blb_4 vss 2.34f
 
 * active cell, far end of bl
 * 1 um length: 4.8 pA off at ff_hot and 1.26 V, far under 0.3 nA

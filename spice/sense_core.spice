@@ -14,19 +14,20 @@ xequalize bl pre blb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xiso_sa bl iso sa vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xiso_sab blb iso sab vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* firing pair
+* firing pair, the preamplifier
 * lvt in its own well at tail_p: 1.62 v leaves no room for a standard or body-raised pmos
 * above a vdd/3 node and a header
-* 3 um x 0.5 um: 12.6 mv sigma of vt difference
-xpair_sa sa sab tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpair_sab sab sa tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 4 um x 0.35 um, the shortest lvt length: about the area of 3 um x 0.5 um (13 mv sigma of
+* vt difference) with more gain before done, 7 at tt and at least 4.7 at every corner
+xpair_sa sa sab tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_sab sab sa tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* restoring pair, no path to vss until done
-* the nodes reach the buffers' threshold before the firing pair has regenerated much, so done
-* closes the footer on a few mv and this pair's mismatch still counts: 1.68 um x 0.3 um, four
-* times the area of 0.84 um x 0.15 um, took the untrimmed sigma from 12.9 to 11.1 mv at tt
-xpull_sa sa sab tail_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* restoring pair, the latch, no path to vss until done
+* it decides at done on the preamplified difference, so its offset reaches the input divided
+* by that gain. 0.3 um length: 14 mv sigma against 27 mv at the minimum, 2.2 mv at the input
+* at tt, for about 1 ff more on each node
+xpull_sa sa sab tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bias-limited header
 * 4x the bias diode in iso_timer, 32 ua at tt. the nodes rise together with the tail before
@@ -70,11 +71,11 @@ xhalf_sab_long sab trimhalfn sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.215 
 xhalf_sab_short sab trimhalfp sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 * node capacitors
-* the shift of a unit falls as the node grows. 1.7 um plates set the first step near 4.6 mv
-* at tt, so the half-step search leaves about 2.3 mv there at most, and still keep 47 mv of
-* range at ss_cold
-xnode_sa sa vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xnode_sab sab vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+* the shift of a unit falls as the node grows. 1.6 um plates set the first step near 5 mv at
+* tt, so the half-step search leaves about 2.5 mv there at most, and keep about 51 mv of range
+* at ss_cold, some 13 % above the limit for the drawn node's wire
+xnode_sa sa vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xnode_sab sab vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * output buffers
 * long weak nmos: threshold near 0.85 v at tt, well above vdd/3, and little current while
