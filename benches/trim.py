@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""The trim command benches on the latch fixture: the production search and its residual offset
-(search, one mismatch sample a run), and the trim range without mismatch (range)."""
+"""The trim command benches: the production search and its residual offset (search, one mismatch
+sample a run) and the trim range without mismatch (range) on the latch fixture, and the trim range
+of the sense core alone (core) on the core fixture."""
 
 import os
 import re
@@ -11,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "latch_fixture.spice"
+CORE_FIXTURE = ROOT / "benches" / "core_fixture.spice"
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
@@ -25,6 +27,10 @@ MAGNITUDE_BITS = (8, 4, 2, 1)
 RANGE_WINDOW = 0.1
 RANGE_BISECTIONS = 10
 RANGE_CODES = (("offset_zero", 0), ("offset_plus", 15), ("offset_minus", -15))
+# the core alone gets twice the window at the same 0.2 mV bracket, so that a larger step from a
+# smaller latch node still decides at the window edges
+CORE_WINDOW = 0.2
+CORE_BISECTIONS = 11
 
 FIGURE = re.compile(r"^(?:[a-z]+\d*\.)?(\w+)\s*=\s*(\S+)$", re.M)
 ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
@@ -34,9 +40,9 @@ NAMES = ("residual", "trim_code", "search_failed")
 RANGE_NAMES = ("offset_zero", "range_mv", "search_failed")
 
 
-def fixture_lines():
+def fixture_lines(fixture=FIXTURE):
     """The fixture without its own .include lines: the cells come from the netlist file."""
-    lines = FIXTURE.read_text().splitlines()
+    lines = fixture.read_text().splitlines()
     return [line for line in lines if not line.lower().startswith(".include")]
 
 
@@ -191,9 +197,9 @@ print {"untrimmed " if untrimmed else ""}residual trim_code search_failed
 """
 
 
-def range_control(vdd):
+def range_control(vdd, window=RANGE_WINDOW, bisections=RANGE_BISECTIONS):
     """Offset at codes 0, +15 and -15 at the corner, outside trim mode; the range is the lesser shift."""
-    searches = "".join(f"let code = {code}\n{bisection(name, RANGE_WINDOW, vdd, RANGE_BISECTIONS)}" for name, code in RANGE_CODES)
+    searches = "".join(f"let code = {code}\n{bisection(name, window, vdd, bisections)}" for name, code in RANGE_CODES)
     return f""".control
 save v(sao) v(sabo)
 
@@ -221,14 +227,18 @@ def main():
 
     bench = sys.argv[1] if len(sys.argv) > 1 else "search"
     untrimmed = os.environ["SIGNOFF_PROCESS"] == UNTRIMMED_PROCESS
+    fixture = FIXTURE
     if bench == "search":
         title, body, read = "trim search and residual offset, one mismatch sample", control(corner_temp, corner_vdd, untrimmed), partial(figures, untrimmed=untrimmed)
     elif bench == "range":
         title, body, read = "trim range at the corner", range_control(corner_vdd), range_figures
+    elif bench == "core":
+        title, body, read = "trim range of the sense core alone at the corner", range_control(corner_vdd, CORE_WINDOW, CORE_BISECTIONS), core_figures
+        fixture = CORE_FIXTURE
     else:
-        print(f"trim: no bench named {bench}; use search or range", file=sys.stderr)
+        print(f"trim: no bench named {bench}; use search, range or core", file=sys.stderr)
         return 1
-    deck = [f"* Meabit {title}", f".include {header}", f".include {netlist}", *fixture_lines(), body, ".end"]
+    deck = [f"* Meabit {title}", f".include {header}", f".include {netlist}", *fixture_lines(fixture), body, ".end"]
     (work / "trim.sp").write_text("\n".join(deck) + "\n")
 
     # the configuration's .spiceinit, one thread among them, reaches ngspice through signoff's environment
@@ -268,6 +278,12 @@ def figures(returncode, log, untrimmed=True):
 def range_figures(returncode, log):
     found = printed(returncode, log, RANGE_NAMES)
     return {"offset_mv": found["offset_zero"], "range_mv": found["range_mv"]}
+
+
+def core_figures(returncode, log):
+    """offset_abs_mv is the magnitude of the offset at code 0, since its row bounds both signs."""
+    found = range_figures(returncode, log)
+    return {"range_mv": found["range_mv"], "offset_mv": found["offset_mv"], "offset_abs_mv": abs(found["offset_mv"])}
 
 
 if __name__ == "__main__":
