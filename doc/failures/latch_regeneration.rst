@@ -2,21 +2,74 @@ Firing pair that barely regenerates
 ===================================
 
 The latch was meant to resolve on its PMOS pair, fired through the header limited by vbp, with
-the NMOS pair joining at done. In the waveform at tt the PMOS phase barely regenerates. Both
-nodes climb together from 0.6 V to about 1.14 V with the pair's common source, while their
-difference only grows from 2 to 4 mV. done then rises because both buffers see their nodes
-cross threshold, not because the nodes have separated, and the restoring NMOS pair makes the
-decision when its footer closes.
+the NMOS pair joining at done. In a transient of the trim fixture at tt (one access, 5 mV input,
+code 0), sa and sab rose together from 0.60 to 1.08 V while their difference grew only from 5 to
+16 mV. done rose because both buffered nodes crossed their threshold, and the restoring NMOS
+pair took the decision when its footer closed. A design whose decision came from a phase that
+was not sized to take it.
 
-Two things follow. The restoring pair's mismatch reaches the offset, so it was made four times
-larger (1.68/0.3 um), which took the untrimmed sigma at tt from 12.9 to 11.1 mV. And a trim
-unit moves the offset by about 0.23 V times its share of the node capacitance, a figure that
-follows the common-mode rise and hardly the header current. The column reads and writes at
-every corner and the trim rows are met, but the latch does not work as the design intends.
+Cause
+-----
 
-This is open. A later attempt should make the first phase regenerate (for example a firing
-pair with more gain at the VDD/3 common mode, or a done detector that waits for a difference)
-and then revisit the trim step and the node capacitors.
+The capacitive trim works only while the nodes' common mode moves, because a unit on one node
+makes that node lag by (dC/C) times the movement. A firing pair fast enough to regenerate before
+the nodes rise (deep weak inversion) leaves the shift of a full bank near n kT/q, far under
+45 mV. The pair therefore runs at a moderate I/gm, and the nodes rise by some 0.5 V before it
+has regenerated much. In the first 0.3 ns after the header opens the pair has almost no gain
+and the nodes are lifted by coupling from tail_p. The gain from input to the separation at done
+was 3.6 at tt, 5.0 at ss_cold and 3.0 at ff_hot.
 
-Seen in a transient of the trim bench's fixture at tt, schematic, during the second sense-core
-attempt; that deck was not kept.
+Fix
+---
+
+The two phases are now a deliberate preamplifier and latch. The firing pair integrates the
+input (and the trim bank's imbalance) while the common mode rises to the output buffers'
+threshold, which raises done. The restoring pair, with the full-strength header and footer,
+then latches the preamplified difference. Its offset reaches the input divided by the
+preamplifier's gain, and that share is budgeted.
+
+The firing pair is 4/0.35 um instead of 3/0.5 um, about the same area and matching, with about
+1.7 times the gain. The decision bench (``trim.py decision``) prints the separation of sa and
+sab as done rises for 5 mV of either sign at code 0, and the project's row decision_separation
+requires at least 15 mV at every corner, a gain of 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Corner
+     - Separation at done
+     - Gain
+   * - tt
+     - 29.1 mV
+     - 5.8
+   * - ss_cold
+     - 41.6 mV
+     - 8.3
+   * - ff_hot
+     - 19.2 mV
+     - 3.8
+   * - sf_hot
+     - 19.5 mV
+     - 3.9
+   * - fs_cold
+     - 32.9 mV
+     - 6.6
+
+``python3 sizing/offset_budget.py`` gives the matching of each pair at its working current over
+40 pairs at tt. The firing pair gives 9.8 mV sigma. The restoring pair (0.84/0.3 um) gives
+14.3 mV, which reaches the input as 3.7 mV through the least gain of 3.9. The two pairs together
+give 10.5 mV. The gain of 3 that the row requires keeps the restoring pair's share at most half
+the firing pair's. The untrimmed sigma measured by the trim bench at tt is 13.8 mV over 20
+samples. The part that is not in the two pairs (about 8.7 mV in quadrature) was not traced to a
+device.
+
+The trim rows were measured again with the new core (20 samples each). The worst trimmed
+residual is 2.16 mV at tt and 7.54 mV at ff_hot, with codes from -6 to +6. The range is 52.3 mV
+at ss_cold and the first step 5.1 mV at tt. The ff_hot margin is thin, because the step at ff_hot
+is 1.31 times that at tt, and a die with a large code keeps that ratio times its code.
+
+Figures are from the schematic. The old ones come from a transient of the trim fixture and from
+development decks with the range bisection and a separation measure at done (not kept). The new
+ones come from ``signoff sim signoff/meabit.toml decision``, ``trim`` and ``trim_range`` at each
+corner, and from the sizing scripts named above, all on 2026-12-20.
