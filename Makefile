@@ -3,9 +3,10 @@ PDK_ROOT ?= /opt/pdk
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/meabit.toml
 
-.PHONY: all ctrl gmid sizing decks column test unit signoff clean
+.PHONY: all ctrl gmid sizing decks column layout layout-png test unit signoff clean
 
 all: column
 
@@ -38,6 +39,15 @@ decks:
 # the whole column at the typical corner
 column: ctrl gmid
 	signoff sim $(CONFIG) column --corner tt
+
+# the drawn sense core; the GDS stays in build/
+layout: build/layout/sense_core.gds
+
+build/layout/sense_core.gds: layout/sense_core.py
+	$(PYTHON) layout/sense_core.py $@
+
+layout-png: build/layout/sense_core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< doc/sense_core_layout.png
 
 unit: ctrl
 	$(PYTHON) -m pytest -q tests

@@ -89,14 +89,4 @@ xbuffer_sab_n sab_n sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 a
 xdrive_sab_p sabo sab_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive_sab_n sabo sab_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-* latch nodes: 15 um of met1 across pair, banks and buffer at 0.1 ff/um
-c_wire_sa sa vss 1.5f
-c_wire_sab sab vss 1.5f
-* tails: 10 um of met1 along each pair
-c_wire_tail_p tail_p vss 1f
-c_wire_tail_n tail_n vss 1f
-* pair well: about 4 um x 8 um of nwell over the substrate
-c_well_tail_p tail_p vss 4f
-
 .ends sense_core

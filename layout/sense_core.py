@@ -1,0 +1,580 @@
+#!/usr/bin/env python3
+"""Layout of sense_core (spice/sense_core.spice), drawn with gdstk.
+
+Layer numbers follow the kit's KLayout layer map and the cifoutput section of its Magic
+technology file; rule values follow the kit's KLayout rule deck and Magic's full rules.
+"""
+
+import argparse
+import pathlib
+
+import gdstk
+
+# device sizes in um, one line a device: w, l and fingers (w is the total width); the
+# node capacitor is a cap_mim_m3_1 of w x l on each latch node, none where w is 0
+DEVICES = {
+    "node": (1.7, 1.7, 1),
+    "pre_bl": (0.42, 0.15, 1),
+    "pre_blb": (0.42, 0.15, 1),
+    "equalize": (0.42, 0.15, 1),
+    "iso_sa": (0.6, 0.15, 1),
+    "iso_sab": (0.6, 0.15, 1),
+    "pair": (3.0, 0.5, 2),
+    "pull": (1.68, 0.3, 2),
+    "header_source": (8.0, 0.5, 4),
+    "header_switch": (2.0, 0.15, 2),
+    "header_full": (2.0, 0.15, 2),
+    "footer": (2.0, 0.15, 2),
+    "trim0": (0.42, 0.15, 1),
+    "trim1": (0.42, 0.27, 1),
+    "trim2": (0.42, 0.515, 1),
+    "trim3": (0.42, 1.0, 1),
+    "half_long": (0.42, 0.215, 1),
+    "half_short": (0.42, 0.15, 1),
+    "buffer_p": (0.42, 0.15, 1),
+    "buffer_n": (0.42, 0.5, 1),
+    "drive_p": (0.84, 0.15, 2),
+    "drive_n": (0.42, 0.15, 1),
+}
+
+# trim units of the sa bank, a strip each row from the axis outward; the sab bank mirrors it
+TRIM_ROWS = [["trim0", "trim3", "half_long"], ["trim2", "half_short", "trim1"]]
+
+# layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+
+# rules
+GRID = 0.005
+CONTACT = 0.17
+SD = 0.29  # source or drain column, one licon and its gate spacing
+ENDCAP = 0.13
+PAD_W = 0.27
+PAD_H = 0.33
+PAD_GAP = 0.2  # diffusion to the first poly pad; a pad licon keeps 0.235 um from p diffusion
+TRACK_H = 0.26
+TRACK_PITCH = 0.40
+SPINE_W = 0.3
+IMPLANT = 0.125
+WELL = 0.18
+LVT = 0.18
+DUMMY_GAP = 0.075
+STRIP_GAP = 0.5
+
+SWAP = {"sa": "sab", "sa_n": "sab_n", "sao": "sabo", "bl": "blb", "trimhalfp": "trimhalfn"}
+SWAP.update({f"trimp{k}": f"trimn{k}" for k in range(4)})
+SWAP.update({value: key for key, value in SWAP.items()})
+
+PORTS = ("bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0 trimn3 trimn2 "
+         "trimn1 trimn0 trimhalfp trimhalfn sao sabo vdd vss").split()
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Layout:
+    def __init__(self, cell):
+        self.cell = cell
+        self.shapes = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                              (snap(max(x0, x1)), snap(max(y0, y1))),
+                              layer=layer[0], datatype=layer[1])
+        self.shapes.setdefault(layer, []).append(box)
+        return box
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        return self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def finish(self):
+        for layer, polygons in self.shapes.items():
+            merged = gdstk.boolean(polygons, [], "or", layer=layer[0], datatype=layer[1])
+            self.cell.add(*merged)
+
+
+def merge_close(polygons, distance, layer):
+    """Union of polygons with gaps under distance filled, so implants stay legal."""
+    if not polygons:
+        return []
+    grown = gdstk.offset(polygons, distance / 2, join="miter")
+    return gdstk.offset(grown, -distance / 2, join="miter", layer=layer[0], datatype=layer[1])
+
+
+# strips
+
+class Strip:
+    """Columns and gates on one diffusion: column, (gate net, l), column, ...; None cuts it."""
+
+    def __init__(self, sequence, width, kind, tie=None, gap=0.0, strap=False):
+        self.sequence = sequence
+        self.strap = strap  # every column one net, joined by li along the strip
+        self.gap = gap  # extra space on its inner side
+        self.width = width
+        self.kind = kind
+        self.tie = tie  # net of the dummy gates at the ends and cuts; None draws none
+        self.dummies = tie is not None
+        self.dummy = min(item[1] for item in sequence[1::2] if item) if self.dummies else 0
+        self.length = self._place(0.0)
+
+    def _place(self, x):
+        self.columns, self.gates, self.islands = [], [], []
+        if self.dummies:
+            self.gates.append((x, self.dummy, self.tie))
+            x += DUMMY_GAP + self.dummy
+        start = x
+        for index, item in enumerate(self.sequence):
+            if index % 2 == 0:
+                self.columns.append((x + SD / 2, item))
+                x += SD
+            elif item is None:
+                self.islands.append((start, x))
+                if self.dummies:
+                    self.gates.append((x + DUMMY_GAP, self.dummy, self.tie))
+                x += 2 * DUMMY_GAP + self.dummy if self.dummies else 0.27
+                start = x
+            else:
+                net, length = item
+                self.gates.append((x, length, net))
+                x += length
+        self.islands.append((start, x))
+        if self.dummies:
+            self.gates.append((x + DUMMY_GAP, self.dummy, self.tie))
+            x += DUMMY_GAP + self.dummy
+        self.gates.sort()
+        return x
+
+    def at(self, x):
+        self._place(0.0)
+        self.x0 = x
+        self.columns = [(cx + x, net) for cx, net in self.columns]
+        self.gates = [(gx + x, length, net) for gx, length, net in self.gates]
+        self.islands = [(a + x, b + x) for a, b in self.islands]
+        return self
+
+    def mirrored(self):
+        sequence = []
+        for index, item in enumerate(reversed(self.sequence)):
+            if index % 2 == 0:
+                sequence.append(SWAP.get(item, item))
+            elif item is None:
+                sequence.append(None)
+            else:
+                sequence.append((SWAP.get(item[0], item[0]), item[1]))
+        return Strip(sequence, self.width, self.kind, SWAP.get(self.tie, self.tie), self.gap, self.strap)
+
+
+def fingers(source, gate, drain, device, halves=False):
+    w, l, count = DEVICES[device]
+    if halves:
+        if count % 2:
+            raise ValueError(f"{device}: an even number of fingers, half on each side")
+        w, count = w / 2, count // 2
+    sequence = [source]
+    for index in range(count):
+        sequence += [(gate, l), drain if index % 2 == 0 else source]
+    return sequence, w / count
+
+
+def pair_sequence(a_drain, a_gate, b_drain, b_gate, tail, device):
+    """Common centroid where the fingers allow it, mirror image about the centre."""
+    w, l, count = DEVICES[device]
+    half = [a_drain, (a_gate, l), tail, (b_gate, l), b_drain]
+    if count == 1:
+        return half, w
+    if count == 2:
+        return half + [None] + half, w / 2
+    if count == 4:
+        left = [a_drain, (a_gate, l), tail, (b_gate, l), b_drain, (b_gate, l), tail, (a_gate, l), a_drain]
+        right = [b_drain, (b_gate, l), tail, (a_gate, l), a_drain, (a_gate, l), tail, (b_gate, l), b_drain]
+        return left + [None] + right, w / 4
+    raise ValueError(f"{device}: 1, 2 or 4 fingers")
+
+
+TRIM_GATES = {"trim0": "trimp0", "trim1": "trimp1", "trim2": "trimp2", "trim3": "trimp3",
+              "half_long": "trimhalfp", "half_short": "trimhalfn"}
+
+
+def trim_sequence(units):
+    sequence = ["sa"]
+    for device in units:
+        w, l, _ = DEVICES[device]
+        sequence += [(TRIM_GATES[device], l), "sa"]
+    return sequence, DEVICES[units[0]][0]
+
+
+# rows
+
+class Row:
+    def __init__(self, name, strips, well=None, tap=None, gap=0.0, order=(), width=None, gate_order=None):
+        self.name = name
+        self.strips = strips
+        self.well = well
+        self.tap = tap  # (net, kind) for a tap row
+        self.gap = gap
+        self.order = list(order)  # nets given their track levels first, in this order
+        self.gate_order = self.order if gate_order is None else list(gate_order)
+        self.width = width
+
+
+def build(out):
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    cell = library.new_cell("sense_core")
+    lay = Layout(cell)
+
+    # strips, left half drawn and mirrored for the right
+    pre_seq = ["vpre", ("pre", DEVICES["pre_bl"][1]), "bl", ("pre", DEVICES["equalize"][1]), "blb",
+               ("pre", DEVICES["pre_blb"][1]), "vpre"]
+    pull_seq, pull_w = pair_sequence("sa", "sab", "sab", "sa", "tail_n", "pull")
+    pair_seq, pair_w = pair_sequence("sa", "sab", "sab", "sa", "tail_p", "pair")
+    footer_seq, footer_w = fingers("vss", "done", "tail_n", "footer", halves=True)
+    source_seq, source_w = fingers("header", "vbp", "vdd", "header_source")
+    switch_seq, switch_w = fingers("header", "saeb", "tail_p", "header_switch")
+    full_seq, full_w = fingers("vdd", "doneb", "tail_p", "header_full")
+    buffer_p_seq, buffer_p_w = fingers("sa_n", "sa", "vdd", "buffer_p")
+    drive_p_seq, drive_p_w = fingers("vdd", "sa_n", "sao", "drive_p")
+    buffer_n_seq, buffer_n_w = fingers("vss", "sa", "sa_n", "buffer_n")
+    drive_n_seq, drive_n_w = fingers("sao", "sa_n", "vss", "drive_n")
+
+    pull = Strip(pull_seq, pull_w, "n", tie="vss")
+    pair = Strip(pair_seq, pair_w, "plvt", tie="tail_p")
+    pull.at(-pull.length / 2)
+    pair.at(-pair.length / 2)
+    x_sa = max(abs(x) for strip in (pull, pair)
+               for x in [cx for cx, net in strip.columns if net == "sa"]
+               + [gx + length / 2 for gx, length, net in strip.gates if net == "sa"])
+    node_w, node_l, _ = DEVICES["node"]
+    x_sa = max(x_sa, (node_w + 0.28 + 1.2) / 2)  # node capacitor plates sit over the spines, 1.2 um apart
+
+    def around(centre, outer=(), start=None):
+        """Centre strips side by side on the axis; outer strips, listed outward from start
+        (default: the centre group's edge), on the left and mirrored on the right."""
+        total = sum(strip.length for strip in centre) + STRIP_GAP * (len(centre) - 1)
+        x = -total / 2
+        placed = []
+        for strip in centre:
+            placed.append(strip.at(x))
+            x += strip.length + STRIP_GAP
+        left = -total / 2 - STRIP_GAP if centre else -STRIP_GAP / 2
+        if start is not None:
+            left = -start
+        for strip in outer:
+            twin = strip.mirrored()
+            left -= strip.gap
+            placed.append(strip.at(left - strip.length))
+            placed.append(twin.at(-left))
+            left -= strip.length + STRIP_GAP
+        return placed
+
+    iso = Strip(["bl", ("iso", DEVICES["iso_sa"][1]), "sa"], DEVICES["iso_sa"][0], "n")
+    rows = [
+        Row("tap_top", [], tap=("vss", "p")),
+        Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")])),
+        Row("isolation", around([], [iso], start=x_sa - SD / 2 - iso.length + SD),
+            order=["sa", "sab", "bl", "blb"]),
+        Row("restore", around([pull], [Strip(footer_seq, footer_w, "n")]),
+            order=["sa", "tail_n", "sab"], gate_order=["sab", "sa"]),
+    ]
+    for units in TRIM_ROWS:
+        sequence, width = trim_sequence(units)
+        outer = [Strip(sequence, width, "nlvt", tie="vss", strap=True)]
+        if units is TRIM_ROWS[-1]:
+            outer += [Strip(buffer_n_seq, buffer_n_w, "n"), Strip(drive_n_seq, drive_n_w, "n")]
+        rows.append(Row("trim", around([], outer), order=["sa", "sab"]))
+    rows += [
+        Row("tap_trim", [], tap=("vss", "p"), gap=0.2),
+        Row("tap_pair", [], tap=("tail_p", "n"), well="tail_p", width=pair.length, gap=0.3),
+        Row("pair", around([pair]), well="tail_p", order=["sa", "tail_p", "sab"]),
+        Row("header_switch", around([Strip(switch_seq, switch_w, "p"), Strip(full_seq, full_w, "p")],
+                                    [Strip(buffer_p_seq, buffer_p_w, "p"), Strip(drive_p_seq, drive_p_w, "p")]),
+            well="vdd"),
+        Row("header_source", around([Strip(source_seq, source_w, "plvt")]), well="vdd"),
+        Row("tap_vdd", [], tap=("vdd", "n"), well="vdd"),
+    ]
+
+    # spines, by net: x positions (met2, vertical)
+    x_bl = x_sa + 0.5
+    x_sa_n = x_sa + 1.0
+    x_sao = x_sa + 1.5
+    x_rail = x_sa + 2.0
+    half = max([x_rail + 0.3] + [max(abs(s.x0), abs(s.x0 + s.length)) for row in rows for s in row.strips])
+    spines = {
+        "sa": [-x_sa], "sab": [x_sa],
+        "bl": [-x_bl], "blb": [x_bl],
+        "sa_n": [-x_sa_n], "sab_n": [x_sa_n],
+        "sao": [-x_sao], "sabo": [x_sao],
+        "header": [-1.0],
+        "tail_p": [0.0],
+        "trimhalfp": [-0.3], "trimhalfn": [0.3],
+        "vdd": [-x_rail, x_rail], "vss": [-x_rail, x_rail],
+    }
+
+    vias = {}  # net -> list of (x, y) of via1 on its spines
+    tracks = []  # (net, level y, x0, x1)
+    devices_nmos, devices_pmos, lvt, taps_n, taps_p = [], [], [], [], []
+    wells = {}
+    npc = []
+    y = 0.0
+
+    def assign(needs, top, order=()):
+        """Track levels for nets {net: [x...]}; returns {net: y} and the next free y."""
+        levels = []
+        placed = {}
+
+        def rank(net):
+            first = order.index(net) if net in order else len(order)
+            return first, min(net, SWAP.get(net, net)), net
+
+        for net in sorted(needs, key=rank):
+            xs = list(needs[net]) + spines.get(net, [])
+            x0, x1 = min(xs) - 0.2, max(xs) + 0.2
+            if x1 - x0 < 0.45:
+                x0, x1 = (x0 + x1) / 2 - 0.225, (x0 + x1) / 2 + 0.225
+            for index, level in enumerate(levels):
+                if all(x1 + 0.2 < a or x0 > b + 0.2 for a, b in level):
+                    level.append((x0, x1))
+                    placed[net] = (index, x0, x1)
+                    break
+            else:
+                levels.append([(x0, x1)])
+                placed[net] = (len(levels) - 1, x0, x1)
+        result = {}
+        for net, (index, x0, x1) in placed.items():
+            ty = top - TRACK_H / 2 - index * TRACK_PITCH
+            result[net] = ty
+            tracks.append((net, ty, x0, x1))
+            for sx in spines.get(net, []):
+                vias.setdefault(net, []).append((sx, ty))
+        return result, top - len(levels) * TRACK_PITCH
+
+    for row in rows:
+        y -= row.gap
+        row.top = y
+
+        if row.tap:
+            net, kind = row.tap
+            tap_half = row.width / 2 if row.width else half
+            tap_y0, tap_y1 = y - 0.2 - 0.41, y - 0.2
+            lay.rect(TAP, -tap_half, tap_y0, tap_half, tap_y1)
+            (taps_p if kind == "p" else taps_n).append((-tap_half, tap_y0, tap_half, tap_y1))
+            cy = (tap_y0 + tap_y1) / 2
+            count = int((2 * tap_half - 0.2) / 0.34)
+            first = -(count - 1) * 0.34 / 2
+            for index in range(count):
+                lay.square(LICON, first + index * 0.34, cy, CONTACT)
+            lay.rect(LI, first - 0.085 - 0.08, cy - 0.085, -first + 0.085 + 0.08, cy + 0.085)
+            count_m = int((2 * tap_half - 0.4) / 0.36)
+            first_m = -(count_m - 1) * 0.36 / 2
+            for index in range(count_m):
+                lay.square(MCON, first_m + index * 0.36, cy, CONTACT)
+            tracks.append((net, cy, -tap_half + 0.05, tap_half - 0.05))
+            for sx in spines.get(net, []):
+                vias.setdefault(net, []).append((sx, cy))
+            if row.well:
+                wells.setdefault(row.well, []).append((-tap_half, tap_y0, tap_half, tap_y1))
+            y = tap_y0 - 0.2
+            continue
+
+        # gate tracks above the pads
+        gate_needs = {}
+        for strip in row.strips:
+            for gx, length, net in strip.gates:
+                gate_needs.setdefault(net, []).append(gx + length / 2)
+        gate_y, y = assign(gate_needs, y - 0.1, row.gate_order)
+
+        # pad levels: a second level only where neighbouring pads would be too close
+        levels_used = 1
+        pad_level = {}
+        for strip in row.strips:
+            previous = None
+            for gx, length, net in strip.gates:
+                level = 0
+                if previous is not None:
+                    px, plength, plevel = previous
+                    gap = (gx + length / 2 - max(length, PAD_W) / 2) - (px + plength / 2 + max(plength, PAD_W) / 2)
+                    if gap < 0.21 and plevel == 0:
+                        level = 1
+                        levels_used = 2
+                pad_level[(strip, gx)] = level
+                previous = (gx, length, level)
+        pad_top = y - 0.15
+        diff_top = pad_top - PAD_H - PAD_GAP - (levels_used - 1) * (PAD_H + 0.21)
+
+        diff_bottom = diff_top
+        for strip in row.strips:
+            yb = diff_top - strip.width
+            diff_bottom = min(diff_bottom, yb)
+            for a, b in strip.islands:
+                lay.rect(DIFF, a, yb, b, diff_top)
+                box = (a, yb, b, diff_top)
+                (devices_pmos if strip.kind.startswith("p") else devices_nmos).append(box)
+                if strip.kind.endswith("lvt"):
+                    lvt.append(box)
+                if row.well and strip.kind.startswith("p"):
+                    wells.setdefault(row.well, []).append(box)
+
+            # gates and their pads
+            pads = []
+            for gx, length, net in strip.gates:
+                level = pad_level[(strip, gx)]
+                pad_y0 = diff_top + PAD_GAP + level * (PAD_H + 0.21)
+                pad_y1 = pad_y0 + PAD_H
+                cx = snap(gx + length / 2)
+                lay.rect(POLY, gx, yb - ENDCAP, gx + length, pad_y1)
+                lay.rect(POLY, cx - max(length, PAD_W) / 2, pad_y0, cx + max(length, PAD_W) / 2, pad_y1)
+                cy = (pad_y0 + pad_y1) / 2
+                lay.square(LICON, cx, cy, CONTACT)
+                pads.append((cx - 0.185, cy - 0.185, cx + 0.185, cy + 0.185))
+                ty = gate_y[net]
+                lay.rect(LI, cx - 0.085, cy - 0.085 - 0.08, cx + 0.085, ty + 0.085)
+                lay.square(MCON, cx, ty, CONTACT)
+
+            if pads:
+                npc.append(gdstk.rectangle((min(p[0] for p in pads), min(p[1] for p in pads)),
+                                           (max(p[2] for p in pads), max(p[3] for p in pads))))
+
+        # source and drain columns down to their tracks
+        sd_needs = {}
+        for strip in row.strips:
+            for cx, net in strip.columns:
+                if not strip.strap:
+                    sd_needs.setdefault(net, []).append(cx)
+        sd_y, y = assign(sd_needs, diff_bottom - ENDCAP - 0.1, row.order)
+        for strip in row.strips:
+            yb = diff_top - strip.width
+            count = max(1, int((strip.width - 0.12 + CONTACT) / 0.34))
+            span = count * CONTACT + (count - 1) * CONTACT
+            first = yb + (strip.width - span) / 2 + CONTACT / 2
+            if strip.strap:
+                net = strip.columns[0][1]
+                spine = next(x for x in spines[net] if strip.x0 - 2 < x < strip.x0 + strip.length + 2)
+                xs = [cx for cx, _ in strip.columns] + [spine]
+                cy = first + (count - 1) * 0.17
+                lay.rect(LI, min(xs) - 0.165, cy - 0.085 - 0.08 - (count - 1) * 0.17,
+                         max(xs) + 0.165, cy + 0.085 + 0.08 + (count - 1) * 0.17)
+                for cx, _ in strip.columns:
+                    for index in range(count):
+                        lay.square(LICON, cx, first + index * 0.34, CONTACT)
+                lay.square(MCON, spine, cy, CONTACT)
+                lay.rect(MET1, spine - 0.16, cy - TRACK_H / 2, spine + 0.16, cy + TRACK_H / 2)
+                vias.setdefault(net, []).append((spine, cy))
+                continue
+            for cx, net in strip.columns:
+                for index in range(count):
+                    lay.square(LICON, cx, first + index * 0.34, CONTACT)
+                top = first + (count - 1) * 0.34 + 0.085 + 0.08
+                ty = sd_y[net]
+                lay.rect(LI, cx - 0.085, ty - 0.085, cx + 0.085, top)
+                lay.square(MCON, cx, ty, CONTACT)
+        y -= 0.1
+
+    # tracks and vias
+    for net, ty, x0, x1 in tracks:
+        lay.rect(MET1, x0, ty - TRACK_H / 2, x1, ty + TRACK_H / 2)
+    for net, points in vias.items():
+        for x, ty in points:
+            lay.square(VIA1, x, ty, 0.15)
+            lay.rect(MET1, x - 0.16, ty - TRACK_H / 2, x + 0.16, ty + TRACK_H / 2)
+    spine_ends = {}
+    for net, points in vias.items():
+        for x, ty in points:
+            low, high = spine_ends.get((net, x), (ty, ty))
+            spine_ends[(net, x)] = (min(low, ty), max(high, ty))
+
+    # node capacitors over the latch node spines, plates on the vss tap between banks and pair
+    tap_row = next(row for row in rows if row.name == "tap_trim")
+    if node_w > 0:
+        vss_y = next(ty for net, ty, x0, x1 in tracks if net == "vss" and tap_row.top - 1 < ty < tap_row.top)
+        for sign, net in ((-1, "sa"), (1, "sab")):
+            cx, cy = sign * x_sa, vss_y
+            lay.rect(CAPM, cx - node_w / 2, cy - node_l / 2, cx + node_w / 2, cy + node_l / 2)
+            lay.rect(MET3, cx - node_w / 2 - 0.14, cy - node_l / 2 - 0.14,
+                     cx + node_w / 2 + 0.14, cy + node_l / 2 + 0.14)
+            across = max(1, int((node_w - 0.2) / 0.4))
+            along = max(1, int((node_l - 0.2) / 0.4))
+            for i in range(across):
+                for j in range(along):
+                    lay.square(VIA3, cx + (i - (across - 1) / 2) * 0.4, cy + (j - (along - 1) / 2) * 0.4, 0.2)
+            reach_x = (across - 1) * 0.2 + 0.165
+            reach_y = (along - 1) * 0.2 + 0.165
+            lay.rect(MET4, cx - reach_x, cy - reach_y, cx + reach_x, cy + reach_y)
+
+            # bottom plate down to the vss track through a tab clear of the capm
+            vx = cx - sign * (node_w / 2 + 0.35)
+            lay.rect(MET3, cx - sign * (node_w / 2 + 0.14), vss_y - 0.25, vx - sign * 0.25, vss_y + 0.25)
+            lay.square(VIA1, vx, vss_y, 0.15)
+            lay.rect(MET1, vx - 0.16, vss_y - TRACK_H / 2, vx + 0.16, vss_y + TRACK_H / 2)
+            lay.rect(MET2, vx - 0.2, vss_y - 0.2, vx + 0.2, vss_y + 0.2)
+            lay.square(VIA2, vx, vss_y, 0.2)
+
+            # top plate down to the spine; the landing keeps 1.2 um from the bottom plate
+            landing = cy - node_l / 2 - 0.14 - 1.2 - 0.25
+            lay.rect(MET4, cx - 0.2, landing - 0.2, cx + 0.2, cy)
+            lay.rect(MET3, cx - 0.25, landing - 0.25, cx + 0.25, landing + 0.25)
+            lay.square(VIA3, cx, landing, 0.2)
+            lay.square(VIA2, cx, landing, 0.2)
+            lay.rect(MET4, cx - 0.25, landing - 0.2, cx + 0.25, landing + 0.2)
+            low, high = spine_ends[(net, cx)]
+            spine_ends[(net, cx)] = (min(low, landing), max(high, landing))
+
+    for (net, x), (low, high) in spine_ends.items():
+        lay.rect(MET2, x - SPINE_W / 2, low - 0.2, x + SPINE_W / 2, high + 0.2)
+
+    # implants and wells
+    implant_n = [gdstk.rectangle((a - IMPLANT, b - IMPLANT), (c + IMPLANT, d + IMPLANT)) for a, b, c, d in devices_nmos + taps_n]
+    implant_p = [gdstk.rectangle((a - IMPLANT, b - IMPLANT), (c + IMPLANT, d + IMPLANT)) for a, b, c, d in devices_pmos + taps_p]
+    cell.add(*merge_close(implant_n, 0.4, NSDM))
+    cell.add(*merge_close(implant_p, 0.4, PSDM))
+    lvt_boxes = [gdstk.rectangle((a - LVT, b - LVT - 0.1), (c + LVT, d + LVT)) for a, b, c, d in lvt]
+    cell.add(*merge_close(lvt_boxes, 0.4, LVTN))
+    cell.add(*merge_close(npc, 0.3, NPC))
+    for net, boxes in wells.items():
+        x0 = min(b[0] for b in boxes) - WELL
+        y0 = min(b[1] for b in boxes) - WELL
+        x1 = max(b[2] for b in boxes) + WELL
+        y1 = max(b[3] for b in boxes) + WELL
+        lay.rect(NWELL, x0, y0, x1, y1)
+
+    # labels of the ports, on their first track
+    for port in PORTS:
+        found = [(ty, x0, x1) for net, ty, x0, x1 in tracks if net == port]
+        if not found:
+            raise SystemExit(f"port {port} has no metal")
+        ty, x0, x1 = found[0]
+        cell.add(gdstk.Label(port, (snap((x0 + x1) / 2), snap(ty)), layer=MET1_LABEL[0], texttype=MET1_LABEL[1]))
+
+    lay.finish()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"sense_core: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("out", nargs="?", default="build/layout/sense_core.gds", type=pathlib.Path)
+    build(parser.parse_args().out)
+
+
+if __name__ == "__main__":
+    main()
