@@ -264,7 +264,9 @@ def build(out):
                for x in [cx for cx, net in strip.columns if net == "sa"]
                + [gx + length / 2 for gx, length, net in strip.gates if net == "sa"])
     node_w, node_l, _ = DEVICES["node"]
-    x_sa = max(x_sa, (node_w + 0.28 + 1.2) / 2)  # node capacitor plates sit over the spines, 1.2 um apart
+    # node capacitors sit over the spines; each plate's vss tab keeps Magic's 1.34 um from the
+    # other capm
+    x_sa = max(x_sa, (node_w + 1.94) / 2)
 
     def around(centre, outer=(), start=None):
         """Centre strips side by side on the axis; outer strips, listed outward from start
@@ -292,6 +294,8 @@ def build(out):
         Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")])),
         Row("isolation", around([], [iso], start=x_sa - SD / 2 - iso.length + SD),
             order=["sa", "sab", "bl", "blb"]),
+        # these level orders bring the extracted wiring of sa and sab within 0.05 fF of each
+        # other (signoff extract of this layout); other orders left up to 1.2 fF between them
         Row("restore", around([pull], [Strip(footer_seq, footer_w, "n")]),
             order=["sa", "tail_n", "sab"], gate_order=["sab", "sa"]),
     ]
@@ -468,15 +472,17 @@ def build(out):
             if strip.strap:
                 net = strip.columns[0][1]
                 spine = next(x for x in spines[net] if strip.x0 - 2 < x < strip.x0 + strip.length + 2)
-                xs = [cx for cx, _ in strip.columns] + [spine]
+                xs = [cx for cx, _ in strip.columns]
                 cy = first + (count - 1) * 0.17
                 lay.rect(LI, min(xs) - 0.165, cy - 0.085 - 0.08 - (count - 1) * 0.17,
                          max(xs) + 0.165, cy + 0.085 + 0.08 + (count - 1) * 0.17)
                 for cx, _ in strip.columns:
                     for index in range(count):
                         lay.square(LICON, cx, first + index * 0.34, CONTACT)
-                lay.square(MCON, spine, cy, CONTACT)
-                lay.rect(MET1, spine - 0.16, cy - TRACK_H / 2, spine + 0.16, cy + TRACK_H / 2)
+                # met1 from the nearest column where the spine misses the strip
+                reach = min(max(spine, min(xs)), max(xs))
+                lay.square(MCON, reach, cy, CONTACT)
+                lay.rect(MET1, min(reach, spine) - 0.16, cy - TRACK_H / 2, max(reach, spine) + 0.16, cy + TRACK_H / 2)
                 vias.setdefault(net, []).append((spine, cy))
                 continue
             for cx, net in strip.columns:
@@ -527,7 +533,8 @@ def build(out):
             lay.rect(MET2, vx - 0.2, vss_y - 0.2, vx + 0.2, vss_y + 0.2)
             lay.square(VIA2, vx, vss_y, 0.2)
 
-            # top plate down to the spine; the landing keeps 1.2 um from the bottom plate
+            # top plate down to the spine; the landing keeps 1.2 um from the bottom plate and
+            # Magic's 1.34 um from the capm
             landing = cy - node_l / 2 - 0.14 - 1.2 - 0.25
             lay.rect(MET4, cx - 0.2, landing - 0.2, cx + 0.2, cy)
             lay.rect(MET3, cx - 0.25, landing - 0.25, cx + 0.25, landing + 0.25)
