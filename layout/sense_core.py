@@ -291,9 +291,7 @@ def build(out):
     iso = Strip(["bl", ("iso", DEVICES["iso_sa"][1]), "sa"], DEVICES["iso_sa"][0], "n")
     rows = [
         Row("tap_top", [], tap=("vss", "p")),
-        Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")])),
-        Row("isolation", around([], [iso], start=x_sa - SD / 2 - iso.length + SD),
-            order=["sa", "sab", "bl", "blb"]),
+        Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")], [iso]), order=["sa", "sab"]),
         # these level orders bring the extracted wiring of sa and sab within 0.05 fF of each
         # other (signoff extract of this layout); other orders left up to 1.2 fF between them
         Row("restore", around([pull], [Strip(footer_seq, footer_w, "n")]),
@@ -317,14 +315,12 @@ def build(out):
     ]
 
     # spines, by net: x positions (met2, vertical)
-    x_bl = x_sa + 0.5
     x_sa_n = x_sa + 1.0
     x_sao = x_sa + 1.5
     x_rail = x_sa + 2.0
     half = max([x_rail + 0.3] + [max(abs(s.x0), abs(s.x0 + s.length)) for row in rows for s in row.strips])
     spines = {
         "sa": [-x_sa], "sab": [x_sa],
-        "bl": [-x_bl], "blb": [x_bl],
         "sa_n": [-x_sa_n], "sab_n": [x_sa_n],
         "sao": [-x_sao], "sabo": [x_sao],
         "header": [-1.0],
