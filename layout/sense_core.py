@@ -268,9 +268,9 @@ def build(out):
     # other capm
     x_sa = max(x_sa, (node_w + 1.94) / 2)
 
-    def around(centre, outer=(), start=None):
-        """Centre strips side by side on the axis; outer strips, listed outward from start
-        (default: the centre group's edge), on the left and mirrored on the right."""
+    def around(centre, outer=()):
+        """Centre strips side by side on the axis; outer strips, listed outward, on the left
+        and mirrored on the right."""
         total = sum(strip.length for strip in centre) + STRIP_GAP * (len(centre) - 1)
         x = -total / 2
         placed = []
@@ -278,8 +278,6 @@ def build(out):
             placed.append(strip.at(x))
             x += strip.length + STRIP_GAP
         left = -total / 2 - STRIP_GAP if centre else -STRIP_GAP / 2
-        if start is not None:
-            left = -start
         for strip in outer:
             twin = strip.mirrored()
             left -= strip.gap
@@ -292,7 +290,7 @@ def build(out):
     rows = [
         Row("tap_top", [], tap=("vss", "p")),
         Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")], [iso]), order=["sa", "sab"]),
-        # these level orders bring the extracted wiring of sa and sab within 0.05 fF of each
+        # these level orders bring the extracted wiring of sa and sab within 0.02 fF of each
         # other (signoff extract of this layout); other orders left up to 1.2 fF between them
         Row("restore", around([pull], [Strip(footer_seq, footer_w, "n")]),
             order=["sa", "tail_n", "sab"], gate_order=["sab", "sa"]),
