@@ -196,6 +196,18 @@ def fingers(source, gate, drain, device, halves=False):
     return sequence, w / count
 
 
+def headers():
+    """Both tail_p switches on one strip, symmetric about the axis: the full header outside,
+    the bias-limited one inside around the shared header node."""
+    w_switch, l_switch, count_switch = DEVICES["header_switch"]
+    w_full, l_full, count_full = DEVICES["header_full"]
+    if (count_switch, count_full) != (2, 2) or w_switch != w_full:
+        raise ValueError("header_switch and header_full: two fingers each, of one width")
+    sequence = ["vdd", ("doneb", l_full), "tail_p", ("saeb", l_switch), "header",
+                ("saeb", l_switch), "tail_p", ("doneb", l_full), "vdd"]
+    return sequence, w_switch / 2
+
+
 def pair_sequence(a_drain, a_gate, b_drain, b_gate, tail, device):
     """Common centroid where the fingers allow it, mirror image about the centre."""
     w, l, count = DEVICES[device]
@@ -249,8 +261,7 @@ def build(out):
     pair_seq, pair_w = pair_sequence("sa", "sab", "sab", "sa", "tail_p", "pair")
     footer_seq, footer_w = fingers("vss", "done", "tail_n", "footer", halves=True)
     source_seq, source_w = fingers("header", "vbp", "vdd", "header_source")
-    switch_seq, switch_w = fingers("header", "saeb", "tail_p", "header_switch")
-    full_seq, full_w = fingers("vdd", "doneb", "tail_p", "header_full")
+    header_seq, header_w = headers()
     buffer_p_seq, buffer_p_w = fingers("sa_n", "sa", "vdd", "buffer_p")
     drive_p_seq, drive_p_w = fingers("vdd", "sa_n", "sao", "drive_p")
     buffer_n_seq, buffer_n_w = fingers("vss", "sa", "sa_n", "buffer_n")
@@ -290,10 +301,8 @@ def build(out):
     rows = [
         Row("tap_top", [], tap=("vss", "p")),
         Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")], [iso]), order=["sa", "sab"]),
-        # these level orders bring the extracted wiring of sa and sab within 0.02 fF of each
-        # other (signoff extract of this layout); other orders left up to 1.2 fF between them
         Row("restore", around([pull], [Strip(footer_seq, footer_w, "n")]),
-            order=["sa", "tail_n", "sab"], gate_order=["sab", "sa"]),
+            order=["tail_n", "sa", "sab", "tail_n+", "vss"], gate_order=["done", "vss+", "sa", "sab", "vss"]),
     ]
     for units in TRIM_ROWS:
         sequence, width = trim_sequence(units)
@@ -304,8 +313,9 @@ def build(out):
     rows += [
         Row("tap_trim", [], tap=("vss", "p"), gap=0.2),
         Row("tap_pair", [], tap=("tail_p", "n"), well="tail_p", width=pair.length, gap=0.3),
-        Row("pair", around([pair]), well="tail_p", order=["sa", "tail_p", "sab"]),
-        Row("header_switch", around([Strip(switch_seq, switch_w, "p"), Strip(full_seq, full_w, "p")],
+        Row("pair", around([pair]), well="tail_p",
+            order=["tail_p", "sa", "sab", "tail_p+"], gate_order=["tail_p+", "sa", "sab", "tail_p"]),
+        Row("header_switch", around([Strip(header_seq, header_w, "p")],
                                     [Strip(buffer_p_seq, buffer_p_w, "p"), Strip(drive_p_seq, drive_p_w, "p")]),
             well="vdd"),
         Row("header_source", around([Strip(source_seq, source_w, "plvt")]), well="vdd"),
@@ -322,7 +332,7 @@ def build(out):
         "sa_n": [-x_sa_n], "sab_n": [x_sa_n],
         "sao": [-x_sao], "sabo": [x_sao],
         "header": [-1.0],
-        "tail_p": [0.0],
+        "tail_p": [0.0], "tail_n": [0.0],
         "trimhalfp": [-0.3], "trimhalfn": [0.3],
         "vdd": [-x_rail, x_rail], "vss": [-x_rail, x_rail],
     }
@@ -339,12 +349,19 @@ def build(out):
         levels = []
         placed = {}
 
+        # a shield ("net+") is a second track of net with no contacts, as long as the latch
+        # node tracks, so that sa and sab see the same net on their outer sides
+        needs = dict(needs)
+        for entry in order:
+            if entry.endswith("+"):
+                needs[entry] = needs["sa"] + needs["sab"] + spines["sa"] + spines["sab"]
+
         def rank(net):
             first = order.index(net) if net in order else len(order)
             return first, min(net, SWAP.get(net, net)), net
 
         for net in sorted(needs, key=rank):
-            xs = list(needs[net]) + spines.get(net, [])
+            xs = list(needs[net]) + spines.get(net.rstrip("+"), [])
             x0, x1 = min(xs) - 0.2, max(xs) + 0.2
             if x1 - x0 < 0.45:
                 x0, x1 = (x0 + x1) / 2 - 0.225, (x0 + x1) / 2 + 0.225
@@ -357,9 +374,10 @@ def build(out):
                 levels.append([(x0, x1)])
                 placed[net] = (len(levels) - 1, x0, x1)
         result = {}
-        for net, (index, x0, x1) in placed.items():
+        for entry, (index, x0, x1) in placed.items():
+            net = entry.rstrip("+")
             ty = top - TRACK_H / 2 - index * TRACK_PITCH
-            result[net] = ty
+            result[entry] = ty
             tracks.append((net, ty, x0, x1))
             for sx in spines.get(net, []):
                 vias.setdefault(net, []).append((sx, ty))
