@@ -238,7 +238,8 @@ def trim_sequence(units):
 # rows
 
 class Row:
-    def __init__(self, name, strips, well=None, tap=None, gap=0.0, order=(), width=None, gate_order=None):
+    def __init__(self, name, strips, well=None, tap=None, gap=0.0, order=(), width=None, gate_order=None,
+                 gates_down=False):
         self.name = name
         self.strips = strips
         self.well = well
@@ -247,6 +248,7 @@ class Row:
         self.order = list(order)  # nets given their track levels first, in this order
         self.gate_order = self.order if gate_order is None else list(gate_order)
         self.width = width
+        self.gates_down = gates_down  # pads below the diffusion, one track region for all
 
 
 def build(out):
@@ -313,7 +315,7 @@ def build(out):
     rows += [
         Row("tap_trim", [], tap=("vss", "p"), gap=0.2),
         Row("tap_pair", [], tap=("tail_p", "n"), well="tail_p", width=pair.length, gap=0.3),
-        Row("pair", around([pair]), well="tail_p",
+        Row("pair", around([pair]), well="tail_p", gates_down=DEVICES["pair"][1] >= 0.39,
             order=["tail_p", "sa", "sab", "tail_p+"], gate_order=["tail_p+", "sa", "sab", "tail_p"]),
         Row("header_switch", around([Strip(header_seq, header_w, "p")],
                                     [Strip(buffer_p_seq, buffer_p_w, "p"), Strip(drive_p_seq, drive_p_w, "p")]),
@@ -411,12 +413,15 @@ def build(out):
             y = tap_y0 - 0.2
             continue
 
-        # gate tracks above the pads
+        # gate tracks above the pads, or shared with the columns' below them
         gate_needs = {}
         for strip in row.strips:
             for gx, length, net in strip.gates:
                 gate_needs.setdefault(net, []).append(gx + length / 2)
-        gate_y, y = assign(gate_needs, y - 0.1, row.gate_order)
+                if row.gates_down and length < 0.39:
+                    raise ValueError(f"{row.name}: gates under 0.39 um leave no room for li beside the pads")
+        if not row.gates_down:
+            gate_y, y = assign(gate_needs, y - 0.1, row.gate_order)
 
         # pad levels: a second level only where neighbouring pads would be too close
         levels_used = 1
@@ -433,13 +438,16 @@ def build(out):
                         levels_used = 2
                 pad_level[(strip, gx)] = level
                 previous = (gx, length, level)
-        pad_top = y - 0.15
-        diff_top = pad_top - PAD_H - PAD_GAP - (levels_used - 1) * (PAD_H + 0.21)
+        pads_height = PAD_GAP + PAD_H + (levels_used - 1) * (PAD_H + 0.21)
+        if row.gates_down:
+            diff_top = y - 0.1 - ENDCAP
+        else:
+            diff_top = y - 0.15 - pads_height
+        diff_bottom = diff_top - max(strip.width for strip in row.strips)
 
-        diff_bottom = diff_top
+        gate_stubs = []
         for strip in row.strips:
             yb = diff_top - strip.width
-            diff_bottom = min(diff_bottom, yb)
             for a, b in strip.islands:
                 lay.rect(DIFF, a, yb, b, diff_top)
                 box = (a, yb, b, diff_top)
@@ -453,17 +461,25 @@ def build(out):
             pads = []
             for gx, length, net in strip.gates:
                 level = pad_level[(strip, gx)]
-                pad_y0 = diff_top + PAD_GAP + level * (PAD_H + 0.21)
-                pad_y1 = pad_y0 + PAD_H
                 cx = snap(gx + length / 2)
-                lay.rect(POLY, gx, yb - ENDCAP, gx + length, pad_y1)
+                if row.gates_down:
+                    pad_y1 = diff_bottom - PAD_GAP - level * (PAD_H + 0.21)
+                    pad_y0 = pad_y1 - PAD_H
+                    lay.rect(POLY, gx, pad_y0, gx + length, diff_top + ENDCAP)
+                else:
+                    pad_y0 = diff_top + PAD_GAP + level * (PAD_H + 0.21)
+                    pad_y1 = pad_y0 + PAD_H
+                    lay.rect(POLY, gx, yb - ENDCAP, gx + length, pad_y1)
                 lay.rect(POLY, cx - max(length, PAD_W) / 2, pad_y0, cx + max(length, PAD_W) / 2, pad_y1)
                 cy = (pad_y0 + pad_y1) / 2
                 lay.square(LICON, cx, cy, CONTACT)
                 pads.append((cx - 0.185, cy - 0.185, cx + 0.185, cy + 0.185))
-                ty = gate_y[net]
-                lay.rect(LI, cx - 0.085, cy - 0.085 - 0.08, cx + 0.085, ty + 0.085)
-                lay.square(MCON, cx, ty, CONTACT)
+                if row.gates_down:
+                    gate_stubs.append((net, cx, cy))
+                else:
+                    ty = gate_y[net]
+                    lay.rect(LI, cx - 0.085, cy - 0.165, cx + 0.085, ty + 0.085)
+                    lay.square(MCON, cx, ty, CONTACT)
 
             if pads:
                 npc.append(gdstk.rectangle((min(p[0] for p in pads), min(p[1] for p in pads)),
@@ -475,7 +491,16 @@ def build(out):
             for cx, net in strip.columns:
                 if not strip.strap:
                     sd_needs.setdefault(net, []).append(cx)
-        sd_y, y = assign(sd_needs, diff_bottom - ENDCAP - 0.1, row.order)
+        if row.gates_down:
+            for net, xs in gate_needs.items():
+                sd_needs.setdefault(net, []).extend(xs)
+            sd_y, y = assign(sd_needs, diff_bottom - pads_height - 0.15, row.order)
+        else:
+            sd_y, y = assign(sd_needs, diff_bottom - ENDCAP - 0.1, row.order)
+        for net, cx, cy in gate_stubs:
+            ty = sd_y[net]
+            lay.rect(LI, cx - 0.085, ty - 0.085, cx + 0.085, cy + 0.165)
+            lay.square(MCON, cx, ty, CONTACT)
         for strip in row.strips:
             yb = diff_top - strip.width
             count = max(1, int((strip.width - 0.12 + CONTACT) / 0.34))
