@@ -1,7 +1,7 @@
 Latch node wiring far above its estimate
 ========================================
 
-The schematic carried 1.5 fF of met1 on each latch node. The drawn core extracts about 12.2 fF
+The schematic carried 1.5 fF of met1 on each latch node. The drawn core extracts about 11.7 fF
 of wiring on each of sa and sab. Each node reaches one isolation gate, both pairs' drains and
 cross-coupled gates, six trim units, the node capacitor and the buffer's two gates, so its net
 spans five device rows and two tap rows. The cross-coupling means that every interdigitated
@@ -20,22 +20,23 @@ at the bottom, and the latch node spines outside every row. It extracted 15.7 fF
 - joins each trim strip's columns by local interconnect along the strip instead of a track.
 
 Those took each node to 11.3 fF. The shield tracks that then balanced the coupling of the two
-nodes (see the note on the layout's systematic offset) added 0.9 fF, for 12.27 fF on sa and
-12.21 fF on sab, in a cell of 11.6 x 35.8 um. Track pitches of 0.5 and 0.6 um changed the
+nodes (see the note on the layout's systematic offset) added 0.9 fF. The firing pair's gate
+pads were then moved below its diffusion, so that its gates share the column tracks, which took
+0.55 fF back: 11.71 fF on sa and 11.71 fF on sab, in a cell of 11.6 x 34.1 um. Track pitches of 0.5 and 0.6 um changed the
 figure by less than 0.3 fF, since the longer rows took back what the wider spacing saved. One
 long trim row in place of two gave 0.2 fF more.
 
 With the drawn core in place of the schematic core, the capacitance bench's bitline plus latch
-capacitance is 60.9 fF at tt with the trim code at zero, 66.6 fF at tt with the full bank on
-sa, and 69.4 fF at ss_cold with the full bank. The same benches on the schematic without the
+capacitance is 60.4 fF at tt with the trim code at zero, 66.2 fF at tt with the full bank on
+sa, and 68.9 fF at ss_cold with the full bank. The same benches on the schematic without the
 estimated loads give 47.5 fF, 53.3 fF and 56.0 fF, so the drawn core adds about 13 fF to the
 line. The row was already open at 58.2 fF at ss_cold. The larger node also shrinks the trim
-step: the trim range bench gives 42.6 mV at tt on the drawn core against 67.3 mV on the
+step: the trim range bench gives 42.2 mV at tt on the drawn core against 67.3 mV on the
 schematic without the estimated loads, and at ss_cold several of its accesses near the decision
 threshold did not resolve on the drawn core, so that corner gives no figure.
 
-Single-finger pairs, which give up interdigitation, bring each node to 9.7 to 9.8 fF, and the
-four-finger common-centroid pairs to 16.6 fF. The remaining fixes lie in the schematic: fewer
+Single-finger pairs, which give up interdigitation, bring each node to 9.6 fF, and the
+four-finger common-centroid pairs take it to 15.6 to 15.7 fF. The remaining fixes lie in the schematic: fewer
 terminals on the node, or a smaller trim bank and pair.
 
 Figures: wiring from the capacitors of ``signoff extract`` of a draft configuration of the

@@ -13,8 +13,9 @@ Every row whose sa and sab tracks cross now stacks them next to each other, with
 same net on the far side of each: a second tail_p track in the firing pair's row, a second vss
 and tail_n track in the restoring pair's row. The two header switches share one strip,
 symmetric about the axis, in place of two strips on either side of it. No coupling of sa to
-another net now differs from its twin's by more than 0.06 fF, and the offset at code 0 is
--0.26 mV at tt. The shields cost 0.9 fF on each node.
+another net but vss now differs from its twin's by more than 0.05 fF (vss by 0.10 fF), and the
+offset at code 0 is -0.45 mV at tt, one bisection step (0.2 mV) from the -0.26 mV measured
+before the firing pair's pads moved below its diffusion. The shields cost 0.9 fF on each node.
 
 Figures: couplings from ``signoff extract`` of a draft configuration of the drawn core; offsets
 from ``signoff sim`` of the trim_range bench at tt on a scratch configuration that gives
