@@ -13,14 +13,14 @@ import gdstk
 # device sizes in um, one line a device: w, l and fingers (w is the total width); the
 # node capacitor is a cap_mim_m3_1 of w x l on each latch node, none where w is 0
 DEVICES = {
-    "node": (1.7, 1.7, 1),
+    "node": (1.6, 1.6, 1),
     "pre_bl": (0.42, 0.15, 1),
     "pre_blb": (0.42, 0.15, 1),
     "equalize": (0.42, 0.15, 1),
     "iso_sa": (0.6, 0.15, 1),
     "iso_sab": (0.6, 0.15, 1),
-    "pair": (3.0, 0.5, 2),
-    "pull": (1.68, 0.3, 2),
+    "pair": (4.0, 0.35, 2),
+    "pull": (0.84, 0.3, 2),
     "header_source": (8.0, 0.5, 4),
     "header_switch": (2.0, 0.15, 2),
     "header_full": (2.0, 0.15, 2),
