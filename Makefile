@@ -5,6 +5,8 @@ HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/meabit.toml
+# every configuration in signoff/, each with its own limits file beside it
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all ctrl gmid sizing decks column layout layout-png test unit signoff clean
 
@@ -37,7 +39,7 @@ decks:
 	$(PYTHON) benches/gen_decks.py
 
 # the whole column at the typical corner
-column: ctrl gmid
+column: ctrl gmid layout
 	signoff sim $(CONFIG) column --corner tt
 
 # the drawn sense core; the GDS stays in build/
@@ -52,8 +54,8 @@ layout-png: build/layout/sense_core.gds layout/render.py
 unit: ctrl
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl gmid
-	signoff run $(CONFIG)
+signoff: ctrl gmid layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit sizing signoff
 	@echo "open items (signoff/pending):"

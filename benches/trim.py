@@ -13,6 +13,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "latch_fixture.spice"
 CORE_FIXTURE = ROOT / "benches" / "core_fixture.spice"
+# Magic extracts no junction between the firing pair's well (tail_p) and the substrate; the
+# core_well bench adds the kit's model of it at the drawn well's size
+WELL_SIZE = ROOT / "build" / "layout" / "sense_core_well.txt"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice"
+WELL_MODEL = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
@@ -266,13 +271,20 @@ def main():
         title, body, read = "trim range at the corner", range_control(corner_vdd), range_figures
     elif bench == "decision":
         title, body, read = "separation of the latch nodes at done", decision_control(corner_vdd), decision_figures
-    elif bench == "core":
+    elif bench in ("core", "core_well"):
         title, body, read = "trim range of the sense core alone at the corner", range_control(corner_vdd, CORE_WINDOW, CORE_BISECTIONS), core_figures
         fixture = CORE_FIXTURE
     else:
-        print(f"trim: no bench named {bench}; use search, range, decision or core", file=sys.stderr)
+        print(f"trim: no bench named {bench}; use search, range, decision, core or core_well", file=sys.stderr)
         return 1
-    deck = [f"* Meabit {title}", f".include {header}", f".include {netlist}", *fixture_lines(fixture), body, ".end"]
+    extra = []
+    if bench == "core_well":
+        try:
+            extra, netlist = well_junction(netlist, work, os.environ["SIGNOFF_PROCESS"])
+        except (OSError, ValueError) as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+    deck = [f"* Meabit {title}", f".include {header}", *extra, f".include {netlist}", *fixture_lines(fixture), body, ".end"]
     (work / "trim.sp").write_text("\n".join(deck) + "\n")
 
     # the configuration's .spiceinit, one thread among them, reaches ngspice through signoff's environment
@@ -286,6 +298,26 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.3f}" if name != "trim_code" else f"{name} = {int(value)}")
     return 0
+
+
+def well_junction(netlist, work, process):
+    """Model lines and a copy of the netlist whose sense_core holds the tail_p well's junction."""
+    area, perimeter = (float(value) for value in WELL_SIZE.read_text().split())
+    corner = (KIT / "corners" / process / "nonfet.spice").read_text()
+    scales = []
+    for kind in ("ajunction", "pjunction"):
+        found = re.search(rf"({WELL_MODEL}__{kind}_mult)\s*=\s*(\S+)", corner)
+        if not found:
+            raise ValueError(f"no {kind} scale of {WELL_MODEL} in the kit's {process} corner")
+        scales.append(f"{found[1]}={found[2]}")
+    text = Path(netlist).read_text()
+    ends = re.compile(r"(?mi)^\.ends\s+sense_core\s*$")
+    if len(ends.findall(text)) != 1:
+        raise ValueError("the netlist holds no single sense_core subcircuit")
+    junction = f"dtail_well vss tail_p {WELL_MODEL} area={area:g} pj={perimeter:g}\n"
+    copy = work / "netlist_well.spice"
+    copy.write_text(ends.sub(lambda match: junction + match[0], text))
+    return [".param " + " ".join(scales), f".include {KIT / 'parasitics' / (WELL_MODEL + '.model.spice')}"], copy
 
 
 def printed(returncode, log, names):

@@ -10,16 +10,22 @@ import results
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def fill(values, run, ci_time):
+def fill(run, ci_time):
+    """Each results block names its configuration and values file in its opening marker."""
     readme = ROOT / "README.md"
     text = readme.read_text()
-    table = results.table(values, run)
-    text = re.sub(r"(<!-- results:[^\n]*-->\n).*?(<!-- end of results -->)", lambda match: match[1] + table + "\n" + match[2], text, flags=re.S)
+
+    def block(match):
+        config, values = match[2], match[3]
+        return match[1] + results.table(config, ROOT / values, run) + "\n" + match[4]
+
+    text = re.sub(r"(<!-- results: made by doc/results.py from (\S+) and (\S+) -->\n).*?(<!-- end of results -->)",
+                  block, text, flags=re.S)
     text = re.sub(r"<!-- ci time -->\n.*?(\n\n|$)", lambda match: "<!-- ci time -->\n" + ci_time + match[1], text, flags=re.S)
     readme.write_text(text)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: fill_readme.py VALUES.csv RUN CI_TIME")
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: fill_readme.py RUN CI_TIME")
     fill(*sys.argv[1:])

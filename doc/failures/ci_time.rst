@@ -28,8 +28,18 @@ sigma alone is reported, and the residual to 0.16 mV in a 40 mV window, 24 acces
 Two cheaper settings were tried and not kept. Steps of up to 100 ps in the trim accesses moved
 residuals by up to 0.6 mV and changed one sample's code. Steps of up to 1 ns in the column bench
 saved no time and misread three bits at tt, among them the trim-mode access at +15, so the
-column keeps its 200 ps step. Why a coarse step misreads is not analysed yet; the column bench's
-inputs change 0.4 ns after each clock rise, where a coarse step is least accurate.
+column keeps its 200 ps step.
+
+The coarse case was run once more on the repaired core (``signoff sim`` at tt of the column deck
+with a largest step of 1 ns, and the same deck at 200 ps, both with the nodes of one access
+saved). It misread one bit, the second read of the first stored one. In that access the latch
+nodes were 157 mV apart in the right direction when saeb fell (sa 0.903 V, sab 0.746 V), and the
+next step of the coarse run, which spanned the whole regeneration, landed on the other stable
+state. The run at 200 ps resolved the same access correctly, with the nodes at 1.38 V and
+0.59 V 0.5 ns later. The latch resolves 5 mV at every corner in the decision bench, so a
+157 mV start is some thirty times its margin. The simulator was at fault, not the circuit. A
+bistable node that regenerates in about 100 ps needs steps of that order, which the column's
+200 ps step and the simulator's own step control give and a 1 ns ceiling does not.
 
 A second clean-clone run of the same code, beside the project so that the lock was compared,
 took 3,973 CPU s against 3,068 s for the first: this machine's speed moves by some 30% from
