@@ -5,7 +5,7 @@ HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON ?= python3
 CONFIG := signoff/meabit.toml
 
-.PHONY: all ctrl gmid sizing decks column test unit signoff clean
+.PHONY: all ctrl gmid sizing decks column test unit signoff crossings clean
 
 all: column
 
@@ -48,6 +48,34 @@ signoff: ctrl gmid
 test: unit sizing signoff
 	@echo "open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# crossings of the specification's ranges, outside CI: each block's shortest bench, one bench at one
+# corner a run and two runs at a time, into one table of every row
+CROSSINGS := benches/crossings_sweep.toml
+CROSSING_CORNERS := ss_cold_passives_low ff_hot_low_passives_low ff_hot_low_passives_high sf_cold_high fs_hot_low
+CROSSING_BENCHES := capacitance follower_ac follower_step trim_range readout
+HOT_CROSSINGS := ff_hot_low_passives_low ff_hot_low_passives_high fs_hot_low
+
+crossings: ctrl gmid
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	{ for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done; \
+	  for corner in $(HOT_CROSSINGS); do echo retention $$corner; done; } > build/crossings/runs.txt
+	xargs -P2 -L1 sh -c 'signoff sim $(CROSSINGS) $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+		> build/crossings/$$0.$$1.log 2>&1' < build/crossings/runs.txt || true
+	@echo "| Bench | Corner | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |" > build/crossings/table.md
+	@echo "|---|---|---|---|---|---|---|---|---|---|" >> build/crossings/table.md
+	@missing=0; while read bench corner; do \
+		table=build/crossings/$$bench.$$corner/spec/table.md; \
+		if [ -s $$table ] && [ $$(tail -n +3 $$table | wc -l) -gt 0 ]; then \
+			tail -n +3 $$table | sed "s/^| /| $$bench | $$corner | /" >> build/crossings/table.md; \
+		else \
+			echo "| $$bench | $$corner | no table | | | | | | | failed, see build/crossings/$$bench.$$corner.log |" >> build/crossings/table.md; \
+			missing=1; \
+		fi; \
+	done < build/crossings/runs.txt; \
+	cat build/crossings/table.md; \
+	if [ $$missing = 1 ]; then echo "crossings: a run left no table" >&2; exit 1; fi
 
 clean:
 	rm -rf build

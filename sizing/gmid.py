@@ -15,6 +15,7 @@ DEVICES = {
     "nfet_01v8": (0.15, 0.5, 1.0),
     "pfet_01v8": (0.15, 0.5, 1.0),
     "pfet_01v8_lvt": (0.35, 0.5, 1.0),
+    "nfet_01v8_lvt": (0.15, 0.5, 1.0),
 }
 
 # process, temperature, supply
@@ -24,6 +25,10 @@ CORNERS = {
     "ff_hot": ("ff", 85, 1.98),
     "sf_hot": ("sf", 85, 1.62),
     "fs_cold": ("fs", 0, 1.98),
+    # crossings of the ranges
+    "fs_hot_low": ("fs", 85, 1.62),
+    "ff_hot_low": ("ff", 85, 1.62),
+    "sf_cold_high": ("sf", 0, 1.98),
 }
 
 # wide enough to sit in the middle of the kit's width bins

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sizing import gmid  # noqa: E402
 
 DESIGN = "ss_cold"
-HEADROOM_CORNERS = ("tt", "ss_cold", "sf_hot", "ff_hot", "fs_cold")
+HEADROOM_CORNERS = ("tt", "ss_cold", "sf_hot", "ff_hot", "fs_cold", "fs_hot_low", "ff_hot_low", "sf_cold_high")
 
 # targets
 TAIL_CURRENT = 30e-6
@@ -18,7 +18,7 @@ LINE_CAP = 35e-15
 
 PAIR_LENGTH, PAIR_GM_ID = 1.0, 14
 TAIL_LENGTH, TAIL_GM_ID = 1.0, 12
-LOAD_LENGTH, LOAD_GM_ID = 1.0, 12
+LOAD_LENGTH, LOAD_GM_ID = 1.0, 16
 
 # tap filter against the pair's gate capacitance, so the tail's swing reaches the tap at 1/7
 TAP_FILTER_RATIO = 6
@@ -68,7 +68,7 @@ def main():
 
     pair = gmid.load("pfet_01v8_lvt", PAIR_LENGTH, DESIGN)
     tail = gmid.load("pfet_01v8_lvt", TAIL_LENGTH, DESIGN)
-    load = gmid.load("nfet_01v8", LOAD_LENGTH, DESIGN)
+    load = gmid.load("nfet_01v8_lvt", LOAD_LENGTH, DESIGN)
 
     # widths at the design corner
     pair_width = gmid.width_for(pair, PAIR_GM_ID, TAIL_CURRENT / 2)
@@ -99,8 +99,8 @@ def main():
           f"  gm/ID {TAIL_GM_ID}: vdsat about {2 / TAIL_GM_ID:.2f} V")
     print(f"diode   pfet_01v8_lvt w={diode_width:.2f} l={TAIL_LENGTH}"
           f"  1:{MIRROR_RATIO} to the tail, {bias_target * 1e6:.1f} uA")
-    print(f"load    nfet_01v8 w={load_width:.2f} l={LOAD_LENGTH}"
-          f"  gm/ID {LOAD_GM_ID}: mirror offset under the pair's")
+    print(f"load    nfet_01v8_lvt w={load_width:.2f} l={LOAD_LENGTH}"
+          f"  gm/ID {LOAD_GM_ID}: gate near vdd/3, level with the output")
     print(f"bias    res_high_po w={RESISTOR_WIDTH} l={bias_length:.1f}"
           f"  {bias_resistor / 1e3:.0f} kOhm for {bias_target * 1e6:.1f} uA at {DESIGN}")
     print(f"divider 3 x res_high_po w={RESISTOR_WIDTH} l={divider_length:.1f}"
@@ -122,21 +122,25 @@ def main():
           f" mirror pole {mirror_pole / 1e6:.0f} MHz, tap pole {tap_pole / 1e6:.1f} MHz")
 
     # headroom of tail and pair over corners, with the bias leg solved at each
-    print("\ncorner   bias uA  tail uA  vsg pair  tail vsd  vdsat est  tail headroom  pair vsd")
+    print("\ncorner        bias uA  tail uA  vsg pair  tail vsd  vdsat est  tail headroom  mirror  pair vsd  pair vdsat")
     for corner in HEADROOM_CORNERS:
         _, _, supply = gmid.CORNERS[corner]
         current = bias_current(bias_length, diode_width, corner) * MIRROR_RATIO
         pair_table = gmid.load("pfet_01v8_lvt", PAIR_LENGTH, corner)
         tail_table = gmid.load("pfet_01v8_lvt", TAIL_LENGTH, corner)
-        load_table = gmid.load("nfet_01v8", LOAD_LENGTH, corner)
+        load_table = gmid.load("nfet_01v8_lvt", LOAD_LENGTH, corner)
         vsg = vgs_at_density(pair_table, current / 2 / pair_width)
         source = supply / 3 + vsg
         vsd = supply - source
         # square-law estimate, pessimistic in moderate inversion
         vdsat = 2 / gm_id_at_density(tail_table, current / tail_width)
-        pair_vsd = source - vgs_at_density(load_table, current / 2 / load_width)
-        print(f"{corner:8} {current / MIRROR_RATIO * 1e6:7.1f}  {current * 1e6:7.1f}  {vsg:8.3f}"
-              f"  {vsd:8.3f}  {vdsat:9.3f}  {vsd - vdsat:13.3f}  {pair_vsd:8.3f}")
+        # the output settles where its load matches the mirror's diode, so a mirror gate far from
+        # vdd/3 is an offset divided by the loop gain, and a high one pushes the pair into triode
+        mirror = vgs_at_density(load_table, current / 2 / load_width)
+        pair_vsd = source - mirror
+        pair_vdsat = 2 / gm_id_at_density(pair_table, current / 2 / pair_width)
+        print(f"{corner:13} {current / MIRROR_RATIO * 1e6:7.1f}  {current * 1e6:7.1f}  {vsg:8.3f}"
+              f"  {vsd:8.3f}  {vdsat:9.3f}  {vsd - vdsat:13.3f}  {mirror:6.3f}  {pair_vsd:8.3f}  {pair_vdsat:10.3f}")
 
 
 if __name__ == "__main__":

@@ -25,9 +25,13 @@ xm_tail tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=1 ad=15.66 as=15.66
 * gm/id 14 at ss_cold leaves the tail about 0.28 V of headroom; 1 um length for 33 dB of loop gain
 xm_plus mirror ref tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xm_minus vpre fb tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* gm/id 12: mirror pole near 560 MHz, five times the unity-gain frequency
-xm_load_in mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xm_load_out vpre mirror vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+* lvt, gm/id 16 at ss_cold: the output settles where its load matches the diode, so the mirror's
+* gate is held near vdd/3, level with the output, at every corner. The standard 4.6 um mirror sat
+* at 0.78 v at fs, 85 c and 1.62 v, put the input device on its side in triode with 0.12 v across
+* it, and left the lines 31 mv above vdd/3; now 2.9 mv (schematic, signoff sim
+* signoff/crossings.toml follower_step --corner fs_hot_low)
+xm_load_in mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=9.9 l=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+xm_load_out vpre mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=9.9 l=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
 
 * reservoir
 * 280 fF, four times both lines, so the output pole stays dominant with the lines on or off
