@@ -22,7 +22,7 @@ xr_bias bias vss vss sky130_fd_pr__res_high_po w=0.69 l=258
 * ota
 * four times the diode: 30 uA at ss_cold
 xm_tail tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
-* gm/id 14 at ss_cold leaves the tail about 0.28 V of headroom; 1 um length for 33 dB of loop gain
+* gm/id 14 at ss_cold leaves the tail about 0.28 V of headroom; 1 um length for 31 dB of loop gain
 xm_plus mirror ref tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xm_minus vpre fb tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * lvt, gm/id 16 at ss_cold: the output settles where its load matches the diode, so the mirror's
