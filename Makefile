@@ -4,6 +4,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON ?= python3
 CONFIG := signoff/meabit.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all ctrl gmid sizing decks column test unit signoff crossings clean
 
@@ -42,8 +43,9 @@ column: ctrl gmid
 unit: ctrl
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each to its own verdict
 signoff: ctrl gmid
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit sizing signoff
 	@echo "open items (signoff/pending):"
