@@ -314,8 +314,7 @@ def build(out):
         rows.append(Row("trim", around([], outer), order=["sa", "sab"]))
     rows += [
         Row("tap_trim", [], tap=("vss", "p"), gap=0.2),
-        Row("tap_pair", [], tap=("tail_p", "n"), well="tail_p", width=pair.length, gap=0.3),
-        Row("pair", around([pair]), well="tail_p", gates_down=DEVICES["pair"][1] >= 0.39,
+        Row("pair", around([pair], [Strip(["tail_p"], 0.42, "ntap", gap=-0.425)]), well="tail_p", gap=0.3, gates_down=DEVICES["pair"][1] >= 0.39,
             order=["tail_p", "sa", "sab", "tail_p+"], gate_order=["tail_p+", "sa", "sab", "tail_p"]),
         Row("header_switch", around([Strip(header_seq, header_w, "p")],
                                     [Strip(buffer_p_seq, buffer_p_w, "p"), Strip(drive_p_seq, drive_p_w, "p")]),
@@ -449,12 +448,16 @@ def build(out):
         for strip in row.strips:
             yb = diff_top - strip.width
             for a, b in strip.islands:
-                lay.rect(DIFF, a, yb, b, diff_top)
                 box = (a, yb, b, diff_top)
-                (devices_pmos if strip.kind.startswith("p") else devices_nmos).append(box)
+                if strip.kind == "ntap":
+                    lay.rect(TAP, *box)
+                    taps_n.append(box)
+                else:
+                    lay.rect(DIFF, *box)
+                    (devices_pmos if strip.kind.startswith("p") else devices_nmos).append(box)
                 if strip.kind.endswith("lvt"):
                     lvt.append(box)
-                if row.well and strip.kind.startswith("p"):
+                if row.well and strip.kind in ("p", "plvt", "ntap"):
                     wells.setdefault(row.well, []).append(box)
 
             # gates and their pads
