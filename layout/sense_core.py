@@ -238,7 +238,7 @@ def trim_sequence(units):
 # rows
 
 class Row:
-    def __init__(self, name, strips, well=None, tap=None, gap=0.0, order=(), width=None, gate_order=None,
+    def __init__(self, name, strips, well=None, tap=None, gap=0.0, order=(), gate_order=None,
                  gates_down=False):
         self.name = name
         self.strips = strips
@@ -247,7 +247,6 @@ class Row:
         self.gap = gap
         self.order = list(order)  # nets given their track levels first, in this order
         self.gate_order = self.order if gate_order is None else list(gate_order)
-        self.width = width
         self.gates_down = gates_down  # pads below the diffusion, one track region for all
 
 
@@ -314,7 +313,10 @@ def build(out):
         rows.append(Row("trim", around([], outer), order=["sa", "sab"]))
     rows += [
         Row("tap_trim", [], tap=("vss", "p"), gap=0.2),
-        Row("pair", around([pair], [Strip(["tail_p"], 0.42, "ntap", gap=-0.425)]), well="tail_p", gap=0.3, gates_down=DEVICES["pair"][1] >= 0.39,
+        # the pair's well is tapped at the ends of its row, 0.075 um past the end dummies, so that it
+        # holds no node track and stays as small as the rules allow
+        Row("pair", around([pair], [Strip(["tail_p"], 0.42, "ntap", gap=-0.425)]), well="tail_p", gap=0.3,
+            gates_down=DEVICES["pair"][1] >= 0.39,
             order=["tail_p", "sa", "sab", "tail_p+"], gate_order=["tail_p+", "sa", "sab", "tail_p"]),
         Row("header_switch", around([Strip(header_seq, header_w, "p")],
                                     [Strip(buffer_p_seq, buffer_p_w, "p"), Strip(drive_p_seq, drive_p_w, "p")]),
@@ -390,7 +392,7 @@ def build(out):
 
         if row.tap:
             net, kind = row.tap
-            tap_half = row.width / 2 if row.width else half
+            tap_half = half
             tap_y0, tap_y1 = y - 0.2 - 0.41, y - 0.2
             lay.rect(TAP, -tap_half, tap_y0, tap_half, tap_y1)
             (taps_p if kind == "p" else taps_n).append((-tap_half, tap_y0, tap_half, tap_y1))

@@ -12,11 +12,18 @@ trim range bench on that layout gave an offset of -12.6 mV at trim code 0 at tt,
 Every row whose sa and sab tracks cross now stacks them next to each other, with a track of the
 same net on the far side of each: a second tail_p track in the firing pair's row, a second vss
 and tail_n track in the restoring pair's row. The two header switches share one strip,
-symmetric about the axis, in place of two strips on either side of it. No coupling of sa to
-another net but vss now differs from its twin's by more than 0.05 fF (vss by 0.10 fF), and the
-offset at code 0 is -0.45 mV at tt, one bisection step (0.2 mV) from the -0.26 mV measured
-before the firing pair's pads moved below its diffusion. The shields cost 0.9 fF on each node.
+symmetric about the axis, in place of two strips on either side of it. The shields cost about
+0.6 fF on each node in the present drawing, and they are needed: without those of the
+restoring pair the offset at code 0 is -2.59 mV at tt.
 
-Figures: couplings from ``signoff extract`` of a draft configuration of the drawn core; offsets
-from ``signoff sim`` of the trim_range bench at tt on a scratch configuration that gives
-sense_core its layout, and with ``--schematic``. Other corners were not run for the offset.
+On the present drawing, whose firing pair well is tapped at the ends of its row, no coupling of
+sa to another net differs from its twin's on sab by more than 0.04 fF. The largest differences
+are to trim bit 2 (0.12 fF on sa against 0.16 fF on sab) and to the bitline (0.21 fF against
+0.18 fF). The offset at code 0 is -0.26 mV at
+tt, against -1.03 mV with the well tapped by a row above the pair's gate tracks and -0.08 mV on
+the schematic, and the trim range of the same run is 46.26 mV.
+
+Figures: couplings from ``signoff extract signoff/sense_core.toml sense_core`` (extracted
+layout); offsets and range from ``signoff sim signoff/sense_core.toml core_range --corner tt``
+on the extracted layout, except the schematic figure, which the trim_range bench gave earlier
+with ``--schematic`` and which was not run again. Other corners were not run for the offset.
