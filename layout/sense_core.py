@@ -326,9 +326,9 @@ def build(out):
     ]
 
     # spines, by net: x positions (met2, vertical)
-    x_sa_n = x_sa + 1.6
-    x_sao = x_sa + 2.1
-    x_rail = x_sa + 2.6
+    x_sa_n = x_sa + 2.6
+    x_sao = x_sa + 3.1
+    x_rail = x_sa + 3.6
     half = max([x_rail + 0.3] + [max(abs(s.x0), abs(s.x0 + s.length)) for row in rows for s in row.strips])
     spines = {
         "sa": [-x_sa], "sab": [x_sa],

@@ -16,17 +16,17 @@ The wiring of a net is the sum of the extracted capacitors that touch it.
 ======  ===========  =============
 Net     Wiring (fF)  Goal (fF)
 ======  ===========  =============
-sa      11.85        4
-sab     11.84        4
-tail_p  8.95         4
-tail_n  2.93
+sa      11.63        4
+sab     11.62        4
+tail_p  8.91         4
+tail_n  2.92
 bl      0.79
 blb     0.83
-done    2.14
+done    2.13
 saeb    0.77
 ======  ===========  =============
 
-The cell is 11.57 x 35.52 um (411.0 um2). The firing pair's nwell (tail_p) is 5.58 x 2.36 um,
+The cell is 11.70 x 35.52 um (415.6 um2). The firing pair's nwell (tail_p) is 5.58 x 2.36 um,
 13.17 um2 with a perimeter of 15.88 um. It holds the pair's diffusion and one n tap at each end
 of the row, 0.075 um beyond the end dummies, which is the poly to tap minimum, and the well
 encloses both by the 0.18 um minimum. The earlier drawing tapped the well with a row above the
@@ -90,6 +90,7 @@ Change                                                  sa (fF)         Offset (
 ======================================================  ==============  ==============  ====
 Buffer and supply spines 0.6 um further from the nodes  12.11 to 11.81  -1.03 to -1.03  yes
 Firing pair's well tapped at the ends of its row        11.81 to 11.85  -1.03 to -0.26  yes
+Buffer and supply spines another 1.0 um out             11.85 to 11.63  -0.26 to -0.26  yes
 Shield tracks of the restoring pair removed             11.85 to 11.68  -0.26 to -2.59  no
 Every shield track removed                              11.85 to 11.24  -0.26 to +0.12  no
 Vss tap row between trim banks and pair removed         11.85 to 11.55  not run         no
@@ -97,10 +98,11 @@ Trial floorplan (below)                                 11.57           not run 
 ======================================================  ==============  ==============  ====
 
 The first change lowered the coupling of each node to its buffer output from 1.03 fF to
-0.68 fF, and the second took tail_p from 10.39 fF to 8.95 fF. With every shield removed the
-offset at tt came out small only because unequal couplings cancelled there: sa carried 0.47 fF
-to done against 0.11 fF on sab, 0.21 fF more to tail_n and 0.18 fF less to tail_p, so the two
-halves were no longer loaded alike and the change was dropped. On a draft that also lacked the
+0.68 fF and the third to 0.41 fF, and the second took tail_p from 10.39 fF to 8.95 fF. The
+shield and tap row trials were made on the drawing after the second change. With every shield
+removed the offset at tt came out small only because unequal couplings cancelled there: sa
+carried 0.47 fF to done against 0.11 fF on sab, 0.21 fF more to tail_n and 0.18 fF less to
+tail_p, so the two halves were no longer loaded alike and the change was dropped. On a draft that also lacked the
 vss tap row, the same removal gave -6.11 mV. With the vss tap row removed, Magic's full rules
 reported LU.2 (an n diffusion more than 15 um from a p tap) on the lower trim row and the
 buffers.
@@ -129,5 +131,5 @@ drawing against 67.3 mV on the schematic, and at ss_cold several of its accesses
 decision threshold did not resolve. These came from ``signoff sim`` of the capacitance and
 trim_range benches on a scratch configuration that gives sense_core its layout, and with
 ``--schematic``. They were not run again on the present drawing, whose nodes differ from that
-one by less than 0.3 fF. The core_range bench at tt gives a trim range of 46.26 mV on the
+one by less than 0.3 fF. The core_range bench at tt gives a trim range of 46.85 mV on the
 present drawing (``signoff sim signoff/sense_core.toml core_range --corner tt``).

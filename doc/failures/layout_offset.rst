@@ -13,15 +13,15 @@ Every row whose sa and sab tracks cross now stacks them next to each other, with
 same net on the far side of each: a second tail_p track in the firing pair's row, a second vss
 and tail_n track in the restoring pair's row. The two header switches share one strip,
 symmetric about the axis, in place of two strips on either side of it. The shields cost about
-0.6 fF on each node in the present drawing, and they are needed: without those of the
-restoring pair the offset at code 0 is -2.59 mV at tt.
+0.6 fF on each node, and they are needed: without those of the restoring pair the offset at
+code 0 is -2.59 mV at tt.
 
 On the present drawing, whose firing pair well is tapped at the ends of its row, no coupling of
 sa to another net differs from its twin's on sab by more than 0.04 fF. The largest differences
 are to trim bit 2 (0.12 fF on sa against 0.16 fF on sab) and to the bitline (0.21 fF against
 0.18 fF). The offset at code 0 is -0.26 mV at
 tt, against -1.03 mV with the well tapped by a row above the pair's gate tracks and -0.08 mV on
-the schematic, and the trim range of the same run is 46.26 mV.
+the schematic, and the trim range of the same run is 46.85 mV.
 
 Figures: couplings from ``signoff extract signoff/sense_core.toml sense_core`` (extracted
 layout); offsets and range from ``signoff sim signoff/sense_core.toml core_range --corner tt``
