@@ -238,7 +238,7 @@ def trim_sequence(units):
 # rows
 
 class Row:
-    def __init__(self, name, strips, well=None, tap=None, gap=0.0, order=(), width=None, gate_order=None,
+    def __init__(self, name, strips, well=None, tap=None, gap=0.0, order=(), gate_order=None,
                  gates_down=False):
         self.name = name
         self.strips = strips
@@ -247,7 +247,6 @@ class Row:
         self.gap = gap
         self.order = list(order)  # nets given their track levels first, in this order
         self.gate_order = self.order if gate_order is None else list(gate_order)
-        self.width = width
         self.gates_down = gates_down  # pads below the diffusion, one track region for all
 
 
@@ -314,8 +313,10 @@ def build(out):
         rows.append(Row("trim", around([], outer), order=["sa", "sab"]))
     rows += [
         Row("tap_trim", [], tap=("vss", "p"), gap=0.2),
-        Row("tap_pair", [], tap=("tail_p", "n"), well="tail_p", width=pair.length, gap=0.3),
-        Row("pair", around([pair]), well="tail_p", gates_down=DEVICES["pair"][1] >= 0.39,
+        # the pair's well is tapped at the ends of its row, 0.075 um past the end dummies, so that it
+        # holds no node track and stays as small as the rules allow
+        Row("pair", around([pair], [Strip(["tail_p"], 0.42, "ntap", gap=-0.425)]), well="tail_p", gap=0.3,
+            gates_down=DEVICES["pair"][1] >= 0.39,
             order=["tail_p", "sa", "sab", "tail_p+"], gate_order=["tail_p+", "sa", "sab", "tail_p"]),
         Row("header_switch", around([Strip(header_seq, header_w, "p")],
                                     [Strip(buffer_p_seq, buffer_p_w, "p"), Strip(drive_p_seq, drive_p_w, "p")]),
@@ -325,9 +326,9 @@ def build(out):
     ]
 
     # spines, by net: x positions (met2, vertical)
-    x_sa_n = x_sa + 1.0
-    x_sao = x_sa + 1.5
-    x_rail = x_sa + 2.0
+    x_sa_n = x_sa + 2.6
+    x_sao = x_sa + 3.1
+    x_rail = x_sa + 3.6
     half = max([x_rail + 0.3] + [max(abs(s.x0), abs(s.x0 + s.length)) for row in rows for s in row.strips])
     spines = {
         "sa": [-x_sa], "sab": [x_sa],
@@ -391,7 +392,7 @@ def build(out):
 
         if row.tap:
             net, kind = row.tap
-            tap_half = row.width / 2 if row.width else half
+            tap_half = half
             tap_y0, tap_y1 = y - 0.2 - 0.41, y - 0.2
             lay.rect(TAP, -tap_half, tap_y0, tap_half, tap_y1)
             (taps_p if kind == "p" else taps_n).append((-tap_half, tap_y0, tap_half, tap_y1))
@@ -449,12 +450,16 @@ def build(out):
         for strip in row.strips:
             yb = diff_top - strip.width
             for a, b in strip.islands:
-                lay.rect(DIFF, a, yb, b, diff_top)
                 box = (a, yb, b, diff_top)
-                (devices_pmos if strip.kind.startswith("p") else devices_nmos).append(box)
+                if strip.kind == "ntap":
+                    lay.rect(TAP, *box)
+                    taps_n.append(box)
+                else:
+                    lay.rect(DIFF, *box)
+                    (devices_pmos if strip.kind.startswith("p") else devices_nmos).append(box)
                 if strip.kind.endswith("lvt"):
                     lvt.append(box)
-                if row.well and strip.kind.startswith("p"):
+                if row.well and strip.kind in ("p", "plvt", "ntap"):
                     wells.setdefault(row.well, []).append(box)
 
             # gates and their pads
