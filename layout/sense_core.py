@@ -13,7 +13,7 @@ import gdstk
 # device sizes in um, one line a device: w, l and fingers (w is the total width); the
 # node capacitor is a cap_mim_m3_1 of w x l on each latch node, none where w is 0
 DEVICES = {
-    "node": (1.6, 1.6, 1),
+    "node": (0, 0, 1),
     "pre_bl": (0.42, 0.15, 1),
     "pre_blb": (0.42, 0.15, 1),
     "equalize": (0.42, 0.15, 1),
@@ -597,12 +597,14 @@ def build(out):
     lvt_boxes = [gdstk.rectangle((a - LVT, b - LVT - 0.1), (c + LVT, d + LVT)) for a, b, c, d in lvt]
     cell.add(*merge_close(lvt_boxes, 0.4, LVTN))
     cell.add(*merge_close(npc, 0.3, NPC))
+    well_sizes = {}
     for net, boxes in wells.items():
         x0 = min(b[0] for b in boxes) - WELL
         y0 = min(b[1] for b in boxes) - WELL
         x1 = max(b[2] for b in boxes) + WELL
         y1 = max(b[3] for b in boxes) + WELL
         lay.rect(NWELL, x0, y0, x1, y1)
+        well_sizes[net] = ((x1 - x0) * (y1 - y0), 2 * (x1 - x0 + y1 - y0))
 
     # labels of the ports, on their first track
     for port in PORTS:
@@ -617,6 +619,12 @@ def build(out):
     library.write_gds(str(out))
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"sense_core: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
+
+    # Magic extracts no junction between the firing pair's well and the substrate, so its area
+    # and perimeter go beside the GDS for the bench that adds the kit's model of it
+    area, perimeter = well_sizes["tail_p"]
+    (out.parent / "sense_core_well.txt").write_text(f"{area:.3f} {perimeter:.3f}\n")
+    print(f"tail_p well: {area:.2f} um2, {perimeter:.2f} um of perimeter")
 
 
 def main():

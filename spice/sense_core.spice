@@ -70,13 +70,6 @@ xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0609 a
 xhalf_sab_long sab trimhalfn sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.215 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 xhalf_sab_short sab trimhalfp sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
-* node capacitors
-* the shift of a unit falls as the node grows. 1.6 um plates set the first step near 5 mv at
-* tt, so the half-step search leaves about 2.5 mv there at most, and keep about 51 mv of range
-* at ss_cold, some 13 % above the limit for the drawn node's wire
-xnode_sa sa vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xnode_sab sab vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-
 * output buffers
 * long weak nmos: threshold near 0.85 v at tt, well above vdd/3, and little current while
 * idle there
