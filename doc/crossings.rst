@@ -93,10 +93,10 @@ shared 8-core machine.
 Results
 -------
 
-Every figure below is from the schematic netlists and the synthesised control logic, made by
-``make crossings`` on 2026-12-20 at the commit that put the lvt follower mirror in. The cell
-capacitance is reported only, because the specification bounds the drawn capacitor at its
-typical value.
+Every figure below is made by ``make crossings`` on 2026-12-20, with the sense core's
+extraction in place of its schematic and the other blocks as schematics, at the commit that
+removed the node plates. The cell capacitance is reported only, because the specification
+bounds the drawn capacitor at its typical value.
 
 .. list-table::
    :header-rows: 1
@@ -117,53 +117,53 @@ typical value.
      - 19.84
    * - capacitance bitline_ff (fF)
      - at most 40
-     - 55.05, missed
-     - 49.39, missed
-     - 52.67, missed
-     - 53.98, missed
-     - 59.33, missed
+     - 47.55, missed
+     - 50.27, missed
+     - 50.48, missed
+     - 45.28, missed
+     - 61.91, missed
    * - retention errors, 10 us (bits)
      - at most 0
      - not run
-     - 1, missed
+     - 0
      - 0
      - not run
-     - 1, missed
+     - 0
    * - follower_ac pm_lines_deg
      - at least 55
-     - 84.69
-     - 80.91
-     - 83.04
-     - 81.84
-     - 84.70
+     - 83.20
+     - 79.92
+     - 82.15
+     - 81.04
+     - 83.24
    * - follower_ac pm_open_deg
      - at least 55
-     - 76.92
-     - 74.92
-     - 78.66
-     - 77.68
-     - 77.09
+     - 76.94
+     - 74.95
+     - 78.68
+     - 77.70
+     - 77.11
    * - follower_step settle_ns
      - at most 8
-     - 4.58
-     - 2.89
-     - 3.65
-     - 2.46
-     - 4.33
+     - 5.00
+     - 2.45
+     - 3.10
+     - 2.26
+     - 3.19
    * - follower_step level_error_mv
      - at most 20
-     - 1.88
-     - 0.51
-     - 0.18
-     - 2.39
-     - 2.87
+     - 1.86
+     - 0.56
+     - 0.12
+     - 2.40
+     - 3.00
    * - trim_range range_mv
      - at least 45
-     - 58.95
-     - 61.49
-     - 49.80
-     - 55.63
-     - 56.61
+     - 60.91
+     - 65.41
+     - 63.45
+     - 70.68
+     - 66.37
    * - readout data_errors (bits)
      - at most 0
      - 0
@@ -173,39 +173,36 @@ typical value.
      - 0
    * - readout access_ns
      - at most 6
-     - 3.20
-     - 2.07
-     - 2.72
-     - 2.18
-     - 2.70
+     - 3.52
+     - 2.22
+     - 2.79
+     - 2.26
+     - 2.81
    * - readout signal_one_mv
      - at least 40
-     - 57.68
-     - 73.27
-     - 90.77
-     - 149.85
-     - 53.89
+     - 60.50
+     - 77.27
+     - 93.10
+     - 155.70
+     - 59.45
 
 Misses
 ------
 
 The line and latch capacitance misses the specification's 40 fF at every crossing, as it does at
-every locked corner. It is an open row of the main configuration.
-
-The retention bench reads its held one as a zero at ff_hot_low_passives_low and at fs_hot_low.
-The cell is not at fault. At fs_hot_low the storage node holds 0.839 V through the 10 us hold
-and loses 0.9 mV, and the read that follows the hold is what goes wrong. The retention deck
-limits its time step to 10 ns, so that the hold stays cheap in CI. Run again with only that
-limit changed, the same deck reads the one correctly at fs_hot_low with 1 ns and with 0.2 ns, and
-at ff_hot_low_passives_low with 0.2 ns and 0.1 ns, though not yet with 1 ns. The same deck with the 10 ns
-limit also misses at the locked ss_cold corner, which is not a corner of the hold row, and reads
-correctly there with 1 ns. These reruns used the decks that ``signoff sim`` wrote for the sweep,
-run in ngspice with the maximum step edited, and were not kept. Until the deck bounds its step
-around the read, its result at these corners says nothing about the cell, and the two misses
-stay listed.
+every locked corner. It is an open row of the main configuration. Its largest figure, 61.9 fF at
+fs_hot_low, is 10.8 fF over the largest at a locked corner; why that corner reads so much higher
+was not analysed.
 
 Mended
 ------
+
+The first sweep, on the schematic core with the 10 ns step ceiling of the retention deck, read
+the held one as a zero at ff_hot_low_passives_low and at fs_hot_low, while the storage node lost
+only 0.9 mV over the hold at fs_hot_low. The read after the hold went wrong, as the column's
+coarse-step misread did (see the note on the CI time). The deck now holds its step down with a
+bench source that has a vertex every 100 ps from the end of the hold to the end of the read's
+access half, and both corners read correctly.
 
 At fs_hot_low the readout bench first read its one as a zero, with 11.1 mV of signal against
 40 mV, and follower_step gave a level error of 30.6 mV against 20 mV. The follower's mirror left

@@ -34,7 +34,7 @@ run.
      - The latch fires through a header limited by vbp; full-strength switches close at done.
      - trim_range at every corner (47.4 to 73.0 mV); trim, 20 seeds at 5 corners (worst 2.61 mV
        at tt and 5.97 mV at ff_hot). The firing pair was later found to barely regenerate
-       before done, which is open (see the note on the firing pair).
+       before done; the two phases are now a deliberate preamplifier and latch (R7).
    * - 3
      - The hold budget assumed the wrong stored level and capacitor, so 1 nA for 10 us at
        ff_hot would have drained a one below the precharge level.
@@ -117,3 +117,89 @@ run.
      - unit tests of the trim figures, with a residual of -12 mV; a unit test that runs
        follower_step at tt on a copy whose divider taps some 50 mV low (44.0 mV printed, against
        20 mV); the model is not built yet.
+   * - R6
+     - Bitline plus latch capacitance stood at 58.2 fF at ss_cold with the full bank, against
+       40 fF, after two attempts.
+     - serious
+     - Third attempt: cells 16 on each side of the line (wire 17.6 to 9.4 fF), a write driver
+       sized for a 1 ns swing, a restoring pair of 0.84/0.3 um behind the preamplifier, and no
+       node plates once the drawn latch node carried 11.6 fF of wiring. Not met: the note on
+       the bitline capacitance gives the breakdown and what 40 fF takes.
+     - capacitance at every corner on the extracted core (51.1 fF at fs_cold, open and listed);
+       sizing/bitline_breakdown.py on the schematic (46.4 fF at ss_cold before the drawn wiring).
+   * - R7
+     - The latch decided on its common mode: in the trim fixture at tt, 5 mV grew only to 16 mV
+       while both nodes rose 0.48 V, and the restoring pair took the decision at done.
+     - serious
+     - The two phases are a deliberate preamplifier (the firing pair, now 4/0.35 um) and latch
+       (the restoring pair at done), with the restoring pair's offset budgeted through the
+       preamplifier's gain (sizing/offset_budget.py).
+     - decision bench and the project's row decision_separation at every corner (16.7 mV at
+       ff_hot to 31.4 mV at ss_cold for 5 mV, against 15 mV); trim and trim_range at every
+       corner on the extracted core.
+   * - R8
+     - At fs, 85 C and 1.62 V the readout bench read a one as a zero (11.1 mV at isolation): the
+       follower's nfet mirror put an input device in triode, vpre sat 31 mV high and the latch
+       node's charge held the lines apart through precharge.
+     - serious
+     - Follower mirror in nfet_01v8_lvt at gm/ID 16, its gate within about 60 mV of VDD/3 at
+       every corner (the note on the follower mirror).
+     - signoff/crossings.toml, whose corner fs_hot_low holds readout, column and follower_step
+       rows (53.9 mV and 2.9 mV of level error on the schematic core); the crossings sweep in
+       doc/crossings.rst.
+   * - R9
+     - The column misread three bits when its steps could grow to 1 ns, unexplained.
+     - moderate
+     - Analysed: one step of the coarse run spanned the latch's regeneration from 157 mV of
+       separation and landed in the wrong state, so the simulator was at fault. The column keeps
+       200 ps steps, and the retention deck holds its step down through the read after the hold.
+     - the note on the CI time; retention at the hot crossings (0 errors at fs_hot_low and
+       ff_hot_low_passives_low, which misread with 10 ns steps).
+   * - R10
+     - CI took from 2,597 to about 4,000 CPU s for the same code, and the extracted core adds
+       runs.
+     - moderate
+     - One thread per ngspice run, retention and trim costs cut earlier; the drawn core's own
+       configuration runs in about 35 s; wall time held under 30 minutes on 8 cores.
+     - CI time recorded in the README.
+
+The plan for the drawn core, the model and the trim logic had a review of its own. Its cases
+and where they stand:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Repairs closed on a wire estimate that the drawing would not keep: 1.5 fF on each latch
+       node against 11.6 fF drawn.
+     - serious
+     - The node plates were removed, so the drawn wiring sets the step, and the trim rows were
+       measured again on the extracted core.
+     - trim_range (59.5 mV at ss_cold, 32% over the limit) and core_trim_range at every corner
+       on the extracted core; trim at tt, sf_hot and ff_hot on the extracted core.
+   * - 10
+     - Rows could not read "extracted" while other blocks stayed schematic.
+     - moderate
+     - doc/results.py names each row's netlist from the configuration's layout keys.
+     - README results tables; tests/test_results.py.
+   * - 11
+     - The closed-loop trim compared two different dice.
+     - serious
+     - Not built yet: one command bench and one ngspice process for the search and its check.
+     - the closed-loop trim row, with the trim search logic.
+   * - 12
+     - The logic bench's column model lacked the half unit.
+     - moderate
+     - Not built yet: the model must include the half unit and tell +0 from -0.
+     - trim_logic_bench, with the trim search logic.
+   * - 13
+     - A circuit fault cannot move model_signal.
+     - moderate
+     - Not built yet: a row on the model's predicted signal after a 10 us hold at ff_hot.
+     - the model fault, with the model.

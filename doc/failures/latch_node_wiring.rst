@@ -133,3 +133,19 @@ trim_range benches on a scratch configuration that gives sense_core its layout, 
 ``--schematic``. They were not run again on the present drawing, whose nodes differ from that
 one by less than 0.3 fF. The core_range bench at tt gives a trim range of 46.85 mV on the
 present drawing (``signoff sim signoff/sense_core.toml core_range --corner tt``).
+
+Fix
+---
+
+The latch node's capacitance sets the trim step, and the node plates were there only to add it.
+The drawn wiring of 11.6 fF is more than the 1.6 um plate and the 1.5 fF estimate together
+(7.6 fF at tt), so the plates were removed from the schematic and the layout, and the drawn
+wiring now sets the step. On the extracted core without plates the trim range is 66.6 mV at tt
+and 59.5 mV at ss_cold, and core_trim_range 67.0 mV and 59.9 mV. The worst trimmed residual over
+20 samples is 2.54 mV at tt and 5.19 mV at ff_hot. The bitline plus latch capacitance with the
+full bank is 47.4 fF at tt and 51.1 fF at fs_cold, still over 40 fF (see the note on the bitline
+capacitance).
+
+These figures are from the extracted core, with the other blocks schematic, from ``signoff sim
+signoff/meabit.toml`` (trim_range, trim, capacitance) and ``signoff sim
+signoff/sense_core.toml core_range`` at each corner named, on 2026-12-20.

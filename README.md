@@ -7,7 +7,8 @@ VDD/3, which lies between ground and the degraded one that the transfer gate can
 one and a zero both give a signal of useful size against a matched reference half-line. A
 cross-coupled latch behind NMOS isolation gates resolves that signal, and a signed 5-bit bank
 of MOS capacitors on the latch nodes cancels its offset once in production. The column is read
-and written at 50 MHz from 1.62 to 1.98 V over 0 to 85 C.
+and written at 50 MHz from 1.62 to 1.98 V over 0 to 85 C. The sense core is drawn by a gdstk
+script, and every row of the column is signed off with its extraction in place of its schematic.
 
 ## Block diagram
 
@@ -40,9 +41,9 @@ synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
 | Block | Contents |
 |---|---|
 | bitcell_column | bl: the active cell and 31 load cells; blb: a dummy cell on dwl and 31 loads; a switch on pre resets the dummy's storage node to vpre; estimated met2 wire RC on both lines |
-| precharge_source | three matched res_high_po segments give VDD/3; a five-transistor OTA with a pfet_01v8_lvt pair and tail follows it into a 280 fF reservoir |
+| precharge_source | three matched res_high_po segments give VDD/3; a five-transistor OTA with a pfet_01v8_lvt pair and tail and an nfet_01v8_lvt mirror follows it into a 280 fF reservoir |
 | write_driver | tri-state inverters drive bl and blb from the write data while wen is high |
-| sense_core | precharge and equalize switches, NMOS isolation gates, a latch whose PMOS pair fires through a header limited by vbp and whose full-strength header and footer close at done, a 1.7 um cap_mim_m3_1 on each latch node, two trim banks of binary-weighted lvt MOS capacitors with a half unit on each node for trim mode, identical output buffers |
+| sense_core | precharge and equalize switches, NMOS isolation gates, a preamplifier pair (pfet_01v8_lvt in a well of its own) fired through a header limited by vbp, a restoring NMOS pair that latches the preamplified difference when the full-strength header and footer close at done, two trim banks of binary-weighted lvt MOS capacitors with a half unit on each node for trim mode, identical output buffers; drawn in `layout/sense_core.py` |
 | iso_timer | current-starved delay and Schmitt trigger from acc, iso, sae and saeb, the done detector, and the bias leg that gives vbp |
 
 ## Pins
@@ -60,42 +61,30 @@ synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
 
 ## Results
 
-Every figure below comes from the schematic netlists of the five blocks and the synthesised
-control logic, simulated in ngspice at the specification's corners by `signoff run
-signoff/meabit.toml`. Nothing is drawn or extracted yet, and no figure comes from a model.
-The run that made the table is named in its last column; the corners are those of the
-specification (tt; ss_cold; ff_hot; sf_hot; fs_cold), and the offset rows use 20 mismatch
-samples at each.
+The rows of `signoff/meabit.toml` run the five blocks and the synthesised control logic in
+ngspice at the specification's corners, with the sense core's extraction in place of its
+schematic and the other four blocks as schematics. The Netlist column says which, per row. No
+figure comes from a model yet. The corners are those of the specification (tt, ss_cold, ff_hot,
+sf_hot, fs_cold), and the offset rows use 20 mismatch samples at each. The run that made each
+table is named in its last column.
 
-<!-- results: made by doc/results.py from build/signoff/meabit/spec/values.csv -->
-| Row | Limit | Figure | Where | Netlist | Status | Run |
-|---|---|---|---|---|---|---|
-| function_typical | at most 0 bits | 0 bits | tt | schematic | met | CI, 2026-12-20, signoff run |
-| function | at most 0 bits | 0 bits | all 5 runs | schematic | met | CI, 2026-12-20, signoff run |
-| read_access | at most 6 ns | 4.201 ns | ss_cold | schematic | met | CI, 2026-12-20, signoff run |
-| signal_one | at least 40 mV | 68.75 mV | ss_cold | schematic | met | CI, 2026-12-20, signoff run |
-| power | at most 0.4 mW | 0.1793 mW | tt | schematic | met | CI, 2026-12-20, signoff run |
-| hold_10us | at most 0 bits | 0 bits | ff_hot hold_us=10 | schematic | met | CI, 2026-12-20, signoff run |
-| offset_trimmed_typical | at most 3 mV | 2.614 mV | tt sample 15 | schematic | met | CI, 2026-12-20, signoff run |
-| offset_trimmed | at most 8 mV | 5.966 mV | ff_hot sample 18 | schematic | met | CI, 2026-12-20, signoff run |
-| offset_untrimmed_sigma | reported mV | 11.25 mV | tt, sigma of 20 samples | schematic | reported (stretch) | CI, 2026-12-20, signoff run |
-| trim_range | at least 45 mV | 47.43 mV | ss_cold | schematic | met | CI, 2026-12-20, signoff run |
-| cell_cap | at most 20 fF | 19.85 fF | tt | schematic | met | CI, 2026-12-20, signoff run |
-| bitline_cap | at most 40 fF | 58.22 fF | ss_cold | schematic | missed, pending | CI, 2026-12-20, signoff run |
-| follower_pm_lines | at least 55 deg | 80.42 deg | ff_hot | schematic | met | CI, 2026-12-20, signoff run |
-| follower_pm_open | at least 55 deg | 74.57 deg | ff_hot | schematic | met | CI, 2026-12-20, signoff run |
-| follower_settle | at most 8 ns | 5.432 ns | ss_cold | schematic | met | CI, 2026-12-20, signoff run |
-| follower_level | at most 20 mV | 4.847 mV | ss_cold | schematic | met | CI, 2026-12-20, signoff run |
-| model_signal | at most 15 % | none |  |  | not built, pending |  |
-| trim_logic_bench | at most 0 cases | none |  |  | not built, pending |  |
-| trim_logic_reset | at most 0 bits | none |  |  | not built, pending |  |
-| trim_setup_slow | at least 0 ns | none |  |  | not built, pending |  |
-| trim_setup_fast | at least 0 ns | none |  |  | not built, pending |  |
-| trim_hold_slow | at least 0 ns | none |  |  | not built, pending |  |
-| trim_hold_fast | at least 0 ns | none |  |  | not built, pending |  |
-| trim_route | at most 0 markers | none |  |  | not built, pending |  |
-| hold_50us | at most 0 bits | 0 bits | ff_hot hold_us=50 | schematic | met (stretch) | CI, 2026-12-20, signoff run |
-| function_100mhz | at most 0 bits | 0 bits | tt clock_mhz=100 | schematic | met (stretch) | CI, 2026-12-20, signoff run |
+<!-- results: made by doc/results.py from signoff/meabit.toml and build/signoff/meabit/spec/values.csv -->
+<!-- end of results -->
+
+The drawn sense core is judged alone by `signoff/sense_core.toml`: DRC in the kit's KLayout deck
+and in Magic, an LVS match from netgen, and the trim range of the core on a fixture of kit cells
+at every corner on its extraction.
+
+<!-- results: made by doc/results.py from signoff/sense_core.toml and build/signoff/sense_core/spec/values.csv -->
+<!-- end of results -->
+
+![The drawn sense core](doc/sense_core_layout.png)
+
+`signoff/crossings.toml` keeps the crossing of the specification's ranges where a block once
+failed (fs at 85 C and 1.62 V), on the extracted core. The whole sweep of crossings runs outside
+CI and is recorded in `doc/crossings.rst`.
+
+<!-- results: made by doc/results.py from signoff/crossings.toml and build/signoff/crossings/spec/values.csv -->
 <!-- end of results -->
 
 The bitline-signal measurement (`benches/bitline_signal.py`) is checked against
@@ -111,22 +100,33 @@ its covering runs in `doc/design_review.rst`.
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on its machines (`signoff help`). It
-runs every bench of `signoff/meabit.toml` at every corner of its rows, holds each figure to the
-locked limits in `signoff/meabit.limits.toml`, and plants the faults under `tests/faults/`.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
-`signoff/pending`, a run that misses nothing else ends SIGNOFF OPEN.
+runs every bench of a configuration at every corner of its rows and holds each figure to the
+limits, which for `signoff/meabit.toml` and `signoff/sense_core.toml` are locked in
+`signoff/*.limits.toml`. For the drawn sense core it also requires zero DRC errors and an LVS
+match, and simulates the extraction. It plants the faults under `tests/faults/`. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a
+run that misses nothing else ends SIGNOFF OPEN.
+
+| Configuration | What it judges |
+|---|---|
+| `signoff/meabit.toml` | every row of the specification on the whole column, and the project's row on the latch's decision |
+| `signoff/sense_core.toml` | the drawn sense core alone: DRC, LVS, extraction, its trim range, its systematic offset and its range with the well junction that Magic leaves out |
+| `signoff/crossings.toml` | the rows kept from the crossings of the ranges |
 
 ## Building and testing
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the control logic, writes the gm/ID tables and runs the whole column at the typical corner |
-| `make test` | what CI runs: the unit tests, then `signoff run` on the whole configuration, then prints the open items |
+| `make` | synthesises the control logic, writes the gm/ID tables, draws the sense core and runs the whole column at the typical corner |
+| `make test` | what CI runs: the unit tests and sizing scripts, then `signoff run` on every configuration in `signoff/`, then prints the open items |
+| `make layout` | writes `build/layout/sense_core.gds` from `layout/sense_core.py` |
+| `make layout-png` | writes `doc/sense_core_layout.png` from the GDS |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, into `build/crossings/table.md` |
 | `make decks` | writes the column, readout and retention decks from `benches/gen_decks.py` |
 
-The tools are ngspice, Yosys with read_slang, the sky130A kit under `$PDK_ROOT`, Python 3.11
-with pytest and NumPy, and `signoff`. `.ci/run` installs the packages that it can and stops if
-a tool is missing.
+The tools are ngspice, Yosys with read_slang, Magic, Netgen and KLayout, the sky130A kit under
+`$PDK_ROOT`, Python 3.11 with pytest, NumPy and gdstk, and `signoff`. `.ci/run` installs the
+packages that it can and stops if a tool is missing.
 
 CI time, from a run of `.ci/run` on a clean clone:
 
@@ -137,8 +137,9 @@ A CI run of this design on 2026-12-20, `.ci/run` on a clean clone beside the pro
 |---|---|
 | spice/ | one block a file, and the top level |
 | rtl/ | the control logic and the script that writes its netlist |
-| benches/ | plain ngspice decks, the deck generator, the trim command benches (search and range, on one latch fixture) and the bitline-signal measurement |
+| benches/ | plain ngspice decks, the deck generator, the trim command benches (search, range and decision on the latch fixture, the core's range on a fixture of kit cells) and the bitline-signal measurement |
+| layout/ | the gdstk script of the drawn sense core and its PNG writer |
 | sizing/ | the gm/ID tables and the sizing scripts of each block |
-| signoff/ | the configuration, the locked limits and the list of open items |
+| signoff/ | the configurations, their limits (two of them locked) and the list of open items |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design review, design-failure notes and the results table's script |
+| doc/ | design review, design-failure notes, the crossings record, the layout PNG and the results table's script |
