@@ -35,9 +35,7 @@ LATCH = {
     "restoring pair": ("sense_core", r"xpull_sab?"),
     "trim bank on sa": ("sense_core", r"xtrim_sa\d"),
     "half units on sa": ("sense_core", r"xhalf_sa_\w+"),
-    "node capacitor": ("sense_core", r"xnode_sa"),
     "output buffer": ("sense_core", r"xbuffer_sa_[pn]"),
-    "estimated wire": ("sense_core", r"c_wire_sa"),
 }
 
 

@@ -19,8 +19,8 @@ PAIR_SIGMA = 12.6e-3
 DELAY = 1.5e-9
 
 # drawn values that the targets are checked against
-PAIR_LENGTH = 0.5
-PAIR_WIDTH = 3.0
+PAIR_LENGTH = 0.35
+PAIR_WIDTH = 4.0
 DIODE_WIDTH, DIODE_LENGTH = 2.0, 0.5
 HEADER_RATIO = 4
 DELAY_RATIO = 1.75
@@ -30,7 +30,8 @@ UNIT_WIDTH, UNIT_LENGTH = 0.42, 0.15
 UNIT_WEIGHTS = (2, 4, 8)
 UNIT_LENGTHS = (0.27, 0.515, 1.0)
 HALF_LENGTH = 0.215
-NODE_PLATE = 1.7
+# wiring of each drawn latch node, the extracted capacitors of sa summed (signoff extract)
+DRAWN_WIRING = 11.6e-15
 
 # the delay node's plate side (um), and the lvt pair's threshold matching coefficient (V um)
 DELAY_MIM = 2.0
@@ -55,14 +56,13 @@ def bias_current(corner):
 
 
 def capacitances():
-    """Latch node without its plates, and the switched capacitance of a unit at two lengths, by ac at tt.
+    """Latch node's devices, and the switched capacitance of a unit at two lengths, by ac at tt.
 
     The gm/ID tables hold cgg in saturation; a unit with source and drain tied sits at zero
     drain bias, so its channel charge is measured instead.
     """
     core = (ROOT / "spice" / "sense_core.spice").read_text()
     core = core.replace(".subckt sense_core bl blb", ".subckt sense_core_probe sa sab bl blb")
-    core = "\n".join(line for line in core.splitlines() if not line.startswith("xnode_"))
     lengths = (UNIT_LENGTH, 2 * UNIT_LENGTH)
     units = []
     for index, length in enumerate(lengths):
@@ -108,7 +108,7 @@ print imag(-i(vsa))/(2*pi*1e8) {probes}
 
 def main():
     latch, lengths, switched = capacitances()
-    print(f"latch node at code 0 without its plates: {latch * 1e15:.1f} fF (ac, tt)")
+    print(f"latch node's devices at code 0: {latch * 1e15:.1f} fF (ac, tt)")
 
     # units weighted by length on one strip: the switched part is cox w (l - offset)
     slope = (switched[1] - switched[0]) / (lengths[1] - lengths[0])
@@ -122,12 +122,13 @@ def main():
     print(f"half unit: {offset + 1.5 * (UNIT_LENGTH - offset):.3f} um on one node against "
           f"{UNIT_LENGTH} um on the other, drawn {HALF_LENGTH}")
 
-    # node plates from the step: set by the shift factor, not by the tables
+    # node capacitance from the step: set by the shift factor, not by the tables; the drawn
+    # wiring supplies what the devices do not, so no plate is drawn while it is enough
     node = SHIFT * unit / STEP
-    plate = node - latch
-    side = math.sqrt(plate / MIM_AREA) - 0.15
+    plate = node - latch - DRAWN_WIRING
     print(f"first step {STEP * 1e3:.1f} mV with x = {SHIFT * 1e3:.0f} mV needs {node * 1e15:.1f} fF on each node: "
-          f"{plate * 1e15:.1f} fF of plate, {side:.2f} um square; drawn {NODE_PLATE} um")
+          f"the devices give {latch * 1e15:.1f} fF and the drawn wiring {DRAWN_WIRING * 1e15:.1f} fF, "
+          + (f"{plate * 1e15:.1f} fF short" if plate > 0 else f"{-plate * 1e15:.1f} fF over, so no plate is drawn"))
     ratio = math.log(1 + 15 * unit / node) / math.log(1 + unit / node)
     print(f"range over first step {ratio:.1f}: range {SHIFT * math.log(1 + 15 * unit / node) * 1e3:.0f} mV at tt")
 

@@ -9,9 +9,12 @@ the full bank, where the MIM plates and the junctions are largest.
 Breakdown
 ---------
 
-``python3 sizing/bitline_breakdown.py`` removes one group of devices at a time and measures the
-step again (the line alone with iso held closed, the latch node as the rest). Figures in fF,
-schematic, at the design as it stands after the third attempt.
+``python3 sizing/bitline_breakdown.py`` removes one group of devices at a time from the schematic
+and measures the step again (the line alone with iso held closed, the latch node as the rest).
+The schematic carries no wire on the latch node, so the drawn node's wiring is added below from
+the extraction (the capacitors of sa in ``signoff extract signoff/sense_core.toml sense_core``,
+summed), and the totals are the capacitance bench's on the extracted core. Figures in fF, at the
+design as it stands after the third attempt.
 
 .. list-table::
    :header-rows: 1
@@ -42,41 +45,44 @@ schematic, at the design as it stands after the third attempt.
      - **19.58**
      - **20.50**
    * - firing pair (one gate, one drain)
-     - 4.98
-     - 3.99
+     - 3.77
+     - 3.14
    * - restoring pair
-     - 1.44
-     - 1.54
+     - 1.41
+     - 1.51
    * - trim bank at code 0
      - 1.68
      - 1.82
    * - half units
      - 0.88
      - 0.95
-   * - node plate, 1.6 um
-     - 6.12
-     - 7.59
    * - output buffer
-     - 1.81
-     - 1.55
-   * - estimated wire
-     - 1.50
-     - 1.50
+     - 1.82
+     - 1.64
    * - isolation gate channel
-     - 1.25
-     - 1.25
-   * - **latch node, code 0**
-     - **19.66**
-     - **20.19**
+     - 1.26
+     - 1.18
+   * - **latch node's devices, code 0**
+     - **10.83**
+     - **10.24**
    * - full bank on sa, added
-     - 5.50
+     - 5.49
      - 5.69
-   * - **bitline plus latch, code 0**
-     - **39.24**
-     - **40.69**
-   * - **bitline plus latch, full bank**
-     - **44.73**
-     - **46.38**
+   * - schematic, full bank
+     - 35.90
+     - 36.44
+   * - drawn latch node wiring (extracted)
+     - 11.63
+     - 11.63
+   * - **bitline plus latch, full bank, extracted core**
+     - **47.42**
+     - **47.76**
+
+On the extracted core the row reads 47.4 fF at tt, 47.8 fF at ss_cold, 47.4 fF at ff_hot,
+45.5 fF at sf_hot and 51.1 fF at fs_cold. ff_hot reads 47.4 fF at code 0 but 40.5 fF with the
+full bank, which a capacitance alone cannot give, so the bench's slow step takes in something
+else there (leakage at 85 C is one candidate). This was not analysed, and the worst figure comes
+from fs_cold, a cold corner.
 
 Attempts
 --------
@@ -94,16 +100,24 @@ The third attempt places the 32 cells 16 on each side of the line, which takes t
 instead of 0.3 ns, because the latch fires only some 1.5 ns after the wordline (2.3 fF to
 0.9 fF). The restoring pair is now the second stage of a deliberate preamplifier and latch
 (see the note on the firing pair), so its offset reaches the input divided by the preamplifier's
-gain, and it shrinks from 1.68/0.3 um to 0.84/0.3 um. The row stands at 46.4 fF at ss_cold with
-the full bank, from 58.2 fF, and the line is 20.5 fF.
+gain, and it shrinks from 1.68/0.3 um to 0.84/0.3 um. On the schematic, with 1.6 um node plates
+and the 1.5 fF wire estimate, the row stood at 46.4 fF at ss_cold with the full bank, from
+58.2 fF, and the line at 20.5 fF.
+
+The drawn latch node then carried 11.6 fF of wiring, more than the plate and the estimate
+together (7.6 fF at tt), so the plates were removed and the drawn wiring now sets the trim step
+(see the note on the latch node wiring). The row stands at 51.1 fF at fs_cold on the extracted
+core, which is the figure that counts.
 
 What 40 fF takes
 ----------------
 
-The 6.4 fF still to go can come only from the latch node, and only the node plates are that
-large. Without them the bitline is about 38.8 fF at ss_cold, but the first trim step grows from
-5.1 mV to 8.2 mV at tt, so the half-step search leaves up to about 4.1 mV there against the
-3 mV limit on the trimmed offset.
+The 11.1 fF still to go can come only from the latch node. Its devices and the line already
+make 36.4 fF at ss_cold with the full bank, so the drawn node could add at most 3.6 fF. A node
+that light makes the first trim step grow from about 5 mV to 8.2 mV at tt (the schematic
+without plates or wiring), so the half-step search would leave up to about 4.1 mV there
+against the 3 mV limit on the trimmed offset. The node's capacitance is what the step needs,
+and it is also what the row counts.
 
 A unit shifts the offset by about (dC/C) X, with X near 0.3 V at tt. X is set by how far the
 nodes' common mode moves before the preamplifier has gain. In the first 0.3 ns after the header
@@ -117,8 +131,10 @@ each node through a series capacitor, whose units shrink by (Cc/(Cc + Cb)) squar
 of a compressed code scale. That is a change of the trim bank and its layout and has not been
 tried, so the row stays open with its best figure of 46.4 fF.
 
-Figures are from the schematic. The first and second attempts' figures come from their
-``signoff run`` and from ``signoff sim`` of the capacitance and trim_range benches. The breakdown
-comes from ``sizing/bitline_breakdown.py`` on 2026-12-20. The steps and variants come from
+The first and second attempts' figures are from the schematic, from their ``signoff run`` and
+from ``signoff sim`` of the capacitance and trim_range benches. The breakdown is from the
+schematic by ``sizing/bitline_breakdown.py`` on 2026-12-20, the wiring from the extracted core,
+and the row's figures from ``signoff sim signoff/meabit.toml capacitance`` at each corner with
+the extracted core and the other blocks schematic, on 2026-12-20. The steps and variants come from
 development decks of the trim fixture with the range bisection at tt, ss_cold and ff_hot,
 which were not kept.

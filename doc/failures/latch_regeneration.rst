@@ -41,35 +41,38 @@ requires at least 15 mV at every corner, a gain of 3.
      - Separation at done
      - Gain
    * - tt
-     - 29.1 mV
-     - 5.8
+     - 26.0 mV
+     - 5.2
    * - ss_cold
-     - 41.6 mV
-     - 8.3
+     - 31.4 mV
+     - 6.3
    * - ff_hot
-     - 19.2 mV
-     - 3.8
+     - 16.7 mV
+     - 3.3
    * - sf_hot
-     - 19.5 mV
-     - 3.9
+     - 20.0 mV
+     - 4.0
    * - fs_cold
-     - 32.9 mV
-     - 6.6
+     - 24.5 mV
+     - 4.9
 
 ``python3 sizing/offset_budget.py`` gives the matching of each pair at its working current over
 40 pairs at tt. The firing pair gives 9.8 mV sigma. The restoring pair (0.84/0.3 um) gives
-14.3 mV, which reaches the input as 3.7 mV through the least gain of 3.9. The two pairs together
-give 10.5 mV. The gain of 3 that the row requires keeps the restoring pair's share at most half
-the firing pair's. The untrimmed sigma measured by the trim bench at tt is 13.8 mV over 20
-samples. The part that is not in the two pairs (about 8.7 mV in quadrature) was not traced to a
-device.
+14.3 mV, which reaches the input as 3.7 mV through a gain of 3.9 (the least on the schematic)
+and 4.3 mV through the extracted core's least, 3.3 at ff_hot. The two pairs together give
+10.5 to 10.7 mV. The gain of 3 that the row requires keeps the restoring pair's share at most half
+the firing pair's. The untrimmed sigma measured by the trim bench at tt on the extracted core is
+13.2 mV over 20 samples. The part that is not in the two pairs (about 8 mV in quadrature) was not
+traced to a device.
 
-The trim rows were measured again with the new core (20 samples each). The worst trimmed
-residual is 2.16 mV at tt and 7.54 mV at ff_hot, with codes from -6 to +6. The range is 52.3 mV
-at ss_cold and the first step 5.1 mV at tt. The ff_hot margin is thin, because the step at ff_hot
-is 1.31 times that at tt, and a die with a large code keeps that ratio times its code.
+The trim rows were measured again on the extracted core (20 samples each). The worst trimmed
+residual is 2.54 mV at tt, 2.84 mV at sf_hot and 5.19 mV at ff_hot, with codes from -5 to +5.
+The range is 59.5 mV at ss_cold.
 
-Figures are from the schematic. The old ones come from a transient of the trim fixture and from
+The old figures are from the schematic, from a transient of the trim fixture and from
 development decks with the range bisection and a separation measure at done (not kept). The new
-ones come from ``signoff sim signoff/meabit.toml decision``, ``trim`` and ``trim_range`` at each
-corner, and from the sizing scripts named above, all on 2026-12-20.
+ones are from the extracted core with the other blocks schematic, by ``signoff sim
+signoff/meabit.toml decision``, ``trim`` and ``trim_range`` at each corner named, and the
+matching from the schematic by the sizing script named above, all on 2026-12-20. The schematic
+with 1.6 um node plates, before the drawn wiring replaced them, gave a least gain of 3.8 at ff_hot
+and a worst trimmed residual of 7.54 mV there.
