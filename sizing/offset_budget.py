@@ -20,9 +20,9 @@ SEED = 7
 FIRING = ("sky130_fd_pr__pfet_01v8_lvt", 4.0, 0.35, 7.5e-6)
 RESTORING = ("sky130_fd_pr__nfet_01v8", 0.84, 0.3, 20e-6)
 
-# least gain of the preamplifier over the corners, from the decision bench: separation at done
-# over its 5 mV input
-LEAST_GAIN = 3.9
+# least gain of the preamplifier over the corners, from the decision bench on the extracted core:
+# separation at done over its 5 mV input
+LEAST_GAIN = 3.3
 
 
 def pair_sigma(device, width, length, current, corner="tt"):
