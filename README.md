@@ -69,6 +69,35 @@ sf_hot, fs_cold), and the offset rows use 20 mismatch samples at each. The run t
 table is named in its last column.
 
 <!-- results: made by doc/results.py from signoff/meabit.toml and build/signoff/meabit/spec/values.csv -->
+| Row | Limit | Figure | Where | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| function_typical | at most 0 bits | 0 bits | tt | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| function | at most 0 bits | 0 bits | all 5 runs | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| read_access | at most 6 ns | 4.4 ns | ss_cold | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| signal_one | at least 40 mV | 76.42 mV | ss_cold | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| power | at most 0.4 mW | 0.1806 mW | tt | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| hold_10us | at most 0 bits | 0 bits | ff_hot hold_us=10 | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| offset_trimmed_typical | at most 3 mV | 2.543 mV | tt sample 9 | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| offset_trimmed | at most 8 mV | 5.193 mV | ff_hot sample 18 | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| offset_untrimmed_sigma | reported mV | 13.19 mV | tt, sigma of 20 samples | sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
+| trim_range | at least 45 mV | 59.54 mV | ss_cold | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| cell_cap | at most 20 fF | 19.85 fF | tt | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| bitline_cap | at most 40 fF | 51.14 fF | fs_cold | sense core extracted, the rest schematic | missed, pending | CI, 2026-12-21, signoff run |
+| follower_pm_lines | at least 55 deg | 78.51 deg | ff_hot | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| follower_pm_open | at least 55 deg | 73.52 deg | ff_hot | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| follower_settle | at most 8 ns | 5.686 ns | ss_cold | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| follower_level | at most 20 mV | 2.42 mV | ff_hot | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| model_signal | at most 15 % | none |  |  | not built, pending |  |
+| trim_logic_bench | at most 0 cases | none |  |  | not built, pending |  |
+| trim_logic_reset | at most 0 bits | none |  |  | not built, pending |  |
+| trim_setup_slow | at least 0 ns | none |  |  | not built, pending |  |
+| trim_setup_fast | at least 0 ns | none |  |  | not built, pending |  |
+| trim_hold_slow | at least 0 ns | none |  |  | not built, pending |  |
+| trim_hold_fast | at least 0 ns | none |  |  | not built, pending |  |
+| trim_route | at most 0 markers | none |  |  | not built, pending |  |
+| hold_50us | at most 0 bits | 0 bits | ff_hot hold_us=50 | sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-21, signoff run |
+| function_100mhz | at most 0 bits | 0 bits | tt clock_mhz=100 | sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-21, signoff run |
+| decision_separation | at least 15 mV | 16.68 mV | ff_hot | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 The drawn sense core is judged alone by `signoff/sense_core.toml`: DRC in the kit's KLayout deck
@@ -76,6 +105,11 @@ and in Magic, an LVS match from netgen, and the trim range of the core on a fixt
 at every corner on its extraction.
 
 <!-- results: made by doc/results.py from signoff/sense_core.toml and build/signoff/sense_core/spec/values.csv -->
+| Row | Limit | Figure | Where | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| core_trim_range | at least 45 mV | 59.92 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
+| core_offset | at most 1.5 mV | 0.453 mV | ff_hot | extracted | met | CI, 2026-12-21, signoff run |
+| core_trim_range_well | at least 45 mV | 58.56 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 ![The drawn sense core](doc/sense_core_layout.png)
@@ -85,13 +119,22 @@ failed (fs at 85 C and 1.62 V), on the extracted core. The whole sweep of crossi
 CI and is recorded in `doc/crossings.rst`.
 
 <!-- results: made by doc/results.py from signoff/crossings.toml and build/signoff/crossings/spec/values.csv -->
+| Row | Limit | Figure | Where | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| fs_hot_low_function | at most 0 bits | 0 bits | fs_hot_low | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_read_errors | at most 0 bits | 0 bits | fs_hot_low | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_signal_one | at least 40 mV | 59.45 mV | fs_hot_low | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_read_access | at most 6 ns | 2.806 ns | fs_hot_low | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_follower_settle | at most 8 ns | 3.193 ns | fs_hot_low | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_follower_level | at most 20 mV | 3.002 mV | fs_hot_low | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 The bitline-signal measurement (`benches/bitline_signal.py`) is checked against
 deltaV = (Vs1 - Vbl)/(1 + Cbl/Cs), equation 2 of High Speed DRAMs for ASIC Memory Applications,
 on a read of a one at tt that is left to develop fully before iso falls, with Cs and Cbl taken
-as the capacitance bench takes them (`tests/test_charge_sharing.py`, schematic). It read
-116.8 mV against 117.9 mV from the equation, 1.0% apart, where the test allows 10%.
+as the capacitance bench takes them (`tests/test_charge_sharing.py`, on the schematic, whose
+sense core carries no wire on its latch nodes). It read 155.4 mV against 169.0 mV from the
+equation, 8.1% apart, where the test allows 10%, in the unit tests run on 2026-12-21.
 
 Rows still open are listed, with their reasons, in `signoff/pending`, which CI prints. The
 design failures met on the way are described in `doc/failures/`, and the design review with
@@ -131,7 +174,7 @@ packages that it can and stops if a tool is missing.
 CI time, from a run of `.ci/run` on a clean clone:
 
 <!-- ci time -->
-A CI run of this design on 2026-12-20, `.ci/run` on a clean clone beside the project (so that the lock was compared) on a machine of 8 cores, took 598 s of wall time and 2,597 CPU seconds (2,555 s user and 42 s system) for the build, the unit tests and the whole `signoff run`, under the budget of 3,600 CPU s. Its longest single simulation was a column run, 164 s of wall time from the creation of its log to its last write, with the other runs sharing the machine, under the 300 s budget. This machine's speed moves by some 30% from run to run; the note on the CI time gives the earlier runs, one of them over the budget, and the fixes.
+A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the project (so that the lock was compared) on a machine of 8 cores, took 458 s of wall time and 1,913 CPU seconds (1,888 s user and 25 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all three configurations, under the 30 minutes of wall time allowed. Its longest single simulation was a column run at fs_cold, 120 s of wall time from the creation of its log to its last write, with the other runs sharing the machine, under the 300 s budget. The whole `signoff run` of the drawn core took about 35 s and that of the crossings about 80 s. This machine's speed moves by some 30% from run to run; the note on the CI time gives the earlier runs, one of them over the budget, and the fixes.
 
 | Folder | Contents |
 |---|---|
