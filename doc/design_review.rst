@@ -161,7 +161,8 @@ run.
      - moderate
      - One thread per ngspice run, retention and trim costs cut earlier; the drawn core's own
        configuration runs in about 35 s; wall time held under 30 minutes on 8 cores.
-     - CI time recorded in the README.
+     - CI time recorded in the README: 458 s of wall time and 1,913 CPU s for all three
+       configurations on a clean clone, the longest simulation 120 s.
 
 The plan for the drawn core, the model and the trim logic had a review of its own. Its cases
 and where they stand:

@@ -41,6 +41,11 @@ state. The run at 200 ps resolved the same access correctly, with the nodes at 1
 bistable node that regenerates in about 100 ps needs steps of that order, which the column's
 200 ps step and the simulator's own step control give and a 1 ns ceiling does not.
 
+The retention deck's 10 ns ceiling misread the same way in the read after the hold, at two hot
+crossings of the ranges (see the crossings record). A bench source with a vertex every 100 ps
+from the end of the hold to the end of the read's access half now holds its step down there,
+and a 10 us retention run still takes some 12 to 27 s.
+
 A second clean-clone run of the same code, beside the project so that the lock was compared,
 took 3,973 CPU s against 3,068 s for the first: this machine's speed moves by some 30% from
 run to run, and a column run at tt took 215 s in one and 173 s in the other. For more margin the
