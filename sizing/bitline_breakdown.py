@@ -15,12 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "spice"
 STEP = 0.1
 
-# process, temperature, supply, passives
-CORNERS = {
-    "tt": ("tt", 27, 1.8, "typical", "nom"),
-    "ss_cold": ("ss", 0, 1.62, "high", "high"),
-}
-
 # what is removed for each entry, by instance name in its block
 LINE = {
     "bitline wire": ("bitcell_column", r"cbl\d"),
@@ -37,21 +31,6 @@ LATCH = {
     "half units on sa": ("sense_core", r"xhalf_sa_\w+"),
     "output buffer": ("sense_core", r"xbuffer_sa_[pn]"),
 }
-
-
-def header(corner):
-    process, temp, vdd, res, cap = CORNERS[corner]
-    kit = gmid.KIT
-    rescap = f"res_{res}__cap_{cap if cap != 'nom' else 'typical'}"
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    lines += [f".include {kit}/continuous/{name}.spice" for name in (
-        f"parameters_fet_{process}", f"parameters_res_{'nom' if res == 'typical' else res}",
-        f"parameters_cap_{cap}", "models_global", "models_fet", "models_bjt", "models_diodes",
-        "models_resistors", "models_capacitors")]
-    lines += [f".include {kit}/corners/{process}.spice", f".include {kit}/corners/{process}/specialized_cells.spice",
-              f".include {kit}/rescap/{rescap}.spice", f".include {kit}/rescap/{rescap}__lin.spice",
-              f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines)
 
 
 def netlists(removed=None):
@@ -77,7 +56,7 @@ def deck(corner, removed=None, iso_closed=False):
         # the iso timer's output replaced by a kit buffer held low, so the line is measured alone
         body = [line.replace("xtimer acc sao sabo iso ", "xtimer acc sao sabo iso_idle ") for line in body]
         body.insert(body.index("vlow_src low_src 0 0"), "xiso_drive low_src 0 0 bus bus iso sky130_fd_sc_hd__buf_2")
-    return "\n".join([f"* bitline breakdown, {corner}", header(corner), netlists(removed),
+    return "\n".join([f"* bitline breakdown, {corner}", gmid.header(corner), netlists(removed),
                       f".include {gmid.KIT.parents[0]}/../libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
                       f".param step={STEP}"] + body)
 
@@ -93,7 +72,7 @@ def measure(corner, removed=None, iso_closed=False):
 def main():
     jobs = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        for corner in CORNERS:
+        for corner in gmid.SIGNOFF_CORNERS:
             jobs[corner, "total"] = pool.submit(measure, corner)
             jobs[corner, "line alone"] = pool.submit(measure, corner, None, True)
             for name, removed in LINE.items():
@@ -102,7 +81,7 @@ def main():
                 jobs[corner, name] = pool.submit(measure, corner, removed)
         results = {key: job.result() for key, job in jobs.items()}
 
-    for corner in CORNERS:
+    for corner in gmid.SIGNOFF_CORNERS:
         total, line = results[corner, "total"], results[corner, "line alone"]
         print(f"{corner}: bitline plus latch {total[0]:.2f} fF at code 0, {total[1]:.2f} fF with the full bank on sa")
         print(f"  line with iso closed: {line[0]:.2f} fF")

@@ -37,6 +37,29 @@ STEP = 0.005
 COLUMNS = ("vgs", "id_per_um", "gm_id", "gds_per_um", "cgg_per_um")
 
 
+# process, temperature, supply and passives of the corners that the sizing decks take apart
+SIGNOFF_CORNERS = {
+    "tt": ("tt", 27, 1.8, "typical", "nom"),
+    "ss_cold": ("ss", 0, 1.62, "high", "high"),
+}
+
+
+def header(corner):
+    """The models of one corner as signoff loads them, for decks that need its passives too."""
+    process, temp, vdd, res, cap = SIGNOFF_CORNERS[corner]
+    kit = KIT
+    rescap = f"res_{res}__cap_{cap if cap != 'nom' else 'typical'}"
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f".include {kit}/continuous/{name}.spice" for name in (
+        f"parameters_fet_{process}", f"parameters_res_{'nom' if res == 'typical' else res}",
+        f"parameters_cap_{cap}", "models_global", "models_fet", "models_bjt", "models_diodes",
+        "models_resistors", "models_capacitors")]
+    lines += [f".include {kit}/corners/{process}.spice", f".include {kit}/corners/{process}/specialized_cells.spice",
+              f".include {kit}/rescap/{rescap}.spice", f".include {kit}/rescap/{rescap}__lin.spice",
+              f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines)
+
+
 def path(device, length, corner):
     return TABLES / f"{device}_l{length:g}_{corner}.csv"
 

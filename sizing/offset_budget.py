@@ -11,7 +11,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sizing import gmid  # noqa: E402
-from sizing.bitline_breakdown import header  # noqa: E402
 
 PAIRS = 40
 SEED = 7
@@ -30,7 +29,7 @@ def pair_sigma(device, width, length, current, corner="tt"):
     pmos = "pfet" in device
     area, perimeter = 0.29 * width, 2 * (width + 0.29)
     lines = [f"* pair matching, {device} {width}/{length}",
-             header(corner).replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), f".option seed={SEED}", "vdd vdd 0 1.8"]
+             gmid.header(corner).replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), f".option seed={SEED}", "vdd vdd 0 1.8"]
     for k in range(2 * PAIRS):
         if pmos:
             lines.append(f"x{k} g{k} g{k} vdd vdd {device} w={width} l={length} ad={area} as={area} pd={perimeter} ps={perimeter}")
