@@ -8,7 +8,7 @@ CONFIG := signoff/meabit.toml
 # every configuration in signoff/, each with its own limits file beside it
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl gmid sizing decks column layout layout-png test unit signoff crossings clean
+.PHONY: all ctrl gmid sizing decks column layout layout-png plotenv test unit signoff crossings clean
 
 all: column
 
@@ -47,6 +47,15 @@ layout: build/layout/sense_core.gds
 
 build/layout/sense_core.gds: layout/sense_core.py
 	$(PYTHON) layout/sense_core.py $@
+
+# the datasheet's plots are made outside CI, with matplotlib in an environment of their own
+PLOT_PYTHON := build/plotenv/bin/python
+
+plotenv: $(PLOT_PYTHON)
+
+$(PLOT_PYTHON):
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install -q --disable-pip-version-check matplotlib numpy
 
 layout-png: build/layout/sense_core.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< doc/sense_core_layout.png
