@@ -8,7 +8,7 @@ CONFIG := signoff/meabit.toml
 # every configuration in signoff/, each with its own limits file beside it
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl gmid sizing decks column layout layout-png plotenv test unit signoff crossings clean
+.PHONY: all ctrl gmid sizing decks column layout layout-png plotenv datasheet-plots test unit signoff crossings clean
 
 all: column
 
@@ -56,6 +56,18 @@ plotenv: $(PLOT_PYTHON)
 $(PLOT_PYTHON):
 	python3 -m venv build/plotenv
 	build/plotenv/bin/pip install -q --disable-pip-version-check matplotlib numpy
+
+# the runs behind the datasheet's read waveforms and offset against code, two at a time
+DATASHEET := benches/datasheet.toml
+PLOT_RUNS := build/plots
+
+datasheet-plots: ctrl gmid layout $(PLOT_PYTHON)
+	rm -rf $(PLOT_RUNS)
+	mkdir -p $(PLOT_RUNS)
+	printf '%s\n' "readout tt" "trim_sweep tt" "trim_sweep ss_cold" "trim_sweep ff_hot" | \
+		xargs -P2 -L1 sh -c 'signoff sim $(DATASHEET) $$0 --corner $$1 --out $(PLOT_RUNS)/$$0.$$1 \
+		> $(PLOT_RUNS)/$$0.$$1.log 2>&1 || { echo "datasheet-plots: $$0 at $$1 failed" >&2; exit 255; }'
+	$(PLOT_PYTHON) doc/plots.py $(PLOT_RUNS) "make datasheet-plots, $$(date +%F)"
 
 layout-png: build/layout/sense_core.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< doc/sense_core_layout.png

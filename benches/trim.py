@@ -32,6 +32,8 @@ MAGNITUDE_BITS = (8, 4, 2, 1)
 RANGE_WINDOW = 0.1
 RANGE_BISECTIONS = 10
 RANGE_CODES = (("offset_zero", 0), ("offset_plus", 15), ("offset_minus", -15))
+# offset against code for the datasheet, every code at the range's bracket
+SWEEP_CODES = tuple((f"offset_{'minus' if code < 0 else 'plus'}{abs(code)}", code) for code in range(-15, 16))
 # the core alone gets twice the window at the same 0.2 mV bracket, so that a larger step from a
 # smaller latch node still decides at the window edges
 CORE_WINDOW = 0.2
@@ -226,6 +228,22 @@ print offset_zero range_mv search_failed
 """
 
 
+def sweep_control(vdd):
+    """Offset at every code at the corner, outside trim mode."""
+    names = " ".join(name for name, _ in SWEEP_CODES)
+    searches = "".join(f"let code = {code}\n{bisection(name, RANGE_WINDOW, vdd, RANGE_BISECTIONS)}" for name, code in SWEEP_CODES)
+    starts = "".join(f"let {name} = 0\n" for name, _ in SWEEP_CODES)
+    return f""".control
+save v(sao) v(sabo)
+
+{declarations()}
+{starts}{searches}
+let search_failed = failed
+print {names} search_failed
+.endc
+"""
+
+
 def decision_control(vdd):
     """Separation at done, in the direction of the input, for a small input of each sign."""
     accesses = []
@@ -271,11 +289,13 @@ def main():
         title, body, read = "trim range at the corner", range_control(corner_vdd), range_figures
     elif bench == "decision":
         title, body, read = "separation of the latch nodes at done", decision_control(corner_vdd), decision_figures
+    elif bench == "sweep":
+        title, body, read = "offset at every trim code at the corner", sweep_control(corner_vdd), partial(sweep_figures, work=work)
     elif bench in ("core", "core_well"):
         title, body, read = "trim range of the sense core alone at the corner", range_control(corner_vdd, CORE_WINDOW, CORE_BISECTIONS), core_figures
         fixture = CORE_FIXTURE
     else:
-        print(f"trim: no bench named {bench}; use search, range, decision, core or core_well", file=sys.stderr)
+        print(f"trim: no bench named {bench}; use search, range, sweep, decision, core or core_well", file=sys.stderr)
         return 1
     extra = []
     if bench == "core_well":
@@ -353,6 +373,16 @@ def decision_figures(returncode, log):
 def range_figures(returncode, log):
     found = printed(returncode, log, RANGE_NAMES)
     return {"offset_mv": found["offset_zero"], "range_mv": found["range_mv"]}
+
+
+def sweep_figures(returncode, log, work):
+    """Offset at each code, also written as a table of code and offset for the datasheet's plot."""
+    found = printed(returncode, log, tuple(name for name, _ in SWEEP_CODES) + ("search_failed",))
+    rows = [f"{code} {found[name]:.4f}" for name, code in SWEEP_CODES]
+    (work / "trim_sweep.txt").write_text("# code offset_mv\n" + "\n".join(rows) + "\n")
+    offsets = [found[name] for name, _ in SWEEP_CODES]
+    steps = [later - earlier for earlier, later in zip(offsets, offsets[1:])]
+    return {"offset_zero_mv": found["offset_plus0"], "least_step_mv": min(steps), "greatest_step_mv": max(steps)}
 
 
 def core_figures(returncode, log):
