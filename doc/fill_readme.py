@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write the results table and the CI time into README.md between their markers."""
+"""Write the results tables and the CI time into README.md, and the per-corner tables into the
+datasheet, between their markers."""
 
 import pathlib
 import re
@@ -23,6 +24,17 @@ def fill(run, ci_time):
                   block, text, flags=re.S)
     text = re.sub(r"<!-- ci time -->\n.*?(\n\n|$)", lambda match: "<!-- ci time -->\n" + ci_time + match[1], text, flags=re.S)
     readme.write_text(text)
+
+    datasheet = ROOT / "doc" / "datasheet.rst"
+    text = datasheet.read_text()
+
+    def corners(match):
+        config, values = match[2], match[3]
+        return match[1] + "\n" + results.corner_table(config, ROOT / values, run) + "\n\n" + match[4]
+
+    text = re.sub(r"(\.\. results: made by doc/results.py from (\S+) and (\S+)\n).*?(\.\. end of results)",
+                  corners, text, flags=re.S)
+    datasheet.write_text(text)
 
 
 if __name__ == "__main__":

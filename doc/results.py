@@ -19,6 +19,7 @@ def configuration(path):
     config = tomllib.loads((ROOT / path).read_text())
     included = tomllib.loads((ROOT / config["include"]).read_text()) if "include" in config else {}
     config["spec"] = included.get("spec", []) + config.get("spec", [])
+    config.setdefault("corner", included.get("corner", []))
     return config
 
 
@@ -60,6 +61,23 @@ def netlist(config, used):
     return f"{', '.join(drawn)} extracted, the rest schematic"
 
 
+# benches whose figures come from the model, with its parameters from block simulations
+MODEL_BENCHES = {"model"}
+
+
+# benches of the trim search logic, which simulate no analog block
+LOGIC_SOURCES = {"trim_logic": "RTL in Icarus", "trim_reset": "RTL in Icarus", "trim_flow": "routed layout, OpenROAD"}
+
+
+def source(config, bench_name):
+    if bench_name in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench_name]
+    if not any(bench["name"] == bench_name for bench in config["bench"]):
+        return "not built"
+    kind = netlist(config, blocks(config, bench_name))
+    return f"model, from block runs ({kind})" if bench_name in MODEL_BENCHES else kind
+
+
 def pending_rows(name):
     rows = set()
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
@@ -91,7 +109,7 @@ def table(config_path, values_path, run):
             inside = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
             figure = f"{value:.4g} {unit}"
             status = "reported" if limit == "reported" else "met" if inside else "missed"
-            kind = netlist(config, blocks(config, re.sub(r"\..*", "", row["figure"])))
+            kind = source(config, re.sub(r"\..*", "", row["figure"]))
         else:
             figure, where, kind, status = "none", "", "", "not built"
         if row.get("stretch"):
@@ -99,6 +117,36 @@ def table(config_path, values_path, run):
         elif row_name in pending and status != "met":
             status += ", pending"
         lines.append(f"| {row_name} | {limit} {unit} | {figure} | {where} | {kind} | {status} | {run if found else ''} |")
+    return "\n".join(lines)
+
+
+def corner_table(config_path, values_path, run):
+    """An RST table of each row's limit and its worst figure at each corner, over samples and sweeps."""
+    config = configuration(config_path)
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    measured = {}
+    with open(values_path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            corner = re.split(r"[ ,]", record["where"])[0]
+            measured.setdefault((record["row"], corner), []).append(float(record["value"]))
+    lines = [f".. list-table:: Figures of {pathlib.Path(config_path).name} ({run})", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit", *[f"     - {corner}" for corner in corners], "     - Source"]
+    for row in config["spec"]:
+        unit = row.get("unit", "")
+        bounds = [f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row]
+        limit = " and ".join(bounds) + f" {unit}" if bounds else f"reported, {unit}"
+        if row.get("stretch"):
+            limit += " (stretch)"
+        cells = []
+        for corner in corners:
+            found = measured.get((row["name"], corner))
+            if not found:
+                cells.append("not run" if any(key[0] == row["name"] for key in measured) else "none")
+                continue
+            value = (min if "min" in row else max)(found)
+            cells.append(f"{value:.4g}" + (f" ({len(found)} runs)" if len(found) > 1 else ""))
+        kind = source(config, re.sub(r"\..*", "", row["figure"]))
+        lines += [f"   * - {row['name']}", f"     - {limit}", *[f"     - {cell}" for cell in cells], f"     - {kind}"]
     return "\n".join(lines)
 
 

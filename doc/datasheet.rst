@@ -1,0 +1,249 @@
+Meabit datasheet
+================
+
+Meabit is a 1T1C embedded DRAM column macro for SKY130, made for the register banks of an
+accelerator. One column holds 32 rows. Each cell is a cap_mim_m3_1 of 19.85 fF behind an
+nfet_01v8 transfer gate of 0.42/1 um, with its wordline at VDD. The bitlines are precharged to
+VDD/3, which lies between ground and the degraded one that the transfer gate stores, so a one and
+a zero both give a signal against a matched reference half-line. NMOS isolation gates lead the
+signal into a latch, which integrates it in a current-limited PMOS pair and latches it in a
+restoring NMOS pair. A signed 5-bit bank of MOS capacitors on the latch nodes cancels the latch's
+offset. The bank is set once in production by a successive-approximation search, and the code is
+kept in fuses. The column is read and written at 50 MHz from 1.62 to 1.98 V over 0 to 85 C.
+
+Figures in this datasheet come from ngspice runs of the blocks as hand-written schematics with
+estimated wire loads, with the drawn sense core's extraction in place of its schematic, unless a
+figure says that it comes from the model. Each table names its run.
+
+Block diagram
+-------------
+
+::
+
+     clk we din sel tm          trim[4:0]                          dout
+      |  |   |   |   |              |                               ^
+   +--v--v---v---v---v--------------v-------------------------------+---+
+   | column_ctrl: input hold latches, interlocks, wordline buffers,     |
+   | trim decode, dout latch                                            |
+   +--+------+------+------+-------+--------------+-----------------^--+
+      |pre   |acc   |wl    |dwl    |wen,wd,wdb    |trimp,trimn      |sao
+      |   +--v------+------+--+    |          +---v-----------------+--+
+      |   | iso_timer         |-iso,saeb,done>| sense_core             |
+      |   | starved delay,    |-----vbp------>| precharge, equalize,   |
+      |   | Schmitt, done     |<--sao,sabo----| iso gates, latch, trim |
+      |   +-------------------+          |    +--+--------+---------+--+
+      |        wl, dwl                   |       |bl      |blb      |vpre
+   +--v--------v----------------+  +-----v----+  |        |   +-----+------------+
+   | bitcell_column             |  |write_    |--+--------+   | precharge_source |
+   | bl: active cell, 31 loads  |--+driver    |  |        |   | 1/3 res_high_po, |
+   | blb: dummy, 31 loads       |----------------+--------+   | lvt OTA follower,|
+   | dummy reset to vpre on pre |<--------------------- vpre -| reservoir C      |
+   +----------------------------+                             +------------------+
+
+The trim search (``trim_sar``) sits beside the column during production test. It drives the
+column's ``tm`` and ``trim[4:0]`` and reads ``dout``.
+
+Pins
+----
+
+Column
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - High half: access. Low half: precharge.
+   * - we
+     - in
+     - Write enable. Taken by a latch that is transparent while clk is low, and held through the
+       access half.
+   * - din
+     - in
+     - Write data, taken as ``we`` is.
+   * - sel
+     - in
+     - Row select of the active row, taken as ``we`` is.
+   * - tm
+     - in
+     - Trim mode, taken as ``we`` is. No wordline rises, and the latch decides on its own offset.
+       Half a trim unit is switched onto the node opposite the bank in use.
+   * - trim[4:0]
+     - in
+     - Sign and magnitude of the trim code. ``trim[4]`` low puts ``trim[3:0]`` units on sa (the
+       bl side), which raises the input offset. ``trim[4]`` high puts them on sab, which lowers
+       it. Static, from the fuses.
+   * - dout
+     - out
+     - Data of the last access, read or write, taken when done rises and held until the next
+       access. In trim mode a one means that the code must rise.
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V.
+
+Trim search
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - The column's clock. Registers change on its falling edge.
+   * - rst_n
+     - in
+     - Asynchronous reset, active low.
+   * - start
+     - in
+     - Test pin. A rising edge starts one search, through two synchronising flip-flops.
+   * - dout
+     - in
+     - From the column's ``dout``.
+   * - tm
+     - out
+     - To the column's ``tm``. High during the five accesses of the search.
+   * - trim[4:0]
+     - out
+     - To the column's ``trim[4:0]`` during the search. Holds the code found afterwards.
+   * - fuse[4:0]
+     - out
+     - The code found, for the fuses.
+   * - valid
+     - out
+     - High once ``fuse`` holds the code of the last search.
+
+The production sequence is given in the trim procedure of this manual.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Least
+     - Typical
+     - Greatest
+   * - Supply
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 85 C
+   * - Clock
+     -
+     -
+     - 50 MHz, 50% duty
+   * - Trim conditions
+     -
+     - 27 C, 1.8 V
+     -
+
+The corners of the runs are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and
+capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), sf_hot (1.62 V, 85 C) and
+fs_cold (1.98 V, 0 C).
+
+Cycle
+-----
+
+Each clock cycle is one access. While clk is low the lines are precharged and equalized to
+VDD/3, the dummy cell is reset to the precharge level and the inputs pass into their hold
+latches. When clk rises, precharge falls, and only then does ``acc`` rise. The wordline of the
+selected row and the dummy wordline rise with it, and the cell shares its charge with bl while
+the dummy holds blb at the precharge level. The isolation timer lets the signal develop for a
+fixed delay and then closes the isolation gates, which cuts the line's capacitance off the latch
+and fires it. The dummy wordline falls as the latch fires. Once the latch has decided, done rises,
+dout takes the decision, and the isolation gates reopen so that the latch restores the cell (or,
+in a write, the write driver sets the line and the latch follows). When clk falls the wordlines
+fall, and precharge returns only after wl, dwl and wen are low.
+
+::
+
+              access half                            precharge half
+   clk    ___/''''''''''''''''''''''''''''''''''''''\______________________/'''
+   pre    ''''\____________________________________________/''''''''''''''''\__
+   wl     _____/'''''''''''''''''''''''''''''''''''''''\_________________________
+   bl     ====X charge sharing X latch restores the cell   X precharge to VDD/3
+   iso    ''''''''''''''''\_______/''''''''''''''''''''''''''''''''''''''''''''
+   done   ______________________/'''''''''''''''''''''''''''\____________________
+   dout   XXXXXXXXXXXXXXXXXXXXXX> new data, held until the next access
+              |<-- read access -->|
+
+At tt the isolation gates close 1.9 ns after clk rises and reopen about 1.1 ns later. The read
+access, from the wordline at 50% to dout at 50%, is 2.55 ns at tt and 4.40 ns at ss_cold, the
+slowest corner, against 6 ns. The read of a one and of a zero at tt are plotted below (run
+``make datasheet-plots``, 2026-12-21, schematic blocks with the extracted sense core). bl and
+blb are the line nodes at the sense core.
+
+.. image:: read_waveforms.png
+
+Electrical characteristics
+--------------------------
+
+The table gives every row of the column's configuration with its limit and its worst figure at
+each corner. Over mismatch samples the worst sample is given. The offset rows use 20 samples at
+each corner, and ``trim_loop_crossing`` uses the samples its row names. A row with "not run" at a
+corner is held at fewer corners by its definition. The Source column says whether a figure comes
+from the schematic, the extracted core or the model.
+
+.. results: made by doc/results.py from signoff/meabit.toml and build/signoff/meabit/spec/values.csv
+.. end of results
+
+The drawn sense core is also judged alone, on its extraction, by ``signoff/sense_core.toml``.
+
+.. results: made by doc/results.py from signoff/sense_core.toml and build/signoff/sense_core/spec/values.csv
+.. end of results
+
+Open items
+~~~~~~~~~~
+
+Bitline plus latch capacitance is over its limit. The worst figure is 51.1 fF at fs_cold against
+40 fF, on the extracted core with the full trim bank, after three recorded attempts. The line and
+the node's devices alone reach about 36 fF. The design-failure note on the bitline capacitance
+gives the breakdown and what 40 fF would take. The signal rows and the offset rows are met with
+this capacitance.
+
+Magic extracts no junction between the firing pair's own well and the substrate. The sense core's
+rows are therefore also run with the kit's junction model added at the drawn well's size
+(``core_trim_range_well``).
+
+Offset and trim
+---------------
+
+Untrimmed, the latch's input offset has a sigma of 13.2 mV over 20 mismatch samples at tt (CI run
+of 2026-12-21, extracted core). The trim bank moves the offset by 3.7 to 5.3 mV a code at tt, in a
+slightly compressive curve, and spans at least 59.5 mV each way at every corner against the
+specification's 45 mV. After trim at 27 C and 1.8 V the residual is at most 2.54 mV at tt and
+5.19 mV at the worst corner (ff_hot), against 3 mV and 8 mV. The plot gives the offset at every
+code without mismatch at three corners (run ``make datasheet-plots``, 2026-12-21, extracted sense
+core). Because the code is found at 27 C, the residual at another corner follows from the change
+of the step between the trim conditions and that corner.
+
+.. image:: trim_offset.png
+
+Power
+-----
+
+The column draws 0.181 mW from its supply at tt while it writes and reads the checkerboard and
+its inverse at 50 MHz (column bench, CI run of 2026-12-21), against 0.4 mW. The figure includes
+the precharge follower's bias, the isolation timer's bias leg and the control logic.
+
+Area and layout
+---------------
+
+The sense core, with its precharge and equalize switches, isolation gates, latch and trim bank,
+is drawn by ``layout/sense_core.py`` in common centroid, 11.57 um by 35.53 um (411 um2). Its
+extraction is clean in DRC (KLayout and Magic) and matches its schematic in LVS. The other blocks
+are not drawn. The bitline wire estimate assumes a 4.0 um cell pitch, 16 rows on each side of the
+line, and 8 um to the sense core.
+
+.. image:: sense_core_layout.png
