@@ -191,8 +191,9 @@ Electrical characteristics
 
 The table gives every row of the column's configuration with its limit and its worst figure at
 each corner. Over mismatch samples the worst sample is given. The offset rows use 20 samples at
-each corner, and ``trim_loop_crossing`` uses the samples its row names. A row with "not run" at a
-corner is held at fewer corners by its definition. The Source column says whether a figure comes
+each corner, and ``trim_loop_crossing`` uses the samples its row names. A row marked "not run" at a
+corner is held at fewer corners by its definition, and "none" marks a figure that the run did not
+give. The Source column says whether a figure comes
 from the schematic, the extracted core or the model.
 
 .. results: made by doc/results.py from signoff/meabit.toml and build/signoff/meabit/spec/values.csv

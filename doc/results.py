@@ -141,7 +141,7 @@ def corner_table(config_path, values_path, run):
         for corner in corners:
             found = measured.get((row["name"], corner))
             if not found:
-                cells.append("not run" if any(key[0] == row["name"] for key in measured) else "none")
+                cells.append("none" if corner in row.get("corners", corners) else "not run")
                 continue
             value = (min if "min" in row else max)(found)
             cells.append(f"{value:.4g}" + (f" ({len(found)} runs)" if len(found) > 1 else ""))
