@@ -4,11 +4,12 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+export FLOW_HOME ?= /opt/orfs/flow
 CONFIG := signoff/meabit.toml
 # every configuration in signoff/, each with its own limits file beside it
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl gmid sizing decks column layout layout-png plotenv test unit signoff crossings clean
+.PHONY: all ctrl gmid sizing decks column layout layout-png plotenv test unit signoff crossings logic flow clean
 
 all: column
 
@@ -59,6 +60,15 @@ $(PLOT_PYTHON):
 
 layout-png: build/layout/sense_core.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< doc/sense_core_layout.png
+
+# the trim search's testbenches, on the RTL and on a netlist of kit cells
+logic:
+	SIGNOFF_DIR=build/logic/bench $(PYTHON) benches/trim_logic.py bench
+	SIGNOFF_DIR=build/logic/reset $(PYTHON) benches/trim_logic.py reset
+
+# the trim search through the stock OpenROAD flow, placed and routed in build/flow
+flow:
+	flow/run.sh build/flow
 
 unit: ctrl
 	$(PYTHON) -m pytest -q tests
