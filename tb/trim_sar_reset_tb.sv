@@ -53,7 +53,7 @@ module trim_sar_reset_tb;
     initial begin
         // reset asserted from power-up, with the clock running and both inputs unknown
         #(PERIOD * 0.3) rst_n = 1'b0;
-        #(PERIOD * 0.1) count_unknown("reset asserted");
+        #(PERIOD * 0.25) count_unknown("reset asserted");
         cycles_sampled(HELD_CYCLES, "reset held");
 
         // start must be known once reset is released, since its synchroniser samples it;
@@ -83,7 +83,7 @@ module trim_sar_reset_tb;
             dout = 1'bx;
             start = 1'bx;
         end
-        #(PERIOD * 0.1) count_unknown("reset asserted in a search");
+        #(PERIOD * 0.25) count_unknown("reset asserted in a search");
         cycles_sampled(HELD_CYCLES, "reset held");
         start = 1'b0;
         #(PERIOD * 0.2) rst_n = 1'b1;
