@@ -66,7 +66,8 @@ MODEL_BENCHES = {"model"}
 
 
 # benches of the trim search logic, which simulate no analog block
-LOGIC_SOURCES = {"trim_logic": "RTL in Icarus", "trim_reset": "RTL in Icarus", "trim_flow": "routed layout, OpenROAD"}
+LOGIC_SOURCES = {"trim_logic": "RTL and kit-cell netlist in Icarus", "trim_reset": "RTL and kit-cell netlist in Icarus",
+                 "trim_flow": "routed layout, OpenROAD"}
 
 
 def source(config, bench_name):
