@@ -8,7 +8,7 @@ CONFIG := signoff/meabit.toml
 # every configuration in signoff/, each with its own limits file beside it
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl gmid sizing decks column layout layout-png plotenv test unit signoff crossings clean
+.PHONY: all ctrl sar gmid sizing decks column layout layout-png plotenv test unit signoff crossings clean
 
 all: column
 
@@ -24,6 +24,21 @@ build/ctrl/column_ctrl.json: rtl/column_ctrl.sv
 
 build/ctrl/column_ctrl.spice: build/ctrl/column_ctrl.json rtl/netlist.py
 	$(PYTHON) rtl/netlist.py $< column_ctrl $@
+
+# the trim search, for the closed-loop bench
+sar: build/sar/trim_sar.spice
+
+build/sar/trim_sar.json: rtl/trim_sar.sv
+	mkdir -p build/sar
+	TMPDIR=/tmp yosys -q -l build/sar/synth.log -p "read_liberty -lib $(HD_LIB); \
+		read_slang $<; synth -top trim_sar -flatten; \
+		dfflibmap -liberty $(HD_LIB) -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__*_0; \
+		abc -liberty $(HD_LIB) -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__*_0; \
+		opt_clean; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+		opt_clean; stat; write_json $@"
+
+build/sar/trim_sar.spice: build/sar/trim_sar.json rtl/netlist.py
+	$(PYTHON) rtl/netlist.py $< trim_sar $@
 
 gmid:
 	$(PYTHON) sizing/gmid.py
@@ -64,7 +79,7 @@ unit: ctrl
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each to its own verdict
-signoff: ctrl gmid layout
+signoff: ctrl sar gmid layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit sizing signoff

@@ -1,0 +1,98 @@
+import pathlib
+
+import pytest
+
+import trim_loop
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def minus_two():
+    return (CASES / "trim_loop_minus_two.log").read_text()
+
+
+def test_negative_code_from_fuse_pins():
+    figures = trim_loop.figures(0, minus_two())
+    assert figures == {"errors": 0, "code": "-2", "out_of_range": 0, "check_decision": 0,
+                       "next_code": "-3", "next_decision": 1}
+
+
+def test_swapped_sign_is_positive_two():
+    # the same magnitude on the positive bank sits at position 18, and dout high points to +3
+    log = minus_two().replace("fuse4_level = 1.7999215380e+00", "fuse4_level = 5.9215380000e-05")
+    log = log.replace("check_position = 1.3000000000e+01", "check_position = 1.8000000000e+01")
+    log = log.replace("check_level = 1.2375130000e-06", "check_level = 1.8000000000e+00")
+    log = log.replace("next_level = 1.7999980000e+00", "next_level = 1.2000000000e-06")
+    log = log.replace("next_position = 1.2000000000e+01", "next_position = 1.9000000000e+01")
+    figures = trim_loop.figures(0, log)
+    assert figures["code"] == "+2"
+    assert figures["next_code"] == "+3"
+    assert figures["errors"] == 0
+
+
+def test_checks_deciding_alike_count_as_an_error():
+    log = minus_two().replace("next_level = 1.7999980000e+00", "next_level = 1.0000000000e-06")
+    assert trim_loop.figures(0, log)["errors"] == 1
+
+
+def test_valid_low_and_a_level_midway_count():
+    log = minus_two().replace("valid_level = 1.8002050000e+00", "valid_level = 1.0000000000e-06")
+    log = log.replace("fuse3_level = 6.0175630000e-05", "fuse3_level = 9.0000000000e-01")
+    assert trim_loop.figures(0, log)["errors"] == 2
+
+
+def test_negative_zero_steps_down_to_minus_one():
+    log = minus_two().replace("fuse1_level = 1.7999819334e+00", "fuse1_level = 0.0")
+    log = log.replace("check_position = 1.3000000000e+01", "check_position = 1.5000000000e+01")
+    log = log.replace("next_position = 1.2000000000e+01", "next_position = 1.4000000000e+01")
+    figures = trim_loop.figures(0, log)
+    assert (figures["code"], figures["next_code"]) == ("-0", "-1")
+
+
+def test_out_of_range_reads_no_second_check():
+    log = minus_two().replace("fuse4_level = 1.7999215380e+00", "fuse4_level = 0.0")
+    for pin in ("fuse3", "fuse2", "fuse1", "fuse0"):
+        log = "\n".join(f"{pin}_level = 1.8" if line.startswith(f"{pin}_level") else line for line in log.splitlines())
+    log = log.replace("check_position = 1.3000000000e+01", "check_position = 3.1000000000e+01")
+    log = log.replace("check_level = 1.2375130000e-06", "check_level = 1.8000000000e+00")
+    log = log.replace("out_of_range = 0.0000000000e+00", "out_of_range = 1.0000000000e+00")
+    log = "\n".join(line for line in log.splitlines() if not line.startswith("next_"))
+    figures = trim_loop.figures(0, log)
+    assert (figures["code"], figures["out_of_range"], figures["errors"]) == ("+15", 1, 0)
+    assert "next_decision" not in figures
+
+
+def test_check_at_another_code_than_the_fuse_pins_fails():
+    with pytest.raises(ValueError):
+        trim_loop.figures(0, minus_two().replace("check_position = 1.3000000000e+01", "check_position = 1.8000000000e+01"))
+
+
+def test_missing_level_fails():
+    with pytest.raises(ValueError):
+        trim_loop.figures(0, minus_two().replace("fuse2_level", "fuse2_lvl"))
+
+
+def test_missing_second_check_fails():
+    log = "\n".join(line for line in minus_two().splitlines() if not line.startswith("next_level"))
+    with pytest.raises(ValueError):
+        trim_loop.figures(0, log)
+
+
+def test_garbled_level_fails():
+    with pytest.raises(ValueError):
+        trim_loop.figures(0, minus_two().replace("fuse0_level = -5.891715000e-05", "fuse0_level = -5.89#17e-05"))
+
+
+def test_ngspice_error_fails():
+    with pytest.raises(ValueError):
+        trim_loop.figures(0, "Error: no such vector dout\n" + minus_two())
+
+
+def test_nonzero_exit_fails():
+    with pytest.raises(ValueError):
+        trim_loop.figures(1, minus_two())
+
+
+def test_failed_measure_fails():
+    with pytest.raises(ValueError):
+        trim_loop.figures(0, "meas tran check_level failed!\n" + minus_two())
