@@ -59,6 +59,34 @@ synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
 | dout | out | Data of the last access, read or write, taken when done rises and held until the next access. In trim mode a one means that the latch favours a one at zero input, so the code must rise. |
 | vdd, vss | supply | 1.62 to 1.98 V. |
 
+## Trim search
+
+The latch's offset is trimmed once in production by `rtl/trim_sar.sv`, a successive-approximation
+search that makes five trim-mode accesses of the column and leaves the code on its fuse pins. It
+runs beside the column during test and drives the column's `tm` and `trim[4:0]`.
+`doc/trim_procedure.rst` gives the production sequence and the check after fusing.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | The column's clock. Registers change on its falling edge, as precharge starts. |
+| rst_n | in | Asynchronous reset, active low. |
+| start | in | Test pin. A rising edge, through two synchronising flip-flops, starts one search. |
+| dout | in | From the column's dout. In trim mode a one asks for a higher code. |
+| tm | out | To the column's tm. High during the five accesses of the search. |
+| trim[4:0] | out | To the column's trim[4:0] during the search, and the code found afterwards. |
+| fuse[4:0] | out | The code found, sign and magnitude as on trim[4:0]. |
+| valid | out | High once fuse holds the code of the last search. Cleared by reset and at each start. |
+
+The search is checked three ways. A self-checking Icarus testbench (`tb/trim_sar_tb.sv`) runs it
+on the RTL and on a netlist of kit cells against a behavioural model of the column's decision in
+trim mode, over trim steps 25% beyond the range of the column's corners and offsets beyond the
+bank in both signs, and a reset test fails on any unknown output. `flow/` takes it through the
+stock OpenROAD flow for sky130hd at a slow and a fast Liberty corner with a 5% derate. The
+`trim_loop` bench synthesises it to kit cells and lets it trim the transistor column at tt, on
+two mismatch samples, in one ngspice process. After the search, a trim-mode access at the code
+found and one at the next code in the direction that the first points must decide opposite
+ways.
+
 ## Results
 
 The rows of `signoff/meabit.toml` run the five blocks and the synthesised control logic in
@@ -166,9 +194,15 @@ run that misses nothing else ends SIGNOFF OPEN.
 | `make layout-png` | writes `doc/sense_core_layout.png` from the GDS |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, into `build/crossings/table.md` |
 | `make decks` | writes the column, readout and retention decks from `benches/gen_decks.py` |
+| `make sar` | synthesises the trim search to kit cells for the closed-loop trim bench |
+| `make logic` | runs the trim search's testbench and reset test in Icarus |
+| `make flow` | places and routes the trim search with the stock OpenROAD flow into `build/flow` |
+| `make datasheet-plots` | runs the read and the offset sweep of `benches/datasheet.toml` and writes the datasheet's plots |
 
-The tools are ngspice, Yosys with read_slang, Magic, Netgen and KLayout, the sky130A kit under
-`$PDK_ROOT`, Python 3.11 with pytest, NumPy and gdstk, and `signoff`. `.ci/run` installs the
+The tools are ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, the sky130A kit under
+`$PDK_ROOT`, Python 3.11 with pytest, NumPy and gdstk, and `signoff`. The plots are made outside
+CI with matplotlib, in an environment that `make plotenv` creates under `build/`. `.ci/run` installs the
 packages that it can and stops if a tool is missing.
 
 CI time, from a run of `.ci/run` on a clean clone:
@@ -179,10 +213,12 @@ A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the pro
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and the top level |
-| rtl/ | the control logic and the script that writes its netlist |
-| benches/ | plain ngspice decks, the deck generator, the trim command benches (search, range and decision on the latch fixture, the core's range on a fixture of kit cells) and the bitline-signal measurement |
+| rtl/ | the control logic, the trim search and the script that writes their netlists |
+| tb/ | the trim search's testbench and reset test |
+| flow/ | the OpenROAD flow script, configuration and constraints of the trim search |
+| benches/ | plain ngspice decks, the deck generator, the trim command benches (search, range, sweep and decision on the latch fixture, the core's range on a fixture of kit cells), the closed-loop trim, the logic and flow benches, and the bitline-signal measurement |
 | layout/ | the gdstk script of the drawn sense core and its PNG writer |
 | sizing/ | the gm/ID tables and the sizing scripts of each block |
 | signoff/ | the configurations, their limits (two of them locked) and the list of open items |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design review, design-failure notes, the crossings record, the layout PNG and the results table's script |
+| doc/ | datasheet, trim procedure, design review, design-failure notes, the crossings record, the plots and the results tables' scripts |
