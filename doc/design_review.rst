@@ -108,7 +108,10 @@ run.
      - trim[4] low puts the units on sa and raises the input offset; in trim mode a dout of one
        means the code must rise. The pin table states both.
      - column bench, which runs trim mode at +15 (dout 0) and -15 (dout 1) at every corner;
-       the trim search logic is not built yet and must use the same values.
+       trim_logic, whose behavioural column reads the same values; trim_loop, in which the
+       synthesised search trims the transistor column at tt and the code found and the next
+       one in the direction its access points decide opposite ways (codes +2 and -2 on two
+       mismatch samples, ``signoff sim`` of the bench, 2026-12-21).
    * - R5
      - One-sided limits would pass any negative residual, level error or model error.
      - moderate
