@@ -8,7 +8,7 @@ CONFIG := signoff/meabit.toml
 # every configuration in signoff/, each with its own limits file beside it
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl gmid sizing decks column layout layout-png plotenv test unit signoff crossings clean
+.PHONY: all ctrl gmid sizing decks column layout layout-png plotenv test unit signoff crossings model-plots clean
 
 all: column
 
@@ -98,6 +98,16 @@ crossings: ctrl gmid layout
 	done < build/crossings/runs.txt; \
 	cat build/crossings/table.md; \
 	if [ $$missing = 1 ]; then echo "crossings: a run left no table" >&2; exit 1; fi
+
+# the model bench at every corner, two runs at a time, and its curves into doc/
+MODEL_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+
+model-plots: ctrl layout $(PLOT_PYTHON)
+	rm -rf build/model-plots
+	mkdir -p build/model-plots
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P2 -I{} sh -c 'signoff sim $(CONFIG) model --corner {} \
+		--out build/model-plots/{} > build/model-plots/{}.log 2>&1' || true
+	$(PLOT_PYTHON) model/plots.py build/model-plots doc $(MODEL_CORNERS)
 
 clean:
 	rm -rf build
