@@ -119,7 +119,8 @@ run.
        sign for its sigma.
      - unit tests of the trim figures, with a residual of -12 mV; a unit test that runs
        follower_step at tt on a copy whose divider taps some 50 mV low (44.0 mV printed, against
-       20 mV); the model is not built yet.
+       20 mV); unit tests of the model's signal_error_pct, in which a transistor signal of
+       10% under or over the model reads 10% and one of half the model reads 100%.
    * - R6
      - Bitline plus latch capacitance stood at 58.2 fF at ss_cold with the full bank, against
        40 fF, after two attempts.

@@ -91,8 +91,13 @@ ways.
 
 The rows of `signoff/meabit.toml` run the five blocks and the synthesised control logic in
 ngspice at the specification's corners, with the sense core's extraction in place of its
-schematic and the other four blocks as schematics. The Netlist column says which, per row. No
-figure comes from a model yet. The corners are those of the specification (tt, ss_cold, ff_hot,
+schematic and the other four blocks as schematics. The Netlist column says which, per row. Two
+rows judge the column model of `model/` (described in `doc/model.rst`): model_signal holds its
+bitline signal within 15% of the column's own read at each corner, and model_signal_10us, a row of
+the project's own, holds its signal of a one after a 10 us hold at ff_hot to at least 48 mV, the
+specification's 40 mV signal limit plus its 8 mV limit on trimmed offset. The trim search's rows
+run its testbenches in Icarus and its OpenROAD flow, and trim_loop_crossing, also the project's
+own, lets the synthesised search trim the transistor column at tt. The corners are those of the specification (tt, ss_cold, ff_hot,
 sf_hot, fs_cold), and the offset rows use 20 mismatch samples at each. The run that made each
 table is named in its last column.
 
@@ -180,7 +185,7 @@ run that misses nothing else ends SIGNOFF OPEN.
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/meabit.toml` | every row of the specification on the whole column, and the project's row on the latch's decision |
+| `signoff/meabit.toml` | every row of the specification on the whole column, the model and the trim search, and the project's rows on the latch's decision, the model's held signal and the closed-loop trim |
 | `signoff/sense_core.toml` | the drawn sense core alone: DRC, LVS, extraction, its trim range, its systematic offset and its range with the well junction that Magic leaves out |
 | `signoff/crossings.toml` | the rows kept from the crossings of the ranges |
 
@@ -197,6 +202,7 @@ run that misses nothing else ends SIGNOFF OPEN.
 | `make sar` | synthesises the trim search to kit cells for the closed-loop trim bench |
 | `make logic` | runs the trim search's testbench and reset test in Icarus |
 | `make flow` | places and routes the trim search with the stock OpenROAD flow into `build/flow` |
+| `make model-plots` | runs the model bench at the five corners and writes the model's plots of fail rate against refresh interval and of signal against hold time |
 | `make datasheet-plots` | runs the read and the offset sweep of `benches/datasheet.toml` and writes the datasheet's plots |
 
 The tools are ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD with the
@@ -221,4 +227,5 @@ A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the pro
 | sizing/ | the gm/ID tables and the sizing scripts of each block |
 | signoff/ | the configurations, their limits (two of them locked) and the list of open items |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | datasheet, trim procedure, design review, design-failure notes, the crossings record, the plots and the results tables' scripts |
+| model/ | the column model and its plots' generator |
+| doc/ | datasheet, trim procedure, column model, design review, design-failure notes, the crossings record, the plots and the results tables' scripts |
