@@ -1,5 +1,6 @@
 """Plots of the column model's curves, written by the model bench at each corner."""
 
+import datetime
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-RUN = "signoff sim signoff/meabit.toml model --corner X, 2026-12-21"
+RUN = f"make model-plots (signoff sim signoff/meabit.toml model at each corner), {datetime.date.today()}"
 SOURCE = "Model; parameters from block runs, sense core extracted, other blocks schematic"
 
 
