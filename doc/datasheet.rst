@@ -231,6 +231,35 @@ of the step between the trim conditions and that corner.
 
 .. image:: trim_offset.png
 
+Retention and refresh
+---------------------
+
+Retention and the fail rate against the refresh interval come from the column model
+(``model/``, described in the column model chapter of this manual), whose parameters come from
+block runs at each corner with the extracted sense core and the other blocks as schematics. The
+model's read signal is held within 15% of the transistors' at every corner (row model_signal).
+The figures below are from ``make model-plots``, 2026-12-21.
+
+A one is stored at 811 mV (ss_cold) to 1226 mV (ff_hot). With the wordline and bitline at 0 V
+its storage node leaks 3.6 pA at ff_hot and 6.1 pA at sf_hot, and less than 0.1 pA at the
+other corners. After a 10 us hold the model's signal of a one at ff_hot is 125.7 mV, against the
+48 mV of the project's row (the 40 mV signal limit plus the 8 mV trimmed-offset limit). The
+transistor run of the same hold (row hold_10us) reads the one correctly, and so does its 50 us
+goal. The signal at sf_hot, the corner that leaks most, stays above 48 mV up to about 790 us.
+
+A read fails when the signal and its noise do not exceed the residual offset after trim. The
+offset is taken as Gaussian, with a sigma of 1.3 to 1.7 mV after trim, and the noise of this
+clocked circuit is an estimate from .noise (kT/C of the lines and the latch nodes, the
+follower's output noise), about 0.8 mV rms. At a refresh interval of 10 us or of 50 us the
+predicted fail probability of a read is below 1e-560 at every corner (least margin at ss_cold,
+where the signal of a fresh one is smallest). These figures rest on the Gaussian tails and say
+only that the hold is not what limits the column at these intervals. After a 50 us hold the model's
+signal of a one lies within 4 mV of that of a fresh one at every corner.
+
+.. image:: model_fail_rate.png
+
+.. image:: model_signal_hold.png
+
 Power
 -----
 
