@@ -197,11 +197,293 @@ give. The Source column says whether a figure comes
 from the schematic, the extracted core or the model.
 
 .. results: made by doc/results.py from signoff/meabit.toml and build/signoff/meabit/spec/values.csv
+
+.. list-table:: Figures of meabit.toml (CI, 2026-12-21, signoff run)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+     - Source
+   * - function_typical
+     - at most 0 bits
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - sense core extracted, the rest schematic
+   * - function
+     - at most 0 bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - sense core extracted, the rest schematic
+   * - read_access
+     - at most 6 ns
+     - 2.55
+     - 4.4
+     - 1.67
+     - 3.006
+     - 2.223
+     - sense core extracted, the rest schematic
+   * - signal_one
+     - at least 40 mV
+     - 110.3
+     - 76.42
+     - 117.6
+     - 102.7
+     - 118.7
+     - sense core extracted, the rest schematic
+   * - power
+     - at most 0.4 mW
+     - 0.1806
+     - not run
+     - not run
+     - not run
+     - not run
+     - sense core extracted, the rest schematic
+   * - hold_10us
+     - at most 0 bits
+     - not run
+     - not run
+     - 0
+     - not run
+     - not run
+     - sense core extracted, the rest schematic
+   * - offset_trimmed_typical
+     - at most 3 mV
+     - 2.543 (20 runs)
+     - not run
+     - not run
+     - not run
+     - not run
+     - sense core extracted, the rest schematic
+   * - offset_trimmed
+     - at most 8 mV
+     - 2.543 (20 runs)
+     - 3.786 (20 runs)
+     - 5.193 (20 runs)
+     - 2.843 (20 runs)
+     - 5.046 (20 runs)
+     - sense core extracted, the rest schematic
+   * - offset_untrimmed_sigma
+     - reported, mV (stretch)
+     - 13.19
+     - not run
+     - not run
+     - not run
+     - not run
+     - sense core extracted, the rest schematic
+   * - trim_range
+     - at least 45 mV
+     - 66.63
+     - 59.54
+     - 76.94
+     - 62.67
+     - 70.88
+     - sense core extracted, the rest schematic
+   * - cell_cap
+     - at most 20 fF
+     - 19.85
+     - not run
+     - not run
+     - not run
+     - not run
+     - sense core extracted, the rest schematic
+   * - bitline_cap
+     - at most 40 fF
+     - 47.42
+     - 47.76
+     - 47.41
+     - 45.54
+     - 51.14
+     - sense core extracted, the rest schematic
+   * - follower_pm_lines
+     - at least 55 deg
+     - 81.17
+     - 84.42
+     - 78.51
+     - 81.35
+     - 80.68
+     - sense core extracted, the rest schematic
+   * - follower_pm_open
+     - at least 55 deg
+     - 77.11
+     - 80.17
+     - 73.52
+     - 77.87
+     - 75.86
+     - sense core extracted, the rest schematic
+   * - follower_settle
+     - at most 8 ns
+     - 2.87
+     - 5.686
+     - 2.047
+     - 3.615
+     - 2.333
+     - sense core extracted, the rest schematic
+   * - follower_level
+     - at most 20 mV
+     - 0.3919
+     - 1.5
+     - 2.42
+     - 0.7119
+     - 0.4643
+     - sense core extracted, the rest schematic
+   * - model_signal
+     - at most 15 %
+     - 2.535
+     - 8.259
+     - 7.248
+     - 2.064
+     - 1.19
+     - model, from block runs (sense core extracted, the rest schematic)
+   * - trim_logic_bench
+     - at most 0 cases
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - RTL and kit-cell netlist in Icarus
+   * - trim_logic_reset
+     - at most 0 bits
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - RTL and kit-cell netlist in Icarus
+   * - trim_setup_slow
+     - at least 0 ns
+     - 1.813
+     - not run
+     - not run
+     - not run
+     - not run
+     - routed layout, OpenROAD
+   * - trim_setup_fast
+     - at least 0 ns
+     - 2.862
+     - not run
+     - not run
+     - not run
+     - not run
+     - routed layout, OpenROAD
+   * - trim_hold_slow
+     - at least 0 ns
+     - 0.5199
+     - not run
+     - not run
+     - not run
+     - not run
+     - routed layout, OpenROAD
+   * - trim_hold_fast
+     - at least 0 ns
+     - 0.1228
+     - not run
+     - not run
+     - not run
+     - not run
+     - routed layout, OpenROAD
+   * - trim_route
+     - at most 0 markers
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - routed layout, OpenROAD
+   * - hold_50us
+     - at most 0 bits (stretch)
+     - not run
+     - not run
+     - 0
+     - not run
+     - not run
+     - sense core extracted, the rest schematic
+   * - function_100mhz
+     - at most 0 bits (stretch)
+     - 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - sense core extracted, the rest schematic
+   * - decision_separation
+     - at least 15 mV
+     - 26.03
+     - 31.37
+     - 16.68
+     - 19.97
+     - 24.45
+     - sense core extracted, the rest schematic
+   * - trim_loop_crossing
+     - at most 0 errors
+     - 0 (2 runs)
+     - not run
+     - not run
+     - not run
+     - not run
+     - sense core extracted, the rest schematic
+   * - model_signal_10us
+     - at least 48 mV
+     - not run
+     - not run
+     - 125.7
+     - not run
+     - not run
+     - model, from block runs (sense core extracted, the rest schematic)
+
 .. end of results
 
 The drawn sense core is also judged alone, on its extraction, by ``signoff/sense_core.toml``.
 
 .. results: made by doc/results.py from signoff/sense_core.toml and build/signoff/sense_core/spec/values.csv
+
+.. list-table:: Figures of sense_core.toml (CI, 2026-12-21, signoff run)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+     - Source
+   * - core_trim_range
+     - at least 45 mV
+     - 67.03
+     - 59.92
+     - 78.09
+     - 63.44
+     - 71.72
+     - extracted
+   * - core_offset
+     - at most 1.5 mV
+     - 0.263
+     - 0.263
+     - 0.453
+     - 0.263
+     - 0.263
+     - extracted
+   * - core_trim_range_well
+     - at least 45 mV
+     - 64.1
+     - 58.56
+     - 74.2
+     - 61.36
+     - 67.15
+     - extracted
+
 .. end of results
 
 Open items

@@ -39,7 +39,7 @@ the follower's output noise from .noise, integrated from 1 kHz to 10 GHz and cou
 although it is common to both lines.
 
 A read fails when the signal and its noise do not exceed the offset. The offset mean is taken
-with the sign that hurts, and the worse of a one and a zero gives P = Q((S - |mu|)/sigma_total).
+with the sign that hurts, and the worse of a one and a zero gives P = Q((S - abs(mu))/sigma_total).
 Where the probability lies below what a double holds, the bench prints its log10 alone, from the
 asymptotic expansion of the normal tail.
 

@@ -107,6 +107,8 @@ def table(config_path, values_path, run):
             value, where = pick(found, key=lambda item: item[0])
             if len(found) > 1 and all(item[0] == value for item in found):
                 where = f"all {len(found)} runs"
+            if re.sub(r"\..*", "", row["figure"]) in LOGIC_SOURCES:
+                where = "one run, no analog corner"
             inside = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
             figure = f"{value:.4g} {unit}"
             status = "reported" if limit == "reported" else "met" if inside else "missed"

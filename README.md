@@ -120,17 +120,19 @@ table is named in its last column.
 | follower_pm_open | at least 55 deg | 73.52 deg | ff_hot | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 | follower_settle | at most 8 ns | 5.686 ns | ss_cold | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 | follower_level | at most 20 mV | 2.42 mV | ff_hot | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| model_signal | at most 15 % | none |  |  | not built, pending |  |
-| trim_logic_bench | at most 0 cases | none |  |  | not built, pending |  |
-| trim_logic_reset | at most 0 bits | none |  |  | not built, pending |  |
-| trim_setup_slow | at least 0 ns | none |  |  | not built, pending |  |
-| trim_setup_fast | at least 0 ns | none |  |  | not built, pending |  |
-| trim_hold_slow | at least 0 ns | none |  |  | not built, pending |  |
-| trim_hold_fast | at least 0 ns | none |  |  | not built, pending |  |
-| trim_route | at most 0 markers | none |  |  | not built, pending |  |
+| model_signal | at most 15 % | 8.259 % | ss_cold | model, from block runs (sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
+| trim_logic_bench | at most 0 cases | 0 cases | one run, no analog corner | RTL and kit-cell netlist in Icarus | met | CI, 2026-12-21, signoff run |
+| trim_logic_reset | at most 0 bits | 0 bits | one run, no analog corner | RTL and kit-cell netlist in Icarus | met | CI, 2026-12-21, signoff run |
+| trim_setup_slow | at least 0 ns | 1.813 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
+| trim_setup_fast | at least 0 ns | 2.862 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
+| trim_hold_slow | at least 0 ns | 0.5199 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
+| trim_hold_fast | at least 0 ns | 0.1228 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
+| trim_route | at most 0 markers | 0 markers | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
 | hold_50us | at most 0 bits | 0 bits | ff_hot hold_us=50 | sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-21, signoff run |
 | function_100mhz | at most 0 bits | 0 bits | tt clock_mhz=100 | sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-21, signoff run |
 | decision_separation | at least 15 mV | 16.68 mV | ff_hot | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| trim_loop_crossing | at most 0 errors | 0 errors | all 2 runs | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| model_signal_10us | at least 48 mV | 125.7 mV | ff_hot | model, from block runs (sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 The drawn sense core is judged alone by `signoff/sense_core.toml`: DRC in the kit's KLayout deck
@@ -214,7 +216,7 @@ packages that it can and stops if a tool is missing.
 CI time, from a run of `.ci/run` on a clean clone:
 
 <!-- ci time -->
-A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the project (so that the lock was compared) on a machine of 8 cores, took 458 s of wall time and 1,913 CPU seconds (1,888 s user and 25 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all three configurations, under the 30 minutes of wall time allowed. Its longest single simulation was a column run at fs_cold, 120 s of wall time from the creation of its log to its last write, with the other runs sharing the machine, under the 300 s budget. The whole `signoff run` of the drawn core took about 35 s and that of the crossings about 80 s. This machine's speed moves by some 30% from run to run; the note on the CI time gives the earlier runs, one of them over the budget, and the fixes.
+A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the project (so that the lock was compared) on a machine of 8 cores, took 674 s of wall time and 3,071 CPU seconds (3,017 s user and 54 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all three configurations, under the 30 minutes of wall time allowed. Its longest single simulation was a column run at ss_cold, 111 s of wall time from the creation of its log to its last write, with the other runs sharing the machine, under the 300 s budget. The model bench took 64 to 82 s a corner, each closed-loop trim sample about 99 s and the trim search's flow about 71 s. The planted faults of the column's configuration took 116 s together. This machine's speed moves by some 30% from run to run; the note on the CI time gives the earlier runs, one of them over the budget, and the fixes.
 
 | Folder | Contents |
 |---|---|
