@@ -511,6 +511,11 @@ code without mismatch at three corners (run ``make datasheet-plots``, 2026-12-21
 core). Because the code is found at 27 C, the residual at another corner follows from the change
 of the step between the trim conditions and that corner.
 
+The column model estimates the same quantities from block runs (``make model-plots``,
+2026-12-21). Its offset before trim, from the mismatch of the firing and restoring pairs, has a
+sigma of 9.8 to 11.1 mV over the corners, under the 13.2 mV of the transistor samples. Its
+residual after a trim at 27 C and 1.8 V has a sigma of 1.3 mV at tt and at most 1.7 mV (ff_hot).
+
 .. image:: trim_offset.png
 
 Retention and refresh
