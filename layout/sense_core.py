@@ -209,13 +209,14 @@ def headers():
 
 
 def pair_sequence(a_drain, a_gate, b_drain, b_gate, tail, device):
-    """Common centroid where the fingers allow it, mirror image about the centre."""
+    """Common centroid: the right half is the left one turned about the centre, so each device
+    has a finger on either side, one with its drain outward and one with it inward."""
     w, l, count = DEVICES[device]
     half = [a_drain, (a_gate, l), tail, (b_gate, l), b_drain]
     if count == 1:
         return half, w
     if count == 2:
-        return half + [None] + half, w / 2
+        return half + [None] + half[::-1], w / 2
     if count == 4:
         left = [a_drain, (a_gate, l), tail, (b_gate, l), b_drain, (b_gate, l), tail, (a_gate, l), a_drain]
         right = [b_drain, (b_gate, l), tail, (a_gate, l), a_drain, (a_gate, l), tail, (b_gate, l), b_drain]
@@ -625,6 +626,7 @@ def build(out):
     area, perimeter = well_sizes["tail_p"]
     (out.parent / "sense_core_well.txt").write_text(f"{area:.3f} {perimeter:.3f}\n")
     print(f"tail_p well: {area:.2f} um2, {perimeter:.2f} um of perimeter")
+    return rows
 
 
 def main():
