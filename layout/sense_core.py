@@ -19,7 +19,7 @@ DEVICES = {
     "equalize": (0.42, 0.15, 1),
     "iso_sa": (0.6, 0.15, 1),
     "iso_sab": (0.6, 0.15, 1),
-    "pair": (4.0, 0.35, 2),
+    "pair": (4.0, 0.35, 4),
     "pull": (0.84, 0.3, 2),
     "header_source": (8.0, 0.5, 4),
     "header_switch": (2.0, 0.15, 2),
@@ -209,19 +209,25 @@ def headers():
 
 
 def pair_sequence(a_drain, a_gate, b_drain, b_gate, tail, device):
-    """Common centroid: the right half is the left one turned about the centre, so each device
-    has a finger on either side, one with its drain outward and one with it inward."""
+    """Four fingers each in one row, A B B A | B A A B: the devices share one centroid, each has
+    fingers facing both ways, and the row is its own mirror image with sa and sab exchanged, so
+    the nodes' wiring matches too."""
     w, l, count = DEVICES[device]
-    half = [a_drain, (a_gate, l), tail, (b_gate, l), b_drain]
-    if count == 1:
-        return half, w
-    if count == 2:
-        return half + [None] + half[::-1], w / 2
-    if count == 4:
-        left = [a_drain, (a_gate, l), tail, (b_gate, l), b_drain, (b_gate, l), tail, (a_gate, l), a_drain]
-        right = [b_drain, (b_gate, l), tail, (a_gate, l), a_drain, (a_gate, l), tail, (b_gate, l), b_drain]
-        return left + [None] + right, w / 4
-    raise ValueError(f"{device}: 1, 2 or 4 fingers")
+    if count != 4:
+        raise ValueError(f"{device}: four fingers")
+    left = [a_drain, (a_gate, l), tail, (b_gate, l), b_drain, (b_gate, l), tail, (a_gate, l), a_drain]
+    right = [b_drain, (b_gate, l), tail, (a_gate, l), a_drain, (a_gate, l), tail, (b_gate, l), b_drain]
+    return left + [None] + right, w / 4
+
+
+def quad_sequences(a_drain, a_gate, b_drain, b_gate, tail, device):
+    """Two fingers each over two rows, A B above and B A below (a cross-coupled quad): one row of
+    A B B A would put both drains of A at the ends and both of B in the middle."""
+    w, l, count = DEVICES[device]
+    if count != 2:
+        raise ValueError(f"{device}: two fingers")
+    upper = [a_drain, (a_gate, l), tail, (b_gate, l), b_drain]
+    return upper, upper[::-1], w / 2
 
 
 TRIM_GATES = {"trim0": "trimp0", "trim1": "trimp1", "trim2": "trimp2", "trim3": "trimp3",
@@ -259,7 +265,7 @@ def build(out):
     # strips, left half drawn and mirrored for the right
     pre_seq = ["vpre", ("pre", DEVICES["pre_bl"][1]), "bl", ("pre", DEVICES["equalize"][1]), "blb",
                ("pre", DEVICES["pre_blb"][1]), "vpre"]
-    pull_seq, pull_w = pair_sequence("sa", "sab", "sab", "sa", "tail_n", "pull")
+    pull_upper_seq, pull_lower_seq, pull_w = quad_sequences("sa", "sab", "sab", "sa", "tail_n", "pull")
     pair_seq, pair_w = pair_sequence("sa", "sab", "sab", "sa", "tail_p", "pair")
     footer_seq, footer_w = fingers("vss", "done", "tail_n", "footer", halves=True)
     source_seq, source_w = fingers("header", "vbp", "vdd", "header_source")
@@ -269,11 +275,13 @@ def build(out):
     buffer_n_seq, buffer_n_w = fingers("vss", "sa", "sa_n", "buffer_n")
     drive_n_seq, drive_n_w = fingers("sao", "sa_n", "vss", "drive_n")
 
-    pull = Strip(pull_seq, pull_w, "n", tie="vss")
+    pull = Strip(pull_upper_seq, pull_w, "n", tie="vss")
+    pull_lower = Strip(pull_lower_seq, pull_w, "n", tie="vss")
     pair = Strip(pair_seq, pair_w, "plvt", tie="tail_p")
     pull.at(-pull.length / 2)
+    pull_lower.at(-pull_lower.length / 2)
     pair.at(-pair.length / 2)
-    x_sa = max(abs(x) for strip in (pull, pair)
+    x_sa = max(abs(x) for strip in (pull, pull_lower, pair)
                for x in [cx for cx, net in strip.columns if net == "sa"]
                + [gx + length / 2 for gx, length, net in strip.gates if net == "sa"])
     node_w, node_l, _ = DEVICES["node"]
@@ -305,6 +313,10 @@ def build(out):
         Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")], [iso]), order=["sa", "sab"]),
         Row("restore", around([pull], [Strip(footer_seq, footer_w, "n")]),
             order=["tail_n", "sa", "sab", "tail_n+", "vss"], gate_order=["done", "vss+", "sa", "sab", "vss"]),
+        # no shield here: the short tail_n track on the axis against a full-length shield gave the
+        # node beside it 0.26 fF more to tail_n than its twin
+        Row("restore_lower", around([pull_lower]),
+            order=["tail_n", "sa", "sab"], gate_order=["vss+", "sa", "sab", "vss"]),
     ]
     for units in TRIM_ROWS:
         sequence, width = trim_sequence(units)

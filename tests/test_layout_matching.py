@@ -58,17 +58,16 @@ def test_pair_fingers_face_both_ways(rows, name):
 
 
 def test_translated_pair_is_caught(monkeypatch, tmp_path):
-    """The pair drawn as a translated copy must fail the centroid check."""
-    original = sense_core.pair_sequence
+    """The pair drawn as a translated copy, two fingers each, must fail both checks."""
 
-    def translated(*args):
-        sequence, width = original(*args)
-        cut = sequence.index(None)
-        return sequence[:cut] + [None] + sequence[:cut], width
+    def translated(a_drain, a_gate, b_drain, b_gate, tail, device):
+        w, l, _ = sense_core.DEVICES[device]
+        half = [a_drain, (a_gate, l), tail, (b_gate, l), b_drain]
+        return half + [None] + half, w / 2
 
     monkeypatch.setattr(sense_core, "pair_sequence", translated)
     found = fingers(sense_core.build(tmp_path / "translated.gds"))
     first, second, source = PAIRS["pair"]
     a, b = device(found, *first, source), device(found, *second, source)
     assert abs(sum(f["x"] for f in a) / len(a) - sum(f["x"] for f in b) / len(b)) > 0.1
-
+    assert {"left" if f["left"] == first[1] else "right" for f in a} != {"left", "right"}
