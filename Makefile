@@ -58,11 +58,14 @@ decks:
 column: ctrl gmid layout
 	signoff sim $(CONFIG) column --corner tt
 
-# the drawn sense core; the GDS stays in build/
-layout: build/layout/sense_core.gds
+# the drawn blocks; the GDS stays in build/
+layout: build/layout/sense_core.gds build/layout/bitcell_column.gds
 
 build/layout/sense_core.gds: layout/sense_core.py
 	$(PYTHON) layout/sense_core.py $@
+
+build/layout/bitcell_column.gds: layout/bitcell_column.py layout/primitives.py
+	$(PYTHON) layout/bitcell_column.py $@
 
 # the datasheet's plots are made outside CI, with matplotlib in an environment of their own
 PLOT_PYTHON := build/plotenv/bin/python
@@ -85,8 +88,9 @@ datasheet-plots: ctrl gmid layout $(PLOT_PYTHON)
 		> $(PLOT_RUNS)/$$0.$$1.log 2>&1 || { echo "datasheet-plots: $$0 at $$1 failed" >&2; exit 255; }'
 	$(PLOT_PYTHON) doc/plots.py $(PLOT_RUNS) "make datasheet-plots, $$(date +%F)"
 
-layout-png: build/layout/sense_core.gds layout/render.py
-	$(PYTHON_EXE) layout/render.py $< doc/sense_core_layout.png
+layout-png: build/layout/sense_core.gds build/layout/bitcell_column.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/sense_core.gds doc/sense_core_layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/bitcell_column.gds doc/bitcell_column_layout.png
 
 # the trim search's testbenches, on the RTL and on a netlist of kit cells
 logic:

@@ -17,7 +17,6 @@ STEP = 0.1
 
 # what is removed for each entry, by instance name in its block
 LINE = {
-    "bitline wire": ("bitcell_column", r"cbl\d"),
     "active cell": ("bitcell_column", r"x(gate|cap)_cell"),
     "31 load cells": ("bitcell_column", r"x(gate|cap)_load\d+"),
     "write driver": ("write_driver", r"xbl_(up|down)_\w+"),

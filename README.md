@@ -40,7 +40,7 @@ synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
 
 | Block | Contents |
 |---|---|
-| bitcell_column | bl: the active cell and 31 load cells; blb: a dummy cell on dwl and 31 loads; a switch on pre resets the dummy's storage node to vpre; estimated met2 wire RC on both lines |
+| bitcell_column | bl: the active cell and 31 load cells; blb: a dummy cell on dwl and 31 loads; a switch on pre resets the dummy's storage node to vpre; drawn in `layout/bitcell_column.py` |
 | precharge_source | three matched res_high_po segments give VDD/3; a five-transistor OTA with a pfet_01v8_lvt pair and tail and an nfet_01v8_lvt mirror follows it into a 280 fF reservoir |
 | write_driver | tri-state inverters drive bl and blb from the write data while wen is high |
 | sense_core | precharge and equalize switches, NMOS isolation gates, a preamplifier pair (pfet_01v8_lvt in a well of its own) fired through a header limited by vbp, a restoring NMOS pair that latches the preamplified difference when the full-strength header and footer close at done, two trim banks of binary-weighted lvt MOS capacitors with a half unit on each node for trim mode, identical output buffers; drawn in `layout/sense_core.py` |
@@ -189,6 +189,7 @@ run that misses nothing else ends SIGNOFF OPEN.
 |---|---|
 | `signoff/meabit.toml` | every row of the specification on the whole column, the model and the trim search, and the project's rows on the latch's decision, the model's held signal and the closed-loop trim |
 | `signoff/sense_core.toml` | the drawn sense core alone: DRC, LVS, extraction, its trim range, its systematic offset and its range with the well junction that Magic leaves out |
+| `signoff/bitcell_column.toml` | the drawn bitcell column alone: DRC, LVS, extraction and the capacitance of one line with its cells |
 | `signoff/crossings.toml` | the rows kept from the crossings of the ranges |
 
 ## Building and testing
@@ -197,8 +198,8 @@ run that misses nothing else ends SIGNOFF OPEN.
 |---|---|
 | `make` | synthesises the control logic, writes the gm/ID tables, draws the sense core and runs the whole column at the typical corner |
 | `make test` | what CI runs: the unit tests and sizing scripts, then `signoff run` on every configuration in `signoff/`, then prints the open items |
-| `make layout` | writes `build/layout/sense_core.gds` from `layout/sense_core.py` |
-| `make layout-png` | writes `doc/sense_core_layout.png` from the GDS |
+| `make layout` | writes `build/layout/sense_core.gds` and `build/layout/bitcell_column.gds` from their scripts in `layout/` |
+| `make layout-png` | writes `doc/sense_core_layout.png` and `doc/bitcell_column_layout.png` from the GDS |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, into `build/crossings/table.md` |
 | `make decks` | writes the column, readout and retention decks from `benches/gen_decks.py` |
 | `make sar` | synthesises the trim search to kit cells for the closed-loop trim bench |
