@@ -15,15 +15,15 @@ from primitives import (CAPM, DIFF, LI, LICON, MCON, MET1, MET1_LABEL, MET2, MET
 
 # floorplan
 # Each line runs up a channel with two plates abreast on either side, so its 32 cells take
-# eight rows and the line is 28 um long in the array instead of 61 um with one plate a side.
-# Every row holds two transistor pairs across the line, inner plates and outer plates, and
-# each pair shares one drain contact under the line, so a line carries 16 contacts. The met3
-# bottom plates stop 2.1 um from the line, which therefore has no plate above it, and the
-# storage via stacks stand in the channel 1.34 um from every plate (Magic's capm.11). The two
-# arrays sit side by side and both lines turn inward at the pin end, to the x of the sense
-# core's bl and blb labels, below the plates. The active cell and the dummy are the inner cells
-# of row 0 on the outer side of their lines, so wl, dwl, pre and vpre leave at the pin end
-# without crossing a line.
+# eight rows, half the length of a line with one plate a side. Every row holds two transistor
+# pairs across the line, one for its inner plates and one for its outer plates, and each pair
+# shares one drain contact under the line, so a line carries 16 contacts. The met3 bottom
+# plates stop at the channel's edges, so no plate lies over the line, and the storage via
+# stacks stand on the source contacts, 1.34 um from every plate (Magic's capm.11) and as far
+# from the line as the pair allows. The two arrays sit side by side and both lines turn
+# inward below the plates to the x of the sense core's bl and blb labels. The active cell and
+# the dummy are the inner cells of row 0 on the outer side of their lines, so wl, dwl, pre and
+# vpre leave at the pin end without crossing a line.
 
 ROWS = 8
 PLATE = 3.0
@@ -99,7 +99,7 @@ def draw_line(lay, line, cells):
     reset = line == "blb"
 
     # transistor pairs and their shared drains
-    for (row, column), pair in pairs.items():
+    for row, column in pairs:
         y = ROW0 + row * PITCH + STRIP_Y[column]
         left = -RESET_END if reset and (row, column) == (0, "inner") else -STRIP_END
         box(DIFF, left, y - W / 2, STRIP_END, y + W / 2)
