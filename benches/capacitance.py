@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "capacitance.sp"
 SCHEMATIC_NAME = "xcap_cell"
-NAMES = ("cell_ff", "bitline_code0_ff", "bitline_full_bank_ff", "bitline_ff")
+NAMES = ("cell_ff", "bitline_code0_ff", "bitline_full_bank_ff", "bitline_ff", "bitline_selected_ff")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix")
 FAILED_MEASURE = re.compile(r"(?mi)^\s*meas\w*\b.*failed|measure .* failed")

@@ -41,12 +41,12 @@ xtrimn0_drive low_src 0 0 bus bus trimn0 sky130_fd_sc_hd__buf_2
 xtrimhalfp_drive low_src 0 0 bus bus trimhalfp sky130_fd_sc_hd__buf_2
 xtrimhalfn_drive low_src 0 0 bus bus trimhalfn sky130_fd_sc_hd__buf_2
 
-* probe: a 0.5 ns step on bl through 1 kohm 0.9 ns after each precharge, and a slow one while wl
-* is high for the cell
+* probe: a 0.5 ns step on bl 0.9 ns after each precharge, and a slow one while wl is high for the
+* cell. The smallest res_high_po, because the probe's own body capacitance is charged through it.
 vprobe probe 0 pwl(0 {vdd/3} 3n {vdd/3} 3.5n {vdd/3+step} 8n {vdd/3+step} 8.5n {vdd/3}
 + 17n {vdd/3} 19n {vdd/3+step} 26n {vdd/3+step} 28n {vdd/3}
 + 41n {vdd/3} 41.5n {vdd/3+step})
-xprobe probe bl 0 sky130_fd_pr__res_high_po w=1 l=3
+xprobe probe bl 0 sky130_fd_pr__res_high_po w=0.35 l=1
 vp_step p_step 0 {step}
 
 .tran 10p 44n
@@ -73,8 +73,12 @@ meas tran charge_cell integ @c.xcells.xcap_cell.c1[i] from=16n to=25.5n
 meas tran cell_before find v(xcells.cell) at=16n
 meas tran cell_after find v(xcells.cell) at=25.5n
 let cell_ff = charge_cell/(cell_after - cell_before)*1e15
+
+* line as a read sees it, with the active cell's gate open and its storage capacitor left out
+meas tran charge_selected integ i(vprobe) from=16n to=25.5n
+let bitline_selected_ff = -charge_selected/step*1e15 - cell_ff
 let bitline_ff = (bitline_code0_ff + bitline_full_bank_ff + abs(bitline_code0_ff - bitline_full_bank_ff))/2
-print cell_ff bitline_code0_ff bitline_full_bank_ff bitline_ff
+print cell_ff bitline_code0_ff bitline_full_bank_ff bitline_ff bitline_selected_ff
 .endc
 
 .end

@@ -60,5 +60,6 @@ def test_missing_figure_fails():
 
 
 def test_figures_read():
-    log = "cell_ff = 1.984e+01\nbitline_code0_ff = 40.1\nbitline_full_bank_ff = 45.2\nbitline_ff = 45.2\n"
+    log = ("cell_ff = 1.984e+01\nbitline_code0_ff = 40.1\nbitline_full_bank_ff = 45.2\nbitline_ff = 45.2\n"
+           "bitline_selected_ff = 44.0\n")
     assert capacitance.figures(0, log)["cell_ff"] == pytest.approx(19.84)

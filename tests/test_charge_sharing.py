@@ -1,6 +1,8 @@
 """The bitline-signal measurement against deltaV = (Vs1 - Vbl)/(1 + Cbl/Cs) on a read simulated at typical.
 
 The read is developed to the end before iso falls, so the equation's full charge sharing applies.
+Cbl is the line as the read sees it, with the active cell's transfer gate open: its channel, about
+4 fF against a 20 fF line on the schematic, shares the charge too.
 """
 
 import bitline_signal as signal
@@ -12,7 +14,7 @@ TOLERANCE_PCT = 10
 def test_signal_follows_charge_sharing(tmp_path):
     capacitance = run_deck("capacitance.sp", tmp_path)
     figures = run_deck("charge_share.sp", tmp_path)
-    expected = signal.charge_sharing(figures["vs1_mv"], figures["vbl_mv"], capacitance["cell_ff"], capacitance["bitline_code0_ff"])
+    expected = signal.charge_sharing(figures["vs1_mv"], figures["vbl_mv"], capacitance["cell_ff"], capacitance["bitline_selected_ff"])
     window = (tmp_path / "readout_window.txt").read_text().split()
     time, bl, blb, iso, vdd = signal.read_wrdata(tmp_path / "readout_one.txt", 4)
     measured = 1000 * signal.signal_at_isolation(time, bl, blb, iso, vdd, float(window[0]), float(window[1]))
