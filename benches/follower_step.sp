@@ -27,12 +27,23 @@ xone pre vdd after_access
 .ic v(xzero.bl)=1.2 v(xzero.blb)=0 v(xzero.xcells.dummy)=0
 .ic v(xone.bl)=1.2 v(xone.blb)=0 v(xone.xcells.dummy)={stored_one}
 
+* after a write of a one and of a zero
+* The driver leaves one line at vdd and the latch follows it, so the latch node and the
+* firing pair's tail and well must drain through an isolation gate during precharge. The
+* dummy holds what the column bench leaves there, 0 V and about a stored one.
+xwrite_one pre vdd after_access
+xwrite_zero pre vdd after_access
+.ic v(xwrite_one.bl)={vdd} v(xwrite_one.blb)=0 v(xwrite_one.xsense.sa)={vdd}
++ v(xwrite_one.xsense.sab)=0 v(xwrite_one.xsense.tail_p)={vdd} v(xwrite_one.xcells.dummy)=0
+.ic v(xwrite_zero.bl)=0 v(xwrite_zero.blb)={vdd} v(xwrite_zero.xsense.sa)=0
++ v(xwrite_zero.xsense.sab)={vdd} v(xwrite_zero.xsense.tail_p)={vdd} v(xwrite_zero.xcells.dummy)={stored_one}
+
 vp_vdd p_vdd 0 {vdd}
 
 .tran 10p 60n
 
 .control
-save v(pre) v(p_vdd) v(xzero.bl) v(xzero.blb) v(xone.bl) v(xone.blb) @m.xzero.xbias.xm_tail.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xzero.xbias.xm_tail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(pre) v(p_vdd) v(xzero.bl) v(xzero.blb) v(xone.bl) v(xone.blb) v(xwrite_one.bl) v(xwrite_one.blb) v(xwrite_zero.bl) v(xwrite_zero.blb) @m.xzero.xbias.xm_tail.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xzero.xbias.xm_tail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 run
 let supply = v(p_vdd)[0]
 let half = supply/2
@@ -41,7 +52,7 @@ meas tran pre_rise when v(pre)=$&half rise=1
 * last exit from a 10 mV band around each line's final level
 let settle_ns = 0
 let level_error_mv = 0
-foreach line xzero.bl xzero.blb xone.bl xone.blb
+foreach line xzero.bl xzero.blb xone.bl xone.blb xwrite_one.bl xwrite_one.blb xwrite_zero.bl xwrite_zero.blb
   let final = v($line)[length(v($line))-1]
   let distance = abs(v($line) - final)
   meas tran leave when distance=0.01 fall=last
