@@ -11,12 +11,13 @@ DESIGN = "ss_cold"
 HEADROOM_CORNERS = ("tt", "ss_cold", "sf_hot", "ff_hot", "fs_cold", "fs_hot_low", "ff_hot_low", "sf_cold_high")
 
 # targets
-TAIL_CURRENT = 30e-6
-MIRROR_RATIO = 4
+# the tail sets the output's rise while a written latch node drains into the lines
+TAIL_CURRENT = 90e-6
+MIRROR_RATIO = 12
 DIVIDER_CURRENT = 10e-6
 LINE_CAP = 35e-15
 
-PAIR_LENGTH, PAIR_GM_ID = 1.0, 14
+PAIR_LENGTH, PAIR_GM_ID = 0.5, 13
 TAIL_LENGTH, TAIL_GM_ID = 1.0, 12
 LOAD_LENGTH, LOAD_GM_ID = 1.0, 16
 
