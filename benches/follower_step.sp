@@ -28,9 +28,9 @@ xone pre vdd after_access
 .ic v(xone.bl)=1.2 v(xone.blb)=0 v(xone.xcells.dummy)={stored_one}
 
 * after a write of a one and of a zero
-* The driver leaves one line at vdd and the latch follows it, so the latch node and the
-* firing pair's tail and well must drain through an isolation gate during precharge. The
-* dummy holds what the column bench leaves there, 0 V and about a stored one.
+* the driver leaves one line at vdd and the latch follows it, so the latch node and the
+* firing pair's tail and well must drain through an isolation gate during precharge. the
+* dummy holds what the column bench leaves there, 0 v and about a stored one.
 xwrite_one pre vdd after_access
 xwrite_zero pre vdd after_access
 .ic v(xwrite_one.bl)={vdd} v(xwrite_one.blb)=0 v(xwrite_one.xsense.sa)={vdd}
