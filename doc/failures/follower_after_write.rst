@@ -157,15 +157,15 @@ Figures
      - 4.40, 2.81
      - at most 6
 
-Every figure comes from the sense core's extraction with the other blocks as schematics, in
-runs of 2026-12-21. The figures after the fix are from ``signoff sim signoff/meabit.toml
+Every figure comes from the sense core's extraction with the other blocks as schematics, in runs
+of 2026-12-21. The figures after the fix are from ``signoff sim signoff/meabit.toml
 follower_step --corner CORNER``, likewise follower_ac, column at tt and readout at ss_cold, and
 from ``signoff sim signoff/crossings.toml BENCH --corner fs_hot_low`` (follower_step, column,
 readout). The readout and column figures before it, and the power, are from the sign-off run of
-2026-12-21. The settling and level figures
-before it come from the same commands on the bench with the after-write starts and the former
-precharge source. The phase margins before it are from follower_ac at ff_hot on the former
-source, the least of the five corners in the sign-off run of 2026-12-21. The node voltages after a write come from a copy of the column bench cut to
+2026-12-21. The settling and level figures before it come from the same commands on the bench
+with the after-write starts and the former precharge source. The phase margins before it are
+from follower_ac at ff_hot on the former source, the least of the five corners in the sign-off
+run of 2026-12-21. The node voltages after a write come from a copy of the column bench cut to
 eight cycles with more nodes saved, run at ss_cold on the extracted sense core, which was not
 kept. The trial runs with other tails, pairs and reservoirs were copies of the follower_step
 deck at ss_cold with the precharge source resized, and were not kept either.
