@@ -209,6 +209,17 @@ model_signal (at most 15%) and model_signal_10us (at least 48 mV at ff_hot) were
 The fail probabilities are far below anything that a test could see, and they rest on the
 Gaussian tails of the offset and the noise estimate.
 
+The planted fault fault_model leaves the storage plates of the active cell and the dummy out of
+the drawn column, and the same two capacitors out of its schematic, so that LVS still matches.
+The model reads Cs from the extraction, 1.59 fF in place of 18.21 fF, and its signal after a
+10 us hold at ff_hot falls from 126.53 mV to 18.23 mV, under the 48 mV of model_signal_10us
+(``signoff sim signoff/meabit.toml model --corner ff_hot`` on the extracted column and sense
+core, with and without the patch, 2026-12-21). A transfer gate drawn as nfet_01v8_lvt does not
+serve as the fault. The row needs about 0.6 nA from the storage node over the hold, and a DC
+sweep of the single device on the kit's ff_hot models (85 C, wordline and bitline at 0 V, gmin
+1e-15 S, 2026-12-21, a run outside the project's benches) gave 10.5 pA at 1.2 V for the lvt
+gate of 0.42/1 um, against 3.4 pA for the nfet_01v8, and 64 pA even at 0.15 um length.
+
 .. image:: model_fail_rate.png
 
 .. image:: model_signal_hold.png
