@@ -71,3 +71,34 @@ def test_translated_pair_is_caught(monkeypatch, tmp_path):
     a, b = device(found, *first, source), device(found, *second, source)
     assert abs(sum(f["x"] for f in a) / len(a) - sum(f["x"] for f in b) / len(b)) > 0.1
     assert {"left" if f["left"] == first[1] else "right" for f in a} != {"left", "right"}
+
+
+# trim units: the gate and node of each twin
+BANK_UNITS = {f"trim{bit}": ((f"trimp{bit}", "sa"), (f"trimn{bit}", "sab")) for bit in range(4)}
+BANK_UNITS.update({
+    "half_long": (("trimhalfp", "sa"), ("trimhalfn", "sab")),
+    "half_short": (("trimhalfn", "sa"), ("trimhalfp", "sab")),
+})
+
+
+def unit(found, gate, node):
+    return device(found, gate, node, node)
+
+
+@pytest.mark.parametrize("name", BANK_UNITS)
+def test_bank_unit_mirrors_its_twin(rows, name):
+    found = fingers(rows)
+    first, second = (unit(found, *twin) for twin in BANK_UNITS[name])
+    assert len(first) == 1 and len(second) == 1
+    assert first[0]["row"] == second[0]["row"]
+    assert first[0]["length"] == second[0]["length"]
+    assert first[0]["x"] == pytest.approx(-second[0]["x"], abs=0.001)
+
+
+# a listed miss: split units cost the range its margin (the note on the split trim units)
+@pytest.mark.xfail(strict=True, reason="trim units are whole, mirror pairs at -x and +x")
+@pytest.mark.parametrize("name", BANK_UNITS)
+def test_bank_unit_shares_one_centroid(rows, name):
+    found = fingers(rows)
+    first, second = (unit(found, *twin) for twin in BANK_UNITS[name])
+    assert abs(first[0]["x"] - second[0]["x"]) <= 0.005
