@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """The trim command benches: the production search and its residual offset (search, one mismatch
 sample a run) and the trim range without mismatch (range) on the latch fixture, and the trim range
-of the sense core alone (core) on the core fixture."""
+of the sense core alone (core) on the core fixture, and the latch's input-referred noise (noise)."""
 
 import os
+import random
 import re
 from functools import partial
 import subprocess
@@ -28,6 +29,14 @@ RESIDUAL_WINDOW = 0.02
 UNTRIMMED_BISECTIONS = 7
 RESIDUAL_BISECTIONS = 8
 MAGNITUDE_BITS = (8, 4, 2, 1)
+# the search decides the sign and each bit by a majority of this many trim-mode reads, as READS
+# in rtl/trim_sar.sv
+READS = 5
+# The latch's input-referred noise, 0.686 mV rms from .noise at tt (the noise bench, signoff sim
+# signoff/meabit.toml trim_noise --corner tt, 2026-12-21, sense core extracted), is rounded up
+# to 0.8 mV to leave room for the firing pair's own noise while it preamplifies, which .noise at
+# an idle point does not see. Each read of the search gets its own draw, seeded by the sample.
+NOISE_RMS = 0.8e-3
 # trim range: the offset at codes 0, +15 and -15, without mismatch, bracketed to 0.2 mV
 RANGE_WINDOW = 0.1
 RANGE_BISECTIONS = 10
@@ -49,6 +58,10 @@ RANGE_NAMES = ("offset_zero", "range_mv", "search_failed")
 DECISION_INPUT = 5e-3
 DECISION_NAMES = ("separation_plus", "separation_minus", "search_failed")
 FAILED_MEASURE = re.compile(r"(?m)^\s*meas\b.*failed")
+# noise: integrated over a range that holds every pole of the lines and latch nodes
+NOISE_FROM_HZ = 1e3
+NOISE_TO_HZ = 1e10
+NOISE_NAMES = ("lines_noise", "latch_noise")
 
 
 def fixture_lines(fixture=FIXTURE):
@@ -79,9 +92,9 @@ def decide(vdd):
         "alter vtrimhalfn_source dc = $&level",
     ]
     lines += [
-        f"let level = {vdd / 3:.6g} + input/2",
+        f"let level = {vdd / 3:.6g} + (input + noise)/2",
         "alter vin_bl dc = $&level",
-        f"let level = {vdd / 3:.6g} - input/2",
+        f"let level = {vdd / 3:.6g} - (input + noise)/2",
         "alter vin_blb dc = $&level",
         "tran 50p 12n",
         "let last = length(v(sao)) - 1",
@@ -157,15 +170,33 @@ let decision = 0
 let margin = 0
 let trim_mode = 0
 let negative_bank = 0
+let noise = 0
+let ones = 0
 """
 
 
-def control(corner_temp, corner_vdd, untrimmed):
+def noise_draws(seed, count):
+    """Input-referred noise in volts for each read of the search, the same for the same seed."""
+    draws = random.Random(f"trim noise {seed}")
+    return [draws.gauss(0.0, NOISE_RMS) for _ in range(count)]
+
+
+def majority(draws):
+    """Trim-mode reads at the present code, each with its own noise; ones counts those reading one."""
+    reads = ["let ones = 0"]
+    for draw in draws:
+        reads += [f"let noise = {draw:.6e}", decide(TRIM_VDD), "let ones = ones + (decision gt 0)"]
+    return "\n".join(reads + ["let noise = 0"]) + "\n"
+
+
+def control(corner_temp, corner_vdd, untrimmed, seed):
+    draws = noise_draws(seed, READS * (1 + len(MAGNITUDE_BITS)))
+    decisions = [draws[index:index + READS] for index in range(0, len(draws), READS)]
     sar = []
-    for bit in MAGNITUDE_BITS:
+    for bit, reads in zip(MAGNITUDE_BITS, decisions[1:]):
         sar.append(f"""let code = sign*(magnitude + {bit})
-{decide(TRIM_VDD)}
-if decision*first > 0
+{majority(reads)}
+if (2*(ones gt {READS // 2}) - 1)*first > 0
   let magnitude = magnitude + {bit}
 end
 """)
@@ -180,23 +211,22 @@ alterparam vdd = {TRIM_VDD}
 reset
 option temp = {TRIM_TEMP}
 {bisection("untrimmed", UNTRIMMED_WINDOW, TRIM_VDD, UNTRIMMED_BISECTIONS) if untrimmed else ""}
-* search: sign from the decision at zero input, then the magnitude bits, in trim mode
+* search: sign from the majority at zero input, then the magnitude bits, in trim mode, each
+* read with the latch's noise on its input
 let trim_mode = 1
 let input = 0
-{decide(TRIM_VDD)}
-let first = decision
-if first = 0
-  let first = 1
-end
+{majority(decisions[0])}
+let first = 2*(ones gt {READS // 2}) - 1
 * a one at zero input means a negative offset, which units on sa raise
-let sign = first/abs(first)
+let sign = first
 let negative_bank = (1 - sign)/2
 let magnitude = 0
 {"".join(sar)}
 let code = sign*magnitude
 let trim_mode = 0
 
-* residual at the corner with the code kept
+* residual at the corner with the code kept, by noiseless bisection: the row judges the offset
+* that the fused code leaves on the die, which noise on the reads of this measurement would blur
 alterparam vdd = {corner_vdd}
 reset
 option temp = {corner_temp}
@@ -272,6 +302,46 @@ print separation_plus separation_minus search_failed
 """
 
 
+def noise_deck(vdd):
+    """Two instances of the column's analog blocks as a trim-mode access sees them, both idle.
+
+    ngspice has no periodic noise analysis, so the decision's noise is taken as the differential
+    noise frozen on the latch nodes twice: when precharge ends, on the lines and latch nodes together
+    (lines), and when iso falls, on the latch nodes alone behind the isolation gates (latch). Each is
+    the total of a .noise run at that operating point, which for the switches and wires is kT/C.
+    """
+    level = vdd / 3
+    trim_nets = " ".join(f"trim{bank}{bit}" for bank in "pn" for bit in (3, 2, 1, 0)) + " trimhalfp trimhalfn"
+    lines = [
+        f"vsupply vdd 0 dc {vdd} ac 1",
+        "",
+        "* lines: precharge and equalize on, iso high, the follower on vpre",
+        f"xsense bl blb vpre vdd iso saeb done doneb vbp {trim_nets} sao sabo vdd 0 sense_core",
+        "xtimer 0 sao sabo iso sae saeb done doneb vbp vdd 0 iso_timer",
+        "xcells bl blb 0 0 vdd vpre 0 bitcell_column",
+        "xfollower vpre vpre vdd 0 precharge_source",
+        "",
+        "* latch: the latch nodes behind open isolation gates, lines held, header off",
+        f"xlatch lbl lblb lvpre 0 vdd vdd 0 vdd vdd {' '.join('l' + net for net in trim_nets.split())} lsao lsabo vdd 0 sense_core",
+        f"vlbl lbl 0 dc {level:.6g} ac 1",
+        f"vlblb lblb 0 {level:.6g}",
+        f"vlvpre lvpre 0 {level:.6g}",
+        "",
+        "* trim code 0, half units off",
+    ]
+    lines += [f"v{prefix}{net} {prefix}{net} 0 0" for prefix in ("", "l") for net in trim_nets.split()]
+    lines += ["", f""".control
+let lines_noise = 0
+let latch_noise = 0
+noise v(xsense.sa, xsense.sab) vsupply dec 20 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}
+let lines_noise = onoise_total
+noise v(xlatch.sa, xlatch.sab) vlbl dec 20 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}
+let latch_noise = onoise_total
+print lines_noise latch_noise
+.endc"""]
+    return lines
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -284,18 +354,22 @@ def main():
     untrimmed = os.environ["SIGNOFF_PROCESS"] == UNTRIMMED_PROCESS
     fixture = FIXTURE
     if bench == "search":
-        title, body, read = "trim search and residual offset, one mismatch sample", control(corner_temp, corner_vdd, untrimmed), partial(figures, untrimmed=untrimmed)
+        body = control(corner_temp, corner_vdd, untrimmed, os.environ["SIGNOFF_SEED"])
+        title, read = "trim search and residual offset, one mismatch sample", partial(figures, untrimmed=untrimmed)
     elif bench == "range":
         title, body, read = "trim range at the corner", range_control(corner_vdd), range_figures
     elif bench == "decision":
         title, body, read = "separation of the latch nodes at done", decision_control(corner_vdd), decision_figures
     elif bench == "sweep":
         title, body, read = "offset at every trim code at the corner", sweep_control(corner_vdd), partial(sweep_figures, work=work)
+    elif bench == "noise":
+        title, body, read = "input-referred noise of the latch, from .noise", "", noise_figures
+        fixture = None
     elif bench in ("core", "core_well"):
         title, body, read = "trim range of the sense core alone at the corner", range_control(corner_vdd, CORE_WINDOW, CORE_BISECTIONS), core_figures
         fixture = CORE_FIXTURE
     else:
-        print(f"trim: no bench named {bench}; use search, range, sweep, decision, core or core_well", file=sys.stderr)
+        print(f"trim: no bench named {bench}; use search, range, sweep, decision, noise, core or core_well", file=sys.stderr)
         return 1
     extra = []
     if bench == "core_well":
@@ -304,7 +378,8 @@ def main():
         except (OSError, ValueError) as error:
             print(f"trim: {error}", file=sys.stderr)
             return 1
-    deck = [f"* Meabit {title}", f".include {header}", *extra, f".include {netlist}", *fixture_lines(fixture), body, ".end"]
+    circuit = fixture_lines(fixture) if fixture else noise_deck(corner_vdd)
+    deck = [f"* Meabit {title}", f".include {header}", *extra, f".include {netlist}", *circuit, body, ".end"]
     (work / "trim.sp").write_text("\n".join(deck) + "\n")
 
     # the configuration's .spiceinit, one thread among them, reaches ngspice through signoff's environment
@@ -359,6 +434,21 @@ def figures(returncode, log, untrimmed=True):
     found = printed(returncode, log, ("untrimmed",) * untrimmed + NAMES)
     result = {"untrimmed_mv": found["untrimmed"]} if untrimmed else {}
     return result | {"residual_mv": abs(found["residual"]), "trim_code": found["trim_code"]}
+
+
+def noise_figures(returncode, log):
+    """The two frozen noises in mV rms and their sum in power, which the decision sees."""
+    if returncode != 0:
+        raise ValueError(f"ngspice exited with {returncode}")
+    if ERROR.search(log):
+        raise ValueError("ngspice reported an error")
+    found = {name: float(value) for name, value in FIGURE.findall(log) if name in NOISE_NAMES}
+    if missing := [name for name in NOISE_NAMES if name not in found]:
+        raise ValueError(f"ngspice printed no {', '.join(missing)}")
+    if not all(0 < found[name] < 0.1 for name in NOISE_NAMES):
+        raise ValueError("a noise total is not a small positive voltage")
+    lines, latch = found["lines_noise"] * 1000, found["latch_noise"] * 1000
+    return {"lines_noise_mv": lines, "latch_noise_mv": latch, "noise_mv": (lines ** 2 + latch ** 2) ** 0.5}
 
 
 def decision_figures(returncode, log):

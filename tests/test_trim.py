@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 import trim
@@ -70,3 +72,49 @@ def test_untrimmed_left_out_off_the_typical_process():
 def test_untrimmed_missing_where_measured_fails():
     with pytest.raises(ValueError):
         trim.figures(0, LOG.format(residual="1").replace("const.untrimmed = -2.084300e+01\n", ""))
+
+
+NOISE_LOG = """Circuit: * meabit input-referred noise of the latch, from .noise
+lines_noise = 4.8588071842e-04
+latch_noise = 4.8400617222e-04
+"""
+
+
+def test_noise_totals_summed_in_power():
+    figures = trim.noise_figures(0, NOISE_LOG)
+    assert figures["lines_noise_mv"] == pytest.approx(0.48588, rel=1e-4)
+    assert figures["latch_noise_mv"] == pytest.approx(0.48401, rel=1e-4)
+    assert figures["noise_mv"] == pytest.approx(0.68582, rel=1e-4)
+
+
+def test_noise_missing_total_fails():
+    with pytest.raises(ValueError):
+        trim.noise_figures(0, NOISE_LOG.replace("latch_noise =", "latch_nois ="))
+
+
+def test_noise_total_not_small_and_positive_fails():
+    with pytest.raises(ValueError):
+        trim.noise_figures(0, NOISE_LOG.replace("4.8400617222e-04", "nan"))
+    with pytest.raises(ValueError):
+        trim.noise_figures(0, NOISE_LOG.replace("4.8400617222e-04", "-4.84e-04"))
+
+
+def test_noise_draws_seeded_and_sized():
+    draws = trim.noise_draws("7", 4000)
+    assert draws == trim.noise_draws("7", 4000)
+    assert draws != trim.noise_draws("8", 4000)
+    rms = (sum(draw * draw for draw in draws) / len(draws)) ** 0.5
+    assert rms == pytest.approx(trim.NOISE_RMS, rel=0.05)
+    assert abs(sum(draws) / len(draws)) < 0.1 * trim.NOISE_RMS
+
+
+def test_reads_match_the_search_logic():
+    text = (trim.ROOT / "rtl" / "trim_sar.sv").read_text()
+    assert re.search(rf"parameter int READS = {trim.READS}\b", text)
+    assert trim.READS % 2 == 1
+
+
+def test_search_reads_each_decision_by_majority():
+    body = trim.control(27, 1.8, untrimmed=False, seed="3")
+    assert body.count("let ones = ones + (decision gt 0)") == trim.READS * (1 + len(trim.MAGNITUDE_BITS))
+    assert body.count(f"ones gt {trim.READS // 2}") == 1 + len(trim.MAGNITUDE_BITS)
