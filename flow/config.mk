@@ -15,7 +15,7 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
-# about 70 cells; the die is held large enough for the platform's 27 um power straps
+# about 140 cells; the die is held large enough for the platform's 27 um power straps
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 5.52 5.44 64.4 64.6
 export PLACE_DENSITY = 0.35

@@ -1,4 +1,7 @@
-module trim_sar (
+module trim_sar #(
+    // trim-mode reads of each decision, odd, decided by majority
+    parameter int READS = 5
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
@@ -18,9 +21,21 @@ module trim_sar (
     logic       keep;
     logic [3:0] kept;
 
-    // in trim mode a one on dout asks for a higher code: on the positive bank (trim[4] low) the
-    // bit under test stays while dout is one, on the negative bank while it is zero
-    assign keep = dout ^ trim[4];
+    localparam int COUNT_BITS = $clog2(READS + 1);
+
+    logic [COUNT_BITS-1:0] reads;
+    logic [COUNT_BITS-1:0] ones;
+    logic                  last_read;
+    logic                  decision;
+
+    // the votes so far are compared before dout arrives, so dout only selects between the two
+    // thresholds on its late path into the falling-edge registers
+    assign last_read = reads == COUNT_BITS'(READS - 1);
+    assign decision  = dout ? ones >= COUNT_BITS'(READS / 2) : ones > COUNT_BITS'(READS / 2);
+
+    // in trim mode a one asks for a higher code: on the positive bank (trim[4] low) the bit
+    // under test stays while the majority reads one, on the negative bank while it reads zero
+    assign keep = decision ^ trim[4];
     assign kept = (trim[3:0] & ~trial) | (keep ? trial : 4'b0000);
 
     // the registers turn as clk falls, when the column has latched dout and starts its
@@ -31,6 +46,8 @@ module trim_sar (
             start_sync <= 2'b00;
             start_last <= 1'b0;
             trial      <= 4'b0000;
+            reads      <= '0;
+            ones       <= '0;
             tm         <= 1'b0;
             trim       <= 5'b00000;
             fuse       <= 5'b00000;
@@ -46,25 +63,41 @@ module trim_sar (
                         step  <= SIGN;
                         tm    <= 1'b1;
                         trim  <= 5'b00000;
+                        reads <= '0;
+                        ones  <= '0;
                         valid <= 1'b0;
                     end
                 end
 
-                // the access at +0 gives the sign, then the magnitude is tried from its top bit
+                // the reads at +0 give the sign, then the magnitude is tried from its top bit
                 SIGN: begin
-                    step  <= BITS;
-                    trim  <= {~dout, 4'b1000};
-                    trial <= 4'b1000;
+                    if (!last_read) begin
+                        reads <= reads + 1'b1;
+                        ones  <= ones + dout;
+                    end else begin
+                        reads <= '0;
+                        ones  <= '0;
+                        step  <= BITS;
+                        trim  <= {~decision, 4'b1000};
+                        trial <= 4'b1000;
+                    end
                 end
 
                 BITS: begin
-                    trim[3:0] <= kept | (trial >> 1);
-                    trial     <= trial >> 1;
-                    if (trial == 4'b0001) begin
-                        step  <= IDLE;
-                        tm    <= 1'b0;
-                        fuse  <= {trim[4], kept};
-                        valid <= 1'b1;
+                    if (!last_read) begin
+                        reads <= reads + 1'b1;
+                        ones  <= ones + dout;
+                    end else begin
+                        reads     <= '0;
+                        ones      <= '0;
+                        trim[3:0] <= kept | (trial >> 1);
+                        trial     <= trial >> 1;
+                        if (trial == 4'b0001) begin
+                            step  <= IDLE;
+                            tm    <= 1'b0;
+                            fuse  <= {trim[4], kept};
+                            valid <= 1'b1;
+                        end
                     end
                 end
 

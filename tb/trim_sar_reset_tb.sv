@@ -5,7 +5,9 @@ module trim_sar_reset_tb;
     localparam real PERIOD = 20.0;
     localparam int HELD_CYCLES = 4;
     localparam int IDLE_CYCLES = 6;
-    localparam int SEARCH_CYCLES = 12;
+    // the search's default count of reads a decision, five decisions a search
+    localparam int READS = 5;
+    localparam int SEARCH_CYCLES = 5 * READS + 7;
 
     logic clk = 1'b0;
     logic rst_n = 1'bx;

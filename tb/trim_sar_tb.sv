@@ -12,7 +12,10 @@ module trim_sar_tb;
 
     localparam real PERIOD = 20.0;
     localparam real DONE_DELAY = 6.0;
-    localparam int WAIT_CYCLES = 16;
+    // the search's default count of reads a decision, five decisions a search
+    localparam int READS = 5;
+    localparam int ACCESSES = 5 * READS;
+    localparam int WAIT_CYCLES = ACCESSES + 11;
     localparam int RESET_EVERY = 97;
 
     // trim_range figures of the CI run of 2026-12-21 (signoff run of signoff/meabit.toml on a
@@ -22,6 +25,14 @@ module trim_sar_tb;
 
     localparam int SWEEP = 7;
     localparam int SETS = CORNERS + SWEEP;
+
+    // input-referred noise of the latch in mV rms: none, the .noise estimate of 0.686 mV at tt
+    // (signoff sim signoff/meabit.toml trim_noise --corner tt, 2026-12-21, sense core extracted),
+    // the 0.8 mV that the trim bench adds, and beyond
+    localparam int NOISE_LEVELS = 4;
+    real noise_levels [NOISE_LEVELS] = '{0.0, 0.686, 0.8, 1.0};
+    // a die farther than this many rms from a decision point must take its side
+    localparam real NOISE_MARGIN = 2.5;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -45,6 +56,12 @@ module trim_sar_tb;
     real weight_negative [4];
     real half_on_sab, half_on_sa;
     real offset;
+    real noise_rms;
+    int noise_seed = 20261222;
+
+    function automatic real noise();
+        return noise_rms * $dist_normal(noise_seed, 0, 100000) / 100000.0;
+    endfunction
 
     function automatic real bank_shift(input logic [4:0] code, input logic trim_mode);
         real units;
@@ -65,7 +82,7 @@ module trim_sar_tb;
     always @(posedge clk) begin
         access_mode = tm;
         access_code = trim;
-        #(DONE_DELAY) dout = offset > bank_shift(access_code, access_mode);
+        #(DONE_DELAY) dout = offset + noise() > bank_shift(access_code, access_mode);
     end
 
     // codes in signed order, index 0 to 30 for -15 to +15, where +0 and -0 both stand at 15
@@ -88,13 +105,15 @@ module trim_sar_tb;
     endfunction
 
     // half-width of the band about the midpoint of codes low and low + 1 where the half unit's
-    // own error lets either code be the search's answer
+    // own error and the noise let either code be the search's answer, so that the residual is
+    // at most half the gap and the band
     function automatic real band_of(input int low);
-        real gap;
+        real gap, half_error;
         gap = shift_of[low + 16] - shift_of[low + 15];
-        if (low >= 0) return magnitude(half_on_sab - gap / 2);
-        if (low <= -2) return magnitude(half_on_sa - gap / 2);
-        return larger(magnitude(half_on_sab - gap / 2), magnitude(half_on_sa - gap / 2));
+        if (low >= 0) half_error = magnitude(half_on_sab - gap / 2);
+        else if (low <= -2) half_error = magnitude(half_on_sa - gap / 2);
+        else half_error = larger(magnitude(half_on_sab - gap / 2), magnitude(half_on_sa - gap / 2));
+        return half_error + NOISE_MARGIN * noise_rms;
     endfunction
 
     function automatic int nearest_value(input real target);
@@ -134,8 +153,8 @@ module trim_sar_tb;
 
     task automatic fail(input string reason);
         failures++;
-        $display("failure: case %0d set %0d step %.3f mV offset %.3f mV trim %b fuse %b: %s",
-                 cases, set_index, step_positive, offset, trim, fuse, reason);
+        $display("failure: case %0d set %0d step %.3f mV noise %.3f mV offset %.3f mV trim %b fuse %b: %s",
+                 cases, set_index, step_positive, noise_rms, offset, trim, fuse, reason);
     endtask
 
     task automatic pulse_reset();
@@ -176,7 +195,7 @@ module trim_sar_tb;
             end
         end
 
-        if (accesses != 5) fail($sformatf("tm high for %0d accesses", accesses));
+        if (accesses != ACCESSES) fail($sformatf("tm high for %0d accesses", accesses));
         repeat (3) begin
             @(posedge clk);
             if (tm !== 1'b0) after++;
@@ -243,12 +262,16 @@ module trim_sar_tb;
                             (set_index - CORNERS) / (SWEEP - 1)) / 15.0);
             if (shift_of[30] - shift_of[29] <= 0.0 || shift_of[1] - shift_of[0] <= 0.0)
                 fail("bank model not monotonic");
-            sweep_offsets();
-            pulse_reset();
+            foreach (noise_levels[level]) begin
+                noise_rms = noise_levels[level];
+                sweep_offsets();
+                pulse_reset();
+            end
         end
 
         // the column bench's values at zero offset, in trim mode
         draw_banks(corner_range[0] / 15.0);
+        noise_rms = 0.0;
         offset = 0.0;
         if (offset > bank_shift(5'b01111, 1'b1)) fail("code +15 reads 1 at zero offset");
         if (!(offset > bank_shift(5'b11111, 1'b1))) fail("code -15 reads 0 at zero offset");
