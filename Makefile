@@ -26,13 +26,16 @@ build/ctrl/column_ctrl.json: rtl/column_ctrl.sv
 build/ctrl/column_ctrl.spice: build/ctrl/column_ctrl.json rtl/netlist.py
 	$(PYTHON) rtl/netlist.py $< column_ctrl $@
 
-# the trim search, for the closed-loop bench
+# the trim search, for the closed-loop bench, with three reads a decision in place of the
+# product's five to hold the bench under its time budget (benches/trim_loop.py)
+SAR_BENCH_READS := 3
+
 sar: build/sar/trim_sar.spice
 
 build/sar/trim_sar.json: rtl/trim_sar.sv
 	mkdir -p build/sar
 	TMPDIR=/tmp yosys -q -l build/sar/synth.log -p "read_liberty -lib $(HD_LIB); \
-		read_slang $<; synth -top trim_sar -flatten; \
+		read_slang -G READS=$(SAR_BENCH_READS) $<; synth -top trim_sar -flatten; \
 		dfflibmap -liberty $(HD_LIB) -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__*_0; \
 		abc -liberty $(HD_LIB) -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__*_0; \
 		opt_clean; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \

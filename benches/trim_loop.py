@@ -20,10 +20,13 @@ EDGE_NS = 0.1
 RESET_NS = 150
 STEP = "100p"
 LARGEST = "1n"
+# The search's netlist is synthesised with three reads a decision (SAR_BENCH_READS in the
+# Makefile), where the product takes five, because each access costs the bench some 15 s.
+BENCH_READS = 3
 # start rises in the low half before the first clock; three falling edges pass it through the
-# synchroniser, five accesses follow, and valid rises on the eighth falling edge
-SEARCH_CYCLES = 8
-SEARCH_ACCESSES = range(3, 8)
+# synchroniser, the accesses follow, and valid rises on the falling edge after the last
+SEARCH_CYCLES = 3 + 5 * BENCH_READS
+SEARCH_ACCESSES = range(3, SEARCH_CYCLES)
 # one trim-mode access at the checked code
 CHECK_CYCLES = 1
 # dout and the search's outputs are read just before a clock rise

@@ -1,3 +1,4 @@
+import re
 import pathlib
 
 import pytest
@@ -96,3 +97,10 @@ def test_nonzero_exit_fails():
 def test_failed_measure_fails():
     with pytest.raises(ValueError):
         trim_loop.figures(0, "meas tran check_level failed!\n" + minus_two())
+
+
+def test_bench_reads_match_the_netlist():
+    makefile = (trim_loop.ROOT / "Makefile").read_text()
+    assert re.search(rf"(?m)^SAR_BENCH_READS := {trim_loop.BENCH_READS}$", makefile)
+    assert "read_slang -G READS=$(SAR_BENCH_READS)" in makefile
+    assert trim_loop.SEARCH_CYCLES == 3 + 5 * trim_loop.BENCH_READS
