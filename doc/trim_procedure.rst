@@ -2,10 +2,12 @@ Production trim
 ===============
 
 The sense latch of every die is trimmed once, at wafer or package test, by the
-successive-approximation search in ``rtl/trim_sar.sv``. The search makes five trim-mode accesses
-of the column, in which no wordline rises and the latch decides on its own offset at zero input.
-It leaves the code on its fuse pins, and the tester blows that code into the trim fuses. From then
-on the fuses drive the column's ``trim[4:0]`` pins.
+successive-approximation search in ``rtl/trim_sar.sv``. The search takes five decisions (the sign,
+then the magnitude bits 8, 4, 2 and 1), each by a majority of five trim-mode accesses of the
+column, so a search makes 25 accesses. In a trim-mode access no wordline rises and the latch
+decides on its own offset at zero input. The search leaves the code on its fuse pins, and the
+tester blows that code into the trim fuses. From then on the fuses drive the column's
+``trim[4:0]`` pins.
 
 Conditions
 ----------
@@ -39,7 +41,7 @@ Pins
      - The column's data output. In trim mode a one asks for a higher code.
    * - tm
      - out
-     - To the column's ``tm``. High during the five accesses of the search, low otherwise.
+     - To the column's ``tm``. High during the 25 accesses of the search, low otherwise.
    * - trim[4:0]
      - out
      - To the column's ``trim[4:0]`` during the search. Sign and magnitude: ``trim[4]`` low puts
@@ -58,10 +60,11 @@ Sequence
 2. Hold ``rst_n`` low across at least one falling edge of clk, then release it.
 3. Raise ``start`` and keep it high for at least two falling edges of clk.
 4. The search starts at the third falling edge after ``start`` rises. It raises ``tm`` and sets
-   the code to +0, and each of the next five accesses is a trim-mode access. The first decides
-   the sign (``trim[4]`` becomes the inverse of ``dout``). The next four try the magnitude bits 8,
-   4, 2 and 1 in turn, and each bit stays where ``dout`` still points away from zero.
-5. ``valid`` rises at the eighth falling edge after ``start`` rises. Allow ten cycles (200 ns at
+   the code to +0, and each of the next 25 accesses is a trim-mode access. The code is held for
+   five accesses at a time, and the majority of their ``dout`` values is the decision. The first
+   decision gives the sign (``trim[4]`` becomes its inverse). The next four try the magnitude
+   bits 8, 4, 2 and 1 in turn, and each bit stays where the decision still points away from zero.
+5. ``valid`` rises at the 28th falling edge after ``start`` rises. Allow 30 cycles (600 ns at
    50 MHz) from ``start`` before reading ``fuse[4:0]``.
 6. Blow ``fuse[4:0]`` into the trim fuses.
 
@@ -71,16 +74,69 @@ shift is nearest the die's offset rather than on the last code short of it. Note
 differ in trim mode by one whole unit. Outside trim mode the half units are off and both mean no
 trim.
 
+Noise and the count of reads
+----------------------------
+
+A single trim-mode access decides on the offset plus the latch's noise. A die whose offset lies
+near the middle of two codes can then take the far one and keep up to half a step more than the
+nearest code leaves, which at a step of 3.7 to 5.3 mV at tt exceeds the specification's 3 mV
+limit at 27 C.
+
+The latch's input-referred noise is 0.686 mV rms at tt, from the ``trim_noise`` bench of the
+project's configuration (``signoff sim signoff/meabit.toml trim_noise --corner tt``, 2026-12-21,
+sense core extracted, the other blocks as schematics). It is an estimate, because ngspice has no
+periodic noise analysis. The bench runs ``.noise`` at two operating points and integrates each
+output from 1 kHz to 10 GHz. The first is the column idle with precharge and equalize on, whose
+differential noise on the latch nodes (0.486 mV) is frozen there when precharge ends. The second
+is the sense core alone behind open isolation gates with its lines held, whose noise on the latch
+nodes (0.484 mV) is frozen when iso falls. The two are summed in power. The firing pair's own
+noise while it preamplifies is not in the figure, so the benches take 0.8 mV rms.
+
+The count was chosen from the chance that the majority of N reads of a die a quarter of a step
+from a decision point takes the wrong side, for a Gaussian noise of 0.8 mV rms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - N = 1
+     - N = 3
+     - N = 5
+     - N = 7
+   * - 3.7 mV
+     - 12.4%
+     - 4.2%
+     - 1.6%
+     - 0.6%
+   * - 5.3 mV
+     - 4.9%
+     - 0.7%
+     - 0.1%
+     - 0.02%
+
+Five reads bring the worst case under 2% for 25 accesses (500 ns at 50 MHz), and seven would
+gain less than a further 1% for ten accesses more. A wrong decision costs at most one code, since
+the later bits of the search then converge on the same boundary.
+
+The ``trim`` bench of the project's configuration, behind the residual offset rows, takes each
+decision by a majority of five reads and adds to every read its own draw of 0.8 mV rms noise,
+seeded by the mismatch sample. The residual that it reports is then measured with the code kept,
+by noiseless bisection, so that it is the offset that the fused code leaves on the die. The
+``trim_loop`` bench synthesises the search with three reads a decision in place of five, so that
+its 15 accesses keep one ngspice run within its time budget. Its transistor column is noiseless,
+and it shows that the synthesised majority logic trims the column to its crossing.
+
 Check after fusing
 ------------------
 
-With the fused code on ``trim[4:0]``, make one trim-mode access (``tm`` high, ``sel`` low) and
-note ``dout``. Then make one more at the next code in the direction that ``dout`` points: the next
-higher code for a one, the next lower for a zero, in the signed order ..., -1, -0, +0, +1, .... The
-two accesses must decide opposite ways, which shows that the fused code lies at the die's
-crossing. A die whose two accesses agree carries a wrong code. A bench of this check, in which the
-synthesised search trims the transistor column at tt on mismatch samples, is the ``trim_loop``
-bench of the project's configuration.
+With the fused code on ``trim[4:0]``, make five trim-mode accesses (``tm`` high, ``sel`` low) and
+take the majority of ``dout``. Then make five more at the next code in the direction that the
+majority points: the next higher code for a one, the next lower for a zero, in the signed order
+..., -1, -0, +0, +1, .... The two majorities must decide opposite ways, which shows that the fused
+code lies at the die's crossing. A die whose two majorities agree carries a wrong code. A bench of
+this check, in which the synthesised search trims the transistor column at tt on mismatch
+samples, is the ``trim_loop`` bench of the project's configuration. Its column is noiseless, so it
+makes one access at each of the two codes.
 
 Range limit
 -----------

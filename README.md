@@ -62,9 +62,10 @@ synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
 ## Trim search
 
 The latch's offset is trimmed once in production by `rtl/trim_sar.sv`, a successive-approximation
-search that makes five trim-mode accesses of the column and leaves the code on its fuse pins. It
-runs beside the column during test and drives the column's `tm` and `trim[4:0]`.
-`doc/trim_procedure.rst` gives the production sequence and the check after fusing.
+search that takes each of its five decisions by a majority of five trim-mode accesses of the
+column, against the latch's noise, and leaves the code on its fuse pins. It runs beside the
+column during test and drives the column's `tm` and `trim[4:0]`. `doc/trim_procedure.rst` gives
+the production sequence, the reason for the count of reads and the check after fusing.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -72,20 +73,21 @@ runs beside the column during test and drives the column's `tm` and `trim[4:0]`.
 | rst_n | in | Asynchronous reset, active low. |
 | start | in | Test pin. A rising edge, through two synchronising flip-flops, starts one search. |
 | dout | in | From the column's dout. In trim mode a one asks for a higher code. |
-| tm | out | To the column's tm. High during the five accesses of the search. |
+| tm | out | To the column's tm. High during the 25 accesses of the search. |
 | trim[4:0] | out | To the column's trim[4:0] during the search, and the code found afterwards. |
 | fuse[4:0] | out | The code found, sign and magnitude as on trim[4:0]. |
 | valid | out | High once fuse holds the code of the last search. Cleared by reset and at each start. |
 
 The search is checked three ways. A self-checking Icarus testbench (`tb/trim_sar_tb.sv`) runs it
 on the RTL and on a netlist of kit cells against a behavioural model of the column's decision in
-trim mode, over trim steps 25% beyond the range of the column's corners and offsets beyond the
-bank in both signs, and a reset test fails on any unknown output. `flow/` takes it through the
+trim mode, over trim steps 25% beyond the range of the column's corners, offsets beyond the bank
+in both signs and a seeded noise on each decision of up to 1 mV rms, and a reset test fails on
+any unknown output. `flow/` takes it through the
 stock OpenROAD flow for sky130hd at a slow and a fast Liberty corner with a 5% derate. The
-`trim_loop` bench synthesises it to kit cells and lets it trim the transistor column at tt, on
-two mismatch samples, in one ngspice process. After the search, a trim-mode access at the code
-found and one at the next code in the direction that the first points must decide opposite
-ways.
+`trim_loop` bench synthesises it to kit cells, with three reads a decision, and lets it trim the
+transistor column at tt, on two mismatch samples, in one ngspice process. After the search, a
+trim-mode access at the code found and one at the next code in the direction that the first
+points must decide opposite ways.
 
 ## Results
 
