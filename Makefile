@@ -27,7 +27,7 @@ build/ctrl/column_ctrl.spice: build/ctrl/column_ctrl.json rtl/netlist.py
 	$(PYTHON) rtl/netlist.py $< column_ctrl $@
 
 # the trim search, for the closed-loop bench, with three reads a decision in place of the
-# product's five to hold the bench under its time budget (benches/trim_loop.py)
+# product's 15 to hold the bench under its time budget (benches/trim_loop.py)
 SAR_BENCH_READS := 3
 
 sar: build/sar/trim_sar.spice

@@ -31,7 +31,7 @@ RESIDUAL_BISECTIONS = 8
 MAGNITUDE_BITS = (8, 4, 2, 1)
 # the search decides the sign and each bit by a majority of this many trim-mode reads, as READS
 # in rtl/trim_sar.sv
-READS = 5
+READS = 15
 # The latch's input-referred noise, 0.686 mV rms from .noise at tt (the noise bench, signoff sim
 # signoff/meabit.toml trim_noise --corner tt, 2026-12-21, sense core extracted), is rounded up
 # to 0.8 mV to leave room for the firing pair's own noise while it preamplifies, which .noise at

@@ -108,7 +108,7 @@ Trim search
      - From the column's ``dout``.
    * - tm
      - out
-     - To the column's ``tm``. High during the 25 accesses of the search.
+     - To the column's ``tm``. High during the 75 accesses of the search.
    * - trim[4:0]
      - out
      - To the column's ``trim[4:0]`` during the search. Holds the code found afterwards.

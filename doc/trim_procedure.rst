@@ -3,8 +3,8 @@ Production trim
 
 The sense latch of every die is trimmed once, at wafer or package test, by the
 successive-approximation search in ``rtl/trim_sar.sv``. The search takes five decisions (the sign,
-then the magnitude bits 8, 4, 2 and 1), each by a majority of five trim-mode accesses of the
-column, so a search makes 25 accesses. In a trim-mode access no wordline rises and the latch
+then the magnitude bits 8, 4, 2 and 1), each by a majority of 15 trim-mode accesses of the
+column, so a search makes 75 accesses. In a trim-mode access no wordline rises and the latch
 decides on its own offset at zero input. The search leaves the code on its fuse pins, and the
 tester blows that code into the trim fuses. From then on the fuses drive the column's
 ``trim[4:0]`` pins.
@@ -41,7 +41,7 @@ Pins
      - The column's data output. In trim mode a one asks for a higher code.
    * - tm
      - out
-     - To the column's ``tm``. High during the 25 accesses of the search, low otherwise.
+     - To the column's ``tm``. High during the 75 accesses of the search, low otherwise.
    * - trim[4:0]
      - out
      - To the column's ``trim[4:0]`` during the search. Sign and magnitude: ``trim[4]`` low puts
@@ -60,11 +60,11 @@ Sequence
 2. Hold ``rst_n`` low across at least one falling edge of clk, then release it.
 3. Raise ``start`` and keep it high for at least two falling edges of clk.
 4. The search starts at the third falling edge after ``start`` rises. It raises ``tm`` and sets
-   the code to +0, and each of the next 25 accesses is a trim-mode access. The code is held for
-   five accesses at a time, and the majority of their ``dout`` values is the decision. The first
+   the code to +0, and each of the next 75 accesses is a trim-mode access. The code is held for
+   15 accesses at a time, and the majority of their ``dout`` values is the decision. The first
    decision gives the sign (``trim[4]`` becomes its inverse). The next four try the magnitude
    bits 8, 4, 2 and 1 in turn, and each bit stays where the decision still points away from zero.
-5. ``valid`` rises at the 28th falling edge after ``start`` rises. Allow 30 cycles (600 ns at
+5. ``valid`` rises at the 78th falling edge after ``start`` rises. Allow 80 cycles (1.6 us at
    50 MHz) from ``start`` before reading ``fuse[4:0]``.
 6. Blow ``fuse[4:0]`` into the trim fuses.
 
@@ -92,45 +92,50 @@ is the sense core alone behind open isolation gates with its lines held, whose n
 nodes (0.484 mV) is frozen when iso falls. The two are summed in power. The firing pair's own
 noise while it preamplifies is not in the figure, so the benches take 0.8 mV rms.
 
-The count was chosen from the chance that the majority of N reads of a die a quarter of a step
-from a decision point takes the wrong side, for a Gaussian noise of 0.8 mV rms:
+A wrong decision costs at most one code, since the later bits of the search then converge on the
+same boundary, and the far code leaves half a step plus the die's distance from the decision
+point. At the largest step at tt (5.3 mV) a die within 0.35 mV of a decision point stays within
+3 mV on either code, so the count must make a wrong decision rare beyond that distance. The
+count was chosen from two figures, computed for a Gaussian noise of 0.8 mV rms and the majority of
+N reads: the chance of a wrong decision for a die at 0.15 of the smallest step (0.56 mV) from a
+decision point, and the share of dice, spread evenly over a step of 5.3 mV, that the noise pushes
+over 3 mV.
 
 .. list-table::
    :header-rows: 1
 
-   * - Step
-     - N = 1
-     - N = 3
-     - N = 5
-     - N = 7
-   * - 3.7 mV
-     - 12.4%
-     - 4.2%
-     - 1.6%
-     - 0.6%
-   * - 5.3 mV
-     - 4.9%
-     - 0.7%
-     - 0.1%
-     - 0.02%
+   * - N
+     - Wrong decision at 0.56 mV
+     - Dice over 3 mV at a 5.3 mV step
+   * - 1
+     - 24.4%
+     - 6.6%
+   * - 5
+     - 9.7%
+     - 1.9%
+   * - 15
+     - 1.5%
+     - 0.38%
+   * - 31
+     - 0.10%
+     - 0.06%
 
-Five reads bring the worst case under 2% for 25 accesses (500 ns at 50 MHz), and seven would
-gain less than a further 1% for ten accesses more. A wrong decision costs at most one code, since
-the later bits of the search then converge on the same boundary.
+The majority of 15 reads takes both under 2% and 0.5%. A search then lasts 78 cycles, 1.6 us at
+50 MHz, which is small beside the rest of the die's test.
 
 The ``trim`` bench of the project's configuration, behind the residual offset rows, takes each
-decision by a majority of five reads and adds to every read its own draw of 0.8 mV rms noise,
+decision by a majority of 15 reads and adds to every read its own draw of 0.8 mV rms noise,
 seeded by the mismatch sample. The residual that it reports is then measured with the code kept,
 by noiseless bisection, so that it is the offset that the fused code leaves on the die. The
-``trim_loop`` bench synthesises the search with three reads a decision in place of five, so that
+``trim_loop`` bench synthesises the search with three reads a decision in place of 15, so that
 its 15 accesses keep one ngspice run within its time budget. Its transistor column is noiseless,
 and it shows that the synthesised majority logic trims the column to its crossing.
 
 Check after fusing
 ------------------
 
-With the fused code on ``trim[4:0]``, make five trim-mode accesses (``tm`` high, ``sel`` low) and
-take the majority of ``dout``. Then make five more at the next code in the direction that the
+With the fused code on ``trim[4:0]``, make 15 trim-mode accesses (``tm`` high, ``sel`` low) and
+take the majority of ``dout``. Then make 15 more at the next code in the direction that the
 majority points: the next higher code for a one, the next lower for a zero, in the signed order
 ..., -1, -0, +0, +1, .... The two majorities must decide opposite ways, which shows that the fused
 code lies at the die's crossing. A die whose two majorities agree carries a wrong code. A bench of

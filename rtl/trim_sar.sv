@@ -1,6 +1,6 @@
 module trim_sar #(
     // trim-mode reads of each decision, odd, decided by majority
-    parameter int READS = 5
+    parameter int READS = 15
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -6,7 +6,7 @@ module trim_sar_reset_tb;
     localparam int HELD_CYCLES = 4;
     localparam int IDLE_CYCLES = 6;
     // the search's default count of reads a decision, five decisions a search
-    localparam int READS = 5;
+    localparam int READS = 15;
     localparam int SEARCH_CYCLES = 5 * READS + 7;
 
     logic clk = 1'b0;

@@ -13,7 +13,7 @@ module trim_sar_tb;
     localparam real PERIOD = 20.0;
     localparam real DONE_DELAY = 6.0;
     // the search's default count of reads a decision, five decisions a search
-    localparam int READS = 5;
+    localparam int READS = 15;
     localparam int ACCESSES = 5 * READS;
     localparam int WAIT_CYCLES = ACCESSES + 11;
     localparam int RESET_EVERY = 97;

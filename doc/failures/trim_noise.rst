@@ -7,11 +7,15 @@ were judged on noiseless transients, so they saw none of the latch's noise. With
 of two codes can take the far one on a single read and keep up to about 4 mV at 27 C, over the
 specification's 3 mV limit there.
 
-Each decision is now the majority of five reads, and the count is a parameter of the search.
-The trim procedure gives the noise estimate behind it and the chance of a wrong decision for each
-count. The search's testbench now adds a seeded Gaussian noise to its column model's decision, at
-0, 0.686, 0.8 and 1.0 mV rms, and requires the nearest code for every offset farther than 2.5 rms
-and the half unit's own error from a decision point. Run on the RTL in Icarus with the count set
-to 1, 3 and 5 (2026-12-21), the bench counted 5, 1 and 0 failures, so the majority of five is the
-least count that it passes. The trim bench behind the offset rows now decides by the same
-majority and adds a seeded noise of 0.8 mV rms to each read.
+Each decision is now the majority of several reads, and the count is a parameter of the search.
+The search's testbench adds a seeded Gaussian noise to its column model's decision, at 0, 0.686,
+0.8 and 1.0 mV rms, and requires the nearest code for every offset farther than 2.5 rms and the
+half unit's own error from a decision point. Run on the RTL in Icarus with the count set to 1, 3
+and 5 (2026-12-21), it counted 5, 1 and 0 failures.
+
+A count of five was not enough for the residual row. With five reads and 0.8 mV rms of seeded
+noise on each read, the trim bench left two of 20 samples over 3 mV at tt (3.25 mV at sample 7 and
+3.63 mV at sample 20, ``signoff sim -j 1 signoff/meabit.toml trim --corner tt``, 2026-12-21, sense
+core extracted), where the noiseless search had left at most 2.54 mV. At the largest steps a die
+has only 0.35 mV of margin against the limit, and for a die 0.6 mV from a decision point a
+majority of five reads still errs with a chance of 8% (computed for Gaussian noise). The count is now 15, chosen as the trim procedure describes.

@@ -62,7 +62,7 @@ synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
 ## Trim search
 
 The latch's offset is trimmed once in production by `rtl/trim_sar.sv`, a successive-approximation
-search that takes each of its five decisions by a majority of five trim-mode accesses of the
+search that takes each of its five decisions by a majority of 15 trim-mode accesses of the
 column, against the latch's noise, and leaves the code on its fuse pins. It runs beside the
 column during test and drives the column's `tm` and `trim[4:0]`. `doc/trim_procedure.rst` gives
 the production sequence, the reason for the count of reads and the check after fusing.
@@ -73,7 +73,7 @@ the production sequence, the reason for the count of reads and the check after f
 | rst_n | in | Asynchronous reset, active low. |
 | start | in | Test pin. A rising edge, through two synchronising flip-flops, starts one search. |
 | dout | in | From the column's dout. In trim mode a one asks for a higher code. |
-| tm | out | To the column's tm. High during the 25 accesses of the search. |
+| tm | out | To the column's tm. High during the 75 accesses of the search. |
 | trim[4:0] | out | To the column's trim[4:0] during the search, and the code found afterwards. |
 | fuse[4:0] | out | The code found, sign and magnitude as on trim[4:0]. |
 | valid | out | High once fuse holds the code of the last search. Cleared by reset and at each start. |
