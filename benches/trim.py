@@ -58,7 +58,7 @@ RANGE_NAMES = ("offset_zero", "range_mv", "search_failed")
 DECISION_INPUT = 5e-3
 DECISION_NAMES = ("separation_plus", "separation_minus", "search_failed")
 FAILED_MEASURE = re.compile(r"(?m)^\s*meas\b.*failed")
-# noise: integrated over a range that holds every pole of the lines and latch nodes
+# noise totals: the same from 1 mHz as from 1 kHz, and cut at 10 GHz, far beyond the decision's bandwidth
 NOISE_FROM_HZ = 1e3
 NOISE_TO_HZ = 1e10
 NOISE_NAMES = ("lines_noise", "latch_noise")

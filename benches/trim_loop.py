@@ -21,8 +21,10 @@ RESET_NS = 150
 STEP = "100p"
 LARGEST = "1n"
 # The search's netlist is synthesised with three reads a decision (SAR_BENCH_READS in the
-# Makefile), where the product takes 15, because each access costs the bench some 10 s at tt
-# (signoff sim signoff/meabit.toml trim_loop --corner tt, 2026-12-21).
+# Makefile), where the product takes 15, to keep a sample within the time budget of one
+# simulation. With three, a sample took 165 to 167 s at tt (signoff sim -j 2
+# signoff/meabit.toml trim_loop --corner tt, 2026-12-21), of which about 65 s is ngspice's
+# expansion of the netlist before the first analysis.
 BENCH_READS = 3
 # start rises in the low half before the first clock; three falling edges pass it through the
 # synchroniser, the accesses follow, and valid rises on the falling edge after the last
@@ -34,13 +36,14 @@ CHECK_CYCLES = 1
 READ_BEFORE_NS = 0.3
 # Steps of up to 1 ns while the supply ramps and the column precharges. A step that large can span
 # the latch's regeneration and land it in the wrong state, so a bench source with a vertex every
-# 200 ps holds the step down in each judged access from 1 ns after the clock rises, ahead of iso
-# falling at 1.7 ns (this deck at tt without mismatch, 2026-12-21), until dout has settled.
+# 200 ps holds the step down in each judged access from 1 ns after the clock rises until 4.5 ns.
+# In this deck at tt without mismatch (2026-12-21) iso fell 1.7 ns and dout crossed mid-supply 2.9
+# to 3.4 ns after the clock's rise.
 # ngspice cuts the step to a tenth of the vertex spacing after each vertex and grows it again from
 # there, which keeps the steps there at about 100 ps with a fifth of the points of a 100 ps grid.
 GUARD_STEP_PS = 200
 GUARD_FROM_NS = 1.0
-GUARD_TO_NS = 5.5
+GUARD_TO_NS = 4.5
 # a level between these fractions of the supply is not a resolved logic level
 LOW_LEVEL = 0.2
 HIGH_LEVEL = 0.8

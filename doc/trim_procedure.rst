@@ -89,7 +89,9 @@ periodic noise analysis. The bench runs ``.noise`` at two operating points and i
 output from 1 kHz to 10 GHz. The first is the column idle with precharge and equalize on, whose
 differential noise on the latch nodes (0.486 mV) is frozen there when precharge ends. The second
 is the sense core alone behind open isolation gates with its lines held, whose noise on the latch
-nodes (0.484 mV) is frozen when iso falls. The two are summed in power. The firing pair's own
+nodes (0.484 mV) is frozen when iso falls. The two are summed in power. Neither total changes
+when the lower limit is taken down to 1 mHz. Above 10 GHz, far beyond the bandwidth of a decision,
+the resistance of the wires still adds some 5% up to 100 GHz. The firing pair's own
 noise while it preamplifies is not in the figure, so the benches take 0.8 mV rms.
 
 A wrong decision costs at most one code, since the later bits of the search then converge on the
@@ -126,10 +128,17 @@ The majority of 15 reads takes both under 2% and 0.5%. A search then lasts 78 cy
 The ``trim`` bench of the project's configuration, behind the residual offset rows, takes each
 decision by a majority of 15 reads and adds to every read its own draw of 0.8 mV rms noise,
 seeded by the mismatch sample. The residual that it reports is then measured with the code kept,
-by noiseless bisection, so that it is the offset that the fused code leaves on the die. The
-``trim_loop`` bench synthesises the search with three reads a decision in place of 15, so that
-its 15 accesses keep one ngspice run within its time budget. Its transistor column is noiseless,
-and it shows that the synthesised majority logic trims the column to its crossing.
+by noiseless bisection, so that it is the offset that the fused code leaves on the die. Over
+its 20 samples at tt the residual was 0.21 to 3.25 mV (``signoff sim -j 1 signoff/meabit.toml trim
+--corner tt``, 2026-12-21, sense core extracted). The one sample over 3 mV lies where the half
+unit places the decision point between +3 and +4 below the midpoint of the two codes, which the
+note on the trim search deciding on single reads describes.
+
+The ``trim_loop`` bench synthesises the search with three reads a decision in place of 15, so
+that its 15 accesses keep one ngspice run within the time budget of a simulation. Each of its two
+samples took 165 to 167 s at tt and met its row (``signoff sim -j 2 signoff/meabit.toml trim_loop
+--corner tt``, 2026-12-21, sense core extracted). Its transistor column is noiseless, and it
+shows that the synthesised majority logic trims the column to its crossing.
 
 Check after fusing
 ------------------
