@@ -28,8 +28,7 @@ module trim_sar #(
     logic                  last_read;
     logic                  decision;
 
-    // the votes so far are compared before dout arrives, so dout only selects between the two
-    // thresholds on its late path into the falling-edge registers
+    // majority of the votes so far and the last read on dout
     assign last_read = reads == COUNT_BITS'(READS - 1);
     assign decision  = dout ? ones >= COUNT_BITS'(READS / 2) : ones > COUNT_BITS'(READS / 2);
 
