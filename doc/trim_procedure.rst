@@ -132,7 +132,10 @@ by noiseless bisection, so that it is the offset that the fused code leaves on t
 its 20 samples at tt the residual was 0.21 to 3.25 mV (``signoff sim -j 1 signoff/meabit.toml trim
 --corner tt``, 2026-12-21, sense core extracted). The one sample over 3 mV lies where the half
 unit places the decision point between +3 and +4 below the midpoint of the two codes, which the
-note on the trim search deciding on single reads describes.
+note on the trim search deciding on single reads describes. At the other four corners the
+residual was at most 5.19 mV (ff_hot, sample 18), within the 8 mV limit (``signoff sim -j 2
+signoff/meabit.toml trim --corner ss_cold,ff_hot,sf_hot,fs_cold``, 2026-12-21). A sample took at
+most 42 s at tt and 34 s elsewhere.
 
 The ``trim_loop`` bench synthesises the search with three reads a decision in place of 15, so
 that its 15 accesses keep one ngspice run within the time budget of a simulation. Each of its two
