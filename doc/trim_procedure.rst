@@ -2,10 +2,12 @@ Production trim
 ===============
 
 The sense latch of every die is trimmed once, at wafer or package test, by the
-successive-approximation search in ``rtl/trim_sar.sv``. The search makes five trim-mode accesses
-of the column, in which no wordline rises and the latch decides on its own offset at zero input.
-It leaves the code on its fuse pins, and the tester blows that code into the trim fuses. From then
-on the fuses drive the column's ``trim[4:0]`` pins.
+successive-approximation search in ``rtl/trim_sar.sv``. The search takes five decisions (the sign,
+then the magnitude bits 8, 4, 2 and 1), each by a majority of 15 trim-mode accesses of the
+column, so a search makes 75 accesses. In a trim-mode access no wordline rises and the latch
+decides on its own offset at zero input. The search leaves the code on its fuse pins, and the
+tester blows that code into the trim fuses. From then on the fuses drive the column's
+``trim[4:0]`` pins.
 
 Conditions
 ----------
@@ -39,7 +41,7 @@ Pins
      - The column's data output. In trim mode a one asks for a higher code.
    * - tm
      - out
-     - To the column's ``tm``. High during the five accesses of the search, low otherwise.
+     - To the column's ``tm``. High during the 75 accesses of the search, low otherwise.
    * - trim[4:0]
      - out
      - To the column's ``trim[4:0]`` during the search. Sign and magnitude: ``trim[4]`` low puts
@@ -58,10 +60,11 @@ Sequence
 2. Hold ``rst_n`` low across at least one falling edge of clk, then release it.
 3. Raise ``start`` and keep it high for at least two falling edges of clk.
 4. The search starts at the third falling edge after ``start`` rises. It raises ``tm`` and sets
-   the code to +0, and each of the next five accesses is a trim-mode access. The first decides
-   the sign (``trim[4]`` becomes the inverse of ``dout``). The next four try the magnitude bits 8,
-   4, 2 and 1 in turn, and each bit stays where ``dout`` still points away from zero.
-5. ``valid`` rises at the eighth falling edge after ``start`` rises. Allow ten cycles (200 ns at
+   the code to +0, and each of the next 75 accesses is a trim-mode access. The code is held for
+   15 accesses at a time, and the majority of their ``dout`` values is the decision. The first
+   decision gives the sign (``trim[4]`` becomes its inverse). The next four try the magnitude
+   bits 8, 4, 2 and 1 in turn, and each bit stays where the decision still points away from zero.
+5. ``valid`` rises at the 78th falling edge after ``start`` rises. Allow 80 cycles (1.6 us at
    50 MHz) from ``start`` before reading ``fuse[4:0]``.
 6. Blow ``fuse[4:0]`` into the trim fuses.
 
@@ -71,16 +74,86 @@ shift is nearest the die's offset rather than on the last code short of it. Note
 differ in trim mode by one whole unit. Outside trim mode the half units are off and both mean no
 trim.
 
+Noise and the count of reads
+----------------------------
+
+A single trim-mode access decides on the offset plus the latch's noise. A die whose offset lies
+near the middle of two codes can then take the far one and keep up to half a step more than the
+nearest code leaves, which at a step of 3.7 to 5.3 mV at tt exceeds the specification's 3 mV
+limit at 27 C.
+
+The latch's input-referred noise is 0.686 mV rms at tt, from the ``trim_noise`` bench of the
+project's configuration (``signoff sim signoff/meabit.toml trim_noise --corner tt``, 2026-12-21,
+sense core extracted, the other blocks as schematics). It is an estimate, because ngspice has no
+periodic noise analysis. The bench runs ``.noise`` at two operating points and integrates each
+output from 1 kHz to 10 GHz. The first is the column idle with precharge and equalize on, whose
+differential noise on the latch nodes (0.486 mV) is frozen there when precharge ends. The second
+is the sense core alone behind open isolation gates with its lines held, whose noise on the latch
+nodes (0.484 mV) is frozen when iso falls. The two are summed in power. Neither total changes
+when the lower limit is taken down to 1 mHz. Above 10 GHz, far beyond the bandwidth of a decision,
+the resistance of the wires still adds some 5% up to 100 GHz. The firing pair's own
+noise while it preamplifies is not in the figure, so the benches take 0.8 mV rms.
+
+A wrong decision costs at most one code, since the later bits of the search then converge on the
+same boundary, and the far code leaves half a step plus the die's distance from the decision
+point. At the largest step at tt (5.3 mV) a die within 0.35 mV of a decision point stays within
+3 mV on either code, so the count must make a wrong decision rare beyond that distance. The
+count was chosen from two figures, computed for a Gaussian noise of 0.8 mV rms and the majority of
+N reads: the chance of a wrong decision for a die at 0.15 of the smallest step (0.56 mV) from a
+decision point, and the share of dice, spread evenly over a step of 5.3 mV, that the noise pushes
+over 3 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Wrong decision at 0.56 mV
+     - Dice over 3 mV at a 5.3 mV step
+   * - 1
+     - 24.4%
+     - 6.6%
+   * - 5
+     - 9.7%
+     - 1.9%
+   * - 15
+     - 1.5%
+     - 0.38%
+   * - 31
+     - 0.10%
+     - 0.06%
+
+The majority of 15 reads takes both under 2% and 0.5%. A search then lasts 78 cycles, 1.6 us at
+50 MHz, which is small beside the rest of the die's test.
+
+The ``trim`` bench of the project's configuration, behind the residual offset rows, takes each
+decision by a majority of 15 reads and adds to every read its own draw of 0.8 mV rms noise,
+seeded by the mismatch sample. The residual that it reports is then measured with the code kept,
+by noiseless bisection, so that it is the offset that the fused code leaves on the die. Over
+its 20 samples at tt the residual was 0.21 to 3.25 mV (``signoff sim -j 1 signoff/meabit.toml trim
+--corner tt``, 2026-12-21, sense core extracted). The one sample over 3 mV lies where the half
+unit places the decision point between +3 and +4 below the midpoint of the two codes, which the
+note on the trim search deciding on single reads describes. At the other four corners the
+residual was at most 5.19 mV (ff_hot, sample 18), within the 8 mV limit (``signoff sim -j 2
+signoff/meabit.toml trim --corner ss_cold,ff_hot,sf_hot,fs_cold``, 2026-12-21). A sample took at
+most 42 s at tt and 34 s elsewhere.
+
+The ``trim_loop`` bench synthesises the search with three reads a decision in place of 15, so
+that its 15 accesses keep one ngspice run within the time budget of a simulation. Each of its two
+samples took 165 to 167 s at tt and met its row (``signoff sim -j 2 signoff/meabit.toml trim_loop
+--corner tt``, 2026-12-21, sense core extracted). Its transistor column is noiseless, and it
+shows that the synthesised majority logic trims the column to its crossing.
+
 Check after fusing
 ------------------
 
-With the fused code on ``trim[4:0]``, make one trim-mode access (``tm`` high, ``sel`` low) and
-note ``dout``. Then make one more at the next code in the direction that ``dout`` points: the next
-higher code for a one, the next lower for a zero, in the signed order ..., -1, -0, +0, +1, .... The
-two accesses must decide opposite ways, which shows that the fused code lies at the die's
-crossing. A die whose two accesses agree carries a wrong code. A bench of this check, in which the
-synthesised search trims the transistor column at tt on mismatch samples, is the ``trim_loop``
-bench of the project's configuration.
+With the fused code on ``trim[4:0]``, make 15 trim-mode accesses (``tm`` high, ``sel`` low) and
+take the majority of ``dout``. Then make 15 more at the next code in the direction that the
+majority points: the next higher code for a one, the next lower for a zero, in the signed order
+..., -1, -0, +0, +1, .... The two majorities must decide opposite ways, which shows that the fused
+code lies at the die's crossing. A die whose two majorities agree carries a wrong code. A bench of
+this check, in which the synthesised search trims the transistor column at tt on mismatch
+samples, is the ``trim_loop`` bench of the project's configuration. Its column is noiseless, so it
+makes one access at each of the two codes.
 
 Range limit
 -----------
