@@ -41,6 +41,8 @@ COLUMNS = ("vgs", "id_per_um", "gm_id", "gds_per_um", "cgg_per_um")
 SIGNOFF_CORNERS = {
     "tt": ("tt", 27, 1.8, "typical", "nom"),
     "ss_cold": ("ss", 0, 1.62, "high", "high"),
+    "ff_hot": ("ff", 85, 1.98, "low", "low"),
+    "fs_cold": ("fs", 0, 1.98, "typical", "nom"),
 }
 
 
