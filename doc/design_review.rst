@@ -196,15 +196,78 @@ and where they stand:
    * - 11
      - The closed-loop trim compared two different dice.
      - serious
-     - Not built yet: one command bench and one ngspice process for the search and its check.
-     - the closed-loop trim row, with the trim search logic.
+     - One command bench and one ngspice process for the search and its check, on two samples.
+     - trim_loop_crossing.
    * - 12
      - The logic bench's column model lacked the half unit.
      - moderate
-     - Not built yet: the model must include the half unit and tell +0 from -0.
-     - trim_logic_bench, with the trim search logic.
+     - The testbench's column model includes the half unit and tells +0 from -0.
+     - trim_logic_bench.
    * - 13
      - A circuit fault cannot move model_signal.
      - moderate
-     - Not built yet: a row on the model's predicted signal after a 10 us hold at ff_hot.
-     - the model fault, with the model.
+     - A row of the project's own on the model's signal of a one after a 10 us hold at ff_hot.
+     - model_signal_10us and the fault fault_model, which now leaves the storage plates of the
+       active cell and the dummy out of the drawn column.
+
+The landed column was read by one reviewer who had no part in it. Its cases and the runs that
+cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The matched pairs were not common-centroid. The firing pair's two fingers a device were a
+       translated copy, its devices' centroids 0.64 um apart and each device's drains on one
+       side, and the restoring pair was drawn the same way.
+     - serious
+     - The firing pair has four fingers a device in one row, A B B A | B A A B, and the
+       restoring pair is a cross-coupled quad over two rows. Both share one centroid, each device
+       has fingers facing both ways, and the nodes' wiring mirrors (13.77 and 13.73 fF). The trim
+       banks stay mirror pairs, because splitting their units cost the range its margin (the note
+       on the split trim units).
+     - tests/test_layout_matching.py on both pairs and every bank unit, with the banks' centroid
+       as a listed expected failure; core_offset on the new extraction (0.08 mV at every
+       corner, ``signoff sim signoff/sense_core.toml core_range``, 2026-12-21).
+   * - 15
+     - follower_step started from lines that equalize to VDD/3 at tt. From the state a write
+       leaves, with the latch nodes and tail_p at the supply, the follower settled in 9.85 ns at
+       ss_cold.
+     - serious
+     - Both after-write starts join the bench, which is judged on the worst of every start. The
+       follower's tail is three times larger, at 90 uA at ss_cold, with a 60/0.5 um pair.
+     - follower_step at every corner (7.31 ns at ss_cold) and at fs_hot_low (6.90 ns); power at
+       tt (0.325 mW); the note on the follower after a write.
+   * - 16
+     - The trim search decided each bit on one noiseless read, so a die near the middle of two
+       codes could keep up to about 4 mV at 27 C.
+     - serious
+     - Each decision is the majority of 15 reads. The trim bench adds the latch's input-referred
+       noise (0.686 mV rms from .noise, taken as 0.8 mV) to every read from a seeded source. The
+       closed-loop bench synthesises the search with three reads a decision, to stay within the
+       time of one simulation.
+     - trim_noise (reported), the offset rows, trim_logic_bench with seeded noise in its column
+       model, trim_loop_crossing; the trim procedure and the note on the trim search deciding on
+       single reads.
+   * - 18
+     - No sample reached the edge of the trim range, where a die trimmed at 27 C carries the
+       most of its offset to the corners.
+     - moderate
+     - A row of the project's own on the latch fixture, with a fixed threshold shift on one
+       firing-pair device that gives +45 mV and -45 mV at 27 C and 1.8 V.
+     - trim_edge at every corner.
+   * - 23
+     - The capacitance bench read 7 fF less at ff_hot with 5.7 fF more capacitance, and fs_cold
+       some 4 fF above tt.
+     - moderate
+     - Leakage through the floating firing pair and 15 ns windows that counted its tail's slow
+       charge. Each step now follows its own precharge, and the charge is taken within 2 ns
+       less the current before the step.
+     - the capacitance bench; the note on the bitline capacitance, with the fourth attempt.
+

@@ -1,88 +1,182 @@
 Bitline capacitance over 40 fF
 ==============================
 
-The bitline plus latch capacitance is over 40 fF. It is the charge that the line takes for a
-slow 100 mV step with iso open, so it holds the line and the latch node behind the isolation
-gate, at trim code 0 and with the full bank of 15 units on sa. The worst case is ss_cold with
-the full bank, where the MIM plates and the junctions are largest.
+The bitline plus latch capacitance is over the specification's 40 fF. It is the charge that the
+line takes for a 100 mV step with iso open, so it holds the line and the latch node behind the
+isolation gate, at trim code 0 and with the full bank of 15 units on sa. After four recorded
+attempts the row stands at 47.5 fF at ff_hot, 46.3 fF at fs_cold and 43.1 fF at ss_cold, on the
+extracted sense core and bitcell column.
+
+The bench
+---------
+
+The capacitance bench first precharged the lines once and then let them float for 70 ns. It
+stepped bl by 100 mV through 1 kohm over 2 ns at code 0 and again after the full bank was
+switched on, and took the charge over 15 and 17 ns after each step. ff_hot read 47.4 fF at code
+0 but 40.5 fF with the full bank, and fs_cold read some 4 fF above tt. Runs of the same deck
+with more nodes saved (extracted core, other blocks schematic, 2026-12-21) showed two causes.
+
+- Leakage. The firing pair's tail (tail_p) and the reference line float for the whole run. At
+  ff_hot the header's leakage had lifted tail_p to 0.711 V and blb to 0.718 V by the second
+  step, and the pair then drove current into sa and out through the probe: 123 nA before the
+  full-bank step against 30 nA before the first one. Over a 17 ns window that current took back
+  more charge than the bank adds.
+- The window. In the 12 ns after each step tail_p follows sa up through the firing pair in weak
+  inversion, from 0.655 to 0.744 V at fs_cold against 0.598 to 0.651 V at tt, so the line's
+  charge counted part of the tail's capacitance. A read never delivers that charge, because the
+  isolation gates close about 1.5 ns after the wordline.
+
+The mended bench precharges before each line step, sets the trim code during the second
+precharge so that both steps start from the same state, steps bl 0.9 ns after pre falls with a
+0.5 ns ramp, and takes the charge within 2 ns of the step's start less the probe current averaged
+over the 0.4 ns before it. The code-0 figure is nearly flat in the window at tt (40.5 to 40.6 fF
+for windows of 1 to 4.5 ns) but grows at ff_hot (41.8 to 46.8 fF), where the tail draws charge
+fastest. The full bank now reads above code 0 at every corner, by 5.0 to 5.2 fF. The probe is
+now the kit's smallest res_high_po (0.35 by 1 um), because the 1 by 3 um resistor added about
+0.5 fF of its own body capacitance (the note on the line capacitance probe). The storage
+capacitor's current is probed by the instance name that the run's netlist gives it, so the cell
+figure comes from the extracted column's capacitor.
+
+The window figures come from copies of the deck run with ngspice on the corner decks that
+``signoff sim`` wrote (extracted core, schematic column, 2026-12-21), which were not kept.
 
 Breakdown
 ---------
 
-``python3 sizing/bitline_breakdown.py`` removes one group of devices at a time from the schematic
-and measures the step again (the line alone with iso held closed, the latch node as the rest).
-The schematic carries no wire on the latch node, so the drawn node's wiring is added below from
-the extraction (the capacitors of sa in ``signoff extract signoff/sense_core.toml sense_core``,
-summed), and the totals are the capacitance bench's on the extracted core. Figures in fF, at the
-design as it stands after the third attempt.
+``python3 sizing/bitline_breakdown.py`` removes one group of devices at a time from the
+schematics, which carry no wiring, and measures the step again with the mended bench (the line
+alone with iso held closed, the latch node as the rest). The wiring is the difference to the
+capacitance bench on the extracted column and core. Figures in fF at the design as it stands
+after the fourth attempt, from the breakdown run and from ``signoff sim signoff/meabit.toml
+capacitance --corner CORNER`` on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15
+   :widths: 40 12 12 12 12
 
    * - Part
      - tt
      - ss_cold
-   * - bitline wire, 72 um of met2
-     - 9.36
-     - 9.36
+     - fs_cold
+     - ff_hot
    * - 31 load cells (drains and gate overlap)
      - 7.51
      - 8.12
+     - 8.29
+     - 6.88
    * - active cell
      - 0.24
      - 0.26
+     - 0.27
+     - 0.22
    * - write driver
-     - 0.80
+     - 0.81
      - 0.87
+     - 0.79
+     - 0.77
    * - precharge and equalize switches
      - 0.66
      - 0.72
+     - 0.74
+     - 0.60
    * - isolation gate, line side
-     - 1.00
-     - 1.16
-   * - **line**
-     - **19.58**
-     - **20.50**
-   * - firing pair (one gate, one drain)
-     - 3.77
-     - 3.14
+     - 0.57
+     - 0.64
+     - 0.63
+     - 0.50
+   * - **line's devices**
+     - **9.79**
+     - **10.63**
+     - **10.73**
+     - **8.97**
+   * - firing pair (one gate, drains)
+     - 3.01
+     - 2.82
+     - 3.65
+     - 5.51
    * - restoring pair
      - 1.41
-     - 1.51
+     - 1.40
+     - 1.44
+     - 1.31
    * - trim bank at code 0
-     - 1.68
-     - 1.82
+     - 1.67
+     - 1.71
+     - 1.84
+     - 1.54
    * - half units
-     - 0.88
-     - 0.95
+     - 0.87
+     - 0.89
+     - 0.96
+     - 0.80
    * - output buffer
      - 1.82
-     - 1.64
+     - 1.54
+     - 1.78
+     - 1.99
    * - isolation gate channel
-     - 1.26
-     - 1.18
+     - 1.27
+     - 1.52
+     - 1.41
+     - 1.29
    * - **latch node's devices, code 0**
-     - **10.83**
-     - **10.24**
+     - **10.05**
+     - **9.89**
+     - **11.07**
+     - **12.43**
    * - full bank on sa, added
-     - 5.49
-     - 5.69
-   * - schematic, full bank
-     - 35.90
-     - 36.44
-   * - drawn latch node wiring (extracted)
-     - 11.63
-     - 11.63
-   * - **bitline plus latch, full bank, extracted core**
-     - **47.42**
-     - **47.76**
+     - 5.59
+     - 5.17
+     - 5.44
+     - 5.73
+   * - **devices, full bank**
+     - **25.44**
+     - **25.68**
+     - **27.24**
+     - **27.13**
+   * - wiring of the drawn line and node
+     - 18.07
+     - 17.45
+     - 19.02
+     - 20.35
+   * - **bitline plus latch, full bank, extracted**
+     - **43.51**
+     - **43.13**
+     - **46.26**
+     - **47.48**
 
-On the extracted core the row reads 47.4 fF at tt, 47.8 fF at ss_cold, 47.4 fF at ff_hot,
-45.5 fF at sf_hot and 51.1 fF at fs_cold. ff_hot reads 47.4 fF at code 0 but 40.5 fF with the
-full bank, which a capacitance alone cannot give, so the bench's slow step takes in something
-else there (leakage at 85 C is one candidate). This was not analysed, and the worst figure comes
-from fs_cold, a cold corner.
+The drawn line alone, with its 32 cells, reads 12.5 to 14.2 fF over the corners
+(``signoff run signoff/bitcell_column.toml``, row line_cap). Of that, 5.55 fF is its wiring,
+4.15 fF of it to vss. The latch node carries 13.8 fF of wiring on each side in the extraction of
+the common-centroid core (the capacitors on sa in ``signoff extract signoff/sense_core.toml
+sense_core``, summed), 5.8 fF of it to vss, 2.9 fF to tail_p and 2.7 fF to sab. The firing pair
+grows from 2.8 fF at ss_cold to 5.5 fF at ff_hot because at 85 C it passes charge to its
+floating tail within the window.
+
+Budget at 40 fF
+---------------
+
+The devices with the full bank already take 25.7 fF at ss_cold and 27.2 fF at fs_cold and
+ff_hot, which leaves 14.3 fF and 12.8 fF for all wiring. With the drawn line's 5.55 fF, the
+latch node may carry at most 8.8 fF of wiring at ss_cold and 7.2 fF at fs_cold, against the
+13.8 fF drawn.
+
+The node's capacitance at the moment the latch fires also sets the trim step. A unit shifts the
+offset by about (dC/C) X, with X near 0.3 V at tt, and the isolation gates have closed, so the
+line does not count there. At code 0 the node holds about 10 fF of devices and 13.8 fF of
+wiring, so cutting the wiring to 7.2 fF makes every step about 1.38 times larger. The largest
+step at tt, now near 4.7 mV, would grow to about 6.5 mV, and a search that ends on the nearest
+code would leave up to 3.25 mV before noise, over the 3 mV limit on the trimmed offset at 27 C.
+The node may only be lightened if the unit shrinks with it, to about 0.72 of the kit's smallest
+lvt device (0.42 by 0.15 um, 0.43 fF switched).
+
+A difference of two devices cannot give that unit, because each bit still puts at least one
+smallest device on sa and the full bank grows. A bank coupled to each node through a series
+capacitor Cc shrinks a unit by (Cc/(Cc + Cb))^2, where Cb is the bank node's own capacitance,
+at the cost of a code scale that compresses as units are added and of a reset switch for the
+bank node. By a first-order scan it meets 40 fF only where the latch node carries some 4 fF of
+wiring or less and Cc is a few tens of fF of MIM a node. Those are the entry conditions for
+that route. The drawn common-centroid node carries 13.8 fF, so the route was not taken.
 
 Attempts
 --------
@@ -95,46 +189,34 @@ and equalize switches to the minimum and built each trim bank as one strip weigh
 length. The trim step then grew to 11.3 mV, so a 1.7 um cap_mim_m3_1 on each latch node was
 added to set it, and the row stood at 58.2 fF at ss_cold with the full bank.
 
-The third attempt places the 32 cells 16 on each side of the line, which takes the wire from
-136 um to 72 um (17.6 fF to 9.4 fF). It sizes the write driver for 80% of the swing in 1 ns
-instead of 0.3 ns, because the latch fires only some 1.5 ns after the wordline (2.3 fF to
-0.9 fF). The restoring pair is now the second stage of a deliberate preamplifier and latch
-(see the note on the firing pair), so its offset reaches the input divided by the preamplifier's
-gain, and it shrinks from 1.68/0.3 um to 0.84/0.3 um. On the schematic, with 1.6 um node plates
-and the 1.5 fF wire estimate, the row stood at 46.4 fF at ss_cold with the full bank, from
-58.2 fF, and the line at 20.5 fF.
+The third attempt placed the 32 cells 16 on each side of the line, which took the estimated wire
+from 136 um to 72 um (17.6 fF to 9.4 fF). It sized the write driver for 80% of the swing in
+1 ns, and the restoring pair became the second stage of a deliberate preamplifier and latch and
+shrank to 0.84/0.3 um. With node plates the schematic stood at 46.4 fF at ss_cold. The drawn
+latch node then carried 11.6 fF of wiring, more than the plate and the estimate together, so
+the plates were removed and the drawn wiring set the trim step. The row read 51.1 fF at fs_cold
+on the first bench, and 49.5 fF at ff_hot, 48.5 fF at fs_cold and 45.9 fF at ss_cold on the
+mended one (extracted core, schematic column with the wire estimate, 1 by 3 um probe).
 
-The drawn latch node then carried 11.6 fF of wiring, more than the plate and the estimate
-together (7.6 fF at tt), so the plates were removed and the drawn wiring now sets the trim step
-(see the note on the latch node wiring). The row stands at 51.1 fF at fs_cold on the extracted
-core, which is the figure that counts.
+The fourth attempt draws the column and mends the bench. Each line runs up a channel with two
+plates abreast on either side, so its 32 cells take eight rows and 40 um of met2, and the line
+stays clear of the grounded bottom plates. The line with its cells fell from 17.7 fF (estimated
+wire and cells at ss_cold) to 14.1 fF (extracted). The sense core was redrawn common-centroid in
+the same step, with the firing pair in four fingers a device and the restoring pair as a
+cross-coupled quad over two rows, which added 2.8 fF of wiring to each latch node. The row reads
+47.5 fF at ff_hot, 46.3 fF at fs_cold, 43.5 fF at tt, 43.1 fF at ss_cold and 41.7 fF at sf_hot.
+The node's heavier wiring lowers the trim range to 52.3 mV at ss_cold, 16% over its limit.
 
-What 40 fF takes
-----------------
+What remains
+------------
 
-The 11.1 fF still to go can come only from the latch node. Its devices and the line already
-make 36.4 fF at ss_cold with the full bank, so the drawn node could add at most 3.6 fF. A node
-that light makes the first trim step grow from about 5 mV to 8.2 mV at tt (the schematic
-without plates or wiring), so the half-step search would leave up to about 4.1 mV there
-against the 3 mV limit on the trimmed offset. The node's capacitance is what the step needs,
-and it is also what the row counts.
-
-A unit shifts the offset by about (dC/C) X, with X near 0.3 V at tt. X is set by how far the
-nodes' common mode moves before the preamplifier has gain. In the first 0.3 ns after the header
-opens, tail_p jumps and lifts both nodes by about 0.2 V through the pair's gate capacitance
-while the pair carries almost no current. Without plates, a fixed 0.43 fF capacitor on sa moved the offset by
-9.6 mV against 8.2 mV for a unit of the bank, and neither a wider or shorter firing pair, half or 1.5 times
-the header current nor a header with its switch on the supply side changed the step by more
-than 10%. A plate-free node therefore needs a smallest unit near 0.25 fF, where the kit's
-smallest nfet_01v8_lvt (0.42 by 0.15 um) switches 0.43 fF. One way is a bank that couples to
-each node through a series capacitor, whose units shrink by (Cc/(Cc + Cb)) squared at the cost
-of a compressed code scale. That is a change of the trim bank and its layout and has not been
-tried, so the row stays open with its best figure of 46.4 fF.
+The line is drawn as short as the plates allow, and its wiring is under a third of it. What
+remains is the latch node, which needs the smaller unit and a node drawn with about 4 fF of
+wiring. That is a new sense core, and the row stays pending with its best figure, 47.5 fF at
+ff_hot.
 
 The first and second attempts' figures are from the schematic, from their ``signoff run`` and
-from ``signoff sim`` of the capacitance and trim_range benches. The breakdown is from the
-schematic by ``sizing/bitline_breakdown.py`` on 2026-12-20, the wiring from the extracted core,
-and the row's figures from ``signoff sim signoff/meabit.toml capacitance`` at each corner with
-the extracted core and the other blocks schematic, on 2026-12-20. The steps and variants come from
-development decks of the trim fixture with the range bisection at tt, ss_cold and ff_hot,
+from ``signoff sim`` of the capacitance and trim_range benches. The third attempt's figures on
+the mended bench and the fourth attempt's are from ``signoff sim signoff/meabit.toml capacitance``
+at each corner on 2026-12-21. The step figures come from development decks of the trim fixture,
 which were not kept.
