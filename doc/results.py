@@ -58,7 +58,8 @@ def netlist(config, used):
         return "schematic"
     if len(drawn) == len(used):
         return "extracted"
-    return f"{', '.join(drawn)} extracted, the rest schematic"
+    names = drawn[0] if len(drawn) == 1 else f"{', '.join(drawn[:-1])} and {drawn[-1]}"
+    return f"{names} extracted, the rest schematic"
 
 
 # benches whose figures come from the model, with its parameters from block simulations
