@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """The trim command benches: the production search and its residual offset (search, one mismatch
-sample a run) and the trim range without mismatch (range) on the latch fixture, and the trim range
-of the sense core alone (core) on the core fixture, and the latch's input-referred noise (noise)."""
+sample a run), the same for a die at either edge of the trim range (edge) and the trim range
+without mismatch (range) on the latch fixture, and the trim range of the sense core alone (core)
+on the core fixture, and the latch's input-referred noise (noise)."""
 
+import math
 import os
 import random
 import re
@@ -62,6 +64,27 @@ FAILED_MEASURE = re.compile(r"(?m)^\s*meas\b.*failed")
 NOISE_FROM_HZ = 1e3
 NOISE_TO_HZ = 1e10
 NOISE_NAMES = ("lines_noise", "latch_noise")
+
+# edge of the range: the threshold of xpair_sa (gate sab, drain sa) is moved by a fixed shift that
+# gives an untrimmed offset of +45 mV or -45 mV at 27 C and 1.8 V on the typical process, and the
+# same shift is kept at every corner
+EDGE_OFFSET = 45.0
+EDGE_TOLERANCE = 1.0
+EDGE_PROCESS = "tt"
+# shifts of delvto in volts, which read +45.03 and -44.91 mV untrimmed (signoff sim
+# signoff/meabit.toml trim_edge --corner tt, 2026-12-21, sense core extracted)
+EDGE_SHIFTS = (("plus", -0.0548), ("minus", 0.0555))
+EDGE_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+# the kit's subcircuit holds one BSIM4 device of this name, whose delvto carries the kit's own
+# corner and mismatch shift of the threshold, so the bench adds to it rather than setting it
+EDGE_DEVICE = "msky130_fd_pr__pfet_01v8_lvt"
+SCHEMATIC = ROOT / "spice" / "sense_core.spice"
+# brackets of 0.1 mV, the residual's window wide enough for a search that ends a step or two away
+EDGE_UNTRIMMED_WINDOW = 0.1
+EDGE_UNTRIMMED_BISECTIONS = 11
+EDGE_RESIDUAL_WINDOW = 0.05
+EDGE_RESIDUAL_BISECTIONS = 10
+EDGE_NAMES = tuple(f"{figure}_{name}" for name, _ in EDGE_SHIFTS for figure in ("untrimmed", "residual", "code")) + ("search_failed",)
 
 
 def fixture_lines(fixture=FIXTURE):
@@ -189,7 +212,8 @@ def majority(draws):
     return "\n".join(reads + ["let noise = 0"]) + "\n"
 
 
-def control(corner_temp, corner_vdd, untrimmed, seed):
+def search(seed):
+    """The production search at the present conditions, leaving its code in code."""
     draws = noise_draws(seed, READS * (1 + len(MAGNITUDE_BITS)))
     decisions = [draws[index:index + READS] for index in range(0, len(draws), READS)]
     sar = []
@@ -201,17 +225,7 @@ if (2*(ones gt {READS // 2}) - 1)*first > 0
 end
 """)
 
-    return f""".control
-save v(sao) v(sabo)
-
-{declarations()}
-* trim conditions
-* reset restores the header's .temp, so the temperature is set after it
-alterparam vdd = {TRIM_VDD}
-reset
-option temp = {TRIM_TEMP}
-{bisection("untrimmed", UNTRIMMED_WINDOW, TRIM_VDD, UNTRIMMED_BISECTIONS) if untrimmed else ""}
-* search: sign from the majority at zero input, then the magnitude bits, in trim mode, each
+    return f"""* search: sign from the majority at zero input, then the magnitude bits, in trim mode, each
 * read with the latch's noise on its input
 let trim_mode = 1
 let input = 0
@@ -224,7 +238,21 @@ let magnitude = 0
 {"".join(sar)}
 let code = sign*magnitude
 let trim_mode = 0
+"""
 
+
+def control(corner_temp, corner_vdd, untrimmed, seed):
+    return f""".control
+save v(sao) v(sabo)
+
+{declarations()}
+* trim conditions
+* reset restores the header's .temp, so the temperature is set after it
+alterparam vdd = {TRIM_VDD}
+reset
+option temp = {TRIM_TEMP}
+{bisection("untrimmed", UNTRIMMED_WINDOW, TRIM_VDD, UNTRIMMED_BISECTIONS) if untrimmed else ""}
+{search(seed)}
 * residual at the corner with the code kept, by noiseless bisection: the row judges the offset
 * that the fused code leaves on the die, which noise on the reads of this measurement would blur
 alterparam vdd = {corner_vdd}
@@ -236,6 +264,93 @@ let search_failed = failed
 print {"untrimmed " if untrimmed else ""}residual trim_code search_failed
 .endc
 """
+
+
+def edge_control(fingers, corner_temp, corner_vdd, shifts=EDGE_SHIFTS):
+    """Both shifts in turn: the untrimmed offset and the search at the trim conditions, then the residual at the corner."""
+    cases = []
+    for name, shift in shifts:
+        shifted = []
+        for finger in fingers:
+            device = f"@m.xsense.{finger}.{EDGE_DEVICE}[delvto]"
+            shifted += [f"let level = {device} + {shift}", f"alter {device} = $&level"]
+        shifted = "\n".join(shifted)
+        cases.append(f"""* {name}: untrimmed offset and search at the trim conditions
+alterparam vdd = {TRIM_VDD}
+reset
+option temp = {TRIM_TEMP}
+{shifted}
+let code = 0
+let trim_mode = 0
+{bisection("untrimmed", EDGE_UNTRIMMED_WINDOW, TRIM_VDD, EDGE_UNTRIMMED_BISECTIONS)}
+let untrimmed_{name} = untrimmed
+{search(f"edge {name}")}
+let code_{name} = code
+
+* {name}: residual at the corner with the code kept
+alterparam vdd = {corner_vdd}
+reset
+option temp = {corner_temp}
+{shifted}
+{bisection("residual", EDGE_RESIDUAL_WINDOW, corner_vdd, EDGE_RESIDUAL_BISECTIONS)}
+let residual_{name} = residual
+""")
+    names = [figure for figure in EDGE_NAMES if figure != "search_failed"]
+    starts = "".join(f"let {figure} = 0\n" for figure in names)
+    return f""".control
+save v(sao) v(sabo)
+
+{declarations()}
+{starts}
+{"".join(cases)}
+let search_failed = failed
+print {" ".join(names)} search_failed
+.endc
+"""
+
+
+def sense_core_lines(text):
+    """The netlist's lines, and the indices of the .subckt and .ends lines of sense_core."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)\s*\.subckt\s+sense_core\b", line)]
+    if len(starts) != 1:
+        raise ValueError("the netlist holds no single sense_core subcircuit")
+    ends = [index for index in range(starts[0] + 1, len(lines)) if re.match(r"(?i)\s*\.ends\b", lines[index])]
+    if not ends:
+        raise ValueError("sense_core has no .ends")
+    return lines, starts[0], ends[0]
+
+
+def firing_fingers(text):
+    """Names and widths of the devices of xpair_sa, found by their nets since the extraction renumbers them.
+
+    The extraction draws the pair in fingers and may swap drain and source, so a device counts when
+    it is an lvt pmos with its gate on sab, its body on tail_p, and sa and tail_p at its ends.
+    """
+    lines, start, end = sense_core_lines(text)
+    fingers = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xX" or words[5].lower() != EDGE_MODEL:
+            continue
+        drain, gate, source, body = (word.lower() for word in words[1:5])
+        if gate != "sab" or body != "tail_p" or {drain, source} != {"sa", "tail_p"}:
+            continue
+        width = re.search(r"(?i)(?:^|\s)w\s*=\s*(\S+)", line)
+        if not width:
+            raise ValueError(f"{words[0]} gives no width on its first line")
+        fingers.append((words[0].lower(), float(width[1])))
+    return fingers
+
+
+def edge_fingers(netlist_text, schematic_text):
+    """The run's fingers of xpair_sa, which must add up to the schematic's width."""
+    fingers = firing_fingers(netlist_text)
+    drawn = sum(width for _, width in firing_fingers(schematic_text))
+    found = sum(width for _, width in fingers)
+    if not fingers or drawn <= 0 or abs(found - drawn) > 0.01 * drawn:
+        raise ValueError(f"the netlist's xpair_sa is {len(fingers)} devices of {found:g} um in all, not the schematic's {drawn:g} um")
+    return [name for name, _ in fingers]
 
 
 def range_control(vdd, window=RANGE_WINDOW, bisections=RANGE_BISECTIONS):
@@ -365,11 +480,19 @@ def main():
     elif bench == "noise":
         title, body, read = "input-referred noise of the latch, from .noise", "", noise_figures
         fixture = None
+    elif bench == "edge":
+        try:
+            fingers = edge_fingers(Path(netlist).read_text(), SCHEMATIC.read_text())
+        except (OSError, ValueError) as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+        title, body = "residual offset of a die at the edge of the trim range", edge_control(fingers, corner_temp, corner_vdd)
+        read = partial(edge_figures, calibrated=os.environ["SIGNOFF_PROCESS"] == EDGE_PROCESS)
     elif bench in ("core", "core_well"):
         title, body, read = "trim range of the sense core alone at the corner", range_control(corner_vdd, CORE_WINDOW, CORE_BISECTIONS), core_figures
         fixture = CORE_FIXTURE
     else:
-        print(f"trim: no bench named {bench}; use search, range, sweep, decision, noise, core or core_well", file=sys.stderr)
+        print(f"trim: no bench named {bench}; use search, range, sweep, decision, noise, edge, core or core_well", file=sys.stderr)
         return 1
     extra = []
     if bench == "core_well":
@@ -391,7 +514,7 @@ def main():
         print(f"trim: {error}, see {work / 'trim.log'}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {value:.3f}" if name != "trim_code" else f"{name} = {int(value)}")
+        print(f"{name} = {int(value)}" if name == "trim_code" or name.startswith("code_") else f"{name} = {value:.3f}")
     return 0
 
 
@@ -413,6 +536,26 @@ def well_junction(netlist, work, process):
     copy = work / "netlist_well.spice"
     copy.write_text(ends.sub(lambda match: junction + match[0], text))
     return [".param " + " ".join(scales), f".include {KIT / 'parasitics' / (WELL_MODEL + '.model.spice')}"], copy
+
+
+def edge_figures(returncode, log, calibrated=True):
+    """The larger residual magnitude of the two shifts, each residual and untrimmed offset, and each code.
+
+    On the typical process the untrimmed offsets must lie within EDGE_TOLERANCE of +-EDGE_OFFSET,
+    or the shifts no longer stand for a die at the edge of the range.
+    """
+    found = printed(returncode, log, EDGE_NAMES)
+    if not all(math.isfinite(value) for value in found.values()):
+        raise ValueError("a figure is not a finite number")
+    if calibrated:
+        for name, sign in (("plus", 1), ("minus", -1)):
+            if abs(found[f"untrimmed_{name}"] - sign * EDGE_OFFSET) > EDGE_TOLERANCE:
+                raise ValueError(f"the {name} shift gives {found[f'untrimmed_{name}']:.2f} mV untrimmed, not {sign * EDGE_OFFSET:+.0f} mV")
+    result = {"edge_residual_mv": max(abs(found["residual_plus"]), abs(found["residual_minus"]))}
+    for name, _ in EDGE_SHIFTS:
+        result |= {f"residual_{name}_mv": found[f"residual_{name}"], f"untrimmed_{name}_mv": found[f"untrimmed_{name}"],
+                   f"code_{name}": found[f"code_{name}"]}
+    return result
 
 
 def printed(returncode, log, names):

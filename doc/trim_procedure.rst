@@ -162,3 +162,67 @@ nearest the offset or the end of the bank. The check above tells them apart. At 
 residual offset is then not bounded by the specification's limits, so the die fails the trim and
 must be rejected. A die that ends at +15 with a dout of zero, and whose access at +14 reads one, is in
 range.
+
+Dice at the edge of the range
+-----------------------------
+
+The residual offset rows trim 20 mismatch samples, which reach about two sigma of the untrimmed
+offset, and the trim step grows from ss_cold to ff_hot. A die near the edge of the range carries
+more of its offset to the corners than any of those samples, so the ``trim_edge`` row of the
+project's configuration trims two such dice without mismatch. The threshold of one firing-pair
+device (``xpair_sa``, found in the netlist by its nets) is moved in each of its fingers by adding
+to the ``delvto`` of the kit's device, which already carries the kit's corner shift, by -54.8 mV
+for a die at +45 mV and by +55.5 mV for a die at -45 mV. These shifts were set on the typical
+process at 27 C and 1.8 V, where the bench reads the untrimmed offsets as +45.03 and -44.91 mV,
+and they are kept at every corner. Each die is trimmed at 27 C and 1.8 V on its corner's process
+by the search of the ``trim`` bench, with its noise and majority reads, and its residual is then
+measured at the corner. The row holds the larger residual of the two to the specification's
+8 mV limit on the trimmed offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed at 27 C and 1.8 V on the corner's process (mV)
+     - Code
+     - Residual at the corner (mV)
+     - Larger residual (mV)
+   * - tt
+     - +45.03, -44.91
+     - -11, +11
+     - +0.18, -0.21
+     - 0.21
+   * - ss_cold
+     - +46.97, -47.16
+     - -12, +12
+     - +4.60, -4.97
+     - 4.97
+   * - ff_hot
+     - +42.40, -42.96
+     - -10, +10
+     - -5.86, +5.18
+     - 5.86
+   * - sf_hot
+     - +45.92, -45.78
+     - -12, +12
+     - +0.97, -0.98
+     - 0.98
+   * - fs_cold
+     - +44.25, -45.88
+     - -11, +11
+     - -5.86, +6.06
+     - 6.06
+
+The figures come from ``signoff sim signoff/meabit.toml trim_edge --corner CORNER`` at each
+corner, 2026-12-21, with the sense core and the bitcell column extracted and the timer and the
+precharge source as schematics. Each run took 85 to 92 s of wall time, two at a time on a shared
+machine. Every corner meets the row, and the largest residual (6.06 mV at fs_cold) lies 1.94 mV
+inside the limit. The residual follows the supply. At 1.98 V (ff_hot, fs_cold) the code takes
+away more than the die's offset, and at 1.62 V (ss_cold, sf_hot) it takes away less, in both
+dice. The supply is the only condition that each pair of corners shares, so the shift of a trim
+code appears to grow with the supply faster than the offset that a fixed threshold shift gives.
+
+The bench fails on the typical process when either untrimmed offset lies more than 1 mV from
+45 mV, so the shifts must be set again after any change to the sense core or its drawing. On the
+schematic, whose latch nodes carry no wiring, the shift of the +45 mV die gives 39.76 mV and the
+bench fails (``signoff sim signoff/meabit.toml trim_edge --corner tt --schematic``, 2026-12-21).

@@ -118,3 +118,80 @@ def test_search_reads_each_decision_by_majority():
     body = trim.control(27, 1.8, untrimmed=False, seed="3")
     assert body.count("let ones = ones + (decision gt 0)") == trim.READS * (1 + len(trim.MAGNITUDE_BITS))
     assert body.count(f"ones gt {trim.READS // 2}") == 1 + len(trim.MAGNITUDE_BITS)
+
+
+EDGE_LOG = (trim.ROOT / "tests" / "cases" / "trim_edge_tt.log").read_text()
+EDGE_FINGERS = (trim.ROOT / "tests" / "cases" / "trim_edge_fingers.spice").read_text()
+
+
+def edge_log(plus, minus):
+    return EDGE_LOG.replace("1.7639648438e-01", plus).replace("-2.092871094e-01", minus)
+
+
+def test_edge_known_log():
+    figures = trim.edge_figures(0, EDGE_LOG)
+    assert figures["edge_residual_mv"] == pytest.approx(0.20929, rel=1e-4)
+    assert figures["residual_plus_mv"] == pytest.approx(0.17640, rel=1e-4)
+    assert figures["untrimmed_plus_mv"] == pytest.approx(45.032, rel=1e-4)
+    assert figures["untrimmed_minus_mv"] == pytest.approx(-44.910, rel=1e-4)
+    assert (figures["code_plus"], figures["code_minus"]) == (-11, 11)
+
+
+def test_edge_takes_the_larger_residual_either_way():
+    assert trim.edge_figures(0, edge_log("-6.5e+00", "2.0e+00"))["edge_residual_mv"] == pytest.approx(6.5)
+    assert trim.edge_figures(0, edge_log("2.0e+00", "-6.5e+00"))["edge_residual_mv"] == pytest.approx(6.5)
+    assert trim.edge_figures(0, edge_log("9.1e+00", "-2.0e+00"))["edge_residual_mv"] == pytest.approx(9.1)
+    assert trim.edge_figures(0, edge_log("-2.0e+00", "9.1e+00"))["edge_residual_mv"] == pytest.approx(9.1)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda log: log.replace("const.residual_minus", "const.residual_minu"),
+    lambda log: log.replace("const.code_plus = -1.100000000e+01\n", ""),
+    lambda log: log.replace("-2.092871094e-01", "-2.09x871094e-01"),
+    lambda log: log.replace("-2.092871094e-01", "nan"),
+    lambda log: log.replace("1.7639648438e-01", "inf"),
+    lambda log: log.replace("search_failed = 0.0000000000e+00", "search_failed = 1.0000000000e+00"),
+    lambda log: "Error: no such vector sao\n" + log,
+])
+def test_edge_missing_or_garbled_figure_fails(garble):
+    with pytest.raises(ValueError):
+        trim.edge_figures(0, garble(EDGE_LOG))
+
+
+def test_edge_nonzero_exit_fails():
+    with pytest.raises(ValueError):
+        trim.edge_figures(1, EDGE_LOG)
+
+
+def test_edge_untrimmed_off_45_mv_fails_on_the_typical_process_alone():
+    log = EDGE_LOG.replace("-4.490978027e+01", "-4.380000000e+01")
+    with pytest.raises(ValueError):
+        trim.edge_figures(0, log)
+    with pytest.raises(ValueError):
+        trim.edge_figures(0, EDGE_LOG.replace("4.5031625977e+01", "-4.5031625977e+01"))
+    assert trim.edge_figures(0, log, calibrated=False)["untrimmed_minus_mv"] == pytest.approx(-43.8)
+
+
+def test_edge_fingers_found_by_their_nets():
+    assert trim.firing_fingers(EDGE_FINGERS) == [("x8", 1.0), ("x21", 1.0), ("x22", 1.0), ("x32", 1.0)]
+    schematic = (trim.ROOT / "spice" / "sense_core.spice").read_text()
+    assert trim.firing_fingers(schematic) == [("xpair_sa", 4.0)]
+    assert trim.edge_fingers(EDGE_FINGERS, schematic) == ["x8", "x21", "x22", "x32"]
+
+
+def test_edge_missing_finger_fails():
+    schematic = (trim.ROOT / "spice" / "sense_core.spice").read_text()
+    with pytest.raises(ValueError):
+        trim.edge_fingers(re.sub(r"(?m)^X21 .*\n", "", EDGE_FINGERS), schematic)
+    with pytest.raises(ValueError):
+        trim.edge_fingers(EDGE_FINGERS.replace(".subckt sense_core", ".subckt sense_cor"), schematic)
+
+
+def test_edge_shift_applied_after_every_reset():
+    body = trim.edge_control(["x8", "x21"], 0, 1.62)
+    assert body.count("reset") == 4
+    for finger in ("x8", "x21"):
+        assert body.count(f"alter @m.xsense.{finger}.{trim.EDGE_DEVICE}[delvto]") == 4
+    assert body.count("let ones = ones + (decision gt 0)") == 2 * trim.READS * (1 + len(trim.MAGNITUDE_BITS))
+    plus, minus = dict(trim.EDGE_SHIFTS)["plus"], dict(trim.EDGE_SHIFTS)["minus"]
+    assert body.count(f"+ {plus}\n") == 4 and body.count(f"+ {minus}\n") == 4

@@ -189,7 +189,7 @@ run that misses nothing else ends SIGNOFF OPEN.
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/meabit.toml` | every row of the specification on the whole column, the model and the trim search, and the project's rows on the latch's decision, the model's held signal and the closed-loop trim |
+| `signoff/meabit.toml` | every row of the specification on the whole column, the model and the trim search, and the project's rows on the latch's decision, the model's held signal, the closed-loop trim and the residual of a die at the edge of the trim range |
 | `signoff/sense_core.toml` | the drawn sense core alone: DRC, LVS, extraction, its trim range, its systematic offset and its range with the well junction that Magic leaves out |
 | `signoff/bitcell_column.toml` | the drawn bitcell column alone: DRC, LVS, extraction and the capacitance of one line with its cells |
 | `signoff/crossings.toml` | the rows kept from the crossings of the ranges |
@@ -227,7 +227,7 @@ A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the pro
 | rtl/ | the control logic, the trim search and the script that writes their netlists |
 | tb/ | the trim search's testbench and reset test |
 | flow/ | the OpenROAD flow script, configuration and constraints of the trim search |
-| benches/ | plain ngspice decks, the deck generator, the trim command benches (search, range, sweep and decision on the latch fixture, the core's range on a fixture of kit cells), the closed-loop trim, the logic and flow benches, and the bitline-signal measurement |
+| benches/ | plain ngspice decks, the deck generator, the trim command benches (search, edge, range, sweep and decision on the latch fixture, the core's range on a fixture of kit cells), the closed-loop trim, the logic and flow benches, and the bitline-signal measurement |
 | layout/ | the gdstk script of the drawn sense core and its PNG writer |
 | sizing/ | the gm/ID tables and the sizing scripts of each block |
 | signoff/ | the configurations, their limits (two of them locked) and the list of open items |
