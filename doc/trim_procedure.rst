@@ -219,8 +219,11 @@ precharge source as schematics. Each run took 85 to 92 s of wall time, two at a 
 machine. Every corner meets the row, and the largest residual (6.06 mV at fs_cold) lies 1.94 mV
 inside the limit. The residual follows the supply. At 1.98 V (ff_hot, fs_cold) the code takes
 away more than the die's offset, and at 1.62 V (ss_cold, sf_hot) it takes away less, in both
-dice. The supply is the only condition that each pair of corners shares, so the shift of a trim
-code appears to grow with the supply faster than the offset that a fixed threshold shift gives.
+dice. The supply alone moves it this far. On the typical process at 27 C, with the code found at
+1.8 V, the residuals are -3.90 and +4.31 mV at 1.98 V and +4.89 and -5.37 mV at 1.62 V
+(``signoff sim signoff/meabit.toml trim_edge --corner tt --at vdd=1.98``, and ``vdd=1.62``,
+2026-12-21, same netlists). The shift of a trim code changes with the supply, and the offset of a
+fixed threshold shift much less, so the residual of a die grows with its code.
 
 The bench fails on the typical process when either untrimmed offset lies more than 1 mV from
 45 mV, so the shifts must be set again after any change to the sense core or its drawing. On the
