@@ -217,13 +217,20 @@ The figures come from ``signoff sim signoff/meabit.toml trim_edge --corner CORNE
 corner, 2026-12-21, with the sense core and the bitcell column extracted and the timer and the
 precharge source as schematics. Each run took 85 to 92 s of wall time, two at a time on a shared
 machine. Every corner meets the row, and the largest residual (6.06 mV at fs_cold) lies 1.94 mV
-inside the limit. The residual follows the supply. At 1.98 V (ff_hot, fs_cold) the code takes
+inside the limit.
+
+The residual follows the supply. At 1.98 V (ff_hot, fs_cold) the code takes
 away more than the die's offset, and at 1.62 V (ss_cold, sf_hot) it takes away less, in both
 dice. The supply alone moves it this far. On the typical process at 27 C, with the code found at
 1.8 V, the residuals are -3.90 and +4.31 mV at 1.98 V and +4.89 and -5.37 mV at 1.62 V
 (``signoff sim signoff/meabit.toml trim_edge --corner tt --at vdd=1.98``, and ``vdd=1.62``,
-2026-12-21, same netlists). The shift of a trim code changes with the supply, and the offset of a
-fixed threshold shift much less, so the residual of a die grows with its code.
+2026-12-21, same netlists). The trim range on the same process and temperature is 53.75 mV at
+1.62 V, 58.63 mV at 1.8 V and 62.86 mV at 1.98 V (``signoff sim signoff/meabit.toml trim_range
+--corner tt``, with and without ``--at vdd=1.62`` and ``vdd=1.98``, 2026-12-21, same netlists).
+Scaled to the eleven codes of these dice, a code takes away 3.6 mV less at 1.62 V and 3.1 mV more
+at 1.98 V than at 1.8 V, which is most of the residual. The rest is taken to be the change with
+the supply of the offset that the fixed threshold shift gives, which no bench measures apart. The
+residual of a die therefore grows with its code, and is largest at the edge of the range.
 
 The bench fails on the typical process when either untrimmed offset lies more than 1 mV from
 45 mV, so the shifts must be set again after any change to the sense core or its drawing. On the
