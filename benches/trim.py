@@ -195,6 +195,7 @@ let trim_mode = 0
 let negative_bank = 0
 let noise = 0
 let ones = 0
+let taken = 0
 """
 
 
@@ -205,10 +206,16 @@ def noise_draws(seed, count):
 
 
 def majority(draws):
-    """Trim-mode reads at the present code, each with its own noise; ones counts those reading one."""
-    reads = ["let ones = 0"]
+    """Trim-mode reads at the present code, each with its own noise; ones counts those reading one.
+
+    Reads stop once either side holds a majority of all the draws, which the rest cannot change,
+    so the decision is that of every read being made.
+    """
+    needed = len(draws) // 2 + 1
+    reads = ["let ones = 0", "let taken = 0"]
     for draw in draws:
-        reads += [f"let noise = {draw:.6e}", decide(TRIM_VDD), "let ones = ones + (decision gt 0)"]
+        reads += [f"if ones lt {needed}", f"if taken - ones lt {needed}", f"let noise = {draw:.6e}",
+                  decide(TRIM_VDD), "let ones = ones + (decision gt 0)", "let taken = taken + 1", "end", "end"]
     return "\n".join(reads + ["let noise = 0"]) + "\n"
 
 

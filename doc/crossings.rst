@@ -61,7 +61,7 @@ Each block runs the shortest existing bench that exercises it with its real neig
      - Reason
    * - bitcell_column
      - capacitance; retention at the three hot crossings
-     - The capacitance bench takes the cell and the line with its latch node in one 72 ns
+     - The capacitance bench takes the cell and the line with its latch node in one 44 ns
        transient, and both move with the passives. Leakage binds the hold only when hot.
    * - precharge_source
      - follower_ac and follower_step
@@ -93,10 +93,14 @@ shared 8-core machine.
 Results
 -------
 
-Every figure below is made by ``make crossings`` on 2026-12-20, with the sense core's
-extraction in place of its schematic and the other blocks as schematics, at the commit that
-removed the node plates. The cell capacitance is reported only, because the specification
-bounds the drawn capacitor at its typical value.
+Every figure below is made by ``make crossings`` on 2026-12-21, with the extractions of the
+sense core and the bitcell column in place of their schematics and the other blocks as
+schematics, on the common-centroid core, the drawn column, the mended capacitance bench and the
+follower with its 90 uA tail. The half units were resized after this run. They are switched only
+in trim mode, which no bench of the sweep uses, and their off-state capacitance on the latch node
+moved by a small fraction of a femtofarad. The cell capacitance is reported only, because the
+specification bounds the drawn capacitor at its typical value. The 28 runs took 3.6 minutes of
+wall time.
 
 .. list-table::
    :header-rows: 1
@@ -111,17 +115,17 @@ bounds the drawn capacitor at its typical value.
    * - capacitance cell_ff (fF)
      - reported
      - 16.61
-     - 16.62
-     - 23.49
-     - 19.85
+     - 16.61
+     - 23.48
+     - 19.84
      - 19.84
    * - capacitance bitline_ff (fF)
      - at most 40
-     - 47.55, missed
-     - 50.27, missed
-     - 50.48, missed
-     - 45.28, missed
-     - 61.91, missed
+     - 43.55, missed
+     - 46.69, missed
+     - 46.03, missed
+     - 42.36, missed
+     - 49.02, missed
    * - retention errors, 10 us (bits)
      - at most 0
      - not run
@@ -131,39 +135,39 @@ bounds the drawn capacitor at its typical value.
      - 0
    * - follower_ac pm_lines_deg
      - at least 55
-     - 83.20
-     - 79.92
-     - 82.15
-     - 81.04
-     - 83.24
+     - 83.91
+     - 81.64
+     - 82.77
+     - 79.97
+     - 86.47
    * - follower_ac pm_open_deg
      - at least 55
-     - 76.94
-     - 74.95
-     - 78.68
-     - 77.70
-     - 77.11
+     - 76.57
+     - 76.47
+     - 78.70
+     - 76.54
+     - 79.03
    * - follower_step settle_ns
      - at most 8
-     - 5.00
-     - 2.45
-     - 3.10
-     - 2.26
-     - 3.19
+     - 7.28
+     - 2.97
+     - 3.21
+     - 1.99
+     - 6.85
    * - follower_step level_error_mv
      - at most 20
-     - 1.86
-     - 0.56
-     - 0.12
-     - 2.40
-     - 3.00
+     - 3.79
+     - 0.96
+     - 0.57
+     - 4.90
+     - 6.38
    * - trim_range range_mv
      - at least 45
-     - 60.91
-     - 65.41
-     - 63.45
-     - 70.68
-     - 66.37
+     - 53.55
+     - 60.00
+     - 58.05
+     - 60.78
+     - 64.81
    * - readout data_errors (bits)
      - at most 0
      - 0
@@ -173,26 +177,31 @@ bounds the drawn capacitor at its typical value.
      - 0
    * - readout access_ns
      - at most 6
-     - 3.52
-     - 2.22
-     - 2.79
-     - 2.26
-     - 2.81
+     - 3.56
+     - 2.24
+     - 2.83
+     - 2.34
+     - 2.90
    * - readout signal_one_mv
      - at least 40
-     - 60.50
-     - 77.27
-     - 93.10
-     - 155.70
-     - 59.45
+     - 64.97
+     - 80.76
+     - 94.87
+     - 161.90
+     - 62.39
 
 Misses
 ------
 
 The line and latch capacitance misses the specification's 40 fF at every crossing, as it does at
-every locked corner. It is an open row of the main configuration. Its largest figure, 61.9 fF at
-fs_hot_low, is 10.8 fF over the largest at a locked corner; why that corner reads so much higher
-was not analysed.
+every locked corner. It is an open row of the main configuration. Its largest figure, 49.0 fF at
+fs_hot_low, is 1.5 fF over the largest at a locked corner (47.5 fF at ff_hot). There, as at
+ff_hot, the firing pair passes charge to its floating tail within the bench's window at 85 C
+(the note on the bitline capacitance). The former bench read 61.9 fF at that corner, because
+the tail and the reference line floated for 70 ns and leaked into its 15 ns windows.
+
+Every other figure is met at every crossing. The follower settles in 7.28 ns at
+ss_cold_passives_low from the state a write leaves, 0.72 ns inside its limit.
 
 Mended
 ------
