@@ -29,7 +29,7 @@ UNIT_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 UNIT_WIDTH, UNIT_LENGTH = 0.42, 0.15
 UNIT_WEIGHTS = (2, 4, 8)
 UNIT_LENGTHS = (0.27, 0.515, 1.0)
-HALF_LENGTH = 0.215
+HALF_LENGTH = 0.2
 # wiring of each drawn latch node, the extracted capacitors of sa summed (signoff extract)
 DRAWN_WIRING = 11.6e-15
 
@@ -118,7 +118,8 @@ def main():
           f"length offset {offset:.3f} um")
     for weight, drawn in zip(UNIT_WEIGHTS, UNIT_LENGTHS):
         print(f"unit {weight}: {offset + weight * (UNIT_LENGTH - offset):.3f} um long, drawn {drawn}")
-    # the fixture put the half unit at 0.476 of a step with 0.21 um, so it is drawn a little longer
+    # drawn shorter than half a unit's length: in trim mode its shift grows with the code in
+    # use while the steps shrink, and 0.2 um balances the largest step against the highest code
     print(f"half unit: {offset + 1.5 * (UNIT_LENGTH - offset):.3f} um on one node against "
           f"{UNIT_LENGTH} um on the other, drawn {HALF_LENGTH}")
 

@@ -55,9 +55,12 @@ xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.515 ad=0.0609 
 xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 
 * half unit, trim mode only, on the same strip
-* no gate is short enough for half the smallest unit, so the half unit is a 0.215 um gate on
-* one node against a 0.15 um gate on the other, both switched by the same bit
-xhalf_sa_long sa trimhalfp sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.215 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+* no gate is short enough for half the smallest unit, so the half unit is a 0.2 um gate on one
+* node against a 0.15 um gate on the other, both switched by the same bit. its shift grows with
+* the code in use while the steps shrink, so the length balances its shift at code 15 against
+* the largest step, at code 4, less its shift there (design-failure note on the trim search
+* deciding on single reads)
+xhalf_sa_long sa trimhalfp sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 xhalf_sa_short sa trimhalfn sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 * trim bank on sab
@@ -67,7 +70,7 @@ xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.515 ad=0.06
 xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 
 * half unit on sab
-xhalf_sab_long sab trimhalfn sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.215 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xhalf_sab_long sab trimhalfn sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 xhalf_sab_short sab trimhalfp sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 * output buffers
