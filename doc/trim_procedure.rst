@@ -129,13 +129,12 @@ The ``trim`` bench of the project's configuration, behind the residual offset ro
 decision by a majority of 15 reads and adds to every read its own draw of 0.8 mV rms noise,
 seeded by the mismatch sample. The residual that it reports is then measured with the code kept,
 by noiseless bisection, so that it is the offset that the fused code leaves on the die. Over
-its 20 samples at tt the residual was 0.21 to 3.25 mV (``signoff sim -j 1 signoff/meabit.toml trim
---corner tt``, 2026-12-21, sense core extracted). The one sample over 3 mV lies where the half
-unit places the decision point between +3 and +4 below the midpoint of the two codes, which the
-note on the trim search deciding on single reads describes. At the other four corners the
-residual was at most 5.19 mV (ff_hot, sample 18), within the 8 mV limit (``signoff sim -j 2
-signoff/meabit.toml trim --corner ss_cold,ff_hot,sf_hot,fs_cold``, 2026-12-21). A sample took at
-most 42 s at tt and 34 s elsewhere.
+its 20 samples at tt the residual was 0.10 to 2.78 mV (``signoff sim -j 2 signoff/meabit.toml trim
+--corner tt``, 2026-12-21, sense core extracted). At the other four corners it was at most
+4.50 mV (fs_cold, sample 20), within the 8 mV limit (the same command at each corner,
+2026-12-21). A sample took at most 35 s. The half unit's length sets where the decision
+points lie between codes, and the note on the trim search deciding on single reads gives its
+choice.
 
 The ``trim_loop`` bench synthesises the search with three reads a decision in place of 15, so
 that its 15 accesses keep one ngspice run within the time budget of a simulation. Each of its two
