@@ -58,8 +58,8 @@ xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0609 as=0
 * no gate is short enough for half the smallest unit, so the half unit is a 0.2 um gate on one
 * node against a 0.15 um gate on the other, both switched by the same bit. its shift grows with
 * the code in use while the steps shrink, so the length balances its shift at code 15 against
-* the largest step, at code 4, less its shift there (design-failure note on the trim search
-* deciding on single reads)
+* the largest step, at code 4, less its shift there (trim search deciding on single reads,
+* half unit)
 xhalf_sa_long sa trimhalfp sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 xhalf_sa_short sa trimhalfn sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
