@@ -12,8 +12,9 @@ offset. The bank is set once in production by a successive-approximation search,
 kept in fuses. The column is read and written at 50 MHz from 1.62 to 1.98 V over 0 to 85 C.
 
 Figures in this datasheet come from ngspice runs of the blocks as hand-written schematics with
-estimated wire loads, with the drawn sense core's extraction in place of its schematic, unless a
-figure says that it comes from the model. Each table names its run.
+estimated wire loads, with the extractions of the drawn sense core and bitcell column in place
+of their schematics, unless a figure says that it comes from the model. Each table names its
+run.
 
 Block diagram
 -------------

@@ -79,8 +79,8 @@ Noise and the count of reads
 
 A single trim-mode access decides on the offset plus the latch's noise. A die whose offset lies
 near the middle of two codes can then take the far one and keep up to half a step more than the
-nearest code leaves, which at a step of 3.7 to 5.3 mV at tt exceeds the specification's 3 mV
-limit at 27 C.
+nearest code leaves, which at the steps of 3.7 to 5.3 mV at tt of the core as first drawn
+exceeds the specification's 3 mV limit at 27 C.
 
 The latch's input-referred noise is 0.686 mV rms at tt, from the ``trim_noise`` bench of the
 project's configuration (``signoff sim signoff/meabit.toml trim_noise --corner tt``, 2026-12-21,
@@ -123,7 +123,10 @@ over 3 mV.
      - 0.06%
 
 The majority of 15 reads takes both under 2% and 0.5%. A search then lasts 78 cycles, 1.6 us at
-50 MHz, which is small beside the rest of the die's test.
+50 MHz, which is small beside the rest of the die's test. The count was chosen on the core as
+first drawn. The common-centroid core's heavier latch nodes take the steps at tt to 3.3 to 4.6 mV
+(the offset sweep of ``benches/datasheet.toml`` at tt, 2026-12-21, extracted core), so the
+figures for a 5.3 mV step err on the safe side.
 
 The ``trim`` bench of the project's configuration, behind the residual offset rows, takes each
 decision by a majority of 15 reads and adds to every read its own draw of 0.8 mV rms noise,

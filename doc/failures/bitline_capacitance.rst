@@ -48,7 +48,9 @@ schematics, which carry no wiring, and measures the step again with the mended b
 alone with iso held closed, the latch node as the rest). The wiring is the difference to the
 capacitance bench on the extracted column and core. Figures in fF at the design as it stands
 after the fourth attempt, from the breakdown run and from ``signoff sim signoff/meabit.toml
-capacitance --corner CORNER`` on 2026-12-21.
+capacitance --corner CORNER`` on 2026-12-21. The half units' long gate was shortened from 0.215
+to 0.2 um after these runs (the note on the trim search deciding on single reads), which takes
+a few hundredths of a femtofarad off the node.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +167,9 @@ The node's capacitance at the moment the latch fires also sets the trim step. A 
 offset by about (dC/C) X, with X near 0.3 V at tt, and the isolation gates have closed, so the
 line does not count there. At code 0 the node holds about 10 fF of devices and 13.8 fF of
 wiring, so cutting the wiring to 7.2 fF makes every step about 1.38 times larger. The largest
-step at tt, now near 4.7 mV, would grow to about 6.5 mV, and a search that ends on the nearest
-code would leave up to 3.25 mV before noise, over the 3 mV limit on the trimmed offset at 27 C.
+step at tt, now 4.55 mV, would grow to about 6.3 mV, and a search that ends on the nearest code
+would leave up to 3.1 mV before noise, over the 3 mV limit on the trimmed offset at 27 C. The
+noise of the reads adds to that (the trim procedure's section on noise).
 The node may only be lightened if the unit shrinks with it, to about 0.72 of the kit's smallest
 lvt device (0.42 by 0.15 um, 0.43 fF switched).
 
