@@ -10,6 +10,9 @@ import pathlib
 
 import gdstk
 
+from primitives import (CAPM, DIFF, LI, LICON, MCON, MET1, MET1_LABEL, MET2, MET3, MET4, NPC, NSDM, POLY,
+                        PSDM, TAP, VIA1, VIA2, VIA3, Layout, snap)
+
 # device sizes in um, one line a device: w, l and fingers (w is the total width); the
 # node capacitor is a cap_mim_m3_1 of w x l on each latch node, none where w is 0
 DEVICES = {
@@ -40,30 +43,11 @@ DEVICES = {
 # trim units of the sa bank, a strip each row from the axis outward; the sab bank mirrors it
 TRIM_ROWS = [["trim0", "trim3", "half_long"], ["trim2", "half_short", "trim1"]]
 
-# layers
+# layers beyond the shared ones
 NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
 LVTN = (125, 44)
 
 # rules
-GRID = 0.005
 CONTACT = 0.17
 SD = 0.29  # source or drain column, one licon and its gate spacing
 ENDCAP = 0.13
@@ -85,32 +69,6 @@ SWAP.update({value: key for key, value in SWAP.items()})
 
 PORTS = ("bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0 trimn3 trimn2 "
          "trimn1 trimn0 trimhalfp trimhalfn sao sabo vdd vss").split()
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Layout:
-    def __init__(self, cell):
-        self.cell = cell
-        self.shapes = {}
-
-    def rect(self, layer, x0, y0, x1, y1):
-        box = gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                              (snap(max(x0, x1)), snap(max(y0, y1))),
-                              layer=layer[0], datatype=layer[1])
-        self.shapes.setdefault(layer, []).append(box)
-        return box
-
-    def square(self, layer, x, y, size):
-        x, y = snap(x), snap(y)
-        return self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def finish(self):
-        for layer, polygons in self.shapes.items():
-            merged = gdstk.boolean(polygons, [], "or", layer=layer[0], datatype=layer[1])
-            self.cell.add(*merged)
 
 
 def merge_close(polygons, distance, layer):
