@@ -490,11 +490,12 @@ The drawn sense core is also judged alone, on its extraction, by ``signoff/sense
 Open items
 ~~~~~~~~~~
 
-Bitline plus latch capacitance is over its limit. The worst figure is 51.1 fF at fs_cold against
-40 fF, on the extracted core with the full trim bank, after three recorded attempts. The line and
-the node's devices alone reach about 36 fF. The design-failure note on the bitline capacitance
-gives the breakdown and what 40 fF would take. The signal rows and the offset rows are met with
-this capacitance.
+Bitline plus latch capacitance is over its limit. The worst figure is 47.5 fF at ff_hot against
+40 fF, on the extracted column and core with the full trim bank, after four recorded attempts.
+The devices alone take 25 to 27 fF, the drawn line's wiring 5.6 fF and the latch node's
+13.8 fF. The design-failure note on the bitline capacitance gives the breakdown, the budget at
+40 fF and why the latch node needs a trim unit smaller than the kit's smallest lvt device. The
+signal rows and the offset rows are met with this capacitance.
 
 Magic extracts no junction between the firing pair's own well and the substrate. The sense core's
 rows are therefore also run with the kit's junction model added at the drawn well's size
@@ -524,22 +525,23 @@ Retention and refresh
 
 Retention and the fail rate against the refresh interval come from the column model
 (``model/``, described in the column model chapter of this manual), whose parameters come from
-block runs at each corner with the extracted sense core and the other blocks as schematics. The
+block runs at each corner with the extracted sense core and bitcell column and the other blocks as
+schematics. The
 model's read signal is held within 15% of the transistors' at every corner (row model_signal).
 The figures below are from ``make model-plots``, 2026-12-21.
 
-A one is stored at 811 mV (ss_cold) to 1226 mV (ff_hot). With the wordline and bitline at 0 V
+A one is stored at 806 mV (ss_cold) to 1219 mV (ff_hot). With the wordline and bitline at 0 V
 its storage node leaks 3.6 pA at ff_hot and 6.1 pA at sf_hot, and less than 0.1 pA at the
-other corners. After a 10 us hold the model's signal of a one at ff_hot is 125.7 mV, against the
+other corners. After a 10 us hold the model's signal of a one at ff_hot is 131.9 mV, against the
 48 mV of the project's row (the 40 mV signal limit plus the 8 mV trimmed-offset limit). The
 transistor run of the same hold (row hold_10us) reads the one correctly, and so does its 50 us
-goal. The signal at sf_hot, the corner that leaks most, stays above 48 mV up to about 790 us.
+goal. The signal at sf_hot, the corner that leaks most, stays above 48 mV up to about 800 us.
 
 A read fails when the signal and its noise do not exceed the residual offset after trim. The
-offset is taken as Gaussian, with a sigma of 1.3 to 1.7 mV after trim, and the noise of this
+offset is taken as Gaussian, with a sigma of 1.1 to 1.9 mV after trim, and the noise of this
 clocked circuit is an estimate from .noise (kT/C of the lines and the latch nodes, the
 follower's output noise), about 0.8 mV rms. At a refresh interval of 10 us or of 50 us the
-predicted fail probability of a read is below 1e-560 at every corner (least margin at ss_cold,
+predicted fail probability of a read is below 1e-640 at every corner (least margin at ss_cold,
 where the signal of a fresh one is smallest). These figures rest on the Gaussian tails and say
 only that the hold is not what limits the column at these intervals. After a 50 us hold the model's
 signal of a one lies within 4 mV of that of a fresh one at every corner.
@@ -559,9 +561,14 @@ Area and layout
 ---------------
 
 The sense core, with its precharge and equalize switches, isolation gates, latch and trim bank,
-is drawn by ``layout/sense_core.py`` in common centroid, 11.57 um by 35.53 um (411 um2). Its
-extraction is clean in DRC (KLayout and Magic) and matches its schematic in LVS. The other blocks
-are not drawn. The bitline wire estimate assumes a 4.0 um cell pitch, 16 rows on each side of the
-line, and 8 um to the sense core.
+is drawn by ``layout/sense_core.py``, 14.07 um by 38.45 um (541 um2). Its firing pair has four
+fingers a device in one row and its restoring pair is a cross-coupled quad over two rows, so
+both share one centroid, and the trim banks are mirror pairs. The bitcell column is drawn by
+``layout/bitcell_column.py``, 40.0 um by 32.8 um (1,312 um2). Each line runs up a channel with
+two plates abreast on either side, so its 32 cells take eight rows and 40 um of met2. Both
+extractions are clean in DRC (KLayout and Magic) and match their schematics in LVS. The write
+driver, isolation timer, precharge source and control logic are not drawn.
 
 .. image:: sense_core_layout.png
+
+.. image:: bitcell_column_layout.png
