@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 RUN = f"make model-plots (signoff sim signoff/meabit.toml model at each corner), {datetime.date.today()}"
-SOURCE = "Model; parameters from block runs, sense core extracted, other blocks schematic"
+SOURCE = "Model; parameters from block runs, sense core and bitcell column extracted, other blocks schematic"
 
 
 def curve(runs, corner):
