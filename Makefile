@@ -64,7 +64,7 @@ column: ctrl gmid layout
 # the drawn blocks; the GDS stays in build/
 layout: build/layout/sense_core.gds build/layout/bitcell_column.gds
 
-build/layout/sense_core.gds: layout/sense_core.py
+build/layout/sense_core.gds: layout/sense_core.py layout/primitives.py
 	$(PYTHON) layout/sense_core.py $@
 
 build/layout/bitcell_column.gds: layout/bitcell_column.py layout/primitives.py
