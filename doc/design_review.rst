@@ -252,16 +252,18 @@ cover them:
        noise (0.686 mV rms from .noise, taken as 0.8 mV) to every read from a seeded source. The
        closed-loop bench synthesises the search with three reads a decision, to stay within the
        time of one simulation.
-     - trim_noise (reported), the offset rows, trim_logic_bench with seeded noise in its column
-       model, trim_loop_crossing; the trim procedure and the note on the trim search deciding on
-       single reads.
+     - trim_noise (reported); the offset rows, whose worst residual at tt is 2.78 mV after the
+       half unit was resized (``signoff sim signoff/meabit.toml trim --corner tt``, 2026-12-21);
+       trim_logic_bench with seeded noise in its column model; trim_loop_crossing; the trim
+       procedure and the note on the trim search deciding on single reads.
    * - 18
      - No sample reached the edge of the trim range, where a die trimmed at 27 C carries the
        most of its offset to the corners.
      - moderate
      - A row of the project's own on the latch fixture, with a fixed threshold shift on one
        firing-pair device that gives +45 mV and -45 mV at 27 C and 1.8 V.
-     - trim_edge at every corner.
+     - trim_edge at every corner (worst 6.06 mV at fs_cold, ``signoff sim signoff/meabit.toml
+       trim_edge``, 2026-12-21); the trim procedure's section on dice at the edge of the range.
    * - 23
      - The capacitance bench read 7 fF less at ff_hot with 5.7 fF more capacitance, and fs_cold
        some 4 fF above tt.

@@ -101,7 +101,10 @@ bitline signal within 15% of the column's own read at each corner, and model_sig
 the project's own, holds its signal of a one after a 10 us hold at ff_hot to at least 48 mV, the
 specification's 40 mV signal limit plus its 8 mV limit on trimmed offset. The trim search's rows
 run its testbenches in Icarus and its OpenROAD flow, and trim_loop_crossing, also the project's
-own, lets the synthesised search trim the transistor column at tt. The corners are those of the specification (tt, ss_cold, ff_hot,
+own, lets the synthesised search trim the transistor column at tt. trim_edge, the project's own,
+trims two dice whose firing pair carries a fixed threshold shift worth +45 mV and -45 mV at
+27 C and 1.8 V, and holds what they keep at every corner to the 8 mV limit. latch_noise reports
+the latch's input-referred noise from .noise, which the trim bench adds to each of its reads. The corners are those of the specification (tt, ss_cold, ff_hot,
 sf_hot, fs_cold), and the offset rows use 20 mismatch samples at each. The run that made each
 table is named in its last column.
 
