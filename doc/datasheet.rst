@@ -179,10 +179,11 @@ fall, and precharge returns only after wl, dwl and wen are low.
    dout   XXXXXXXXXXXXXXXXXXXXXX> new data, held until the next access
               |<-- read access -->|
 
-At tt the isolation gates close 1.9 ns after clk rises and reopen about 1.1 ns later. The read
-access, from the wordline at 50% to dout at 50%, is 2.55 ns at tt and 4.40 ns at ss_cold, the
+At tt the isolation gates close 2.0 ns after clk rises and reopen about 1.2 ns later. The read
+access, from the wordline at 50% to dout at 50%, is 2.62 ns at tt and 4.45 ns at ss_cold, the
 slowest corner, against 6 ns. The read of a one and of a zero at tt are plotted below (run
-``make datasheet-plots``, 2026-12-21, schematic blocks with the extracted sense core). bl and
+``make datasheet-plots``, 2026-12-21, extracted sense core and bitcell column, the other blocks
+schematic). bl and
 blb are the line nodes at the sense core.
 
 .. image:: read_waveforms.png
@@ -217,7 +218,7 @@ from the schematic, the extracted core or the model.
      - not run
      - not run
      - not run
-     - sense core extracted, the rest schematic
+     - bitcell column and sense core extracted, the rest schematic
    * - function
      - at most 0 bits
      - 0
@@ -225,31 +226,31 @@ from the schematic, the extracted core or the model.
      - 0
      - 0
      - 0
-     - sense core extracted, the rest schematic
+     - bitcell column and sense core extracted, the rest schematic
    * - read_access
      - at most 6 ns
-     - 2.55
-     - 4.4
-     - 1.67
-     - 3.006
-     - 2.223
-     - sense core extracted, the rest schematic
+     - 2.624
+     - 4.449
+     - 1.743
+     - 3.031
+     - 2.282
+     - bitcell column and sense core extracted, the rest schematic
    * - signal_one
      - at least 40 mV
-     - 110.3
-     - 76.42
-     - 117.6
-     - 102.7
-     - 118.7
-     - sense core extracted, the rest schematic
+     - 114.5
+     - 82.57
+     - 122.8
+     - 107.3
+     - 122.1
+     - bitcell column and sense core extracted, the rest schematic
    * - power
      - at most 0.4 mW
-     - 0.1806
+     - 0.3249
      - not run
      - not run
      - not run
      - not run
-     - sense core extracted, the rest schematic
+     - bitcell column and sense core extracted, the rest schematic
    * - hold_10us
      - at most 0 bits
      - not run
@@ -257,39 +258,39 @@ from the schematic, the extracted core or the model.
      - 0
      - not run
      - not run
-     - sense core extracted, the rest schematic
+     - bitcell column and sense core extracted, the rest schematic
    * - offset_trimmed_typical
      - at most 3 mV
-     - 2.543 (20 runs)
+     - 2.778 (20 runs)
      - not run
      - not run
      - not run
      - not run
-     - sense core extracted, the rest schematic
+     - bitcell column and sense core extracted, the rest schematic
    * - offset_trimmed
      - at most 8 mV
-     - 2.543 (20 runs)
-     - 3.786 (20 runs)
-     - 5.193 (20 runs)
-     - 2.843 (20 runs)
-     - 5.046 (20 runs)
-     - sense core extracted, the rest schematic
+     - 2.778 (20 runs)
+     - 3.25 (20 runs)
+     - 4.091 (20 runs)
+     - 3.001 (20 runs)
+     - 4.497 (20 runs)
+     - bitcell column and sense core extracted, the rest schematic
    * - offset_untrimmed_sigma
      - reported, mV (stretch)
-     - 13.19
+     - 9.619
      - not run
      - not run
      - not run
      - not run
-     - sense core extracted, the rest schematic
+     - bitcell column and sense core extracted, the rest schematic
    * - trim_range
      - at least 45 mV
-     - 66.63
-     - 59.54
-     - 76.94
-     - 62.67
-     - 70.88
-     - sense core extracted, the rest schematic
+     - 58.63
+     - 52.18
+     - 70.15
+     - 54.66
+     - 63.71
+     - bitcell column and sense core extracted, the rest schematic
    * - cell_cap
      - at most 20 fF
      - 19.85
@@ -297,55 +298,55 @@ from the schematic, the extracted core or the model.
      - not run
      - not run
      - not run
-     - sense core extracted, the rest schematic
+     - bitcell column and sense core extracted, the rest schematic
    * - bitline_cap
      - at most 40 fF
-     - 47.42
-     - 47.76
-     - 47.41
-     - 45.54
-     - 51.14
-     - sense core extracted, the rest schematic
+     - 43.5
+     - 43.13
+     - 47.48
+     - 41.7
+     - 46.26
+     - bitcell column and sense core extracted, the rest schematic
    * - follower_pm_lines
      - at least 55 deg
-     - 81.17
-     - 84.42
-     - 78.51
-     - 81.35
-     - 80.68
-     - sense core extracted, the rest schematic
+     - 81.19
+     - 84.34
+     - 80.01
+     - 80.95
+     - 81.5
+     - bitcell column and sense core extracted, the rest schematic
    * - follower_pm_open
      - at least 55 deg
-     - 77.11
-     - 80.17
-     - 73.52
-     - 77.87
-     - 75.86
-     - sense core extracted, the rest schematic
+     - 76.55
+     - 78.38
+     - 75.25
+     - 77.1
+     - 75.96
+     - bitcell column and sense core extracted, the rest schematic
    * - follower_settle
      - at most 8 ns
-     - 2.87
-     - 5.686
-     - 2.047
-     - 3.615
-     - 2.333
-     - sense core extracted, the rest schematic
+     - 3.049
+     - 7.435
+     - 2.011
+     - 2.958
+     - 3.04
+     - bitcell column and sense core extracted, the rest schematic
    * - follower_level
      - at most 20 mV
-     - 0.3919
-     - 1.5
-     - 2.42
-     - 0.7119
-     - 0.4643
-     - sense core extracted, the rest schematic
+     - 0.8037
+     - 2.981
+     - 5.796
+     - 1.424
+     - 0.994
+     - bitcell column and sense core extracted, the rest schematic
    * - model_signal
      - at most 15 %
-     - 2.535
-     - 8.259
-     - 7.248
-     - 2.064
-     - 1.19
-     - model, from block runs (sense core extracted, the rest schematic)
+     - 2.706
+     - 1.972
+     - 7.75
+     - 0.857
+     - 3.799
+     - model, from block runs (bitcell column and sense core extracted, the rest schematic)
    * - trim_logic_bench
      - at most 0 cases
      - 0
@@ -364,7 +365,7 @@ from the schematic, the extracted core or the model.
      - RTL and kit-cell netlist in Icarus
    * - trim_setup_slow
      - at least 0 ns
-     - 1.813
+     - 0.3198
      - not run
      - not run
      - not run
@@ -372,7 +373,7 @@ from the schematic, the extracted core or the model.
      - routed layout, OpenROAD
    * - trim_setup_fast
      - at least 0 ns
-     - 2.862
+     - 2.37
      - not run
      - not run
      - not run
@@ -380,7 +381,7 @@ from the schematic, the extracted core or the model.
      - routed layout, OpenROAD
    * - trim_hold_slow
      - at least 0 ns
-     - 0.5199
+     - 0.5239
      - not run
      - not run
      - not run
@@ -388,7 +389,7 @@ from the schematic, the extracted core or the model.
      - routed layout, OpenROAD
    * - trim_hold_fast
      - at least 0 ns
-     - 0.1228
+     - 0.1247
      - not run
      - not run
      - not run
@@ -409,7 +410,7 @@ from the schematic, the extracted core or the model.
      - 0
      - not run
      - not run
-     - sense core extracted, the rest schematic
+     - bitcell column and sense core extracted, the rest schematic
    * - function_100mhz
      - at most 0 bits (stretch)
      - 0
@@ -417,15 +418,31 @@ from the schematic, the extracted core or the model.
      - not run
      - not run
      - not run
-     - sense core extracted, the rest schematic
+     - bitcell column and sense core extracted, the rest schematic
    * - decision_separation
      - at least 15 mV
-     - 26.03
-     - 31.37
-     - 16.68
-     - 19.97
-     - 24.45
-     - sense core extracted, the rest schematic
+     - 25.72
+     - 34.55
+     - 17.77
+     - 21.62
+     - 24.67
+     - bitcell column and sense core extracted, the rest schematic
+   * - latch_noise
+     - reported, mV (stretch)
+     - 0.655
+     - not run
+     - not run
+     - not run
+     - not run
+     - bitcell column and sense core extracted, the rest schematic
+   * - trim_edge
+     - at most 8 mV
+     - 0.209
+     - 4.974
+     - 5.859
+     - 0.977
+     - 6.056
+     - bitcell column and sense core extracted, the rest schematic
    * - trim_loop_crossing
      - at most 0 errors
      - 0 (2 runs)
@@ -433,15 +450,15 @@ from the schematic, the extracted core or the model.
      - not run
      - not run
      - not run
-     - sense core extracted, the rest schematic
+     - bitcell column and sense core extracted, the rest schematic
    * - model_signal_10us
      - at least 48 mV
      - not run
      - not run
-     - 125.7
+     - 131.9
      - not run
      - not run
-     - model, from block runs (sense core extracted, the rest schematic)
+     - model, from block runs (bitcell column and sense core extracted, the rest schematic)
 
 .. end of results
 
@@ -462,27 +479,53 @@ The drawn sense core is also judged alone, on its extraction, by ``signoff/sense
      - Source
    * - core_trim_range
      - at least 45 mV
-     - 67.03
-     - 59.92
-     - 78.09
-     - 63.44
-     - 71.72
+     - 59.14
+     - 52.58
+     - 71.24
+     - 55.23
+     - 64.3
      - extracted
    * - core_offset
      - at most 1.5 mV
-     - 0.263
-     - 0.263
-     - 0.453
-     - 0.263
-     - 0.263
+     - 0.078
+     - 0.078
+     - 0.078
+     - 0.078
+     - 0.078
      - extracted
    * - core_trim_range_well
      - at least 45 mV
-     - 64.1
-     - 58.56
-     - 74.2
-     - 61.36
-     - 67.15
+     - 56.09
+     - 51.21
+     - 67.33
+     - 53.16
+     - 59.81
+     - extracted
+
+.. end of results
+
+The drawn bitcell column is judged alone on its extraction by ``signoff/bitcell_column.toml``.
+
+.. results: made by doc/results.py from signoff/bitcell_column.toml and build/signoff/bitcell_column/spec/values.csv
+
+.. list-table:: Figures of bitcell_column.toml (CI, 2026-12-21, signoff run)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+     - Source
+   * - line_cap
+     - at most 16 fF
+     - 13.41
+     - 14.07
+     - 12.74
+     - 12.51
+     - 14.22
      - extracted
 
 .. end of results
@@ -504,19 +547,23 @@ rows are therefore also run with the kit's junction model added at the drawn wel
 Offset and trim
 ---------------
 
-Untrimmed, the latch's input offset has a sigma of 13.2 mV over 20 mismatch samples at tt (CI run
-of 2026-12-21, extracted core). The trim bank moves the offset by 3.7 to 5.3 mV a code at tt, in a
-slightly compressive curve, and spans at least 59.5 mV each way at every corner against the
-specification's 45 mV. After trim at 27 C and 1.8 V the residual is at most 2.54 mV at tt and
-5.19 mV at the worst corner (ff_hot), against 3 mV and 8 mV. The plot gives the offset at every
-code without mismatch at three corners (run ``make datasheet-plots``, 2026-12-21, extracted sense
-core). Because the code is found at 27 C, the residual at another corner follows from the change
-of the step between the trim conditions and that corner.
+Untrimmed, the latch's input offset has a sigma of 9.6 mV over 20 mismatch samples at tt (CI run
+of 2026-12-21, extracted column and core). The trim bank moves the offset by 3.3 to 4.6 mV a code
+at tt, in a slightly compressive curve, and spans at least 52.2 mV each way at every corner
+against the specification's 45 mV. The search takes each of its decisions by a majority of 15
+trim-mode reads, against the latch's noise of about 0.7 mV rms at its input (an estimate from
+.noise). After trim at 27 C and 1.8 V the residual is at most 2.78 mV at tt and 4.50 mV at the
+worst corner (fs_cold), against 3 mV and 8 mV, with that noise added to every read of the search.
+Two dice at the edge of the range, with a fixed threshold shift on one firing-pair device worth
++45 and -45 mV at 27 C and 1.8 V, keep at most 6.06 mV at any corner (fs_cold). The plot gives
+the offset at every code without mismatch at three corners (run ``make datasheet-plots``,
+2026-12-21, extracted core and column). Because the code is found at 27 C, the residual at
+another corner follows from the change of the step between the trim conditions and that corner.
 
 The column model estimates the same quantities from block runs (``make model-plots``,
 2026-12-21). Its offset before trim, from the mismatch of the firing and restoring pairs, has a
-sigma of 9.8 to 11.1 mV over the corners, under the 13.2 mV of the transistor samples. Its
-residual after a trim at 27 C and 1.8 V has a sigma of 1.3 mV at tt and at most 1.7 mV (ff_hot).
+sigma of 9.8 to 11.1 mV over the corners, against the 9.6 mV of the transistor samples at tt. Its
+residual after a trim at 27 C and 1.8 V has a sigma of 1.1 mV at tt and at most 1.9 mV (ff_hot).
 
 .. image:: trim_offset.png
 
@@ -553,9 +600,10 @@ signal of a one lies within 4 mV of that of a fresh one at every corner.
 Power
 -----
 
-The column draws 0.181 mW from its supply at tt while it writes and reads the checkerboard and
+The column draws 0.325 mW from its supply at tt while it writes and reads the checkerboard and
 its inverse at 50 MHz (column bench, CI run of 2026-12-21), against 0.4 mW. The figure includes
-the precharge follower's bias, the isolation timer's bias leg and the control logic.
+the precharge follower's bias, whose tail takes 90 uA at ss_cold so that the lines settle after a
+write within the 8 ns of precharge, the isolation timer's bias leg and the control logic.
 
 Area and layout
 ---------------

@@ -53,4 +53,18 @@ trim bench now measures the untrimmed offset only on the typical process, the on
 its sigma is reported, which takes nine of the 24 accesses off each sample at the other four
 corners.
 
-All figures are from the schematic. The CI time after the fixes is in the README.
+A clean-clone run of the design before the bitcell column was drawn (the sense core extracted)
+took 1,951 s of wall time and 7,705 CPU s on another machine of 8 cores, where the README then
+recorded 674 s and 3,071 CPU s for the same code, so machines differ by up to about three times.
+
+The drawn column, the trim search's majority of 15 reads and the row on dice at the edge of the
+range added work. The trim bench makes up to 15 reads a decision, and its reads stop once either
+side holds the majority, which gives the same codes as every read (eight samples at tt, the
+same codes and residuals, 182 against 295 CPU s, 2026-12-21). The closed-loop trim runs a
+netlist of three reads a decision, 17 accesses in one ngspice process, and a sample took 193 s
+in the clean-clone run of 2026-12-21, the longest single simulation of CI; some 65 s of it is
+ngspice reading the synthesised netlist before the first analysis. On a machine three times
+slower that sample would pass 300 s.
+
+The figures before the drawn column are from the schematic. The CI time after the fixes is in
+the README.

@@ -111,35 +111,37 @@ table is named in its last column.
 <!-- results: made by doc/results.py from signoff/meabit.toml and build/signoff/meabit/spec/values.csv -->
 | Row | Limit | Figure | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| function_typical | at most 0 bits | 0 bits | tt | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| function | at most 0 bits | 0 bits | all 5 runs | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| read_access | at most 6 ns | 4.4 ns | ss_cold | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| signal_one | at least 40 mV | 76.42 mV | ss_cold | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| power | at most 0.4 mW | 0.1806 mW | tt | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| hold_10us | at most 0 bits | 0 bits | ff_hot hold_us=10 | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| offset_trimmed_typical | at most 3 mV | 2.543 mV | tt sample 9 | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| offset_trimmed | at most 8 mV | 5.193 mV | ff_hot sample 18 | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| offset_untrimmed_sigma | reported mV | 13.19 mV | tt, sigma of 20 samples | sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
-| trim_range | at least 45 mV | 59.54 mV | ss_cold | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| cell_cap | at most 20 fF | 19.85 fF | tt | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| bitline_cap | at most 40 fF | 51.14 fF | fs_cold | sense core extracted, the rest schematic | missed, pending | CI, 2026-12-21, signoff run |
-| follower_pm_lines | at least 55 deg | 78.51 deg | ff_hot | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| follower_pm_open | at least 55 deg | 73.52 deg | ff_hot | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| follower_settle | at most 8 ns | 5.686 ns | ss_cold | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| follower_level | at most 20 mV | 2.42 mV | ff_hot | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| model_signal | at most 15 % | 8.259 % | ss_cold | model, from block runs (sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
+| function_typical | at most 0 bits | 0 bits | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| function | at most 0 bits | 0 bits | all 5 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| read_access | at most 6 ns | 4.449 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| signal_one | at least 40 mV | 82.57 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| power | at most 0.4 mW | 0.3249 mW | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| hold_10us | at most 0 bits | 0 bits | ff_hot hold_us=10 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| offset_trimmed_typical | at most 3 mV | 2.778 mV | tt sample 5 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| offset_trimmed | at most 8 mV | 4.497 mV | fs_cold sample 20 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| offset_untrimmed_sigma | reported mV | 9.619 mV | tt, sigma of 20 samples | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
+| trim_range | at least 45 mV | 52.18 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| cell_cap | at most 20 fF | 19.85 fF | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| bitline_cap | at most 40 fF | 47.48 fF | ff_hot | bitcell column and sense core extracted, the rest schematic | missed, pending | CI, 2026-12-21, signoff run |
+| follower_pm_lines | at least 55 deg | 80.01 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| follower_pm_open | at least 55 deg | 75.25 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| follower_settle | at most 8 ns | 7.435 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| follower_level | at most 20 mV | 5.796 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| model_signal | at most 15 % | 7.75 % | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
 | trim_logic_bench | at most 0 cases | 0 cases | one run, no analog corner | RTL and kit-cell netlist in Icarus | met | CI, 2026-12-21, signoff run |
 | trim_logic_reset | at most 0 bits | 0 bits | one run, no analog corner | RTL and kit-cell netlist in Icarus | met | CI, 2026-12-21, signoff run |
-| trim_setup_slow | at least 0 ns | 1.813 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
-| trim_setup_fast | at least 0 ns | 2.862 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
-| trim_hold_slow | at least 0 ns | 0.5199 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
-| trim_hold_fast | at least 0 ns | 0.1228 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
+| trim_setup_slow | at least 0 ns | 0.3198 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
+| trim_setup_fast | at least 0 ns | 2.37 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
+| trim_hold_slow | at least 0 ns | 0.5239 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
+| trim_hold_fast | at least 0 ns | 0.1247 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
 | trim_route | at most 0 markers | 0 markers | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
-| hold_50us | at most 0 bits | 0 bits | ff_hot hold_us=50 | sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-21, signoff run |
-| function_100mhz | at most 0 bits | 0 bits | tt clock_mhz=100 | sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-21, signoff run |
-| decision_separation | at least 15 mV | 16.68 mV | ff_hot | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| trim_loop_crossing | at most 0 errors | 0 errors | all 2 runs | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| model_signal_10us | at least 48 mV | 125.7 mV | ff_hot | model, from block runs (sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
+| hold_50us | at most 0 bits | 0 bits | ff_hot hold_us=50 | bitcell column and sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-21, signoff run |
+| function_100mhz | at most 0 bits | 0 bits | tt clock_mhz=100 | bitcell column and sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-21, signoff run |
+| decision_separation | at least 15 mV | 17.77 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| latch_noise | reported mV | 0.655 mV | tt | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
+| trim_edge | at most 8 mV | 6.056 mV | fs_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| trim_loop_crossing | at most 0 errors | 0 errors | all 2 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| model_signal_10us | at least 48 mV | 131.9 mV | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 Each drawn block is judged alone by a configuration of its own: DRC in the kit's KLayout deck
@@ -150,9 +152,9 @@ cells, its systematic offset and its range with the well junction that Magic lea
 <!-- results: made by doc/results.py from signoff/sense_core.toml and build/signoff/sense_core/spec/values.csv -->
 | Row | Limit | Figure | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| core_trim_range | at least 45 mV | 59.92 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
-| core_offset | at most 1.5 mV | 0.453 mV | ff_hot | extracted | met | CI, 2026-12-21, signoff run |
-| core_trim_range_well | at least 45 mV | 58.56 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
+| core_trim_range | at least 45 mV | 52.58 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
+| core_offset | at most 1.5 mV | 0.078 mV | all 5 runs | extracted | met | CI, 2026-12-21, signoff run |
+| core_trim_range_well | at least 45 mV | 51.21 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 ![The drawn sense core](doc/sense_core_layout.png)
@@ -162,6 +164,9 @@ its 32 cells. Each line runs up a channel with two plates abreast on either side
 take eight rows and the line 40 um of met2, clear of the grounded bottom plates.
 
 <!-- results: made by doc/results.py from signoff/bitcell_column.toml and build/signoff/bitcell_column/spec/values.csv -->
+| Row | Limit | Figure | Where | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| line_cap | at most 16 fF | 14.22 fF | fs_cold | extracted | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 ![The drawn bitcell column](doc/bitcell_column_layout.png)
@@ -173,12 +178,12 @@ CI and is recorded in `doc/crossings.rst`.
 <!-- results: made by doc/results.py from signoff/crossings.toml and build/signoff/crossings/spec/values.csv -->
 | Row | Limit | Figure | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| fs_hot_low_function | at most 0 bits | 0 bits | fs_hot_low | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_read_errors | at most 0 bits | 0 bits | fs_hot_low | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_signal_one | at least 40 mV | 59.45 mV | fs_hot_low | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_read_access | at most 6 ns | 2.806 ns | fs_hot_low | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_follower_settle | at most 8 ns | 3.193 ns | fs_hot_low | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_follower_level | at most 20 mV | 3.002 mV | fs_hot_low | sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_function | at most 0 bits | 0 bits | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_read_errors | at most 0 bits | 0 bits | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_signal_one | at least 40 mV | 62.39 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_read_access | at most 6 ns | 2.904 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_follower_settle | at most 8 ns | 6.846 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_follower_level | at most 20 mV | 6.383 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 The bitline-signal measurement (`benches/bitline_signal.py`) is checked against
@@ -235,7 +240,7 @@ packages that it can and stops if a tool is missing.
 CI time, from a run of `.ci/run` on a clean clone:
 
 <!-- ci time -->
-A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the project (so that the lock was compared) on a machine of 8 cores, took 674 s of wall time and 3,071 CPU seconds (3,017 s user and 54 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all three configurations, under the 30 minutes of wall time allowed. Its longest single simulation was a column run at ss_cold, 111 s of wall time from the creation of its log to its last write, with the other runs sharing the machine, under the 300 s budget. The model bench took 64 to 82 s a corner, each closed-loop trim sample about 99 s and the trim search's flow about 71 s. The planted faults of the column's configuration took 116 s together. This machine's speed moves by some 30% from run to run; the note on the CI time gives the earlier runs, one of them over the budget, and the fixes.
+A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the project (so that the lock was compared) on a machine of 8 cores, took 1,050 s of wall time and 5,593 CPU seconds (5,529 s user and 64 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all four configurations, under the 30 minutes of wall time allowed. Its longest single simulation was a closed-loop trim sample, 193 s of wall time from the creation of its first file to its last write, with the other runs sharing the machine, under the 300 s budget. A column run took 91 to 102 s a corner, the model bench 61 to 73 s a corner and the trim search's flow 97 s. The planted faults of the column's configuration took 74 s together. A clean-clone run of the former design took 2.9 times as long on another machine of 8 cores, and a closed-loop trim sample slowed as much would pass 300 s there; the note on the CI time gives the earlier runs and the fixes.
 
 | Folder | Contents |
 |---|---|
