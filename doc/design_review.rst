@@ -230,8 +230,8 @@ cover them:
      - The firing pair has four fingers a device in one row, A B B A | B A A B, and the
        restoring pair is a cross-coupled quad over two rows. Both share one centroid, each device
        has fingers facing both ways, and the nodes' wiring mirrors (13.77 and 13.73 fF). The trim
-       banks stay mirror pairs, because splitting their units cost the range its margin (the note
-       on the split trim units).
+       banks stay mirror pairs, because splitting their units cost the range its margin (the notes
+       on the split trim units and on the common-centroid pairs' wiring).
      - tests/test_layout_matching.py on both pairs and every bank unit, with the banks' centroid
        as a listed expected failure; core_offset on the new extraction (0.08 mV at every
        corner, ``signoff sim signoff/sense_core.toml core_range``, 2026-12-21).
