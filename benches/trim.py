@@ -565,8 +565,9 @@ def edge_figures(returncode, log, calibrated=True):
     return result
 
 
-def printed(returncode, log, names):
-    """The named figures of a run that exited cleanly, reported no error and whose searches all decided."""
+def printed(returncode, log, names, searched=True):
+    """The named figures of a run that exited cleanly, reported no error and, where it searched,
+    whose searches all decided."""
     if returncode != 0:
         raise ValueError(f"ngspice exited with {returncode}")
     if ERROR.search(log):
@@ -574,7 +575,7 @@ def printed(returncode, log, names):
     found = {name: float(value) for name, value in FIGURE.findall(log) if name in names}
     if missing := [name for name in names if name not in found]:
         raise ValueError(f"ngspice printed no {', '.join(missing)}")
-    if found["search_failed"] != 0:
+    if searched and found["search_failed"] != 0:
         raise ValueError("a search did not decide as expected")
     return found
 
@@ -588,13 +589,7 @@ def figures(returncode, log, untrimmed=True):
 
 def noise_figures(returncode, log):
     """The two frozen noises in mV rms and their sum in power, which the decision sees."""
-    if returncode != 0:
-        raise ValueError(f"ngspice exited with {returncode}")
-    if ERROR.search(log):
-        raise ValueError("ngspice reported an error")
-    found = {name: float(value) for name, value in FIGURE.findall(log) if name in NOISE_NAMES}
-    if missing := [name for name in NOISE_NAMES if name not in found]:
-        raise ValueError(f"ngspice printed no {', '.join(missing)}")
+    found = printed(returncode, log, NOISE_NAMES, searched=False)
     if not all(0 < found[name] < 0.1 for name in NOISE_NAMES):
         raise ValueError("a noise total is not a small positive voltage")
     lines, latch = found["lines_noise"] * 1000, found["latch_noise"] * 1000
