@@ -47,7 +47,8 @@ Parameters
 ----------
 
 Every parameter comes from a block simulation at the corner, through the corner's header and
-netlist, so the sense core is its extraction and the other blocks are schematics.
+netlist, so the sense core and the bitcell column are their extractions and the other blocks are
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +97,8 @@ Figures
 
 Each figure below is from ``signoff sim signoff/meabit.toml model --corner X`` as run by
 ``make model-plots`` on 2026-12-21. The model's parameters come from block runs and the
-transistor read from the column, both with the extracted sense core and schematic other blocks.
+transistor read from the column, both with the extracted sense core and bitcell column and the
+other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -108,89 +110,89 @@ transistor read from the column, both with the extracted sense core and schemati
      - sf_hot
      - fs_cold
    * - signal, model (mV)
-     - 113.09
-     - 82.74
-     - 126.17
-     - 104.83
-     - 120.09
+     - 117.58
+     - 84.20
+     - 132.31
+     - 108.25
+     - 126.73
    * - signal, transistors (mV)
-     - 110.30
-     - 76.43
-     - 117.64
-     - 102.72
-     - 118.68
+     - 114.48
+     - 82.57
+     - 122.79
+     - 107.33
+     - 122.09
    * - signal_error_pct (%)
-     - 2.5
-     - 8.3
-     - 7.2
-     - 2.1
-     - 1.2
+     - 2.7
+     - 2.0
+     - 7.8
+     - 0.9
+     - 3.8
    * - signal after 10 us (mV)
-     - 113.08
-     - 82.74
-     - 125.72
-     - 104.05
-     - 120.09
+     - 117.57
+     - 84.20
+     - 131.87
+     - 107.48
+     - 126.73
    * - log10 fail, 10 us refresh
-     - -1209
-     - -562
-     - -916
-     - -777
-     - -1053
+     - -1587
+     - -646
+     - -895
+     - -1004
+     - -1445
    * - log10 fail, 50 us refresh
-     - -1208
-     - -562
-     - -890
-     - -730
-     - -1053
+     - -1586
+     - -646
+     - -871
+     - -947
+     - -1445
    * - Vs1 (mV)
-     - 1010
-     - 811
-     - 1226
-     - 924
-     - 1111
+     - 1005
+     - 806
+     - 1219
+     - 918
+     - 1106
    * - Cs (fF)
-     - 20.16
-     - 23.83
-     - 16.89
-     - 20.12
-     - 20.20
+     - 21.47
+     - 25.14
+     - 18.21
+     - 21.43
+     - 21.51
    * - Cbl, differential (fF)
-     - 47.55
-     - 48.36
-     - 50.92
-     - 46.12
-     - 49.73
+     - 46.73
+     - 47.68
+     - 49.79
+     - 45.21
+     - 48.92
    * - Cbl, single line (fF)
-     - 41.42
-     - 42.32
-     - 42.70
-     - 39.86
-     - 43.51
+     - 40.06
+     - 41.04
+     - 41.20
+     - 38.44
+     - 42.16
    * - tau (ns)
-     - 0.45
-     - 0.76
-     - 0.32
-     - 0.58
-     - 0.37
+     - 0.48
+     - 0.80
+     - 0.34
+     - 0.61
+     - 0.39
    * - development time (ns)
      - 1.26
-     - 2.18
+     - 2.15
      - 0.76
-     - 1.42
-     - 1.09
+     - 1.41
+     - 1.08
    * - leak at Vs1 (pA)
-     - 0.086
+     - 0.0859
      - 0.008
      - 3.56
-     - 6.08
-     - 0.004
+     - 6.07
+     - 0.0042
    * - noise, estimate (mV rms)
-     - 0.81
-     - 0.76
-     - 0.86
-     - 0.90
-     - 0.76
+     - 0.79
+     - 0.74
+     - 0.84
+     - 0.87
+     - 0.74
    * - offset before trim (mV sigma)
      - 10.7
      - 11.1
@@ -198,13 +200,13 @@ transistor read from the column, both with the extracted sense core and schemati
      - 10.9
      - 10.4
    * - residual offset (mV sigma)
-     - 1.28
-     - 1.44
-     - 1.73
-     - 1.49
-     - 1.55
+     - 1.13
+     - 1.36
+     - 1.88
+     - 1.32
+     - 1.37
 
-The model reads high at every corner, by 2.8 mV at tt and 8.5 mV at ff_hot. The rows
+The model reads high at every corner, by 0.9 mV at sf_hot to 9.5 mV at ff_hot. The rows
 model_signal (at most 15%) and model_signal_10us (at least 48 mV at ff_hot) were met in these runs.
 The fail probabilities are far below anything that a test could see, and they rest on the
 Gaussian tails of the offset and the noise estimate.
