@@ -240,7 +240,7 @@ packages that it can and stops if a tool is missing.
 CI time, from a run of `.ci/run` on a clean clone:
 
 <!-- ci time -->
-A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the project (so that the lock was compared) on a machine of 8 cores, took 1,050 s of wall time and 5,593 CPU seconds (5,529 s user and 64 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all four configurations, under the 30 minutes of wall time allowed. Its longest single simulation was a closed-loop trim sample, 193 s of wall time from the creation of its first file to its last write, with the other runs sharing the machine, under the 300 s budget. A column run took 91 to 102 s a corner, the model bench 61 to 73 s a corner and the trim search's flow 97 s. The planted faults of the column's configuration took 74 s together. A clean-clone run of the former design took 2.9 times as long on another machine of 8 cores, and a closed-loop trim sample slowed as much would pass 300 s there; the note on the CI time gives the earlier runs and the fixes.
+A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the project (so that the lock was compared) on a machine of 8 cores, took 1,094 s of wall time and 5,610 CPU seconds (5,545 s user and 66 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all four configurations, under the 30 minutes of wall time allowed. Its longest single simulation was a closed-loop trim sample, 219 s of wall time from the creation of its first file to its last write, with the other runs sharing the machine, under the 300 s budget. A column run took 107 to 121 s a corner, the model bench 77 to 108 s a corner and the trim search's flow 141 s. The planted faults of the column's configuration took 103 s together. An earlier clean-clone run of the same design that day took 1,050 s and 5,593 CPU s, its closed-loop samples 193 s. A clean-clone run of the former design took 2.9 times as long on another machine of 8 cores, and a closed-loop trim sample slowed as much would pass 300 s there; the note on the CI time gives the earlier runs and the fixes.
 
 | Folder | Contents |
 |---|---|
