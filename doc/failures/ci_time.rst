@@ -61,10 +61,10 @@ The drawn column, the trim search's majority of 15 reads and the row on dice at 
 range added work. The trim bench makes up to 15 reads a decision, and its reads stop once either
 side holds the majority, which gives the same codes as every read (eight samples at tt, the
 same codes and residuals, 182 against 295 CPU s, 2026-12-21). The closed-loop trim runs a
-netlist of three reads a decision, 17 accesses in one ngspice process, and a sample took 193 s
-in the clean-clone runs of 2026-12-21 (219 s in the second), the longest single simulation of CI; some 65 s of it is
-ngspice reading the synthesised netlist before the first analysis. On a machine three times
-slower that sample would pass 300 s.
+netlist of three reads a decision, 17 accesses in one ngspice process. A sample took 193 s in the
+first clean-clone run of 2026-12-21 and 219 s in the second, the longest single simulation of
+CI, and some 65 s of it is ngspice reading the synthesised netlist before the first analysis. On
+a machine three times slower that sample would pass 300 s.
 
 The figures before the drawn column are from the schematic. The CI time after the fixes is in
 the README.
