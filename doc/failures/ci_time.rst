@@ -61,7 +61,8 @@ The drawn column, the trim search's majority of 15 reads and the row on dice at 
 range added work. The trim bench makes up to 15 reads a decision, and its reads stop once either
 side holds the majority, which gives the same codes as every read (eight samples at tt, the
 same codes and residuals, 182 against 295 CPU s, 2026-12-21). The closed-loop trim runs a
-netlist of three reads a decision, 17 accesses in one ngspice process. A sample took 193 s in the
+netlist of three reads a decision, in one ngspice process: the search's 15 accesses in one
+transient and each of the two check accesses in a short one of its own. A sample took 193 s in the
 first clean-clone run of 2026-12-21 and 219 s in the second, the longest single simulation of
 CI, and some 65 s of it is ngspice reading the synthesised netlist before the first analysis. On
 a machine three times slower that sample would pass 300 s.
