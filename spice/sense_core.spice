@@ -36,6 +36,13 @@ xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.
 xheader_source header vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* tail hold
+* every access ends with the full header on, so tail_p would enter the precharge at vdd and
+* bleed through the pair into the nodes and lines for some 6 ns. it is held at vpre while pre
+* is high, which also keeps it off vpre during a write. held on through the charge sharing,
+* the pair drained the higher node into vpre instead (the note on the tail hold)
+xhold tail_p pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * full-strength header and footer for the restore
 xheader_full tail_p doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfooter tail_n done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
