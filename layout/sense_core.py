@@ -20,6 +20,7 @@ DEVICES = {
     "pre_bl": (0.42, 0.15, 1),
     "pre_blb": (0.42, 0.15, 1),
     "equalize": (0.42, 0.15, 1),
+    "hold": (0.84, 0.15, 2),
     "iso_sa": (0.6, 0.15, 1),
     "iso_sab": (0.6, 0.15, 1),
     "pair": (4.0, 0.35, 4),
@@ -221,8 +222,13 @@ def build(out):
     lay = Layout(cell)
 
     # strips, left half drawn and mirrored for the right
-    pre_seq = ["vpre", ("pre", DEVICES["pre_bl"][1]), "bl", ("pre", DEVICES["equalize"][1]), "blb",
-               ("pre", DEVICES["pre_blb"][1]), "vpre"]
+    # the tail hold as two mirrored fingers at the ends of the precharge strip, sharing its vpre
+    hold_w, hold_l, hold_count = DEVICES["hold"]
+    if hold_count != 2 or hold_w / 2 != DEVICES["pre_bl"][0]:
+        raise ValueError("hold: two fingers, each as wide as the precharge switches")
+    pre_seq = ["tail_p", ("pre", hold_l), "vpre", ("pre", DEVICES["pre_bl"][1]), "bl",
+               ("pre", DEVICES["equalize"][1]), "blb", ("pre", DEVICES["pre_blb"][1]), "vpre",
+               ("pre", hold_l), "tail_p"]
     pull_upper_seq, pull_lower_seq, pull_w = quad_sequences("sa", "sab", "sab", "sa", "tail_n", "pull")
     pair_seq, pair_w = pair_sequence("sa", "sab", "sab", "sa", "tail_p", "pair")
     footer_seq, footer_w = fingers("vss", "done", "tail_n", "footer", halves=True)
@@ -514,6 +520,18 @@ def build(out):
         for x, ty in points:
             lay.square(VIA1, x, ty, 0.15)
             lay.rect(MET1, x - 0.16, ty - TRACK_H / 2, x + 0.16, ty + TRACK_H / 2)
+    # tail_p climbs from the firing pair to the hold on met3 along the axis, over tail_n's met2
+    # spine in the restore rows
+    pair_row = next(row for row in rows if row.name == "pair")
+    hold_points = [(x, ty) for x, ty in vias["tail_p"] if ty > pair_row.top]
+    vias["tail_p"] = [(x, ty) for x, ty in vias["tail_p"] if ty <= pair_row.top]
+    landing = max(ty for x, ty in vias["tail_p"])
+    for x, ty in hold_points + [(0.0, landing)]:
+        lay.rect(MET2, x - 0.2, ty - 0.2, x + 0.2, ty + 0.2)
+        lay.square(VIA2, x, ty, 0.2)
+    top = max(ty for x, ty in hold_points)
+    lay.rect(MET3, -0.2, landing - 0.25, 0.2, top + 0.25)
+
     spine_ends = {}
     for net, points in vias.items():
         for x, ty in points:

@@ -41,7 +41,9 @@ xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58
 * bleed through the pair into the nodes and lines for some 6 ns. it is held at vpre while pre
 * is high, which also keeps it off vpre during a write. held on through the charge sharing,
 * the pair drained the higher node into vpre instead (the note on the tail hold)
-xhold tail_p pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* drawn as two mirrored fingers of 0.42 um at the ends of the precharge strip, each sharing
+* its vpre diffusion with a precharge switch, so that tail_p reaches the strip on the axis
+xhold tail_p pre vpre vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.84 ps=1.42
 
 * full-strength header and footer for the restore
 xheader_full tail_p doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
