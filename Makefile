@@ -9,7 +9,7 @@ CONFIG := signoff/meabit.toml
 # every configuration in signoff/, each with its own limits file beside it
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl sar gmid sizing decks column layout layout-png plotenv datasheet-plots model-plots test unit signoff crossings logic flow clean
+.PHONY: all ctrl sar gmid sizing decks column layout layout-png plotenv datasheet-plots model-plots trim-steps test unit signoff crossings logic flow clean
 
 all: column
 
@@ -90,6 +90,17 @@ datasheet-plots: ctrl gmid layout $(PLOT_PYTHON)
 		xargs -P2 -L1 sh -c 'signoff sim $(DATASHEET) $$0 --corner $$1 --out $(PLOT_RUNS)/$$0.$$1 \
 		> $(PLOT_RUNS)/$$0.$$1.log 2>&1 || { echo "datasheet-plots: $$0 at $$1 failed" >&2; exit 255; }'
 	$(PLOT_PYTHON) doc/plots.py $(PLOT_RUNS) "make datasheet-plots, $$(date +%F)"
+
+# the sa bank's step and half-unit shift at every code, at tt and ss_cold, into build/trim-steps/table.txt
+STEP_CORNERS := tt ss_cold
+
+trim-steps: ctrl gmid layout
+	rm -rf build/trim-steps
+	mkdir -p build/trim-steps
+	for corner in $(STEP_CORNERS); do for run in normal_low normal_high trim_low trim_high; do echo $$run $$corner; done; done | \
+		xargs -P2 -L1 sh -c 'signoff sim $(DATASHEET) trim_steps_$$0 --corner $$1 --out build/trim-steps/$$0.$$1 \
+		> build/trim-steps/$$0.$$1.log 2>&1 || { echo "trim-steps: $$0 at $$1 failed" >&2; exit 255; }'
+	$(PYTHON) sizing/trim_steps.py table build/trim-steps $(STEP_CORNERS) | tee build/trim-steps/table.txt
 
 layout-png: build/layout/sense_core.gds build/layout/bitcell_column.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py build/layout/sense_core.gds doc/sense_core_layout.png

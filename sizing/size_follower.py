@@ -12,8 +12,8 @@ HEADROOM_CORNERS = ("tt", "ss_cold", "sf_hot", "ff_hot", "fs_cold", "fs_hot_low"
 
 # targets
 # the tail sets the output's rise while a written latch node drains into the lines
-TAIL_CURRENT = 90e-6
-MIRROR_RATIO = 12
+TAIL_CURRENT = 45e-6
+MIRROR_RATIO = 6
 DIVIDER_CURRENT = 10e-6
 LINE_CAP = 35e-15
 

@@ -1,0 +1,78 @@
+Tail hold through the charge sharing
+====================================
+
+The firing pair's tail (tail_p) used to float from the end of one access into the next. Every
+access ends with the full header on, so tail_p entered the precharge at the supply and bled
+through the pair into the latch nodes and the lines for some 6 ns, which the follower had to
+absorb. The sense core now holds tail_p at vpre through one nfet_01v8 switch on pre. pre is low
+whenever wen is high (the precharge interlock), so the switch is open during a write and the
+write driver cannot reach vpre through isolation, the latch node and the pair.
+
+A hold that lasts from the precharge until saeb fires the pair was tried first, as two switches
+in series on saeb and on the complement of wen. It makes the bitline heavier and the read's
+signal smaller.
+
+Cause
+-----
+
+The pair's drains and gates are all on the latch nodes. When a node moves above a held tail,
+that node becomes the source of its pair device, whose gate sits on the other node, so the
+device conducts in weak inversion with the signal as its gate drive and drains the node into
+vpre for as long as the hold lasts. A floating tail charges up behind the node and the current
+stops. No held level avoids this. A tail held above the nodes feeds both of them instead.
+
+Figures
+-------
+
+Full trim bank on sa, bitline plus latch capacitance from the capacitance bench, and the read's
+signal of a one from the readout bench. The columns compare the hold until saeb fires with the
+hold on pre alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Held until saeb
+     - Held on pre
+   * - bitline_ff
+     - tt
+     - 28.78 fF
+     - 25.61 fF
+   * - bitline_ff
+     - ss_cold
+     - 29.04 fF
+     - 25.43 fF
+   * - bitline_ff
+     - fs_cold
+     - 32.26 fF
+     - 27.94 fF
+   * - bitline_ff
+     - ff_hot
+     - 41.63 fF
+     - 27.39 fF
+   * - signal_one_mv
+     - ss_cold
+     - 119.5 mV
+     - 120.0 mV
+   * - signal_one_mv
+     - ff_hot
+     - 167.0 mV
+     - 176.3 mV
+
+With no hold at all the capacitance bench read 27.35 fF at ff_hot, because in that bench the
+tail floats from the start either way. The charge-sharing unit test, whose read develops for
+14 ns before iso falls, gave 147.9 mV against 177.8 mV from the equation with the long hold
+(16.8% apart, over its 10% tolerance).
+
+Every figure is from the schematics of all five blocks, which carry no wiring, from ``signoff
+sim signoff/meabit.toml capacitance --corner CORNER --schematic`` and likewise readout, run on
+2026-12-21 on copies of the project that differed only in the hold's gate, and from the unit
+test tests/test_charge_sharing.py on the long hold. The copies were not kept.
+
+Fix
+---
+
+The hold ends when pre falls. The wordline rises after that, and from then until saeb fires the
+tail floats from vpre, a known level, so every access starts from the same tail whatever the
+access before it did.
