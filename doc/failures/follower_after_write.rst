@@ -75,8 +75,46 @@ time at ss_cold is 7.31 ns, 0.7 ns inside the limit. Trial runs with four times 
 tail reached 7.10 ns at ss_cold, at a power near the limit, so the floor set by the isolation
 gate is not reached with this follower within the power limit.
 
-Figures
--------
+After the tail hold
+-------------------
+
+The sense core now holds tail_p at vpre while pre is high (the note on the tail hold). The tail's
+charge goes straight to vpre when pre rises, instead of bleeding through the pair into the
+nodes and the lines for some 6 ns, so only the latch node drains through the isolation gate.
+The follower's tail was taken back to 45 uA at ss_cold (a 1:6 mirror of the bias leg), with a
+30/0.5 um pair, a 14.8/1 um mirror and a 270 fF tap filter, all scaled with the current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail at ss_cold
+     - settle_ns at ss_cold
+     - power at tt
+   * - 90 uA, no hold
+     - 7.44 ns
+     - 0.325 mW
+   * - 90 uA, tail held
+     - 4.32 ns
+     - not run
+   * - 45 uA, tail held
+     - 6.08 ns
+     - 0.211 mW
+   * - 30 uA, tail held
+     - 7.44 ns
+     - 0.175 mW
+
+The settling times are from ``signoff sim signoff/meabit.toml follower_step --corner ss_cold``
+on the extracted sense core with the hold and the extracted bitcell column, the other blocks
+schematic, on 2026-12-21, with the precharge source resized in copies of the project. The 90 uA
+figure without the hold is the sign-off run's. The powers are from ``signoff sim
+signoff/meabit.toml column --corner tt --schematic`` on the same copies, with every block as a
+schematic. 30 uA left 0.56 ns to the 8 ns limit, so 45 uA was taken. With it the worst start
+settles in 4.72 ns at fs_hot_low (``signoff sim signoff/crossings.toml follower_step``), and
+follower_ac gives at least 84.7 degrees with the lines and 81.2 degrees without them at tt,
+ff_hot, sf_hot and fs_cold (ss_cold was not run there).
+
+Figures before the tail hold
+----------------------------
 
 .. list-table::
    :header-rows: 1
