@@ -34,11 +34,12 @@ MAGNITUDE_BITS = (8, 4, 2, 1)
 # the search decides the sign and each bit by a majority of this many trim-mode reads, as READS
 # in rtl/trim_sar.sv
 READS = 15
-# The latch's input-referred noise, 0.686 mV rms from .noise at tt (the noise bench, signoff sim
-# signoff/meabit.toml trim_noise --corner tt, 2026-12-21, sense core extracted), is rounded up
-# to 0.8 mV to leave room for the firing pair's own noise while it preamplifies, which .noise at
-# an idle point does not see. Each read of the search gets its own draw, seeded by the sample.
-NOISE_RMS = 0.8e-3
+# Each read of the search gets its own draw of Gaussian noise, seeded by the sample. Its rms is the
+# latch's input-referred noise from the noise bench's .noise estimate, run first on the same
+# netlist and process at the trim conditions, summed in power with FIRING_PAIR_NOISE for the firing
+# pair's own noise while it preamplifies, which .noise at an idle point does not see. That is the
+# room that the former constant of 0.8 mV left above the estimate of 0.686 mV that it rounded up.
+FIRING_PAIR_NOISE = 0.41e-3
 # trim range: the offset at codes 0, +15 and -15, without mismatch, bracketed to 0.2 mV
 RANGE_WINDOW = 0.1
 RANGE_BISECTIONS = 10
@@ -64,6 +65,7 @@ FAILED_MEASURE = re.compile(r"(?m)^\s*meas\b.*failed")
 NOISE_FROM_HZ = 1e3
 NOISE_TO_HZ = 1e10
 NOISE_NAMES = ("lines_noise", "latch_noise")
+ANALYSIS_TEMP = re.compile(r"(?m)^Doing analysis at TEMP = (\S+)")
 
 # edge of the range: the threshold of xpair_sa (gate sab, drain sa) is moved by a fixed shift that
 # gives an untrimmed offset of +45 mV or -45 mV at 27 C and 1.8 V on the typical process, and the
@@ -199,10 +201,15 @@ let taken = 0
 """
 
 
-def noise_draws(seed, count):
-    """Input-referred noise in volts for each read of the search, the same for the same seed."""
+def noise_draws(seed, count, rms):
+    """Input-referred noise in volts for each read of the search, the same for the same seed and rms."""
     draws = random.Random(f"trim noise {seed}")
-    return [draws.gauss(0.0, NOISE_RMS) for _ in range(count)]
+    return [draws.gauss(0.0, rms) for _ in range(count)]
+
+
+def read_noise(noise_mv):
+    """rms in volts of the noise drawn for each read, from the .noise estimate in mV."""
+    return ((noise_mv * 1e-3) ** 2 + FIRING_PAIR_NOISE ** 2) ** 0.5
 
 
 def majority(draws):
@@ -219,9 +226,9 @@ def majority(draws):
     return "\n".join(reads + ["let noise = 0"]) + "\n"
 
 
-def search(seed):
+def search(seed, rms):
     """The production search at the present conditions, leaving its code in code."""
-    draws = noise_draws(seed, READS * (1 + len(MAGNITUDE_BITS)))
+    draws = noise_draws(seed, READS * (1 + len(MAGNITUDE_BITS)), rms)
     decisions = [draws[index:index + READS] for index in range(0, len(draws), READS)]
     sar = []
     for bit, reads in zip(MAGNITUDE_BITS, decisions[1:]):
@@ -248,7 +255,7 @@ let trim_mode = 0
 """
 
 
-def control(corner_temp, corner_vdd, untrimmed, seed):
+def control(corner_temp, corner_vdd, untrimmed, seed, rms):
     return f""".control
 save v(sao) v(sabo)
 
@@ -259,7 +266,7 @@ alterparam vdd = {TRIM_VDD}
 reset
 option temp = {TRIM_TEMP}
 {bisection("untrimmed", UNTRIMMED_WINDOW, TRIM_VDD, UNTRIMMED_BISECTIONS) if untrimmed else ""}
-{search(seed)}
+{search(seed, rms)}
 * residual at the corner with the code kept, by noiseless bisection: the row judges the offset
 * that the fused code leaves on the die, which noise on the reads of this measurement would blur
 alterparam vdd = {corner_vdd}
@@ -273,7 +280,7 @@ print {"untrimmed " if untrimmed else ""}residual trim_code search_failed
 """
 
 
-def edge_control(fingers, corner_temp, corner_vdd, shifts=EDGE_SHIFTS):
+def edge_control(fingers, corner_temp, corner_vdd, rms, shifts=EDGE_SHIFTS):
     """Both shifts in turn: the untrimmed offset and the search at the trim conditions, then the residual at the corner."""
     cases = []
     for name, shift in shifts:
@@ -291,7 +298,7 @@ let code = 0
 let trim_mode = 0
 {bisection("untrimmed", EDGE_UNTRIMMED_WINDOW, TRIM_VDD, EDGE_UNTRIMMED_BISECTIONS)}
 let untrimmed_{name} = untrimmed
-{search(f"edge {name}")}
+{search(f"edge {name}", rms)}
 let code_{name} = code
 
 * {name}: residual at the corner with the code kept
@@ -424,8 +431,9 @@ print separation_plus separation_minus search_failed
 """
 
 
-def noise_deck(vdd):
-    """Two instances of the column's analog blocks as a trim-mode access sees them, both idle.
+def noise_deck(vdd, temp=None):
+    """Two instances of the column's analog blocks as a trim-mode access sees them, both idle, at the
+    header's temperature or at temp.
 
     ngspice has no periodic noise analysis, so the decision's noise is taken as the differential
     noise frozen on the latch nodes twice: when precharge ends, on the lines and latch nodes together
@@ -452,8 +460,10 @@ def noise_deck(vdd):
         "* trim code 0, half units off",
     ]
     lines += [f"v{prefix}{net} {prefix}{net} 0 0" for prefix in ("", "l") for net in trim_nets.split()]
-    lines += ["", f""".control
-let lines_noise = 0
+    lines += ["", ".control"]
+    if temp is not None:
+        lines.append(f"option temp = {temp}")
+    lines += [f"""let lines_noise = 0
 let latch_noise = 0
 noise v(xsense.sa, xsense.sab) vsupply dec 20 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}
 let lines_noise = onoise_total
@@ -475,8 +485,16 @@ def main():
     bench = sys.argv[1] if len(sys.argv) > 1 else "search"
     untrimmed = os.environ["SIGNOFF_PROCESS"] == UNTRIMMED_PROCESS
     fixture = FIXTURE
+    noise = {}
+    if bench in ("search", "edge"):
+        try:
+            noise = trim_noise(header, netlist, work)
+        except ValueError as error:
+            print(f"trim: {error}, see {work / 'noise.log'}", file=sys.stderr)
+            return 1
+        rms = noise["read_noise_mv"] * 1e-3
     if bench == "search":
-        body = control(corner_temp, corner_vdd, untrimmed, os.environ["SIGNOFF_SEED"])
+        body = control(corner_temp, corner_vdd, untrimmed, os.environ["SIGNOFF_SEED"], rms)
         title, read = "trim search and residual offset, one mismatch sample", partial(figures, untrimmed=untrimmed)
     elif bench == "range":
         title, body, read = "trim range at the corner", range_control(corner_vdd), range_figures
@@ -493,7 +511,7 @@ def main():
         except (OSError, ValueError) as error:
             print(f"trim: {error}", file=sys.stderr)
             return 1
-        title, body = "residual offset of a die at the edge of the trim range", edge_control(fingers, corner_temp, corner_vdd)
+        title, body = "residual offset of a die at the edge of the trim range", edge_control(fingers, corner_temp, corner_vdd, rms)
         read = partial(edge_figures, calibrated=os.environ["SIGNOFF_PROCESS"] == EDGE_PROCESS)
     elif bench in ("core", "core_well"):
         title, body, read = "trim range of the sense core alone at the corner", range_control(corner_vdd, CORE_WINDOW, CORE_BISECTIONS), core_figures
@@ -510,19 +528,31 @@ def main():
             return 1
     circuit = fixture_lines(fixture) if fixture else noise_deck(corner_vdd)
     deck = [f"* Meabit {title}", f".include {header}", *extra, f".include {netlist}", *circuit, body, ".end"]
-    (work / "trim.sp").write_text("\n".join(deck) + "\n")
-
-    # the configuration's .spiceinit, one thread among them, reaches ngspice through signoff's environment
-    run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=work, capture_output=True, text=True)
-    (work / "trim.log").write_text(run.stdout + run.stderr)
     try:
-        result = read(run.returncode, run.stdout + run.stderr)
+        result = noise | read(*run_deck(work, "trim", deck))
     except ValueError as error:
         print(f"trim: {error}, see {work / 'trim.log'}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {int(value)}" if name == "trim_code" or name.startswith("code_") else f"{name} = {value:.3f}")
     return 0
+
+
+def run_deck(work, name, deck):
+    """Exit code and output of ngspice on the deck, both kept in the run's folder."""
+    (work / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    # the configuration's .spiceinit, one thread among them, reaches ngspice through signoff's environment
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    (work / f"{name}.log").write_text(run.stdout + run.stderr)
+    return run.returncode, run.stdout + run.stderr
+
+
+def trim_noise(header, netlist, work):
+    """The noise bench's estimate at the trim conditions on the run's netlist, and the rms drawn for each read."""
+    deck = ["* Meabit input-referred noise of the latch at the trim conditions, from .noise", f".include {header}",
+            f".include {netlist}", *noise_deck(TRIM_VDD, TRIM_TEMP), ".end"]
+    found = noise_figures(*run_deck(work, "noise", deck), temp=TRIM_TEMP)
+    return {"noise_mv": found["noise_mv"], "read_noise_mv": read_noise(found["noise_mv"]) * 1e3}
 
 
 def well_junction(netlist, work, process):
@@ -587,11 +617,18 @@ def figures(returncode, log, untrimmed=True):
     return result | {"residual_mv": abs(found["residual"]), "trim_code": found["trim_code"]}
 
 
-def noise_figures(returncode, log):
-    """The two frozen noises in mV rms and their sum in power, which the decision sees."""
+def noise_figures(returncode, log, temp=None):
+    """The two frozen noises in mV rms and their sum in power, which the decision sees.
+
+    With temp, every analysis of the run must have been made at that temperature.
+    """
     found = printed(returncode, log, NOISE_NAMES, searched=False)
     if not all(0 < found[name] < 0.1 for name in NOISE_NAMES):
         raise ValueError("a noise total is not a small positive voltage")
+    if temp is not None:
+        temps = [float(value) for value in ANALYSIS_TEMP.findall(log)]
+        if len(temps) != len(NOISE_NAMES) or any(abs(value - temp) > 1e-6 for value in temps):
+            raise ValueError(f"the noise analyses ran at {temps} C, not at {temp} C")
     lines, latch = found["lines_noise"] * 1000, found["latch_noise"] * 1000
     return {"lines_noise_mv": lines, "latch_noise_mv": latch, "noise_mv": (lines ** 2 + latch ** 2) ** 0.5}
 

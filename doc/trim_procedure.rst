@@ -82,17 +82,27 @@ near the middle of two codes can then take the far one and keep up to half a ste
 nearest code leaves, which at the steps of 3.7 to 5.3 mV at tt of the core as first drawn
 exceeds the specification's 3 mV limit at 27 C.
 
-The latch's input-referred noise is 0.686 mV rms at tt, from the ``trim_noise`` bench of the
+The latch's input-referred noise is 0.655 mV rms at tt, from the ``trim_noise`` bench of the
 project's configuration (``signoff sim signoff/meabit.toml trim_noise --corner tt``, 2026-12-21,
-sense core extracted, the other blocks as schematics). It is an estimate, because ngspice has no
-periodic noise analysis. The bench runs ``.noise`` at two operating points and integrates each
-output from 1 kHz to 10 GHz. The first is the column idle with precharge and equalize on, whose
-differential noise on the latch nodes (0.486 mV) is frozen there when precharge ends. The second
-is the sense core alone behind open isolation gates with its lines held, whose noise on the latch
-nodes (0.484 mV) is frozen when iso falls. The two are summed in power. Neither total changes
-when the lower limit is taken down to 1 mHz. Above 10 GHz, far beyond the bandwidth of a decision,
-the resistance of the wires still adds some 5% up to 100 GHz. The firing pair's own
-noise while it preamplifies is not in the figure, so the benches take 0.8 mV rms.
+sense core and bitcell column extracted, the other blocks as schematics). It is an estimate,
+because ngspice has no periodic noise analysis. The bench runs ``.noise`` at two operating points
+and integrates each output from 1 kHz to 10 GHz. The first is the column idle with precharge and
+equalize on, whose differential noise on the latch nodes (0.464 mV) is frozen there when
+precharge ends. The second is the sense core alone behind open isolation gates with its lines
+held, whose noise on the latch nodes (0.462 mV) is frozen when iso falls. The two are summed in
+power. Neither total changes when the lower limit is taken down to 1 mHz. Above 10 GHz, far
+beyond the bandwidth of a decision, the resistance of the wires still adds some 5% up to 100 GHz.
+
+The firing pair's own noise while it preamplifies is not in the figure. The benches first took a
+constant 0.8 mV rms, the estimate of 0.686 mV on the core as first drawn rounded up for it. They
+now run the same estimate in each of their runs, on the run's netlist and its corner's process at
+27 C and 1.8 V where the trim is made, and give every read a noise whose rms is that estimate
+summed in power with 0.41 mV for the firing pair, the allowance that the rounding up had left. A
+noisier core is then searched with more noise. A run fails when the noise analysis fails, prints
+no total or runs at another temperature. On the drawn core the reads take 0.771 to 0.775 mV rms
+at tt and 0.759 to 0.763 mV at ff_hot, and the estimate adds about 2 s to a run of 35 to 65 s
+(``signoff sim signoff/meabit.toml trim --corner tt --samples 3``, and ``--corner ff_hot
+--samples 2``, 2026-12-21, same netlists).
 
 A wrong decision costs at most one code, since the later bits of the search then converge on the
 same boundary, and the far code leaves half a step plus the die's distance from the decision
@@ -122,20 +132,25 @@ over 3 mV.
      - 0.10%
      - 0.06%
 
-The majority of 15 reads takes both under 2% and 0.5%. A search then lasts 78 cycles, 1.6 us at
-50 MHz, which is small beside the rest of the die's test. The count was chosen on the core as
+The majority of 15 reads takes both under 2% and 0.5%, and less at the noise that the benches
+draw on the drawn core. A search then lasts 78 cycles, 1.6 us at 50 MHz, which is small beside the
+rest of the die's test. The count was chosen on the core as
 first drawn. The common-centroid core's heavier latch nodes take the steps at tt to 3.3 to 4.6 mV
 (the offset sweep of ``benches/datasheet.toml`` at tt, 2026-12-21, extracted core), so the
 figures for a 5.3 mV step err on the safe side.
 
 The ``trim`` bench of the project's configuration, behind the residual offset rows, takes each
-decision by a majority of 15 reads and adds to every read its own draw of 0.8 mV rms noise,
+decision by a majority of 15 reads and adds to every read its own draw of the noise above,
 seeded by the mismatch sample. The residual that it reports is then measured with the code kept,
 by noiseless bisection, so that it is the offset that the fused code leaves on the die. Over
-its 20 samples at tt the residual was 0.10 to 2.78 mV (``signoff sim -j 2 signoff/meabit.toml trim
---corner tt``, 2026-12-21, sense core extracted). At the other four corners it was at most
+its 20 samples at tt the residual was 0.10 to 2.78 mV, worst at sample 5, both with the former
+constant of 0.8 mV and with the noise of each run's own estimate (0.770 to 0.775 mV rms)
+(``signoff sim -j 2 signoff/meabit.toml trim --corner tt``, 2026-12-21, sense core and bitcell
+column extracted). At the other four corners, run with the constant alone, it was at most
 4.50 mV (fs_cold, sample 20), within the 8 mV limit (the same command at each corner,
-2026-12-21). A sample took at most 35 s. The half unit's length sets where the decision
+2026-12-21). A sample took at most 35 s with the constant. With the estimate a sample at tt took
+53 to 77 s, two at a time on a machine shared with other runs, of which the noise analysis took
+1.0 to 2.3 s. The half unit's length sets where the decision
 points lie between codes, and the note on the trim search deciding on single reads gives its
 choice.
 
@@ -222,7 +237,10 @@ The figures come from ``signoff sim signoff/meabit.toml trim_edge --corner CORNE
 corner, 2026-12-21, with the sense core and the bitcell column extracted and the timer and the
 precharge source as schematics. Each run took 85 to 92 s of wall time, two at a time on a shared
 machine. Every corner meets the row, and the largest residual (6.06 mV at fs_cold) lies 1.94 mV
-inside the limit.
+inside the limit. These runs drew the former constant noise of 0.8 mV rms. With the noise drawn
+from each run's own estimate (0.773 mV rms at tt and 0.761 mV at ff_hot), tt and ff_hot gave the
+same codes and residuals, in 156 s of wall time each on a busier machine (the same command,
+2026-12-21). The other three corners were not run again.
 
 The residual follows the supply. At 1.98 V (ff_hot, fs_cold) the code takes
 away more than the die's offset, and at 1.62 V (ss_cold, sf_hot) it takes away less, in both

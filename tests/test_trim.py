@@ -100,12 +100,62 @@ def test_noise_total_not_small_and_positive_fails():
 
 
 def test_noise_draws_seeded_and_sized():
-    draws = trim.noise_draws("7", 4000)
-    assert draws == trim.noise_draws("7", 4000)
-    assert draws != trim.noise_draws("8", 4000)
+    draws = trim.noise_draws("7", 4000, 0.7e-3)
+    assert draws == trim.noise_draws("7", 4000, 0.7e-3)
+    assert draws != trim.noise_draws("8", 4000, 0.7e-3)
     rms = (sum(draw * draw for draw in draws) / len(draws)) ** 0.5
-    assert rms == pytest.approx(trim.NOISE_RMS, rel=0.05)
-    assert abs(sum(draws) / len(draws)) < 0.1 * trim.NOISE_RMS
+    assert rms == pytest.approx(0.7e-3, rel=0.05)
+    assert abs(sum(draws) / len(draws)) < 0.1 * 0.7e-3
+    assert trim.noise_draws("7", 10, 1.4e-3) == pytest.approx([2 * draw for draw in draws[:10]])
+
+
+def test_read_noise_keeps_the_former_constant_for_the_former_estimate():
+    assert trim.read_noise(0.686) == pytest.approx(0.8e-3, abs=2e-6)
+    assert trim.read_noise(0.655) == pytest.approx(0.7733e-3, rel=1e-3)
+    assert trim.read_noise(1.31) == pytest.approx(1.3727e-3, rel=1e-3)
+
+
+def trim_noise_log(temp):
+    return f"Doing analysis at TEMP = {temp}\n" + NOISE_LOG.replace("latch_noise =", f"Doing analysis at TEMP = {temp}\nlatch_noise =")
+
+
+def test_noise_at_the_trim_temperature_read():
+    figures = trim.noise_figures(0, trim_noise_log("27.000000"), temp=27)
+    assert figures["noise_mv"] == pytest.approx(0.68582, rel=1e-4)
+
+
+@pytest.mark.parametrize("log", [
+    trim_noise_log("85.000000"),
+    trim_noise_log("27.000000").replace("Doing analysis at TEMP = 27.000000\nlatch", "Doing analysis at TEMP = 85.000000\nlatch"),
+    NOISE_LOG,
+    trim_noise_log("27.000000").replace("Doing analysis at TEMP = 27.000000\n", "", 1),
+    trim_noise_log("27.000000").replace("lines_noise = 4.8588071842e-04\n", ""),
+    "",
+])
+def test_noise_away_from_the_trim_temperature_or_missing_fails(log):
+    with pytest.raises(ValueError):
+        trim.noise_figures(0, log, temp=27)
+
+
+def test_failed_noise_run_fails():
+    with pytest.raises(ValueError):
+        trim.noise_figures(1, trim_noise_log("27.000000"), temp=27)
+    with pytest.raises(ValueError):
+        trim.noise_figures(0, "Error: singular matrix\n" + trim_noise_log("27.000000"), temp=27)
+
+
+def test_noise_deck_sets_the_temperature_before_either_analysis():
+    deck = "\n".join(trim.noise_deck(1.8, 27))
+    assert deck.index("option temp = 27") < deck.index("noise v(")
+    assert "option temp" not in "\n".join(trim.noise_deck(1.8))
+
+
+def test_search_draws_scale_with_the_noise():
+    quiet, loud = trim.search("3", 0.5e-3), trim.search("3", 1e-3)
+    draws = [float(value) for value in re.findall(r"let noise = (\S+)", quiet) if float(value) != 0]
+    doubled = [float(value) for value in re.findall(r"let noise = (\S+)", loud) if float(value) != 0]
+    assert len(draws) == trim.READS * (1 + len(trim.MAGNITUDE_BITS))
+    assert doubled == pytest.approx([2 * draw for draw in draws], rel=1e-5)
 
 
 def test_reads_match_the_search_logic():
@@ -115,7 +165,7 @@ def test_reads_match_the_search_logic():
 
 
 def test_search_reads_each_decision_by_majority():
-    body = trim.control(27, 1.8, untrimmed=False, seed="3")
+    body = trim.control(27, 1.8, untrimmed=False, seed="3", rms=0.8e-3)
     assert body.count("let ones = ones + (decision gt 0)") == trim.READS * (1 + len(trim.MAGNITUDE_BITS))
     assert body.count(f"ones gt {trim.READS // 2}") == 1 + len(trim.MAGNITUDE_BITS)
 
@@ -188,10 +238,11 @@ def test_edge_missing_finger_fails():
 
 
 def test_edge_shift_applied_after_every_reset():
-    body = trim.edge_control(["x8", "x21"], 0, 1.62)
+    body = trim.edge_control(["x8", "x21"], 0, 1.62, 0.8e-3)
     assert body.count("reset") == 4
     for finger in ("x8", "x21"):
         assert body.count(f"alter @m.xsense.{finger}.{trim.EDGE_DEVICE}[delvto]") == 4
     assert body.count("let ones = ones + (decision gt 0)") == 2 * trim.READS * (1 + len(trim.MAGNITUDE_BITS))
     plus, minus = dict(trim.EDGE_SHIFTS)["plus"], dict(trim.EDGE_SHIFTS)["minus"]
     assert body.count(f"+ {plus}\n") == 4 and body.count(f"+ {minus}\n") == 4
+
