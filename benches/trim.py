@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The trim command benches: the production search and its residual offset (search, one mismatch
-sample a run), the same for a die at either edge of the trim range (edge) and the trim range
+sample a run), the same followed by reads after an access the other way and after an idle
+(history), the same for a die at either edge of the trim range (edge) and the trim range
 without mismatch (range) on the latch fixture, and the trim range of the sense core alone (core)
 on the core fixture, and the latch's input-referred noise (noise)."""
 
@@ -40,6 +41,26 @@ READS = 15
 # pair's own noise while it preamplifies, which .noise at an idle point does not see. That is the
 # room that the former constant of 0.8 mV left above the estimate of 0.686 mV that it rounded up.
 FIRING_PAIR_NOISE = 0.41e-3
+# history: a read at each edge of the residual's bracket, at the corner with the code kept and
+# outside trim mode as the residual is measured, in the same transient as an access before it
+# that takes a large input of the other sign, about the signal of a one at ss_cold. The read
+# follows that access in the next cycle (opposite) or after three idle cycles of precharge
+# (idle). Each cycle is 20 ns, at 50 MHz, and each access is the fixture's own: its input settles
+# for 4 ns with precharge off before acc rises, and its decision is taken 7.5 ns after.
+HISTORY_INPUT = 0.08
+# cycles from the access before to the read
+HISTORY_CASES = (("opposite", 1), ("idle", 4))
+HISTORY_EDGES = (("below", -1), ("above", 1))
+CYCLE = 20e-9
+ACCESS_AT = 4.5e-9
+SETTLE = 4e-9
+DECIDED_AT = 7.5e-9
+RAMP = 0.1e-9
+# the bracket is widened by a tenth of the smallest trim step at tt (3.31 mV), well under the rms
+# noise of a read, so that a history which moves the decision point less than that is not counted
+HISTORY_ALLOWANCE = 0.3e-3
+HISTORY_NAMES = tuple(f"history_{case}_{edge}{part}" for case, _ in HISTORY_CASES for edge, _ in HISTORY_EDGES
+                      for part in ("_before", "")) + ("history_below", "history_above")
 # trim range: the offset at codes 0, +15 and -15, without mismatch, bracketed to 0.2 mV
 RANGE_WINDOW = 0.1
 RANGE_BISECTIONS = 10
@@ -56,6 +77,7 @@ ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
 # the untrimmed offset is measured on the typical process alone, where its sigma is reported
 UNTRIMMED_PROCESS = "tt"
 NAMES = ("residual", "trim_code", "search_failed")
+COUNTS = ("trim_code", "errors", "failed_reads")
 RANGE_NAMES = ("offset_zero", "range_mv", "search_failed")
 # decision: one access each way at code 0, and the separation of sa and sab as done rises
 DECISION_INPUT = 5e-3
@@ -255,11 +277,14 @@ let trim_mode = 0
 """
 
 
-def control(corner_temp, corner_vdd, untrimmed, seed, rms):
+def control(corner_temp, corner_vdd, untrimmed, seed, rms, histories=False):
+    names = ("untrimmed ",) * untrimmed + ("residual trim_code search_failed",)
+    starts = "".join(f"let {name} = 0\n" for name in HISTORY_NAMES) if histories else ""
     return f""".control
 save v(sao) v(sabo)
 
 {declarations()}
+{starts}
 * trim conditions
 * reset restores the header's .temp, so the temperature is set after it
 alterparam vdd = {TRIM_VDD}
@@ -275,9 +300,52 @@ option temp = {corner_temp}
 {bisection("residual", RESIDUAL_WINDOW, corner_vdd, RESIDUAL_BISECTIONS)}
 let trim_code = code
 let search_failed = failed
-print {"untrimmed " if untrimmed else ""}residual trim_code search_failed
+print {"".join(names)}
+{history(corner_vdd) if histories else ""}
 .endc
 """
+
+
+def pwl(points):
+    return "[ " + " ".join(f"{time:.4g} {level}" for time, level in points) + " ]"
+
+
+def history(vdd):
+    """Reads at the residual's bracket, widened, each after a history in the same transient.
+
+    The stimulus sources become piecewise linear here, so no access of the fixture's own may follow.
+    """
+    cases = [f"""* history: the residual's bracket widened by the allowance
+let history_below = (low - {HISTORY_ALLOWANCE})*1000
+let history_above = (high + {HISTORY_ALLOWANCE})*1000
+"""]
+    for case, cycles in HISTORY_CASES:
+        read_at = ACCESS_AT + cycles * CYCLE
+        first_end = ACCESS_AT + CYCLE / 2
+        acc = [(0, 0), (ACCESS_AT, 0), (ACCESS_AT + RAMP, vdd), (first_end, vdd), (first_end + RAMP, 0),
+               (read_at, 0), (read_at + RAMP, vdd)]
+        pre = [(0, vdd), (ACCESS_AT - SETTLE, vdd), (ACCESS_AT - SETTLE + RAMP, 0), (first_end + RAMP, 0),
+               (first_end + 2 * RAMP, vdd), (read_at - SETTLE, vdd), (read_at - SETTLE + RAMP, 0)]
+        for edge, sign in HISTORY_EDGES:
+            lines = [f"* {case}, {edge} the bracket: an access of {-sign * HISTORY_INPUT * 1000:+g} mV, "
+                     f"{'then' if cycles == 1 else f'{cycles - 1} idle cycles, then'} the read",
+                     f"alter @vacc_source[pwl] = {pwl(acc)}",
+                     f"alter @vpre_source[pwl] = {pwl(pre)}"]
+            for source, polarity in (("vin_bl", 1), ("vin_blb", -1)):
+                before = vdd / 3 - polarity * sign * HISTORY_INPUT / 2
+                # the operating point takes the dc value, so it is set to the level at time 0
+                lines += [f"alter {source} dc = {before:.6g}",
+                          f"let level = {vdd / 3:.6g} {'+' if polarity > 0 else '-'} history_{edge}/2000",
+                          f"alter @{source}[pwl] = {pwl([(0, f'{before:.6g}'), (first_end + RAMP, f'{before:.6g}'), (first_end + 2 * RAMP, '$&level')])}"]
+            name = f"history_{case}_{edge}"
+            lines += [f"tran 50p {read_at + DECIDED_AT:.4g}",
+                      f"meas tran sao_before find v(sao) at={ACCESS_AT + DECIDED_AT:.4g}",
+                      f"meas tran sabo_before find v(sabo) at={ACCESS_AT + DECIDED_AT:.4g}",
+                      f"let {name}_before = sao_before - sabo_before",
+                      "let last = length(v(sao)) - 1",
+                      f"let {name} = v(sao)[last] - v(sabo)[last]", ""]
+            cases.append("\n".join(lines))
+    return "\n".join(cases) + f"\nprint {' '.join(HISTORY_NAMES)}\n"
 
 
 def edge_control(fingers, corner_temp, corner_vdd, rms, shifts=EDGE_SHIFTS):
@@ -486,7 +554,7 @@ def main():
     untrimmed = os.environ["SIGNOFF_PROCESS"] == UNTRIMMED_PROCESS
     fixture = FIXTURE
     noise = {}
-    if bench in ("search", "edge"):
+    if bench in ("search", "edge", "history"):
         try:
             noise = trim_noise(header, netlist, work)
         except ValueError as error:
@@ -496,6 +564,9 @@ def main():
     if bench == "search":
         body = control(corner_temp, corner_vdd, untrimmed, os.environ["SIGNOFF_SEED"], rms)
         title, read = "trim search and residual offset, one mismatch sample", partial(figures, untrimmed=untrimmed)
+    elif bench == "history":
+        body = control(corner_temp, corner_vdd, False, os.environ["SIGNOFF_SEED"], rms, histories=True)
+        title, read = "first reads after an access the other way and after an idle, one mismatch sample", partial(history_figures, vdd=corner_vdd)
     elif bench == "range":
         title, body, read = "trim range at the corner", range_control(corner_vdd), range_figures
     elif bench == "decision":
@@ -517,7 +588,7 @@ def main():
         title, body, read = "trim range of the sense core alone at the corner", range_control(corner_vdd, CORE_WINDOW, CORE_BISECTIONS), core_figures
         fixture = CORE_FIXTURE
     else:
-        print(f"trim: no bench named {bench}; use search, range, sweep, decision, noise, edge, core or core_well", file=sys.stderr)
+        print(f"trim: no bench named {bench}; use search, history, range, sweep, decision, noise, edge, core or core_well", file=sys.stderr)
         return 1
     extra = []
     if bench == "core_well":
@@ -534,7 +605,7 @@ def main():
         print(f"trim: {error}, see {work / 'trim.log'}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {int(value)}" if name == "trim_code" or name.startswith("code_") else f"{name} = {value:.3f}")
+        print(f"{name} = {int(value)}" if name in COUNTS or name.startswith("code_") else f"{name} = {value:.3f}")
     return 0
 
 
@@ -615,6 +686,31 @@ def figures(returncode, log, untrimmed=True):
     found = printed(returncode, log, ("untrimmed",) * untrimmed + NAMES)
     result = {"untrimmed_mv": found["untrimmed"]} if untrimmed else {}
     return result | {"residual_mv": abs(found["residual"]), "trim_code": found["trim_code"]}
+
+
+def history_figures(returncode, log, vdd):
+    """errors is 1 when a read after a history decides against the fresh die at the widened bracket, or
+    does not resolve; failed_reads counts those reads.
+
+    An access before a read that did not decide the other way fails the run, since its read then
+    shows no history.
+    """
+    if FAILED_MEASURE.search(log):
+        raise ValueError("a measure of the access before a read failed")
+    found = printed(returncode, log, NAMES + HISTORY_NAMES)
+    if not all(math.isfinite(value) for value in found.values()):
+        raise ValueError("a figure is not a finite number")
+    if not found["history_below"] < found["history_above"]:
+        raise ValueError("the widened bracket is empty")
+    failed_reads = 0
+    for case, _ in HISTORY_CASES:
+        for edge, sign in HISTORY_EDGES:
+            name = f"history_{case}_{edge}"
+            if -sign * found[f"{name}_before"] < vdd / 2:
+                raise ValueError(f"the access before the {case} read {edge} the bracket did not decide the other way")
+            failed_reads += sign * found[name] < vdd / 2
+    return {"errors": int(failed_reads > 0), "failed_reads": failed_reads, "residual_mv": abs(found["residual"]),
+            "trim_code": found["trim_code"], "below_mv": found["history_below"], "above_mv": found["history_above"]}
 
 
 def noise_figures(returncode, log, temp=None):

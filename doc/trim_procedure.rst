@@ -259,3 +259,56 @@ The bench fails on the typical process when either untrimmed offset lies more th
 45 mV, so the shifts must be set again after any change to the sense core or its drawing. On the
 schematic, whose latch nodes carry no wiring, the shift of the +45 mV die gives 39.76 mV and the
 bench fails (``signoff sim signoff/meabit.toml trim_edge --corner tt --schematic``, 2026-12-21).
+
+Reads after an access and after an idle
+---------------------------------------
+
+Every read of the ``trim`` bench is a fresh transient from an operating point with precharge on,
+so the residual that it reports is that of the first read after power-up. The ``trim_history``
+row of the project's configuration reads each die of the residual rows again, at tt and ff_hot on
+the same 20 samples. Its bench repeats the search and the residual's bisection of the ``trim``
+bench, and then, in the same ngspice run, makes two reads at the corner with the code kept and
+outside trim mode, as the residual is measured. They lie 0.3 mV below and 0.3 mV above the
+residual's bracket of 0.16 mV. Each is made once in the cycle after an access of 80 mV of the
+other sign (opposite), and once after that access and three further cycles of precharge with no
+access (idle), in cycles of 20 ns with the fixture's timing of an access. The read below must
+decide zero and the read above must decide one, as on the fresh die, and the access before each
+must decide the other way or the run fails. A die with any read against the fresh die, or
+unresolved, counts as one error, and the row allows none. The 0.3 mV allowance is a tenth of the
+smallest trim step at tt (3.31 mV) and under half the rms noise of a read, so that a smaller
+shift of the decision point is not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Dice in error
+     - Reads against the fresh die (opposite, idle)
+     - Wall time per sample
+   * - tt
+     - 20
+     - 15
+     - 15, 5
+     - 68 to 96 s
+   * - ff_hot
+     - 3
+     - 2
+     - 2, 1
+     - 63 to 72 s
+
+The tt figures come from ``signoff sim -j 2 signoff/meabit.toml trim trim_history --corner tt``
+and the ff_hot figures from ``signoff sim -j 1 signoff/meabit.toml trim_history --corner ff_hot
+--samples 3`` (2026-12-21, sense core and bitcell column extracted, the other blocks as
+schematics), two runs at a time on a machine shared with other runs. The noise analysis takes
+about 2 s of each sample, and the history reads took 19 s of a deck of tt sample 2 that ran in
+69 s with them and in 50 s without. Every ngspice run of the bench stayed under 100 s. The other
+17 samples at ff_hot were not run.
+
+The row fails. The firing pair's tail floats between accesses and fires from about 0.74 V in the
+cycle after an access, against 0.60 V at the operating point, which moved the residual of a die by
+up to 1.6 mV at tt and took one die from 1.69 mV to 3.24 mV. The note on the residual offset moved
+by the access before a read gives the bisected shifts and the fix, a tail hold switch that is not
+yet on this design. Until it is in, the residual rows judge a first read after power-up and not a
+read in use. The search's own trim-mode reads at 27 C and 1.8 V are also fresh transients, and
+no bench reads them after an access or an idle.

@@ -246,3 +246,141 @@ def test_edge_shift_applied_after_every_reset():
     plus, minus = dict(trim.EDGE_SHIFTS)["plus"], dict(trim.EDGE_SHIFTS)["minus"]
     assert body.count(f"+ {plus}\n") == 4 and body.count(f"+ {minus}\n") == 4
 
+
+HISTORY_LOG = """const.residual = -1.171875e+00
+tran12.trim_code = 3.000000e+00
+tran12.search_failed = 0.000000e+00
+history_opposite_below_before = 1.799990e+00
+history_opposite_below = -1.799992e+00
+history_opposite_above_before = -1.799991e+00
+history_opposite_above = 1.799993e+00
+history_idle_below_before = 1.799990e+00
+history_idle_below = -1.799990e+00
+history_idle_above_before = -1.799991e+00
+history_idle_above = 1.799994e+00
+history_below = -1.548828e+00
+history_above = -7.929688e-01
+"""
+
+
+def history_log(**values):
+    log = HISTORY_LOG
+    for name, value in values.items():
+        log = re.sub(rf"(?m)^{name} = \S+$", f"{name} = {value}", log)
+    return log
+
+
+def test_history_known_log():
+    figures = trim.history_figures(0, HISTORY_LOG, 1.8)
+    assert figures == {"errors": 0, "failed_reads": 0, "residual_mv": pytest.approx(1.171875), "trim_code": 3.0,
+                       "below_mv": pytest.approx(-1.548828), "above_mv": pytest.approx(-0.7929688)}
+
+
+@pytest.mark.parametrize("read", ["history_opposite_below", "history_idle_below"])
+def test_history_read_below_deciding_one_is_an_error(read):
+    figures = trim.history_figures(0, history_log(**{read: "1.799990e+00"}), 1.8)
+    assert (figures["errors"], figures["failed_reads"]) == (1, 1)
+
+
+@pytest.mark.parametrize("read", ["history_opposite_above", "history_idle_above"])
+def test_history_read_above_deciding_zero_is_an_error(read):
+    figures = trim.history_figures(0, history_log(**{read: "-1.799990e+00"}), 1.8)
+    assert (figures["errors"], figures["failed_reads"]) == (1, 1)
+
+
+def test_history_unresolved_read_is_an_error():
+    assert trim.history_figures(0, history_log(history_idle_above="8.0e-01"), 1.8)["errors"] == 1
+    assert trim.history_figures(0, history_log(history_idle_above="8.0e-01"), 1.5)["errors"] == 0
+
+
+def test_history_die_with_every_read_wrong_is_one_error():
+    log = history_log(history_opposite_below="1.8", history_opposite_above="-1.8", history_idle_below="1.8",
+                      history_idle_above="-1.8")
+    assert trim.history_figures(0, log, 1.8) | {"residual_mv": 0} == {
+        "errors": 1, "failed_reads": 4, "residual_mv": 0, "trim_code": 3.0,
+        "below_mv": pytest.approx(-1.548828), "above_mv": pytest.approx(-0.7929688)}
+
+
+@pytest.mark.parametrize("access, level", [("history_opposite_below_before", "-1.8"), ("history_idle_above_before", "1.8"),
+                                           ("history_idle_below_before", "0.5")])
+def test_history_access_before_not_deciding_the_other_way_fails(access, level):
+    with pytest.raises(ValueError):
+        trim.history_figures(0, history_log(**{access: level}), 1.8)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda log: log.replace("history_idle_below =", "history_idle_belo ="),
+    lambda log: log.replace("history_below = -1.548828e+00\n", ""),
+    lambda log: log.replace("-1.799992e+00", "-1.79x992e+00"),
+    lambda log: log.replace("-1.799992e+00", "nan"),
+    lambda log: log.replace("history_above = -7.929688e-01", "history_above = -1.6e+00"),
+    lambda log: log.replace("search_failed = 0.000000e+00", "search_failed = 1.000000e+00"),
+    lambda log: "Error: no such vector sao\n" + log,
+    lambda log: log + " meas tran sao_before find v(sao) at=1.2e-08 failed!\n",
+    lambda log: "",
+])
+def test_history_missing_or_garbled_figure_fails(garble):
+    with pytest.raises(ValueError):
+        trim.history_figures(0, garble(HISTORY_LOG), 1.8)
+
+
+def test_history_nonzero_exit_fails():
+    with pytest.raises(ValueError):
+        trim.history_figures(1, HISTORY_LOG, 1.8)
+
+
+def pwl_points(text, source, case):
+    section = text[text.index(f"* {case}, below"):]
+    points = [float(value) for value in re.search(rf"alter @{source}\[pwl\] = \[ ([^\]]*) \]", section)[1].split()]
+    return list(zip(points[::2], points[1::2]))
+
+
+def rises(points):
+    return [start for (start, before), (_, level) in zip(points, points[1:]) if level > before]
+
+
+def test_history_idle_holds_precharge_three_cycles_without_access():
+    text = trim.history(1.8)
+    accesses = rises(pwl_points(text, "vacc_source", "idle"))
+    assert len(accesses) == 2
+    assert accesses[1] - accesses[0] == pytest.approx(4 * trim.CYCLE, rel=1e-3)
+    pre = pwl_points(text, "vpre_source", "idle")
+    (precharge,) = rises(pre)
+    falls = [start for (start, before), (_, level) in zip(pre, pre[1:]) if level < before]
+    assert falls[-1] - precharge >= 3 * trim.CYCLE
+    assert accesses[1] - falls[-1] == pytest.approx(trim.ACCESS_AT - 0.5e-9, rel=1e-3)
+    assert f"tran 50p {accesses[1] + trim.DECIDED_AT:.4g}" in text[text.index("* idle, below"):]
+
+
+def test_history_read_follows_the_first_access_by_one_cycle():
+    text = trim.history(1.8)
+    accesses = rises(pwl_points(text, "vacc_source", "opposite"))
+    assert accesses[1] - accesses[0] == pytest.approx(trim.CYCLE, rel=1e-3)
+    assert f"tran 50p {accesses[1] + trim.DECIDED_AT:.4g}" in text[text.index("* opposite, below"):]
+
+
+def test_history_access_before_takes_the_other_sign():
+    text = trim.history(1.8)
+    for case, _ in trim.HISTORY_CASES:
+        below = text[text.index(f"* {case}, below"):]
+        above = text[text.index(f"* {case}, above"):]
+        assert "alter vin_bl dc = 0.64" in below.split("tran")[0]
+        assert "alter vin_bl dc = 0.56" in above.split("tran")[0]
+
+
+def test_history_bracket_widened_outwards_by_the_allowance():
+    text = trim.history(1.8)
+    assert trim.HISTORY_ALLOWANCE == pytest.approx(0.3e-3)
+    assert "let history_below = (low - 0.0003)*1000" in text
+    assert "let history_above = (high + 0.0003)*1000" in text
+
+
+def test_history_follows_the_residual_and_its_figures_outlast_every_run():
+    body = trim.control(85, 1.98, untrimmed=False, seed="3", rms=0.8e-3, histories=True)
+    residual = body.index("let residual = (low + high)/2*1000")
+    assert residual < body.index("print residual trim_code search_failed") < body.index("* history")
+    first_run = body.index("tran 50p")
+    for name in trim.HISTORY_NAMES:
+        assert body.index(f"let {name} = 0") < first_run
+    assert body.count("alter @vacc_source[pwl]") == 4
+    assert "* history" not in trim.control(85, 1.98, untrimmed=False, seed="3", rms=0.8e-3)

@@ -103,7 +103,10 @@ specification's 40 mV signal limit plus its 8 mV limit on trimmed offset. The tr
 run its testbenches in Icarus and its OpenROAD flow, and trim_loop_crossing, also the project's
 own, lets the synthesised search trim the transistor column at tt. trim_edge, the project's own,
 trims two dice whose firing pair carries a fixed threshold shift worth +45 mV and -45 mV at
-27 C and 1.8 V, and holds what they keep at every corner to the 8 mV limit. latch_noise reports
+27 C and 1.8 V, and holds what they keep at every corner to the 8 mV limit. trim_history, the
+project's own, reads each trimmed die of the offset rows at tt and ff_hot just outside its
+residual, in the cycle after an access that decided the other way and after an idle, and counts
+the dice that then decide otherwise than when fresh. latch_noise reports
 the latch's input-referred noise from .noise. The trim and trim_edge benches run the same estimate
 on their own netlist at 27 C and 1.8 V, and add it to each of their reads with an allowance for
 the firing pair. The corners are those of the specification (tt, ss_cold, ff_hot,
@@ -212,7 +215,7 @@ run that misses nothing else ends SIGNOFF OPEN.
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/meabit.toml` | every row of the specification on the whole column, the model and the trim search, and the project's rows on the latch's decision, the model's held signal, the closed-loop trim and the residual of a die at the edge of the trim range |
+| `signoff/meabit.toml` | every row of the specification on the whole column, the model and the trim search, and the project's rows on the latch's decision, the model's held signal, the closed-loop trim, the residual of a die at the edge of the trim range and the reads of a trimmed die after an access and after an idle |
 | `signoff/sense_core.toml` | the drawn sense core alone: DRC, LVS, extraction, its trim range, its systematic offset and its range with the well junction that Magic leaves out |
 | `signoff/bitcell_column.toml` | the drawn bitcell column alone: DRC, LVS, extraction and the capacitance of one line with its cells |
 | `signoff/crossings.toml` | the rows kept from the crossings of the ranges |
@@ -250,7 +253,7 @@ A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the pro
 | rtl/ | the control logic, the trim search and the script that writes their netlists |
 | tb/ | the trim search's testbench and reset test |
 | flow/ | the OpenROAD flow script, configuration and constraints of the trim search |
-| benches/ | plain ngspice decks, the deck generator, the capacitance bench's wrapper, the trim command benches (search, edge, noise, range, sweep and decision on the latch fixture, the core's range on a fixture of kit cells), the closed-loop trim, the logic and flow benches, and the bitline-signal measurement |
+| benches/ | plain ngspice decks, the deck generator, the capacitance bench's wrapper, the trim command benches (search, history, edge, noise, range, sweep and decision on the latch fixture, the core's range on a fixture of kit cells), the closed-loop trim, the logic and flow benches, and the bitline-signal measurement |
 | layout/ | the gdstk scripts of the drawn sense core and bitcell column, their few shared primitives and the PNG writer |
 | sizing/ | the gm/ID tables and the sizing scripts of each block |
 | signoff/ | the configurations, their limits (two of them locked) and the list of open items |
