@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The trim command benches: the production search and its residual offset (search, one mismatch
-sample a run), the same for a die at either edge of the trim range (edge) and the trim range
+sample a run), the same followed by reads after an access the other way and after an idle
+(history), the same for a die at either edge of the trim range (edge) and the trim range
 without mismatch (range) on the latch fixture, and the trim range of the sense core alone (core)
 on the core fixture, and the latch's input-referred noise (noise)."""
 
@@ -34,11 +35,32 @@ MAGNITUDE_BITS = (8, 4, 2, 1)
 # the search decides the sign and each bit by a majority of this many trim-mode reads, as READS
 # in rtl/trim_sar.sv
 READS = 15
-# The latch's input-referred noise, 0.686 mV rms from .noise at tt (the noise bench, signoff sim
-# signoff/meabit.toml trim_noise --corner tt, 2026-12-21, sense core extracted), is rounded up
-# to 0.8 mV to leave room for the firing pair's own noise while it preamplifies, which .noise at
-# an idle point does not see. Each read of the search gets its own draw, seeded by the sample.
-NOISE_RMS = 0.8e-3
+# Each read of the search gets its own draw of Gaussian noise, seeded by the sample. Its rms is the
+# latch's input-referred noise from the noise bench's .noise estimate, run first on the same
+# netlist and process at the trim conditions, summed in power with FIRING_PAIR_NOISE for the firing
+# pair's own noise while it preamplifies, which .noise at an idle point does not see. That is the
+# room that the former constant of 0.8 mV left above the estimate of 0.686 mV that it rounded up.
+FIRING_PAIR_NOISE = 0.41e-3
+# history: a read at each edge of the residual's bracket, at the corner with the code kept and
+# outside trim mode as the residual is measured, in the same transient as an access before it
+# that takes a large input of the other sign, about the signal of a one at ss_cold. The read
+# follows that access in the next cycle (opposite) or after three idle cycles of precharge
+# (idle). Each cycle is 20 ns, at 50 MHz, and each access is the fixture's own: its input settles
+# for 4 ns with precharge off before acc rises, and its decision is taken 7.5 ns after.
+HISTORY_INPUT = 0.08
+# cycles from the access before to the read
+HISTORY_CASES = (("opposite", 1), ("idle", 4))
+HISTORY_EDGES = (("below", -1), ("above", 1))
+CYCLE = 20e-9
+ACCESS_AT = 4.5e-9
+SETTLE = 4e-9
+DECIDED_AT = 7.5e-9
+RAMP = 0.1e-9
+# the bracket is widened by a tenth of the smallest trim step at tt (3.31 mV), well under the rms
+# noise of a read, so that a history which moves the decision point less than that is not counted
+HISTORY_ALLOWANCE = 0.3e-3
+HISTORY_NAMES = tuple(f"history_{case}_{edge}{part}" for case, _ in HISTORY_CASES for edge, _ in HISTORY_EDGES
+                      for part in ("_before", "")) + ("history_below", "history_above")
 # trim range: the offset at codes 0, +15 and -15, without mismatch, bracketed to 0.2 mV
 RANGE_WINDOW = 0.1
 RANGE_BISECTIONS = 10
@@ -55,6 +77,7 @@ ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
 # the untrimmed offset is measured on the typical process alone, where its sigma is reported
 UNTRIMMED_PROCESS = "tt"
 NAMES = ("residual", "trim_code", "search_failed")
+COUNTS = ("trim_code", "errors", "failed_reads")
 RANGE_NAMES = ("offset_zero", "range_mv", "search_failed")
 # decision: one access each way at code 0, and the separation of sa and sab as done rises
 DECISION_INPUT = 5e-3
@@ -64,6 +87,7 @@ FAILED_MEASURE = re.compile(r"(?m)^\s*meas\b.*failed")
 NOISE_FROM_HZ = 1e3
 NOISE_TO_HZ = 1e10
 NOISE_NAMES = ("lines_noise", "latch_noise")
+ANALYSIS_TEMP = re.compile(r"(?m)^Doing analysis at TEMP = (\S+)")
 
 # edge of the range: the threshold of xpair_sa (gate sab, drain sa) is moved by a fixed shift that
 # gives an untrimmed offset of +45 mV or -45 mV at 27 C and 1.8 V on the typical process, and the
@@ -199,10 +223,15 @@ let taken = 0
 """
 
 
-def noise_draws(seed, count):
-    """Input-referred noise in volts for each read of the search, the same for the same seed."""
+def noise_draws(seed, count, rms):
+    """Input-referred noise in volts for each read of the search, the same for the same seed and rms."""
     draws = random.Random(f"trim noise {seed}")
-    return [draws.gauss(0.0, NOISE_RMS) for _ in range(count)]
+    return [draws.gauss(0.0, rms) for _ in range(count)]
+
+
+def read_noise(noise_mv):
+    """rms in volts of the noise drawn for each read, from the .noise estimate in mV."""
+    return ((noise_mv * 1e-3) ** 2 + FIRING_PAIR_NOISE ** 2) ** 0.5
 
 
 def majority(draws):
@@ -219,9 +248,9 @@ def majority(draws):
     return "\n".join(reads + ["let noise = 0"]) + "\n"
 
 
-def search(seed):
+def search(seed, rms):
     """The production search at the present conditions, leaving its code in code."""
-    draws = noise_draws(seed, READS * (1 + len(MAGNITUDE_BITS)))
+    draws = noise_draws(seed, READS * (1 + len(MAGNITUDE_BITS)), rms)
     decisions = [draws[index:index + READS] for index in range(0, len(draws), READS)]
     sar = []
     for bit, reads in zip(MAGNITUDE_BITS, decisions[1:]):
@@ -248,18 +277,21 @@ let trim_mode = 0
 """
 
 
-def control(corner_temp, corner_vdd, untrimmed, seed):
+def control(corner_temp, corner_vdd, untrimmed, seed, rms, histories=False):
+    names = ("untrimmed ",) * untrimmed + ("residual trim_code search_failed",)
+    starts = "".join(f"let {name} = 0\n" for name in HISTORY_NAMES) if histories else ""
     return f""".control
 save v(sao) v(sabo)
 
 {declarations()}
+{starts}
 * trim conditions
 * reset restores the header's .temp, so the temperature is set after it
 alterparam vdd = {TRIM_VDD}
 reset
 option temp = {TRIM_TEMP}
 {bisection("untrimmed", UNTRIMMED_WINDOW, TRIM_VDD, UNTRIMMED_BISECTIONS) if untrimmed else ""}
-{search(seed)}
+{search(seed, rms)}
 * residual at the corner with the code kept, by noiseless bisection: the row judges the offset
 * that the fused code leaves on the die, which noise on the reads of this measurement would blur
 alterparam vdd = {corner_vdd}
@@ -268,12 +300,55 @@ option temp = {corner_temp}
 {bisection("residual", RESIDUAL_WINDOW, corner_vdd, RESIDUAL_BISECTIONS)}
 let trim_code = code
 let search_failed = failed
-print {"untrimmed " if untrimmed else ""}residual trim_code search_failed
+print {"".join(names)}
+{history(corner_vdd) if histories else ""}
 .endc
 """
 
 
-def edge_control(fingers, corner_temp, corner_vdd, shifts=EDGE_SHIFTS):
+def pwl(points):
+    return "[ " + " ".join(f"{time:.4g} {level}" for time, level in points) + " ]"
+
+
+def history(vdd):
+    """Reads at the residual's bracket, widened, each after a history in the same transient.
+
+    The stimulus sources become piecewise linear here, so no access of the fixture's own may follow.
+    """
+    cases = [f"""* history: the residual's bracket widened by the allowance
+let history_below = (low - {HISTORY_ALLOWANCE})*1000
+let history_above = (high + {HISTORY_ALLOWANCE})*1000
+"""]
+    for case, cycles in HISTORY_CASES:
+        read_at = ACCESS_AT + cycles * CYCLE
+        first_end = ACCESS_AT + CYCLE / 2
+        acc = [(0, 0), (ACCESS_AT, 0), (ACCESS_AT + RAMP, vdd), (first_end, vdd), (first_end + RAMP, 0),
+               (read_at, 0), (read_at + RAMP, vdd)]
+        pre = [(0, vdd), (ACCESS_AT - SETTLE, vdd), (ACCESS_AT - SETTLE + RAMP, 0), (first_end + RAMP, 0),
+               (first_end + 2 * RAMP, vdd), (read_at - SETTLE, vdd), (read_at - SETTLE + RAMP, 0)]
+        for edge, sign in HISTORY_EDGES:
+            lines = [f"* {case}, {edge} the bracket: an access of {-sign * HISTORY_INPUT * 1000:+g} mV, "
+                     f"{'then' if cycles == 1 else f'{cycles - 1} idle cycles, then'} the read",
+                     f"alter @vacc_source[pwl] = {pwl(acc)}",
+                     f"alter @vpre_source[pwl] = {pwl(pre)}"]
+            for source, polarity in (("vin_bl", 1), ("vin_blb", -1)):
+                before = vdd / 3 - polarity * sign * HISTORY_INPUT / 2
+                # the operating point takes the dc value, so it is set to the level at time 0
+                lines += [f"alter {source} dc = {before:.6g}",
+                          f"let level = {vdd / 3:.6g} {'+' if polarity > 0 else '-'} history_{edge}/2000",
+                          f"alter @{source}[pwl] = {pwl([(0, f'{before:.6g}'), (first_end + RAMP, f'{before:.6g}'), (first_end + 2 * RAMP, '$&level')])}"]
+            name = f"history_{case}_{edge}"
+            lines += [f"tran 50p {read_at + DECIDED_AT:.4g}",
+                      f"meas tran sao_before find v(sao) at={ACCESS_AT + DECIDED_AT:.4g}",
+                      f"meas tran sabo_before find v(sabo) at={ACCESS_AT + DECIDED_AT:.4g}",
+                      f"let {name}_before = sao_before - sabo_before",
+                      "let last = length(v(sao)) - 1",
+                      f"let {name} = v(sao)[last] - v(sabo)[last]", ""]
+            cases.append("\n".join(lines))
+    return "\n".join(cases) + f"\nprint {' '.join(HISTORY_NAMES)}\n"
+
+
+def edge_control(fingers, corner_temp, corner_vdd, rms, shifts=EDGE_SHIFTS):
     """Both shifts in turn: the untrimmed offset and the search at the trim conditions, then the residual at the corner."""
     cases = []
     for name, shift in shifts:
@@ -291,7 +366,7 @@ let code = 0
 let trim_mode = 0
 {bisection("untrimmed", EDGE_UNTRIMMED_WINDOW, TRIM_VDD, EDGE_UNTRIMMED_BISECTIONS)}
 let untrimmed_{name} = untrimmed
-{search(f"edge {name}")}
+{search(f"edge {name}", rms)}
 let code_{name} = code
 
 * {name}: residual at the corner with the code kept
@@ -424,8 +499,9 @@ print separation_plus separation_minus search_failed
 """
 
 
-def noise_deck(vdd):
-    """Two instances of the column's analog blocks as a trim-mode access sees them, both idle.
+def noise_deck(vdd, temp=None):
+    """Two instances of the column's analog blocks as a trim-mode access sees them, both idle, at the
+    header's temperature or at temp.
 
     ngspice has no periodic noise analysis, so the decision's noise is taken as the differential
     noise frozen on the latch nodes twice: when precharge ends, on the lines and latch nodes together
@@ -452,8 +528,10 @@ def noise_deck(vdd):
         "* trim code 0, half units off",
     ]
     lines += [f"v{prefix}{net} {prefix}{net} 0 0" for prefix in ("", "l") for net in trim_nets.split()]
-    lines += ["", f""".control
-let lines_noise = 0
+    lines += ["", ".control"]
+    if temp is not None:
+        lines.append(f"option temp = {temp}")
+    lines += [f"""let lines_noise = 0
 let latch_noise = 0
 noise v(xsense.sa, xsense.sab) vsupply dec 20 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}
 let lines_noise = onoise_total
@@ -475,9 +553,20 @@ def main():
     bench = sys.argv[1] if len(sys.argv) > 1 else "search"
     untrimmed = os.environ["SIGNOFF_PROCESS"] == UNTRIMMED_PROCESS
     fixture = FIXTURE
+    noise = {}
+    if bench in ("search", "edge", "history"):
+        try:
+            noise = trim_noise(header, netlist, work)
+        except ValueError as error:
+            print(f"trim: {error}, see {work / 'noise.log'}", file=sys.stderr)
+            return 1
+        rms = noise["read_noise_mv"] * 1e-3
     if bench == "search":
-        body = control(corner_temp, corner_vdd, untrimmed, os.environ["SIGNOFF_SEED"])
+        body = control(corner_temp, corner_vdd, untrimmed, os.environ["SIGNOFF_SEED"], rms)
         title, read = "trim search and residual offset, one mismatch sample", partial(figures, untrimmed=untrimmed)
+    elif bench == "history":
+        body = control(corner_temp, corner_vdd, False, os.environ["SIGNOFF_SEED"], rms, histories=True)
+        title, read = "first reads after an access the other way and after an idle, one mismatch sample", partial(history_figures, vdd=corner_vdd)
     elif bench == "range":
         title, body, read = "trim range at the corner", range_control(corner_vdd), range_figures
     elif bench == "decision":
@@ -493,13 +582,13 @@ def main():
         except (OSError, ValueError) as error:
             print(f"trim: {error}", file=sys.stderr)
             return 1
-        title, body = "residual offset of a die at the edge of the trim range", edge_control(fingers, corner_temp, corner_vdd)
+        title, body = "residual offset of a die at the edge of the trim range", edge_control(fingers, corner_temp, corner_vdd, rms)
         read = partial(edge_figures, calibrated=os.environ["SIGNOFF_PROCESS"] == EDGE_PROCESS)
     elif bench in ("core", "core_well"):
         title, body, read = "trim range of the sense core alone at the corner", range_control(corner_vdd, CORE_WINDOW, CORE_BISECTIONS), core_figures
         fixture = CORE_FIXTURE
     else:
-        print(f"trim: no bench named {bench}; use search, range, sweep, decision, noise, edge, core or core_well", file=sys.stderr)
+        print(f"trim: no bench named {bench}; use search, history, range, sweep, decision, noise, edge, core or core_well", file=sys.stderr)
         return 1
     extra = []
     if bench == "core_well":
@@ -510,19 +599,31 @@ def main():
             return 1
     circuit = fixture_lines(fixture) if fixture else noise_deck(corner_vdd)
     deck = [f"* Meabit {title}", f".include {header}", *extra, f".include {netlist}", *circuit, body, ".end"]
-    (work / "trim.sp").write_text("\n".join(deck) + "\n")
-
-    # the configuration's .spiceinit, one thread among them, reaches ngspice through signoff's environment
-    run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=work, capture_output=True, text=True)
-    (work / "trim.log").write_text(run.stdout + run.stderr)
     try:
-        result = read(run.returncode, run.stdout + run.stderr)
+        result = noise | read(*run_deck(work, "trim", deck))
     except ValueError as error:
         print(f"trim: {error}, see {work / 'trim.log'}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {int(value)}" if name == "trim_code" or name.startswith("code_") else f"{name} = {value:.3f}")
+        print(f"{name} = {int(value)}" if name in COUNTS or name.startswith("code_") else f"{name} = {value:.3f}")
     return 0
+
+
+def run_deck(work, name, deck):
+    """Exit code and output of ngspice on the deck, both kept in the run's folder."""
+    (work / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    # the configuration's .spiceinit, one thread among them, reaches ngspice through signoff's environment
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    (work / f"{name}.log").write_text(run.stdout + run.stderr)
+    return run.returncode, run.stdout + run.stderr
+
+
+def trim_noise(header, netlist, work):
+    """The noise bench's estimate at the trim conditions on the run's netlist, and the rms drawn for each read."""
+    deck = ["* Meabit input-referred noise of the latch at the trim conditions, from .noise", f".include {header}",
+            f".include {netlist}", *noise_deck(TRIM_VDD, TRIM_TEMP), ".end"]
+    found = noise_figures(*run_deck(work, "noise", deck), temp=TRIM_TEMP)
+    return {"noise_mv": found["noise_mv"], "read_noise_mv": read_noise(found["noise_mv"]) * 1e3}
 
 
 def well_junction(netlist, work, process):
@@ -587,11 +688,43 @@ def figures(returncode, log, untrimmed=True):
     return result | {"residual_mv": abs(found["residual"]), "trim_code": found["trim_code"]}
 
 
-def noise_figures(returncode, log):
-    """The two frozen noises in mV rms and their sum in power, which the decision sees."""
+def history_figures(returncode, log, vdd):
+    """errors is 1 when a read after a history decides against the fresh die at the widened bracket, or
+    does not resolve; failed_reads counts those reads.
+
+    An access before a read that did not decide the other way fails the run, since its read then
+    shows no history.
+    """
+    if FAILED_MEASURE.search(log):
+        raise ValueError("a measure of the access before a read failed")
+    found = printed(returncode, log, NAMES + HISTORY_NAMES)
+    if not all(math.isfinite(value) for value in found.values()):
+        raise ValueError("a figure is not a finite number")
+    if not found["history_below"] < found["history_above"]:
+        raise ValueError("the widened bracket is empty")
+    failed_reads = 0
+    for case, _ in HISTORY_CASES:
+        for edge, sign in HISTORY_EDGES:
+            name = f"history_{case}_{edge}"
+            if -sign * found[f"{name}_before"] < vdd / 2:
+                raise ValueError(f"the access before the {case} read {edge} the bracket did not decide the other way")
+            failed_reads += sign * found[name] < vdd / 2
+    return {"errors": int(failed_reads > 0), "failed_reads": failed_reads, "residual_mv": abs(found["residual"]),
+            "trim_code": found["trim_code"], "below_mv": found["history_below"], "above_mv": found["history_above"]}
+
+
+def noise_figures(returncode, log, temp=None):
+    """The two frozen noises in mV rms and their sum in power, which the decision sees.
+
+    With temp, every analysis of the run must have been made at that temperature.
+    """
     found = printed(returncode, log, NOISE_NAMES, searched=False)
     if not all(0 < found[name] < 0.1 for name in NOISE_NAMES):
         raise ValueError("a noise total is not a small positive voltage")
+    if temp is not None:
+        temps = [float(value) for value in ANALYSIS_TEMP.findall(log)]
+        if len(temps) != len(NOISE_NAMES) or any(abs(value - temp) > 1e-6 for value in temps):
+            raise ValueError(f"the noise analyses ran at {temps} C, not at {temp} C")
     lines, latch = found["lines_noise"] * 1000, found["latch_noise"] * 1000
     return {"lines_noise_mv": lines, "latch_noise_mv": latch, "noise_mv": (lines ** 2 + latch ** 2) ** 0.5}
 
