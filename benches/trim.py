@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The trim command benches: the production search and its residual offset (search, one mismatch
-sample a run), the same followed by reads after an access the other way and after an idle
-(history), the same for a die at either edge of the trim range (edge) and the trim range
+sample a run, followed on the typical and fast processes by reads after an access the other way
+and after an idle), the same for a die at either edge of the trim range (edge) and the trim range
 without mismatch (range) on the latch fixture, and the trim range of the sense core alone (core)
 on the core fixture, and the latch's input-referred noise (noise)."""
 
@@ -76,8 +76,11 @@ FIGURE = re.compile(r"^(?:[a-z]+\d*\.)?(\w+)\s*=\s*(\S+)$", re.M)
 ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
 # the untrimmed offset is measured on the typical process alone, where its sigma is reported
 UNTRIMMED_PROCESS = "tt"
+# the reads after a history follow the residual on these processes alone, which carry the
+# trim_history row: tt, where the die is trimmed, and ff_hot, where a node leaks most in an idle
+HISTORY_PROCESSES = ("tt", "ff")
 NAMES = ("residual", "trim_code", "search_failed")
-COUNTS = ("trim_code", "errors", "failed_reads")
+COUNTS = ("trim_code", "history_errors", "history_failed_reads")
 RANGE_NAMES = ("offset_zero", "range_mv", "search_failed")
 # decision: one access each way at code 0, and the separation of sa and sab as done rises
 DECISION_INPUT = 5e-3
@@ -554,7 +557,7 @@ def main():
     untrimmed = os.environ["SIGNOFF_PROCESS"] == UNTRIMMED_PROCESS
     fixture = FIXTURE
     noise = {}
-    if bench in ("search", "edge", "history"):
+    if bench in ("search", "edge"):
         try:
             noise = trim_noise(header, netlist, work)
         except ValueError as error:
@@ -562,11 +565,10 @@ def main():
             return 1
         rms = noise["read_noise_mv"] * 1e-3
     if bench == "search":
-        body = control(corner_temp, corner_vdd, untrimmed, os.environ["SIGNOFF_SEED"], rms)
-        title, read = "trim search and residual offset, one mismatch sample", partial(figures, untrimmed=untrimmed)
-    elif bench == "history":
-        body = control(corner_temp, corner_vdd, False, os.environ["SIGNOFF_SEED"], rms, histories=True)
-        title, read = "first reads after an access the other way and after an idle, one mismatch sample", partial(history_figures, vdd=corner_vdd)
+        histories = os.environ["SIGNOFF_PROCESS"] in HISTORY_PROCESSES
+        body = control(corner_temp, corner_vdd, untrimmed, os.environ["SIGNOFF_SEED"], rms, histories)
+        title = "trim search and residual offset, one mismatch sample"
+        read = partial(search_figures, untrimmed=untrimmed, histories=histories, vdd=corner_vdd)
     elif bench == "range":
         title, body, read = "trim range at the corner", range_control(corner_vdd), range_figures
     elif bench == "decision":
@@ -588,7 +590,7 @@ def main():
         title, body, read = "trim range of the sense core alone at the corner", range_control(corner_vdd, CORE_WINDOW, CORE_BISECTIONS), core_figures
         fixture = CORE_FIXTURE
     else:
-        print(f"trim: no bench named {bench}; use search, history, range, sweep, decision, noise, edge, core or core_well", file=sys.stderr)
+        print(f"trim: no bench named {bench}; use search, range, sweep, decision, noise, edge, core or core_well", file=sys.stderr)
         return 1
     extra = []
     if bench == "core_well":
@@ -686,6 +688,15 @@ def figures(returncode, log, untrimmed=True):
     found = printed(returncode, log, ("untrimmed",) * untrimmed + NAMES)
     result = {"untrimmed_mv": found["untrimmed"]} if untrimmed else {}
     return result | {"residual_mv": abs(found["residual"]), "trim_code": found["trim_code"]}
+
+
+def search_figures(returncode, log, untrimmed, histories, vdd):
+    """The search's figures, and with histories the count of its history errors (history_errors)."""
+    result = figures(returncode, log, untrimmed)
+    if histories:
+        found = history_figures(returncode, log, vdd)
+        result |= {"history_errors": found["errors"], "history_failed_reads": found["failed_reads"]}
+    return result
 
 
 def history_figures(returncode, log, vdd):

@@ -384,3 +384,13 @@ def test_history_follows_the_residual_and_its_figures_outlast_every_run():
         assert body.index(f"let {name} = 0") < first_run
     assert body.count("alter @vacc_source[pwl]") == 4
     assert "* history" not in trim.control(85, 1.98, untrimmed=False, seed="3", rms=0.8e-3)
+
+
+def test_search_figures_carry_the_history_errors_where_asked():
+    with_history = trim.search_figures(0, HISTORY_LOG, untrimmed=False, histories=True, vdd=1.8)
+    assert with_history["history_errors"] == 0 and with_history["trim_code"] == trim.figures(0, HISTORY_LOG, False)["trim_code"]
+    wrong = history_log(history_idle_below="1.799990e+00")
+    assert trim.search_figures(0, wrong, untrimmed=False, histories=True, vdd=1.8)["history_errors"] == 1
+    assert "history_errors" not in trim.search_figures(0, HISTORY_LOG, untrimmed=False, histories=False, vdd=1.8)
+    with pytest.raises(ValueError):
+        trim.search_figures(0, HISTORY_LOG.replace("history_below =", "history_belo ="), untrimmed=False, histories=True, vdd=1.8)
