@@ -1,24 +1,21 @@
 #!/usr/bin/env python3
 """The capacitance bench on the netlist that the run holds: the deck benches/capacitance.sp, its
-probe of the storage capacitor's current renamed to that capacitor's instance there."""
+probe of the storage capacitor's current renamed to that capacitor's instance there, and the firing
+pair's well junction added to the sense core."""
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+import deck_bench
+from deck_bench import BenchError
+from tail_well import well_junction
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "capacitance.sp"
 SCHEMATIC_NAME = "xcap_cell"
 NAMES = ("cell_ff", "bitline_code0_ff", "bitline_full_bank_ff", "bitline_ff", "bitline_selected_ff")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix")
-FAILED_MEASURE = re.compile(r"(?mi)^\s*meas\w*\b.*failed|measure .* failed")
-
-
-class BenchError(Exception):
-    pass
 
 
 def storage_capacitor(netlist_text, node="cell"):
@@ -37,45 +34,23 @@ def storage_capacitor(netlist_text, node="cell"):
     return names[0]
 
 
-def deck(netlist, header):
+def deck(netlist, header, extra=()):
     capacitor = storage_capacitor(Path(netlist).read_text())
-    lines = DECK.read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.lower().startswith(".include"):
-            continue
-        # the corner's vdd comes from the header
-        if line.startswith(".param"):
-            line = re.sub(r"\bvdd=\S+\s*", "", line)
-        body.append(line.replace(f"xcells.{SCHEMATIC_NAME}.", f"xcells.{capacitor}."))
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+    probe = lambda line: line.replace(f"xcells.{SCHEMATIC_NAME}.", f"xcells.{capacitor}.")
+    return deck_bench.deck(DECK, header, netlist, extra, probe)
 
 
 def figures(returncode, log):
-    if returncode != 0:
-        raise BenchError(f"ngspice exited with {returncode}")
-    if ERROR.search(log):
-        raise BenchError("ngspice reported an error")
-    if FAILED_MEASURE.search(log):
-        raise BenchError("a measure failed")
-    found = dict(re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", log))
-    missing = [name for name in NAMES if name not in found]
-    if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing)}")
-    return {name: float(found[name]) for name in NAMES}
+    return deck_bench.figures(returncode, log, NAMES)
 
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
     try:
-        text = deck(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"])
-        (work / "capacitance.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "capacitance.sp"], cwd=work, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (work / "capacitance.log").write_text(log)
-        result = figures(done.returncode, log)
-    except (OSError, BenchError) as error:
+        extra, netlist = well_junction(os.environ["SIGNOFF_NETLIST"], work, os.environ["SIGNOFF_PROCESS"])
+        result = figures(*deck_bench.run(work, "capacitance", deck(netlist, os.environ["SIGNOFF_HEADER"], extra)))
+    except (OSError, ValueError, BenchError) as error:
         print(f"capacitance: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -13,14 +13,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from tail_well import well_junction
+
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "latch_fixture.spice"
 CORE_FIXTURE = ROOT / "benches" / "core_fixture.spice"
-# Magic extracts no junction between the firing pair's well (tail_p) and the substrate; the
-# core_well bench adds the kit's model of it at the drawn well's size
-WELL_SIZE = ROOT / "build" / "layout" / "sense_core_well.txt"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice"
-WELL_MODEL = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
@@ -523,26 +520,6 @@ def main():
     for name, value in result.items():
         print(f"{name} = {int(value)}" if name == "trim_code" or name.startswith("code_") else f"{name} = {value:.3f}")
     return 0
-
-
-def well_junction(netlist, work, process):
-    """Model lines and a copy of the netlist whose sense_core holds the tail_p well's junction."""
-    area, perimeter = (float(value) for value in WELL_SIZE.read_text().split())
-    corner = (KIT / "corners" / process / "nonfet.spice").read_text()
-    scales = []
-    for kind in ("ajunction", "pjunction"):
-        found = re.search(rf"({WELL_MODEL}__{kind}_mult)\s*=\s*(\S+)", corner)
-        if not found:
-            raise ValueError(f"no {kind} scale of {WELL_MODEL} in the kit's {process} corner")
-        scales.append(f"{found[1]}={found[2]}")
-    text = Path(netlist).read_text()
-    ends = re.compile(r"(?mi)^\.ends\s+sense_core\s*$")
-    if len(ends.findall(text)) != 1:
-        raise ValueError("the netlist holds no single sense_core subcircuit")
-    junction = f"dtail_well vss tail_p {WELL_MODEL} area={area:g} pj={perimeter:g}\n"
-    copy = work / "netlist_well.spice"
-    copy.write_text(ends.sub(lambda match: junction + match[0], text))
-    return [".param " + " ".join(scales), f".include {KIT / 'parasitics' / (WELL_MODEL + '.model.spice')}"], copy
 
 
 def edge_figures(returncode, log, calibrated=True):

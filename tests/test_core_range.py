@@ -56,35 +56,3 @@ def test_core_fixture_holds_the_sense_core_alone():
     subcircuits = [[word for word in words if "=" not in word][-1] for words in instances]
     assert [name for name in subcircuits if not name.startswith("sky130_")] == ["sense_core"]
 
-
-NETLIST = """* extracted
-.subckt sense_core bl blb vdd vss
-m1 sa sab tail_p tail_p pfet
-.ends sense_core
-"""
-
-
-def test_well_junction_goes_inside_the_core(tmp_path, monkeypatch):
-    size = tmp_path / "well.txt"
-    size.write_text("12.5 14.2\n")
-    monkeypatch.setattr(trim, "WELL_SIZE", size)
-    netlist = tmp_path / "core.spice"
-    netlist.write_text(NETLIST)
-    lines, copy = trim.well_junction(netlist, tmp_path, "tt")
-    body = copy.read_text().splitlines()
-    assert body.index("dtail_well vss tail_p sky130_fd_pr__model__parasitic__diode_ps2nw area=12.5 pj=14.2") == body.index(".ends sense_core") - 1
-    assert "ajunction_mult=" in lines[0] and "pjunction_mult=" in lines[0]
-
-
-def test_well_junction_needs_the_core_and_its_size(tmp_path, monkeypatch):
-    monkeypatch.setattr(trim, "WELL_SIZE", tmp_path / "missing.txt")
-    netlist = tmp_path / "core.spice"
-    netlist.write_text(NETLIST)
-    with pytest.raises(OSError):
-        trim.well_junction(netlist, tmp_path, "tt")
-    size = tmp_path / "well.txt"
-    size.write_text("12.5 14.2\n")
-    monkeypatch.setattr(trim, "WELL_SIZE", size)
-    netlist.write_text(NETLIST.replace("sense_core", "other_core"))
-    with pytest.raises(ValueError):
-        trim.well_junction(netlist, tmp_path, "tt")

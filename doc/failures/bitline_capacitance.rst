@@ -210,6 +210,49 @@ cross-coupled quad over two rows, which added 2.8 fF of wiring to each latch nod
 47.5 fF at ff_hot, 46.3 fF at fs_cold, 43.5 fF at tt, 43.1 fF at ss_cold and 41.7 fF at sf_hot.
 The node's heavier wiring lowers the trim range to 52.3 mV at ss_cold, 16% over its limit.
 
+The firing pair's well
+----------------------
+
+Magic extracts the firing pair's nwell (tail_p) with 2.7 fF of wiring to the substrate but no
+junction. The capacitance bench now adds the kit's ps2nw diode inside the sense core at the
+drawn well's 11.07 um2 and 19.0 um (``benches/tail_well.py``), as the sense core's core_well bench
+does. The floating tail then follows sa less closely, and the line's step charges more of the
+firing pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (fF)
+     - tt, without
+     - tt, with
+     - ff_hot, without
+     - ff_hot, with
+   * - bitline_code0_ff
+     - 38.28
+     - 39.56
+     - 42.25
+     - 46.27
+   * - bitline_ff (full bank, the row)
+     - 43.50
+     - 44.81
+     - 47.48
+     - 51.32
+   * - bitline_selected_ff
+     - 44.74
+     - 46.41
+     - 46.79
+     - 51.56
+   * - cell_ff
+     - 19.85
+     - 19.85
+     - 16.61
+     - 16.61
+
+The figures are from ``signoff sim signoff/meabit.toml capacitance --corner tt`` and ``--corner
+ff_hot`` on 2026-12-21, extracted sense core and bitcell column and the other blocks schematic,
+before and after the junction was added.
+
 What remains
 ------------
 

@@ -248,7 +248,7 @@ A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the pro
 | rtl/ | the control logic, the trim search and the script that writes their netlists |
 | tb/ | the trim search's testbench and reset test |
 | flow/ | the OpenROAD flow script, configuration and constraints of the trim search |
-| benches/ | plain ngspice decks, the deck generator, the capacitance bench's wrapper, the trim command benches (search, edge, noise, range, sweep and decision on the latch fixture, the core's range on a fixture of kit cells), the closed-loop trim, the logic and flow benches, and the bitline-signal measurement |
+| benches/ | plain ngspice decks, the deck generator, the wrappers of the capacitance and follower_step benches, which add the firing pair's well junction that the extraction leaves out, the trim command benches (search, edge, noise, range, sweep and decision on the latch fixture, the core's range on a fixture of kit cells), the closed-loop trim, the logic and flow benches, and the bitline-signal measurement |
 | layout/ | the gdstk scripts of the drawn sense core and bitcell column, their few shared primitives and the PNG writer |
 | sizing/ | the gm/ID tables and the sizing scripts of each block |
 | signoff/ | the configurations, their limits (two of them locked) and the list of open items |
