@@ -7,6 +7,10 @@ import pathlib
 import sys
 
 
+# the pedestal read's cell may stand this far from bl as its access starts
+HELD_TOLERANCE = 1e-3
+
+
 class MeasureError(Exception):
     pass
 
@@ -87,15 +91,32 @@ def worst_error_pct(pairs):
     return max(errors)
 
 
-def readout(folder):
-    folder = pathlib.Path(folder)
-    window = (folder / "readout_window.txt").read_text().split()
+def read_window(path):
+    """Start and end of one read, in seconds, from a file that the deck echoed."""
+    window = pathlib.Path(path).read_text().split()
     if len(window) != 2:
-        raise MeasureError("readout_window.txt must hold the read's start and end")
+        raise MeasureError(f"{pathlib.Path(path).name} must hold the read's start and end")
     start, stop = map(float, window)
+    if not stop > start:
+        raise MeasureError(f"{pathlib.Path(path).name} ends before it starts")
+    return start, stop
+
+
+def readout(folder):
+    """The signal of the read of a one, and the pedestal: bl minus blb at isolation in a read whose
+    active cell holds the precharge level, so that a positive pedestal favours a one."""
+    folder = pathlib.Path(folder)
+    one = read_window(folder / "readout_window.txt")
+    pedestal = read_window(folder / "readout_pedestal_window.txt")
     time, bl, blb, iso, vdd = read_wrdata(folder / "readout_one.txt", 4)
-    signal = signal_at_isolation(time, bl, blb, iso, vdd, start, stop)
+    signal = signal_at_isolation(time, bl, blb, iso, vdd, *one)
+    held_time, cell, line = read_wrdata(folder / "readout_pedestal.txt", 2)
+    held = value_at(held_time, cell, pedestal[0]) - value_at(held_time, line, pedestal[0])
+    if abs(held) > HELD_TOLERANCE:
+        raise MeasureError(f"the pedestal read's cell starts {held * 1000:.2f} mV from bl, not at the precharge level")
+    offset = signal_at_isolation(time, bl, blb, iso, vdd, *pedestal)
     print(f"signal_one_mv = {signal * 1000:.4f}")
+    print(f"read_pedestal_mv = {offset * 1000:.4f}")
 
 
 def main(argv):

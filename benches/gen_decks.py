@@ -157,8 +157,17 @@ def column():
 def readout():
     cycles = [Cycle(), Cycle(),
               Cycle(we=1, din=1, sel=1), Cycle(we=1, din=0, sel=0), Cycle(sel=1, expect=1),
-              Cycle(we=1, din=0, sel=1), Cycle(we=1, din=1, sel=0), Cycle(sel=1, expect=0), Cycle()]
+              Cycle(we=1, din=0, sel=1), Cycle(we=1, din=1, sel=0), Cycle(sel=1, expect=0), Cycle(),
+              Cycle(sel=1)]
     timeline = Timeline(cycles)
+    hold, pedestal = 8, 9
+    # the pedestal read: a bench conductance of 1 mS, switched by hold, ties the active cell's storage
+    # node to vpre from the cycle before until the read's clock rises and is exactly zero after, so the
+    # read has wl, dwl and every coupling of a real read but no charge of its own to share
+    holder = ["* pedestal read: the active cell held at the precharge level until its access",
+              "vhold hold 0 " + pwl([("0", "0"), (timeline.at(hold, "+1n"), "0"), (timeline.at(hold, "+1.1n"), "1"),
+                                     (timeline.at(pedestal, "-0.1n"), "1"), (timeline.at(pedestal), "0")]),
+              "bhold xcol.xcells.cell xcol.vpre i=v(hold)*(v(xcol.xcells.cell)-v(xcol.vpre))*1e-3", ""]
     body = read_checks(timeline) + [
         "* stored one and precharge level as the read of a one starts",
         f"let at = {time_of(timeline, 4)}",
@@ -173,10 +182,14 @@ def readout():
              "* waveforms of the read of a one, for the bitline-signal measurement",
              f"let from = {time_of(timeline, 4)}", f"let to = {time_of(timeline, 4, '+tp/2')}",
              "echo $&from $&to > readout_window.txt",
+             f"let from = {time_of(timeline, pedestal)}", f"let to = {time_of(timeline, pedestal, '+tp/2')}",
+             "echo $&from $&to > readout_pedestal_window.txt",
              "wrdata readout_one.txt v(xcol.bl) v(xcol.blb) v(xcol.iso) v(vdd)",
+             "wrdata readout_pedestal.txt v(xcol.xcells.cell) v(xcol.bl)",
              "print data_errors access_ns vs1_mv vbl_mv"]
     saves = "v(xcol.wl) v(xcol.bl) v(xcol.blb) v(xcol.iso) v(xcol.xcells.cell)"
-    return deck("* Meabit readout, access time and bitline signal at {clock_mhz} MHz", timeline, "", saves, body, step="100p")
+    return deck("* Meabit readout, access time, bitline signal and read pedestal at {clock_mhz} MHz", timeline, "",
+                saves, body, step="100p", extra=holder)
 
 
 def retention():

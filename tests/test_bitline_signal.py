@@ -80,15 +80,70 @@ def test_worst_error_counts_a_low_reading():
     assert signal.worst_error_pct([(150.0, 150.0), (60.0, 150.0)]) == pytest.approx(60.0)
 
 
+def two_reads(pedestal_slope):
+    """The read of ramp_read, then from 3.1 ns a pedestal read: iso crosses 0.9 V at 4.5 ns and bl
+    moves pedestal_slope per ns from blb's 0.6 V from 3 ns, so the pedestal is 1.5 ns of it."""
+    first = ramp_read()
+    time = [3.1e-9 + index * 0.1e-9 for index in range(30)]
+    iso = [1.8 if t <= 4e-9 else max(0.0, 1.8 - 1.8 * (t - 4e-9) / 1e-9) for t in time]
+    bl = [0.6 + pedestal_slope * (t - 3e-9) / 1e-9 for t in time]
+    second = (time, bl, [0.6] * len(time), iso, [1.8] * len(time))
+    return [list(a) + list(b) for a, b in zip(first, second)]
+
+
+def write_readout(folder, pedestal_slope=0.002, held_mv=0.0):
+    """Both reads, their windows, and the pedestal read's cell held_mv off bl."""
+    reads = two_reads(pedestal_slope)
+    write_wrdata(folder / "readout_one.txt", reads)
+    time, bl = reads[0], reads[1]
+    write_wrdata(folder / "readout_pedestal.txt", [time, [level + held_mv / 1000 for level in bl], bl])
+    (folder / "readout_window.txt").write_text("0 3e-9\n")
+    (folder / "readout_pedestal_window.txt").write_text("3e-9 6e-9\n")
+
+
 def test_readout_from_files(tmp_path, capsys):
-    write_wrdata(tmp_path / "readout_one.txt", ramp_read())
-    (tmp_path / "readout_window.txt").write_text("0 3e-9\n")
+    write_readout(tmp_path)
     signal.readout(tmp_path)
-    assert capsys.readouterr().out.strip() == "signal_one_mv = 150.0000"
+    assert capsys.readouterr().out.splitlines() == ["signal_one_mv = 150.0000", "read_pedestal_mv = 3.0000"]
+
+
+def test_pedestal_under_the_reference_is_negative(tmp_path, capsys):
+    write_readout(tmp_path, pedestal_slope=-0.004)
+    signal.readout(tmp_path)
+    assert capsys.readouterr().out.splitlines()[1] == "read_pedestal_mv = -6.0000"
+
+
+def test_cell_not_held_at_the_precharge_level_fails(tmp_path):
+    write_readout(tmp_path, held_mv=3)
+    with pytest.raises(signal.MeasureError):
+        signal.readout(tmp_path)
+
+
+def test_missing_pedestal_window_fails(tmp_path):
+    write_readout(tmp_path)
+    (tmp_path / "readout_pedestal_window.txt").unlink()
+    with pytest.raises(OSError):
+        signal.readout(tmp_path)
+
+
+@pytest.mark.parametrize("window", ["3e-9\n", "6e-9 3e-9\n", "3e-9 6e-9 7e-9\n", "3e-9 6e-O\n"])
+def test_garbled_pedestal_window_fails(tmp_path, window):
+    write_readout(tmp_path)
+    (tmp_path / "readout_pedestal_window.txt").write_text(window)
+    with pytest.raises((signal.MeasureError, ValueError)):
+        signal.readout(tmp_path)
+
+
+def test_pedestal_window_without_isolation_fails(tmp_path):
+    write_readout(tmp_path)
+    (tmp_path / "readout_pedestal_window.txt").write_text("4.6e-9 6e-9\n")
+    with pytest.raises(signal.MeasureError):
+        signal.readout(tmp_path)
 
 
 def test_missing_waveform_fails(tmp_path):
-    (tmp_path / "readout_window.txt").write_text("0 3e-9\n")
+    write_readout(tmp_path)
+    (tmp_path / "readout_one.txt").unlink()
     with pytest.raises(OSError):
         signal.readout(tmp_path)
 

@@ -104,7 +104,10 @@ run its testbenches in Icarus and its OpenROAD flow, and trim_loop_crossing, als
 own, lets the synthesised search trim the transistor column at tt. trim_edge, the project's own,
 trims two dice whose firing pair carries a fixed threshold shift worth +45 mV and -45 mV at
 27 C and 1.8 V, and holds what they keep at every corner to the 8 mV limit. latch_noise reports
-the latch's input-referred noise from .noise, which the trim bench adds to each of its reads. The corners are those of the specification (tt, ss_cold, ff_hot,
+the latch's input-referred noise from .noise, which the trim bench adds to each of its reads.
+read_pedestal reports the difference that a read develops on its own, with wl and dwl raised and
+the active cell held at the precharge level until the access starts. Trim mode raises neither
+wordline, so the trim does not cancel it, and a positive figure favours a one. The corners are those of the specification (tt, ss_cold, ff_hot,
 sf_hot, fs_cold), and the offset rows use 20 mismatch samples at each. The run that made each
 table is named in its last column.
 
