@@ -22,16 +22,25 @@ STEP = "100p"
 LARGEST = "1n"
 # The search's netlist is synthesised with three reads a decision (SAR_BENCH_READS in the
 # Makefile), where the product takes 15, to keep a sample within the time budget of one
-# simulation. With three, a sample took 165 to 167 s at tt (signoff sim -j 2
-# signoff/meabit.toml trim_loop --corner tt, 2026-12-21), of which about 65 s is ngspice's
-# expansion of the netlist before the first analysis.
+# simulation.
 BENCH_READS = 3
+# KLU in place of ngspice's default Sparse 1.3. On this netlist of some 9,800 equations it took
+# the factor and solve time from 183 s to 35 s, with the same levels to 1 nV (ngspice on the deck
+# of sample 1 at tt that signoff sim wrote, extracted core and column, 2026-12-21). .noise, which
+# KLU breaks, is not run here.
+SOLVER = ".options klu"
 # start rises in the low half before the first clock; three falling edges pass it through the
 # synchroniser, the accesses follow, and valid rises on the falling edge after the last
 SEARCH_CYCLES = 3 + 5 * BENCH_READS
 SEARCH_ACCESSES = range(3, SEARCH_CYCLES)
-# one trim-mode access at the checked code
-CHECK_CYCLES = 1
+# The check's two trim-mode accesses follow the search in the same transient. The analysis stops
+# in the low half after the last access of the search and after the first check, once the
+# registers and dout have settled, the bench sets the next code and the analysis resumes, so that
+# each code is in place for most of a precharge, as the search's own codes are.
+CHECK_CYCLES = 2
+STOP_AFTER_FALL_NS = 2
+# a stop must leave at least this much of the low half for the new code
+SETUP_NS = 5
 # dout and the search's outputs are read just before a clock rise
 READ_BEFORE_NS = 0.3
 # Steps of up to 1 ns while the supply ramps and the column precharges. A step that large can span
@@ -52,6 +61,8 @@ MAGNITUDE = 15
 TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 FUSE_PINS = ("fuse4", "fuse3", "fuse2", "fuse1", "fuse0")
 LEVELS = ("vsupply", "valid_level") + tuple(f"{pin}_level" for pin in FUSE_PINS) + ("check_level", "check_position", "out_of_range")
+
+STOPS = ("first_stop", "second_stop")
 
 FIGURE = re.compile(r"^(?:[a-z]+\d*\.)?(\w+)\s*=\s*(\S+)$", re.M)
 ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
@@ -76,7 +87,7 @@ def drivers():
     clock = f"pulse(0 {{vdd}} {START_NS}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)"
     sources = [("clk", clock), ("rst_n", step_up(RESET_NS)), ("start", step_up(START_NS - PERIOD_NS / 4))]
     sources += [(name, "dc 0") for name in ("we", "din", "sel")]
-    # bench side of the check: select, trim mode and code, set by alter between the analyses
+    # bench side of the check: select, trim mode and code, set by alter while the analysis is stopped
     sources += [("check", "dc 0"), ("bench_tm", "dc {vdd}")]
     sources += [(f"bench_{pin}", "dc 0") for pin in TRIM_PINS]
     lines = ["* bench drivers, kit buffers on a supply of their own", "vbus bus 0 pwl(0 0 100n {vdd})"]
@@ -88,7 +99,7 @@ def drivers():
 def guard():
     points = [(0, 0)]
     count = round((GUARD_TO_NS - GUARD_FROM_NS) * 1000 / GUARD_STEP_PS)
-    for cycle in sorted(set(range(CHECK_CYCLES)) | set(SEARCH_ACCESSES)):
+    for cycle in sorted(set(SEARCH_ACCESSES) | set(range(SEARCH_CYCLES, SEARCH_CYCLES + CHECK_CYCLES))):
         start = START_NS + cycle * PERIOD_NS + GUARD_FROM_NS
         points += [(f"{start + k * GUARD_STEP_PS / 1000:.4g}", f"{(k % 2) * 1e-3:g}") for k in range(count + 1)]
     rows = [" ".join(f"{time}n {level}" for time, level in points[i:i + 8]) for i in range(0, len(points), 8)]
@@ -123,34 +134,41 @@ def apply_position(vdd):
     return lines
 
 
+def stop_at(cycles):
+    """Time of the stop in the low half of the access that starts after cycles clock periods."""
+    return START_NS + cycles * PERIOD_NS + PERIOD_NS / 2 + STOP_AFTER_FALL_NS
+
+
 def control(vdd):
-    search_end = START_NS + SEARCH_CYCLES * PERIOD_NS
-    check_end = START_NS + CHECK_CYCLES * PERIOD_NS
+    end = START_NS + (SEARCH_CYCLES + CHECK_CYCLES) * PERIOD_NS
     lines = [".control", "save v(vdd) v(dout) v(valid) " + " ".join(f"v({pin})" for pin in FUSE_PINS), "",
              "* vectors made before the first analysis live in the const plot and outlast every run"]
     lines += [f"let {name} = 0" for name in ("vsupply", "valid_level", "check_level", "check_position", "next_level",
                                              "next_position", "out_of_range", "position", "negative", "magnitude",
-                                             "level", "threshold", "direction")]
+                                             "level", "threshold", "direction", "last", "first_stop", "second_stop")]
     lines += [f"let {pin}_level = 0" for pin in FUSE_PINS]
 
-    lines += ["", "* search", "alter vcheck dc = 0", f"tran {STEP} {search_end}n 0 {LARGEST}",
-              f"meas tran vsupply find v(vdd) at={read_at(SEARCH_CYCLES)}",
-              f"meas tran valid_level find v(valid) at={read_at(SEARCH_CYCLES)}"]
-    lines += [f"meas tran {pin}_level find v({pin}) at={read_at(SEARCH_CYCLES)}" for pin in FUSE_PINS]
-    lines += ["let threshold = vsupply/2",
-              "let negative = fuse4_level gt threshold",
-              "let magnitude = 8*(fuse3_level gt threshold) + 4*(fuse2_level gt threshold) + 2*(fuse1_level gt threshold)"
-              " + (fuse0_level gt threshold)",
+    # each stop is deleted once met, or it would stop the resumed analysis again at once
+    lines += ["", "* search, stopped after the falling edge on which valid rises", "alter vcheck dc = 0",
+              f"stop when time > {stop_at(SEARCH_CYCLES - 1):g}n", f"tran {STEP} {end:g}n 0 {LARGEST}", "delete all",
+              "let last = length(time) - 1",
+              "let first_stop = time[last]",
+              "let threshold = v(vdd)[last]/2",
+              "let negative = v(fuse4)[last] gt threshold",
+              "let magnitude = 8*(v(fuse3)[last] gt threshold) + 4*(v(fuse2)[last] gt threshold)"
+              " + 2*(v(fuse1)[last] gt threshold) + (v(fuse0)[last] gt threshold)",
               "let position = negative*(15 - magnitude) + (1 - negative)*(16 + magnitude)",
               "let check_position = position"]
 
     lines += ["", "* check at the code on the fuse pins, with the bench driving trim mode and code"]
     lines += apply_position(vdd)
-    lines += [f"alter vcheck dc = {vdd:g}", f"tran {STEP} {check_end}n 0 {LARGEST}",
-              f"meas tran check_level find v(dout) at={read_at(CHECK_CYCLES)}"]
+    lines += [f"alter vcheck dc = {vdd:g}", f"stop when time > {stop_at(SEARCH_CYCLES):g}n", "resume", "delete all",
+              "let last = length(time) - 1",
+              "let second_stop = time[last]"]
 
+    # past the bank the last access repeats the checked code and is not read
     lines += ["", "* check at the next code in the direction that dout points, unless past the bank",
-              "let direction = 2*(check_level gt vsupply/2) - 1",
+              "let direction = 2*(v(dout)[last] gt threshold) - 1",
               "let next_position = check_position + direction",
               "if next_position < 0",
               "  let out_of_range = 1",
@@ -161,11 +179,19 @@ def control(vdd):
               "if out_of_range = 0",
               "  let position = next_position"]
     lines += ["  " + line for line in apply_position(vdd)]
-    lines += [f"  tran {STEP} {check_end}n 0 {LARGEST}",
-              f"  meas tran next_level find v(dout) at={read_at(CHECK_CYCLES)}",
+    lines += ["end", "resume"]
+
+    lines += ["", "* levels just before the clock rise after the search and after each check",
+              f"meas tran vsupply find v(vdd) at={read_at(SEARCH_CYCLES)}",
+              f"meas tran valid_level find v(valid) at={read_at(SEARCH_CYCLES)}"]
+    lines += [f"meas tran {pin}_level find v({pin}) at={read_at(SEARCH_CYCLES)}" for pin in FUSE_PINS]
+    lines += [f"meas tran check_level find v(dout) at={read_at(SEARCH_CYCLES + 1)}",
+              "if out_of_range = 0",
+              f"  meas tran next_level find v(dout) at={read_at(SEARCH_CYCLES + 2)}",
               "  print next_level next_position",
               "end",
               "print " + " ".join(LEVELS),
+              "print " + " ".join(STOPS),
               ".endc"]
     return lines
 
@@ -174,7 +200,7 @@ def deck(header, netlist, vdd):
     return "\n".join(["* Meabit closed-loop trim, the synthesised search on the column, one mismatch sample",
                       f".include {header}", f".include {KIT_CELLS}", f".include {netlist}", *column_lines(),
                       f".include {CONTROL_LOGIC}", f".include {SEARCH_LOGIC}", "",
-                      *circuit(vdd), "", *control(vdd), "", ".end"]) + "\n"
+                      *circuit(vdd), "", SOLVER, "", *control(vdd), "", ".end"]) + "\n"
 
 
 def position_code(position):
@@ -243,6 +269,24 @@ def figures(returncode, log):
     return result
 
 
+def stop_times(log):
+    """The times at which the analysis stopped, each checked to lie in its low half with the setup left."""
+    found = dict(FIGURE.findall(log))
+    times = []
+    for name, cycles in zip(STOPS, (SEARCH_CYCLES - 1, SEARCH_CYCLES)):
+        if name not in found:
+            raise ValueError(f"ngspice printed no {name}")
+        try:
+            at = float(found[name]) * 1e9
+        except ValueError:
+            raise ValueError(f"ngspice printed {name} as {found[name]}") from None
+        earliest, latest = stop_at(cycles), START_NS + (cycles + 1) * PERIOD_NS - SETUP_NS
+        if not earliest <= at <= latest:
+            raise ValueError(f"the analysis stopped at {at:g} ns for {name}, outside {earliest:g} to {latest:g} ns")
+        times.append(at)
+    return times
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -260,6 +304,7 @@ def main():
     (work / "trim_loop.log").write_text(run.stdout + run.stderr)
     try:
         result = figures(run.returncode, run.stdout + run.stderr)
+        stop_times(run.stdout + run.stderr)
     except ValueError as error:
         print(f"trim_loop: {error}, see {work / 'trim_loop.log'}", file=sys.stderr)
         return 1

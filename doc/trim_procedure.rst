@@ -140,10 +140,13 @@ points lie between codes, and the note on the trim search deciding on single rea
 choice.
 
 The ``trim_loop`` bench synthesises the search with three reads a decision in place of 15, so
-that its 15 accesses keep one ngspice run within the time budget of a simulation. Each of its two
-samples took 165 to 167 s at tt and met its row (``signoff sim -j 2 signoff/meabit.toml trim_loop
---corner tt``, 2026-12-21, sense core extracted). Its transistor column is noiseless, and it
-shows that the synthesised majority logic trims the column to its crossing.
+that its 15 accesses keep one ngspice run within the time budget of a simulation. Its two check
+accesses follow the search in the same transient, which stops after the search and after the
+first check while the bench sets the next code. Each of its two samples took 249 to 251 s at tt,
+with other runs sharing the machine, and met its row (``signoff sim -j 2 signoff/meabit.toml
+trim_loop --corner tt``, 2026-12-21, sense core and bitcell column extracted). Its transistor
+column is noiseless, and it shows that the synthesised majority logic trims the column to its
+crossing.
 
 Check after fusing
 ------------------

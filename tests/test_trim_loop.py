@@ -104,3 +104,51 @@ def test_bench_reads_match_the_netlist():
     assert re.search(rf"(?m)^SAR_BENCH_READS := {trim_loop.BENCH_READS}$", makefile)
     assert "read_slang -G READS=$(SAR_BENCH_READS)" in makefile
     assert trim_loop.SEARCH_CYCLES == 3 + 5 * trim_loop.BENCH_READS
+
+
+STOPPED = "first_stop = 5.5230000000e-07\nsecond_stop = 5.7210000000e-07\n"
+
+
+def test_stop_times_read_in_ns():
+    assert trim_loop.stop_times(minus_two() + STOPPED) == pytest.approx([552.3, 572.1])
+
+
+def test_stops_lie_after_the_search_and_the_first_check():
+    assert trim_loop.stop_at(trim_loop.SEARCH_CYCLES - 1) == 552
+    assert trim_loop.stop_at(trim_loop.SEARCH_CYCLES) == 572
+
+
+@pytest.mark.parametrize("stopped", [
+    STOPPED.replace("second_stop = 5.7210000000e-07\n", ""),
+    STOPPED.replace("5.5230000000e-07", "5.52300000OOe-07"),
+    # an analysis that ran to its end without stopping
+    STOPPED.replace("5.7210000000e-07", "6.0000000000e-07"),
+    # a stop before the falling edge, or too late for the next code to settle
+    STOPPED.replace("5.5230000000e-07", "5.4800000000e-07"),
+    STOPPED.replace("5.5230000000e-07", "5.5600000000e-07"),
+])
+def test_stop_outside_its_low_half_fails(stopped):
+    with pytest.raises(ValueError):
+        trim_loop.stop_times(minus_two() + stopped)
+
+
+def test_checks_resume_the_search():
+    lines = trim_loop.control(1.8)
+    commands = [line.strip().split()[0] for line in lines if line.strip().split()[:1] in (["tran"], ["resume"], ["stop"], ["delete"])]
+    assert commands == ["stop", "tran", "delete", "stop", "resume", "delete", "resume"]
+    assert lines.index("alter vcheck dc = 1.8") < lines.index("resume")
+    end = trim_loop.START_NS + (trim_loop.SEARCH_CYCLES + 2) * trim_loop.PERIOD_NS
+    assert f"tran {trim_loop.STEP} {end}n 0 {trim_loop.LARGEST}" in lines
+    assert f"meas tran check_level find v(dout) at={end - 20 - trim_loop.READ_BEFORE_NS:g}n" in lines
+
+
+def test_guard_covers_both_checks():
+    guard = " ".join(trim_loop.guard())
+    for cycle in (trim_loop.SEARCH_CYCLES, trim_loop.SEARCH_CYCLES + 1):
+        start = trim_loop.START_NS + cycle * trim_loop.PERIOD_NS + trim_loop.GUARD_FROM_NS
+        assert f" {start:g}n 0 " in guard
+
+
+def test_deck_takes_klu_before_its_analyses():
+    lines = trim_loop.deck("header.spice", "cells.spice", 1.8).splitlines()
+    assert lines.index(".options klu") < lines.index(".control")

@@ -67,5 +67,21 @@ first clean-clone run of 2026-12-21 and 219 s in the second, the longest single 
 CI, and some 65 s of it is ngspice reading the synthesised netlist before the first analysis. On
 a machine three times slower that sample would pass 300 s.
 
+The closed-loop sample was then shortened in two ways. Its two check accesses now resume the
+search's transient in the same ngspice run. The analysis stops 2 ns after the falling edge that
+ends the search, and again after the first check, while the bench sets the next code, so the
+supply ramp, the reset and the operating point are run once and not three times. ngspice's own
+count (``rusage all``) gave 3,009 time points a sample against 3,540, and 10 s for loading,
+expanding and parsing the netlist. The factor and solve steps of Sparse 1.3, ngspice's default
+solver, took 183 s of a 448 s analysis, so the bench now asks for KLU, which took them to 35 s
+with the same levels to 1 nV. Run side by side with ngspice on sample 1 at tt, the former deck
+took 562 s and the resumed one 457 s, and the resumed one with KLU took 278 s in a later run.
+Through ``signoff sim -j 2 signoff/meabit.toml trim_loop --corner tt``, from the first file of a
+sample to its last write, the former bench took 424 and 422 s and the resumed bench with KLU 249
+and 251 s. Every one of these runs shared the machine with other runs (load average 4 to 10),
+and all are of 2026-12-21 on the extracted sense core and bitcell column. Both samples met the
+row, at codes +2 and -4. At -4 the check now decides down and -5 up, where the former bench,
+whose checks were each the first access after a fresh start, decided up at -4 and down at -3.
+
 The figures before the drawn column are from the schematic. The CI time after the fixes is in
 the README.
