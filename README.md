@@ -109,7 +109,10 @@ residual, in the cycle after an access that decided the other way and after an i
 the dice that then decide otherwise than when fresh. latch_noise reports
 the latch's input-referred noise from .noise. The trim and trim_edge benches run the same estimate
 on their own netlist at 27 C and 1.8 V, and add it to each of their reads with an allowance for
-the firing pair. The corners are those of the specification (tt, ss_cold, ff_hot,
+the firing pair. read_pedestal reports the difference that a read develops on its own, with wl
+and dwl raised and the active cell held at the precharge level until the access starts. Trim mode
+raises neither wordline, so the trim does not cancel it, and a positive figure favours a one.
+The corners are those of the specification (tt, ss_cold, ff_hot,
 sf_hot, fs_cold), and the offset rows use 20 mismatch samples at each. The run that made each
 table is named in its last column.
 
@@ -253,7 +256,7 @@ A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the pro
 | rtl/ | the control logic, the trim search and the script that writes their netlists |
 | tb/ | the trim search's testbench and reset test |
 | flow/ | the OpenROAD flow script, configuration and constraints of the trim search |
-| benches/ | plain ngspice decks, the deck generator, the capacitance bench's wrapper, the trim command benches (search with its history reads, edge, noise, range, sweep and decision on the latch fixture, the core's range on a fixture of kit cells), the closed-loop trim, the logic and flow benches, and the bitline-signal measurement |
+| benches/ | plain ngspice decks, the deck generator, the wrappers of the capacitance and follower_step benches, which add the firing pair's well junction that the extraction leaves out, the trim command benches (search with its history reads, edge, noise, range, sweep and decision on the latch fixture, the core's range on a fixture of kit cells), the closed-loop trim, the logic and flow benches, and the bitline-signal measurement |
 | layout/ | the gdstk scripts of the drawn sense core and bitcell column, their few shared primitives and the PNG writer |
 | sizing/ | the gm/ID tables and the sizing scripts of each block |
 | signoff/ | the configurations, their limits (two of them locked) and the list of open items |
