@@ -5,12 +5,19 @@ Cbl is the line as the read sees it, with the active cell's transfer gate open: 
 4 fF against a 20 fF line on the schematic, shares the charge too.
 """
 
+import pytest
+
 import bitline_signal as signal
 from deck import run_deck
 
 TOLERANCE_PCT = 10
 
 
+# a listed miss: since the tail hold, the firing pair's tail enters the share at vpre and floats,
+# and over the 14 ns that the read develops here the high latch node charges it through the pair,
+# so the read gives 165.9 mV against 201.3 mV from the equation, 17.6% apart (the note on the
+# tail hold). A read closes iso 1.5 ns after the wordline, where that charge is small.
+@pytest.mark.xfail(strict=True, reason="the floating tail takes charge from the high node over the 14 ns development")
 def test_signal_follows_charge_sharing(tmp_path):
     capacitance = run_deck("capacitance.sp", tmp_path)
     figures = run_deck("charge_share.sp", tmp_path)

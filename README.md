@@ -198,9 +198,13 @@ The bitline-signal measurement (`benches/bitline_signal.py`) is checked against
 deltaV = (Vs1 - Vbl)/(1 + Cbl/Cs), equation 2 of High Speed DRAMs for ASIC Memory Applications,
 on a read of a one at tt that is left to develop fully before iso falls, with Cs and Cbl taken
 as the capacitance bench takes them, Cbl with the active cell's transfer gate open as a read
-has it (`tests/test_charge_sharing.py`, on the schematics, which carry no wiring). It read
-184.8 mV against 198.8 mV from the equation, 7.0% apart, where the test allows 10%, in the unit
-tests run on 2026-12-21.
+has it (`tests/test_charge_sharing.py`, on the schematics, which carry no wiring). Before the
+firing pair's tail was held during precharge it read 184.8 mV against 198.8 mV from the
+equation, 7.0% apart, where the test allows 10%. It now reads 165.9 mV against 201.3 mV, 17.6%
+apart, because the tail enters the share at vpre and the high latch node charges it through the
+pair over the 14 ns that this read develops, and the test stands as a listed miss (the note on
+the tail hold). Unit tests run on 2026-12-21. The planted faults on the measurement are caught by
+`tests/test_bitline_signal.py`, whose signals have known answers.
 
 Rows still open are listed, with their reasons, in `signoff/pending`, which CI prints. The
 design failures met on the way are described in `doc/failures/`, and the design review with
