@@ -42,7 +42,7 @@ DEVICES = {
 }
 
 # trim units of the sa bank, a strip each row from the axis outward; the sab bank mirrors it
-TRIM_ROWS = [["trim0", "trim3", "half_long"], ["trim2", "half_short", "trim1"]]
+TRIM_ROWS = [["trim0", "trim3", "half_long", "half_short"], ["trim2", "trim1"]]
 
 # layers beyond the shared ones
 NWELL = (64, 20)
@@ -205,7 +205,7 @@ def trim_sequence(units):
 
 class Row:
     def __init__(self, name, strips, well=None, tap=None, gap=0.0, order=(), gate_order=None,
-                 gates_down=False):
+                 gates_down=False, merge=False):
         self.name = name
         self.strips = strips
         self.well = well
@@ -214,6 +214,7 @@ class Row:
         self.order = list(order)  # nets given their track levels first, in this order
         self.gate_order = self.order if gate_order is None else list(gate_order)
         self.gates_down = gates_down  # pads below the diffusion, one track region for all
+        self.merge = merge  # gate tracks shared with the column tracks of the row above
 
 
 def build(out):
@@ -245,13 +246,7 @@ def build(out):
     pull.at(-pull.length / 2)
     pull_lower.at(-pull_lower.length / 2)
     pair.at(-pair.length / 2)
-    x_sa = max(abs(x) for strip in (pull, pull_lower, pair)
-               for x in [cx for cx, net in strip.columns if net == "sa"]
-               + [gx + length / 2 for gx, length, net in strip.gates if net == "sa"])
     node_w, node_l, _ = DEVICES["node"]
-    # node capacitors sit over the spines; each plate's vss tab keeps Magic's 1.34 um from the
-    # other capm
-    x_sa = max(x_sa, (node_w + 1.94) / 2)
 
     def around(centre, outer=()):
         """Centre strips side by side on the axis; outer strips, listed outward, on the left
@@ -272,50 +267,77 @@ def build(out):
         return placed
 
     iso = Strip(["bl", ("iso", DEVICES["iso_sa"][1]), "sa"], DEVICES["iso_sa"][0], "n")
-    rows = [
-        Row("tap_top", [], tap=("vss", "p")),
-        Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")], [iso]), order=["sa", "sab"]),
-        Row("restore", around([pull], [Strip(footer_seq, footer_w, "n")]),
-            order=["tail_n", "sa", "sab", "tail_n+", "vss"], gate_order=["done", "vss+", "sa", "sab", "vss"]),
-        # no shield here: the short tail_n track on the axis against a full-length shield gave the
-        # node beside it 0.26 fF more to tail_n than its twin
-        Row("restore_lower", around([pull_lower]),
-            order=["tail_n", "sa", "sab"], gate_order=["vss+", "sa", "sab", "vss"]),
-    ]
+    trims = []
     for units in TRIM_ROWS:
         sequence, width = trim_sequence(units)
-        outer = [Strip(sequence, width, "nlvt", tie="vss", strap=True)]
-        if units is TRIM_ROWS[-1]:
-            outer += [Strip(buffer_n_seq, buffer_n_w, "n"), Strip(drive_n_seq, drive_n_w, "n")]
-        rows.append(Row("trim", around([], outer), order=["sa", "sab"]))
+        trims.append(Strip(sequence, width, "nlvt", tie="vss", strap=True))
+    buffer_n = Strip(buffer_n_seq, buffer_n_w, "n")
+    drive_n = Strip(drive_n_seq, drive_n_w, "n")
+    # the buffer's gate pad shares its track with the firing pair's outermost sa drain: any other
+    # column of the pair above the pad would have to reach its own track past the pad's
+    header = Strip(header_seq, header_w, "p")
+    buffer_p = Strip(buffer_p_seq, buffer_p_w, "p")
+    outer_sa = min(cx for cx, net in pair.columns if net == "sa")
+    buffer_gate = SD + DEVICES["buffer_p"][1] / 2
+    buffer_p.gap = max(0.0, -header.length / 2 - STRIP_GAP - buffer_p.length + buffer_gate - outer_sa)
+
+    # the precharge row and the three latch rows each share a track region with the next, so the
+    # latch node spans the isolation gates' track to the buffer's gate track; the headers and the
+    # header source sit below it, the vss tap above
+    rows = [
+        Row("tap_top", [], tap=("vss", "p")),
+        Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")], [iso]),
+            order=["tail_p", "vpre", "bl", "blb", "done", "vss+", "sa", "sab", "vss", "trimhalfp", "trimhalfn"],
+            gate_order=["pre", "iso"]),
+        # sab above sa here and sa above sab below the other rows, so that each node's li passes
+        # under the other node's track as often as the other's passes under its own
+        Row("restore", around([pull], [trims[0], Strip(footer_seq, footer_w, "n")]), merge=True,
+            order=["tail_n", "vss", "sab", "sa", "vss+"],
+            gate_order=["trimhalfp", "trimhalfn", "done", "vss+", "sa", "sab", "vss"]),
+        Row("restore_lower", around([pull_lower], [buffer_n] + trims[1:2] + [drive_n]), merge=True,
+            order=["tail_n", "vss", "tail_p+", "sa", "sab", "tail_p"]),
+    ]
+    for strip in trims[2:]:
+        rows.append(Row("trim", around([], [strip]), order=["sa", "sab"]))
     rows += [
-        Row("tap_trim", [], tap=("vss", "p"), gap=0.2),
         # the pair's well is tapped at the ends of its row, 0.075 um past the end dummies, so that it
         # holds no node track and stays as small as the rules allow
-        Row("pair", around([pair], [Strip(["tail_p"], 0.42, "ntap", gap=-0.425)]), well="tail_p", gap=0.3,
-            gates_down=DEVICES["pair"][1] >= 0.39,
-            order=["tail_p", "sa", "sab", "tail_p+"], gate_order=["tail_p+", "sa", "sab", "tail_p"]),
-        Row("header_switch", around([Strip(header_seq, header_w, "p")],
-                                    [Strip(buffer_p_seq, buffer_p_w, "p"), Strip(drive_p_seq, drive_p_w, "p")]),
-            well="vdd"),
+        Row("pair", around([pair], [Strip(["tail_p"], 0.42, "ntap", gap=-0.425)]), well="tail_p",
+            merge=True, order=["tail_p", "sa", "sab", "tail_p+"]),
+        Row("header_switch", around([header], [buffer_p, Strip(drive_p_seq, drive_p_w, "p")]),
+            well="vdd", merge=True),
         Row("header_source", around([Strip(source_seq, source_w, "plvt")]), well="vdd"),
         Row("tap_vdd", [], tap=("vdd", "n"), well="vdd"),
     ]
 
     # spines, by net: x positions (met2, vertical)
-    x_sa_n = x_sa + 2.6
-    x_sao = x_sa + 3.1
-    x_rail = x_sa + 3.6
-    half = max([x_rail + 0.3] + [max(abs(s.x0), abs(s.x0 + s.length)) for row in rows for s in row.strips])
+    # each node's spine stands on the inner column of its first trim strip, inside the span of the
+    # firing pair's node tracks; nearer the axis it crowds tail_n and the tail_p riser, further
+    # out it lengthens the restoring pair's tracks
+    x_sa = min(abs(cx) for cx, net in trims[0].columns if net == "sa")
+    if node_w > 0:
+        # node capacitors sit over the spines; each plate's vss tab keeps Magic's 1.34 um from the
+        # other capm
+        x_sa = max(x_sa, (node_w + 1.94) / 2)
+    x_half = x_sa + 1.0
+    extent = max(max(abs(s.x0), abs(s.x0 + s.length)) for row in rows for s in row.strips)
+    pair_extent = max(max(abs(s.x0), abs(s.x0 + s.length)) for row in rows if row.name == "pair" for s in row.strips)
+    x_sa_n = pair_extent + WELL + 0.6
+    x_sao = x_sa_n + 0.5
+    x_rail = max(x_sao + 0.5, extent + 0.3)
+    half = x_rail + 0.3
     spines = {
         "sa": [-x_sa], "sab": [x_sa],
         "sa_n": [-x_sa_n], "sab_n": [x_sa_n],
         "sao": [-x_sao], "sabo": [x_sao],
         "header": [-1.0],
         "tail_p": [0.0], "tail_n": [0.0],
-        "trimhalfp": [-0.3], "trimhalfn": [0.3],
         "vdd": [-x_rail, x_rail], "vss": [-x_rail, x_rail],
     }
+    # a half unit's gate net that reaches more than one row gets a spine on each side
+    for net, x in (("trimhalfp", -x_half), ("trimhalfn", x_half)):
+        if sum(any(gate == net for strip in row.strips for _, _, gate in strip.gates) for row in rows) > 1:
+            spines[net] = [x]
 
     vias = {}  # net -> list of (x, y) of via1 on its spines
     tracks = []  # (net, level y, x0, x1)
@@ -324,8 +346,9 @@ def build(out):
     npc = []
     y = 0.0
 
-    def assign(needs, top, order=()):
-        """Track levels for nets {net: [x...]}; returns {net: y} and the next free y."""
+    def assign(needs, top, order=(), above=()):
+        """Track levels for nets {net: [x...]}; returns {net: y} and the next free y. Each pair in
+        above puts the first net's track on a higher level than the second's."""
         levels = []
         placed = {}
 
@@ -340,13 +363,29 @@ def build(out):
             first = order.index(net) if net in order else len(order)
             return first, min(net, SWAP.get(net, net)), net
 
+        # nets in order of rank, each preceded by every net that must lie above it
+        sequence = []
+
+        def visit(net, path=()):
+            if net in sequence:
+                return
+            if net in path:
+                raise ValueError(f"tracks: columns and pads cross both ways among {', '.join(path)}")
+            for upper in sorted((upper for upper, lower in above if lower == net), key=rank):
+                visit(upper, path + (net,))
+            sequence.append(net)
+
         for net in sorted(needs, key=rank):
+            visit(net)
+
+        for net in sequence:
+            lowest = max([placed[upper][0] + 1 for upper, lower in above if lower == net], default=0)
             xs = list(needs[net]) + spines.get(net.rstrip("+"), [])
             x0, x1 = min(xs) - 0.2, max(xs) + 0.2
             if x1 - x0 < 0.45:
                 x0, x1 = (x0 + x1) / 2 - 0.225, (x0 + x1) / 2 + 0.225
             for index, level in enumerate(levels):
-                if all(x1 + 0.2 < a or x0 > b + 0.2 for a, b in level):
+                if index >= lowest and all(x1 + 0.2 < a or x0 > b + 0.2 for a, b in level):
                     level.append((x0, x1))
                     placed[net] = (index, x0, x1)
                     break
@@ -363,7 +402,17 @@ def build(out):
                 vias.setdefault(net, []).append((sx, ty))
         return result, top - len(levels) * TRACK_PITCH
 
-    for row in rows:
+    def gate_needs_of(row):
+        needs = {}
+        for strip in row.strips:
+            for gx, length, net in strip.gates:
+                needs.setdefault(net, []).append(gx + length / 2)
+                if row.gates_down and length < 0.39:
+                    raise ValueError(f"{row.name}: gates under 0.39 um leave no room for li beside the pads")
+        return needs
+
+    merged_gate_y, merged_columns = None, {}
+    for row_index, row in enumerate(rows):
         y -= row.gap
         row.top = y
 
@@ -391,14 +440,12 @@ def build(out):
             y = tap_y0 - 0.2
             continue
 
-        # gate tracks above the pads, or shared with the columns' below them
-        gate_needs = {}
-        for strip in row.strips:
-            for gx, length, net in strip.gates:
-                gate_needs.setdefault(net, []).append(gx + length / 2)
-                if row.gates_down and length < 0.39:
-                    raise ValueError(f"{row.name}: gates under 0.39 um leave no room for li beside the pads")
-        if not row.gates_down:
+        # gate tracks above the pads, shared with the columns of the row above, or shared with the
+        # columns' below them
+        gate_needs = gate_needs_of(row)
+        if row.merge:
+            gate_y = merged_gate_y
+        elif not row.gates_down:
             gate_y, y = assign(gate_needs, y - 0.1, row.gate_order)
 
         # pad levels: a second level only where neighbouring pads would be too close
@@ -461,7 +508,13 @@ def build(out):
                 else:
                     ty = gate_y[net]
                     lay.rect(LI, cx - 0.085, cy - 0.165, cx + 0.085, ty + 0.085)
-                    lay.square(MCON, cx, ty, CONTACT)
+                    # a column of the same net from the row above within li spacing takes the
+                    # pad's li across at the track and carries the only mcon
+                    column = [x for x in (merged_columns.get(net, []) if row.merge else []) if abs(x - cx) < 0.345]
+                    if column:
+                        lay.rect(LI, min(cx, column[0]) - 0.085, ty - 0.085, max(cx, column[0]) + 0.085, ty + 0.085)
+                    else:
+                        lay.square(MCON, cx, ty, CONTACT)
 
             if pads:
                 npc.append(gdstk.rectangle((min(p[0] for p in pads), min(p[1] for p in pads)),
@@ -478,7 +531,30 @@ def build(out):
                 sd_needs.setdefault(net, []).extend(xs)
             sd_y, y = assign(sd_needs, diff_bottom - pads_height - 0.15, row.order)
         else:
-            sd_y, y = assign(sd_needs, diff_bottom - ENDCAP - 0.1, row.order)
+            below = rows[row_index + 1] if row_index + 1 < len(rows) else None
+            if below is not None and below.merge:
+                # a column's li runs down to its track and a pad's li up to its own, so wherever
+                # the two come within li spacing the column's track must lie above the pad's
+                crossing = {(net, gate) for strip in row.strips if not strip.strap for cx, net in strip.columns
+                            for other in below.strips for gx, length, gate in other.gates
+                            if gate != net and abs(gx + length / 2 - cx) < 0.345}
+                needs = {net: list(xs) for net, xs in sd_needs.items()}
+                for net, xs in gate_needs_of(below).items():
+                    needs.setdefault(net, []).extend(xs)
+                try:
+                    sd_y, y = assign(needs, diff_bottom - ENDCAP - 0.1, row.order, crossing)
+                except ValueError as error:
+                    print(f"sense_core: {below.name} keeps gate tracks of its own, {error}")
+                    below.merge = False
+            if below is not None and below.merge:
+                merged_gate_y = sd_y
+                merged_columns = {}
+                for strip in row.strips:
+                    if not strip.strap:
+                        for cx, net in strip.columns:
+                            merged_columns.setdefault(net, []).append(cx)
+            else:
+                sd_y, y = assign(sd_needs, diff_bottom - ENDCAP - 0.1, row.order)
         for net, cx, cy in gate_stubs:
             ty = sd_y[net]
             lay.rect(LI, cx - 0.085, ty - 0.085, cx + 0.085, cy + 0.165)
@@ -490,7 +566,7 @@ def build(out):
             first = yb + (strip.width - span) / 2 + CONTACT / 2
             if strip.strap:
                 net = strip.columns[0][1]
-                spine = next(x for x in spines[net] if strip.x0 - 2 < x < strip.x0 + strip.length + 2)
+                spine = min(spines[net], key=lambda x: abs(x - strip.x0 - strip.length / 2))
                 xs = [cx for cx, _ in strip.columns]
                 cy = first + (count - 1) * 0.17
                 lay.rect(LI, min(xs) - 0.165, cy - 0.085 - 0.08 - (count - 1) * 0.17,
@@ -538,9 +614,9 @@ def build(out):
             low, high = spine_ends.get((net, x), (ty, ty))
             spine_ends[(net, x)] = (min(low, ty), max(high, ty))
 
-    # node capacitors over the latch node spines, plates on the vss tap between banks and pair
-    tap_row = next(row for row in rows if row.name == "tap_trim")
+    # node capacitors over the latch node spines, plates on the top vss tap
     if node_w > 0:
+        tap_row = rows[0]
         vss_y = next(ty for net, ty, x0, x1 in tracks if net == "vss" and tap_row.top - 1 < ty < tap_row.top)
         for sign, net in ((-1, "sa"), (1, "sab")):
             cx, cy = sign * x_sa, vss_y
