@@ -242,7 +242,10 @@ def build(out):
 
     pull = Strip(pull_upper_seq, pull_w, "n", tie="vss")
     pull_lower = Strip(pull_lower_seq, pull_w, "n", tie="vss")
-    pair = Strip(pair_seq, pair_w, "plvt", tie="tail_p")
+    # the firing pair's dummies stand on field oxide beside its diffusion and form no device; tied
+    # to vss they share the lower quad row's vss track, where a tail_p track and its shield beside
+    # the node tracks gave each node 1.1 fF more to tail_p
+    pair = Strip(pair_seq, pair_w, "plvt", tie="vss")
     pull.at(-pull.length / 2)
     pull_lower.at(-pull_lower.length / 2)
     pair.at(-pair.length / 2)
@@ -295,7 +298,7 @@ def build(out):
             order=["tail_n", "vss", "sab", "sa", "vss+"],
             gate_order=["trimhalfp", "trimhalfn", "done", "vss+", "sa", "sab", "vss"]),
         Row("restore_lower", around([pull_lower], [buffer_n] + trims[1:2] + [drive_n]), merge=True,
-            order=["tail_n", "vss", "tail_p+", "sa", "sab", "tail_p"]),
+            order=["tail_n", "vss", "sa", "sab", "vss+"]),
     ]
     for strip in trims[2:]:
         rows.append(Row("trim", around([], [strip]), order=["sa", "sab"]))
