@@ -609,9 +609,10 @@ Area and layout
 ---------------
 
 The sense core, with its precharge and equalize switches, isolation gates, latch and trim bank,
-is drawn by ``layout/sense_core.py``, 14.07 um by 38.45 um (541 um2). Its firing pair has four
+is drawn by ``layout/sense_core.py``, 15.09 um by 29.43 um (444 um2). Its firing pair has four
 fingers a device in one row and its restoring pair is a cross-coupled quad over two rows, so
-both share one centroid, and the trim banks are mirror pairs. The bitcell column is drawn by
+both share one centroid, and the trim banks are mirror pairs. The latch rows share their track
+regions, so each latch node spans 12.4 um. The bitcell column is drawn by
 ``layout/bitcell_column.py``, 40.0 um by 32.8 um (1,312 um2). Each line runs up a channel with
 two plates abreast on either side, so its 32 cells take eight rows and 40 um of met2. Both
 extractions are clean in DRC (KLayout and Magic) and match their schematics in LVS. The write

@@ -2,11 +2,11 @@ Latch node wiring far above its estimate
 ========================================
 
 The schematic carries 1.5 fF of met1 on each latch node, and the whole node is about 20 fF. Each
-node reaches one isolation gate, both pairs' drains and cross-coupled gates, six trim units, the
-node capacitor and the buffer's two gates, so its net spans five device rows and a tap row. The
-drawn core is one stack of rows, 11.6 um wide, with a met2 spine on each node that joins the
-met1 tracks of those rows. The goal for the drawing is at most 4 fF of wiring on each of sa, sab
-and tail_p. It is not met.
+node reaches one isolation gate, both pairs' drains and cross-coupled gates, six trim units and
+the buffer's two gates. The drawn core is one stack of rows with a met2 spine on each node that
+joins the met1 tracks of the latch rows. The goal for the drawing is at most 4 fF of wiring on
+each of sa, sab and tail_p. It is not met, and the compact floorplan below shows that the
+firing pair's row alone holds more than that.
 
 Present figures
 ---------------
@@ -16,25 +16,126 @@ The wiring of a net is the sum of the extracted capacitors that touch it.
 ======  ===========  =============
 Net     Wiring (fF)  Goal (fF)
 ======  ===========  =============
-sa      11.63        4
-sab     11.62        4
-tail_p  8.91         4
-tail_n  2.92
-bl      0.79
-blb     0.83
-done    2.13
-saeb    0.77
+sa      11.33        4
+sab     11.33        4
+tail_p  9.74         4
+tail_n  3.60
+bl      0.93
+blb     1.09
+done    3.57
+saeb    0.79
 ======  ===========  =============
 
-The cell is 11.70 x 35.52 um (415.6 um2). The firing pair's nwell (tail_p) is 5.58 x 2.36 um,
-13.17 um2 with a perimeter of 15.88 um. It holds the pair's diffusion and one n tap at each end
+The cell is 15.09 x 29.43 um (444.0 um2). The firing pair's nwell (tail_p) is 8.14 x 1.36 um,
+11.07 um2 with a perimeter of 19.00 um. It holds the pair's diffusion and one n tap at each end
 of the row, 0.075 um beyond the end dummies, which is the poly to tap minimum, and the well
-encloses both by the 0.18 um minimum. The earlier drawing tapped the well with a row above the
+encloses both by the 0.18 um minimum. An earlier drawing tapped the well with a row above the
 pair's gate tracks, which gave a well of 4.85 x 5.35 um (25.95 um2, perimeter 20.4 um).
 
 Figures: wiring from ``signoff extract signoff/sense_core.toml sense_core`` (Magic, capacitance
-only), summed per net; cell size printed by ``python3 layout/sense_core.py``; well size measured
-on that script's GDS with KLayout's region functions. All are from the extracted or drawn layout.
+only), summed per net; cell and well size printed by ``python3 layout/sense_core.py``. All are
+from the extracted or drawn layout of 2026-12-21.
+
+Compact floorplan
+-----------------
+
+The stack before it ran, from the top, a vss tap, the precharge row with the isolation gates,
+the restoring quad's two rows, two trim rows with the buffer's NMOS, a vss tap, the firing pair,
+the header row with the buffer's PMOS, the header source and a vdd tap. Each device row had a
+track region of its own above and below it, and the node spines ran 25.5 um from the isolation
+gates' track to the buffer's gate track.
+
+In the compact floorplan every latch row shares its track regions with its neighbours. The
+column tracks of one row and the gate tracks of the row below it are assigned together, so one
+sa track and one sab track serve both rows. The trim strips and the buffer's NMOS sit beside the
+restoring quad. The first trim strip sits beside the quad's upper row with the footer beyond
+it, and the buffer's NMOS, the second trim strip and the output NMOS sit beside the lower row.
+Both half units of a bank are in the first strip, so their gate nets need no spine between the
+rows. The vss tap between the trim banks and the firing pair is gone, and the top vss tap keeps
+every NMOS within Magic's 15 um of a p tap. The precharge and equalize switches and the tail hold
+stay in the top row, whose column tracks are shared with the restoring quad's gates, and the
+headers and header source stay below the pair. The spines now run 12.4 um, from the isolation
+gates' track to the buffer's gate track below the firing pair.
+
+The firing pair's dummy gates stand on field oxide beside its diffusion and form no device.
+They were tied to tail_p, which put a tail_p track and a shield of tail_p on either side of the
+node tracks above the pair. Tied to vss, they share the vss track that the restoring quad's
+lower row already has there, and the nodes' tracks above the pair lie between vss tracks. That
+took each node's coupling to tail_p from 2.81 fF to 1.70 fF and tail_p from 12.50 fF to
+9.74 fF, with each node's total down by 0.12 fF.
+
+A column of one row and a gate pad of the row below it may stand closer than the li spacing.
+The track of the column's net is then placed above the pad's, so that neither li runs past the
+other. A column and a pad of the same net share one track and one mcon. Where the two rows'
+contacts would need each other's track above their own, the lower row keeps a gate track region
+of its own. The buffer's PMOS is placed with its gate under the firing pair's outermost sa
+drain, because every other column of the pair there belongs to another net.
+
+The table gives each node's wiring and its largest shares, for the drawing before the tail hold
+was added, with the hold, and in the compact floorplan.
+
+========================  ======  ======  ======  ==========
+Drawing                   Net     Total   To vss  To tail_p
+========================  ======  ======  ======  ==========
+before the hold           sa      13.77   5.84    2.89
+before the hold           sab     13.73   5.78    2.90
+before the hold           tail_p  9.96    2.65
+with the hold             sa      13.90   5.82    3.09
+with the hold             sab     13.86   5.76    3.09
+with the hold             tail_p  13.41   4.47
+compact floorplan         sa      11.33   5.33    1.70
+compact floorplan         sab     11.33   5.31    1.72
+compact floorplan         tail_p  9.74    3.69
+========================  ======  ======  ======  ==========
+
+All figures are in fF. The coupling of sa to sab is 2.69 fF before the hold, 2.69 fF with it and
+2.54 fF in the compact floorplan, and tail_p's coupling to each node is the figure in the last
+column. The cell was 14.07 x 38.45 um (541.1 um2) before the hold, 14.07 x 38.85 um (546.7 um2)
+with it, and is 15.09 x 29.43 um (444.0 um2) in the compact floorplan. The tail_p well is
+11.07 um2 with a perimeter of 19.00 um in all three.
+
+The hold is drawn as two mirrored fingers of 0.42 um at the ends of the precharge strip, each
+sharing its vpre diffusion with a precharge switch. tail_p reaches them on a met3 line along the
+axis, over tail_n's met2 spine, from the firing pair's top tail_p track. The hold and that line
+added 3.4 fF to tail_p and 0.13 fF to each node.
+
+The compact floorplan halved the spine but took only 2.57 fF off each node, because a node's
+wiring is mostly the edges of its metal and li, at about 0.04 fF per um of edge for every layer
+in Magic's technology file, and the spine is a small part of those edges. Extracting horizontal
+slices of the compact floorplan, each with every piece of the node labelled, puts the wiring of
+sa as follows.
+
+=====================================================  ==========
+Slice                                                  sa (fF)
+=====================================================  ==========
+precharge row and the restoring quad's gate tracks     1.65
+restoring quad's upper row                             1.05
+tracks between the quad's rows                         1.30
+restoring quad's lower row                             1.14
+tracks between the quad and the firing pair            2.38
+firing pair's pads and diffusion                       1.65
+tracks below the firing pair                           1.86
+header rows                                            0.22
+=====================================================  ==========
+
+The firing pair and its two track regions carry about 5.9 fF of each node. Its four fingers a
+device in one row put four gate pads and three drain columns of each node across 5 um, so each
+node has a gate track and a drain track of that length, and li from seven contacts. This part
+alone is above the 4 fF goal. The rest of the node comes to about 5.4 fF, so 6.5 fF a node would
+leave the firing pair about 1 fF, which its present size and finger count cannot reach. It needs
+fewer or narrower fingers or fewer contacts on the node, which are changes to the schematic.
+
+The first compact drawing gave sa 0.05 fF more wiring than sab and a systematic offset of
+0.72 mV at tt and 0.92 mV at ff_hot (see Systematic offset from unbalanced coupling in the
+layout). Placing sab's track above sa's in the region between the quad's rows balanced it.
+
+Figures: wiring from ``signoff extract signoff/sense_core.toml sense_core`` on each committed
+drawing, summed per net, 2026-12-21 (the drawing before the hold against the schematic before
+it); slices from Magic's ``extract all`` and ``ext2spice`` run directly with the kit's
+sky130A.magicrc on scratch GDS slices of the compact floorplan, whose node pieces were labelled
+after a KLayout connectivity pass (the slices sum to 11.25 fF against 11.33 fF for the whole,
+the rest being fringe across the cuts); offsets from ``signoff sim signoff/sense_core.toml
+core_range`` at the corners named. All are from the extracted layout.
 
 Where the capacitance is
 ------------------------
@@ -59,13 +160,12 @@ wide as the row, because the interdigitated fingers put a drain and a gate of ea
 ends. Drawing the restoring pair with one finger a device took each node from 11.6 fF to
 10.0 fF in a trial floorplan, but gives up the interdigitation that the core needs.
 
-Even with the spine cut to the height of the latch rows (about 7.5 um), the two cross-coupled
-rows leave each node some 15 um of met1 track, 11 um of local interconnect and 7.5 um of met2.
-At about 0.1 fF per um, with the gate poly, the coupling to the other node and the 0.8 fF that
-the 1.6 um plate's connection adds, that comes to roughly 6.5 fF. This is an estimate from the
-area, perimeter and sidewall coefficients of Magic's technology file, not a measurement. A node
-of 4 fF therefore needs a change in the schematic as well as in the layout, such as fewer
-fingers on the node, shorter firing pair fingers or fewer terminals on the node.
+An estimate made before the compact floorplan expected about 6.5 fF a node once the spine was
+cut to the height of the latch rows. The compact floorplan measured 11.33 fF with a spine of
+12.4 um, because the firing pair's row and its track regions hold about 5.9 fF on their own (see
+Compact floorplan). A node of 4 fF therefore needs a change in the schematic as well as in the
+layout, such as fewer fingers on the node, shorter firing pair fingers or fewer terminals on
+the node.
 
 History of the drawing
 ----------------------
@@ -130,9 +230,27 @@ the schematic without the estimated loads. The trim range bench gave 42.2 mV at 
 drawing against 67.3 mV on the schematic, and at ss_cold several of its accesses near the
 decision threshold did not resolve. These came from ``signoff sim`` of the capacitance and
 trim_range benches on a scratch configuration that gives sense_core its layout, and with
-``--schematic``. They were not run again on the present drawing, whose nodes differ from that
-one by less than 0.3 fF. The core_range bench at tt gives a trim range of 46.85 mV on the
-present drawing (``signoff sim signoff/sense_core.toml core_range --corner tt``).
+``--schematic``. They were not run again on the later drawings, and the column's rows of
+``signoff/meabit.toml`` were not run on the compact floorplan.
+
+The core's own rows on the drawing with the tail hold and on the compact floorplan are below.
+The lighter node makes the trim steps larger, so the range rises. Before the firing pair's
+dummies were moved to vss, the compact floorplan gave 66.46 mV at tt and 77.30 mV at ff_hot,
+so the lighter tail_p takes some of that rise back.
+
+==========  =====================  =====================  =====================
+Corner      core_offset (mV)       core_trim_range (mV)   core_trim_range_well
+            hold / compact         hold / compact         (mV) hold / compact
+==========  =====================  =====================  =====================
+tt          0.078 / 0.118          59.81 / 61.68          56.99 / 58.25
+ss_cold     0.078 / 0.118          54.14 / 55.23          52.72 / 53.29
+ff_hot      0.078 / 0.078          70.35 / 74.19          67.14 / 70.65
+sf_hot      0.078 / 0.118          57.07 / 59.03          54.92 / 56.60
+fs_cold     0.263 / 0.118          64.03 / 66.85          59.73 / 61.88
+==========  =====================  =====================  =====================
+
+These are from ``signoff run signoff/sense_core.toml`` on each drawing, on the extracted core,
+2026-12-21.
 
 Fix
 ---

@@ -16,10 +16,10 @@ symmetric about the axis, in place of two strips on either side of it. The shiel
 0.6 fF on each node, and they are needed: without those of the restoring pair the offset at
 code 0 is -2.59 mV at tt.
 
-On the present drawing, whose firing pair well is tapped at the ends of its row, no coupling of
-sa to another net differs from its twin's on sab by more than 0.04 fF. The largest differences
-are to trim bit 2 (0.12 fF on sa against 0.16 fF on sab) and to the bitline (0.21 fF against
-0.18 fF). The offset at code 0 is -0.26 mV at
+On the drawing that followed, whose firing pair well is tapped at the ends of its row, no
+coupling of sa to another net differed from its twin's on sab by more than 0.04 fF. The largest differences
+were to trim bit 2 (0.12 fF on sa against 0.16 fF on sab) and to the bitline (0.21 fF against
+0.18 fF). The offset at code 0 was -0.26 mV at
 tt, against -1.03 mV with the well tapped by a row above the pair's gate tracks and -0.08 mV on
 the schematic, and the trim range of the same run is 46.85 mV.
 
@@ -27,3 +27,21 @@ Figures: couplings from ``signoff extract signoff/sense_core.toml sense_core`` (
 layout); offsets and range from ``signoff sim signoff/sense_core.toml core_range --corner tt``
 on the extracted layout, except the schematic figure, which the trim_range bench gave earlier
 with ``--schematic`` and which was not run again. Other corners were not run for the offset.
+
+Shared track regions
+--------------------
+
+In the compact floorplan (see the note on the latch node wiring) one track region serves the
+columns of a latch row and the gate pads of the row below it. A column's li runs down past
+every track above its own and a pad's li runs up past every track below its own, so the node
+whose track is higher gets the shorter columns and the longer pads. With sa above sab in every
+region, sa's li passed under sab's track more often than the reverse, sa carried 0.05 fF more
+wiring than sab (most of it to vss), and core_offset was 0.72 mV at tt and 0.92 mV at ff_hot.
+sab's track now lies above sa's in the region between the restoring quad's rows, and the
+crossings balance. The nodes carry 11.33 fF each, no coupling of sa differs from its twin's by
+more than 0.03 fF, and core_offset is 0.08 mV at ff_hot and 0.12 mV at the other four corners.
+
+Figures: couplings from ``signoff extract signoff/sense_core.toml sense_core``; the offsets of
+the first compact drawing from ``signoff sim signoff/sense_core.toml core_range`` at tt and
+ff_hot, and those of the present drawing from ``signoff run signoff/sense_core.toml``, all on
+the extracted layout, 2026-12-21.
