@@ -614,7 +614,7 @@ fingers a device in one row and its restoring pair is a cross-coupled quad over 
 both share one centroid, and the trim banks are mirror pairs. The latch rows share their track
 regions, so each latch node spans 12.4 um. The bitcell column is drawn by
 ``layout/bitcell_column.py``, 40.0 um by 32.8 um (1,312 um2). Each line runs up a channel with
-two plates abreast on either side, so its 32 cells take eight rows and 40 um of met2. Both
+two plates abreast on either side, so its 32 cells take eight rows and 39 um of met2. Both
 extractions are clean in DRC (KLayout and Magic) and match their schematics in LVS. The write
 driver, isolation timer, precharge source and control logic are not drawn.
 

@@ -675,12 +675,16 @@ def build(out):
         well_sizes[net] = ((x1 - x0) * (y1 - y0), 2 * (x1 - x0 + y1 - y0))
 
     # labels of the ports, on their first track
+    # bl and blb over the isolation gates' line columns, where the column's lines come down
+    line_x = next(x for x, net in iso.columns if net == "bl")
+    pins = {"bl": line_x, "blb": -line_x}
     for port in PORTS:
         found = [(ty, x0, x1) for net, ty, x0, x1 in tracks if net == port]
         if not found:
             raise SystemExit(f"port {port} has no metal")
         ty, x0, x1 = found[0]
-        cell.add(gdstk.Label(port, (snap((x0 + x1) / 2), snap(ty)), layer=MET1_LABEL[0], texttype=MET1_LABEL[1]))
+        x = pins.get(port, (x0 + x1) / 2)
+        cell.add(gdstk.Label(port, (snap(x), snap(ty)), layer=MET1_LABEL[0], texttype=MET1_LABEL[1]))
 
     lay.finish()
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -210,6 +210,14 @@ cross-coupled quad over two rows, which added 2.8 fF of wiring to each latch nod
 47.5 fF at ff_hot, 46.3 fF at fs_cold, 43.5 fF at tt, 43.1 fF at ss_cold and 41.7 fF at sf_hot.
 The node's heavier wiring lowers the trim range to 52.3 mV at ss_cold, 16% over its limit.
 
+Each line turns inward below the plates to the sense core's pin. The pins now stand over the
+isolation gates' bl and blb columns, 2.33 um from the axis, where the core's line tracks end, in
+place of 1.055 um, so the run is 7.8 um in place of 9.1 um and each line carries 38.9 um of
+met2. line_cap fell from 13.41 fF to 13.30 fF at tt and from 14.22 fF to 14.10 fF at fs_cold
+(``signoff run signoff/bitcell_column.toml`` on the extracted column before and after,
+2026-12-21). The lines cannot reach the core without this run, because the two arrays put them
+20.3 um apart and the core's isolation gates 4.7 um apart.
+
 What remains
 ------------
 

@@ -161,7 +161,7 @@ cells, its systematic offset and its range with the well junction that Magic lea
 
 The bitcell column (`signoff/bitcell_column.toml`) is judged on the capacitance of one line with
 its 32 cells. Each line runs up a channel with two plates abreast on either side, so its cells
-take eight rows and the line 40 um of met2, clear of the grounded bottom plates.
+take eight rows and the line 39 um of met2, clear of the grounded bottom plates.
 
 <!-- results: made by doc/results.py from signoff/bitcell_column.toml and build/signoff/bitcell_column/spec/values.csv -->
 | Row | Limit | Figure | Where | Netlist | Status | Run |
