@@ -41,7 +41,8 @@ DEVICES = {
     "drive_n": (0.42, 0.15, 1),
 }
 
-# trim units of the sa bank, a strip each row from the axis outward; the sab bank mirrors it
+# trim units of the sa bank, one strip an entry, listed from the axis outward; the strips sit
+# beside the restoring quad's two rows in turn, each further out, and the sab bank mirrors them
 TRIM_ROWS = [["trim0", "trim3", "half_long", "half_short"], ["trim2", "trim1"]]
 
 # layers beyond the shared ones
@@ -294,15 +295,11 @@ def build(out):
             gate_order=["pre", "iso"]),
         # sab above sa here and sa above sab below the other rows, so that each node's li passes
         # under the other node's track as often as the other's passes under its own
-        Row("restore", around([pull], [trims[0], Strip(footer_seq, footer_w, "n")]), merge=True,
+        Row("restore", around([pull], trims[0::2] + [Strip(footer_seq, footer_w, "n")]), merge=True,
             order=["tail_n", "vss", "sab", "sa", "vss+"],
             gate_order=["trimhalfp", "trimhalfn", "done", "vss+", "sa", "sab", "vss"]),
-        Row("restore_lower", around([pull_lower], [buffer_n] + trims[1:2] + [drive_n]), merge=True,
+        Row("restore_lower", around([pull_lower], [buffer_n] + trims[1::2] + [drive_n]), merge=True,
             order=["tail_n", "vss", "sa", "sab", "vss+"]),
-    ]
-    for strip in trims[2:]:
-        rows.append(Row("trim", around([], [strip]), order=["sa", "sab"]))
-    rows += [
         # the pair's well is tapped at the ends of its row, 0.075 um past the end dummies, so that it
         # holds no node track and stays as small as the rules allow
         Row("pair", around([pair], [Strip(["tail_p"], 0.42, "ntap", gap=-0.425)]), well="tail_p",
