@@ -51,7 +51,10 @@ sa track and one sab track serve both rows. The trim strips and the buffer's NMO
 restoring quad. The first trim strip sits beside the quad's upper row with the footer beyond
 it, and the buffer's NMOS, the second trim strip and the output NMOS sit beside the lower row.
 Both half units of a bank are in the first strip, so their gate nets need no spine between the
-rows. The vss tap between the trim banks and the firing pair is gone, and the top vss tap keeps
+rows. A bank split into more strips puts them beside the two rows in turn, each further out, so
+that the node's span does not grow. Three such splits (three strips, four strips and one strip
+of all six units) were built and passed both DRC decks and LVS with ``signoff run
+signoff/sense_core.toml --only drc,lvs``, 2026-12-21. Their rows were not run. The vss tap between the trim banks and the firing pair is gone, and the top vss tap keeps
 every NMOS within Magic's 15 um of a p tap. The precharge and equalize switches and the tail hold
 stay in the top row, whose column tracks are shared with the restoring quad's gates, and the
 headers and header source stay below the pair. The spines now run 12.4 um, from the isolation
