@@ -9,10 +9,10 @@ xpre_blb blb pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xequalize bl pre blb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * isolation gates
-* narrow: less channel charge dumped on the latch nodes when they open; the restore through
-* them has the rest of the access half
-xiso_sa bl iso sa vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xiso_sab blb iso sab vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* minimum width: the channel that sits on the latch node while they are open counts in the
+* bitline's capacitance, and the restore through them has the rest of the access half
+xiso_sa bl iso sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xiso_sab blb iso sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * firing pair, the preamplifier
 * lvt in its own well at tail_p: 1.62 v leaves no room for a standard or body-raised pmos
@@ -36,14 +36,15 @@ xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.
 xheader_source header vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail hold
-* every access ends with the full header on, so tail_p would enter the precharge at vdd and
-* bleed through the pair into the nodes and lines for some 6 ns. it is held at vpre while pre
-* is high, which also keeps it off vpre during a write. held on through the charge sharing,
-* the pair drained the higher node into vpre instead (the note on the tail hold)
-* drawn as two mirrored fingers of 0.42 um at the ends of the precharge strip, each sharing
-* its vpre diffusion with a precharge switch, so that tail_p reaches the strip on the axis
+* tail holds
+* every access ends with the full header and the footer on, so tail_p would enter the precharge
+* at vdd and tail_n at 0 v, and the offset of the next read would depend on the access before
+* it. both are held at vpre while pre is high, which also keeps them off vpre during a write.
+* held on through the charge sharing, the pair drained the higher node into vpre instead (the
+* note on the tail hold). xhold is drawn as two mirrored fingers of 0.42 um at the ends of the
+* precharge strip, each sharing its vpre diffusion with a precharge switch
 xhold tail_p pre vpre vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.84 ps=1.42
+xhold_n tail_n pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * full-strength header and footer for the restore
 xheader_full tail_p doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,47 +52,57 @@ xfooter tail_n done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 
 * trim bank on sa
 * a selected unit is its own mos capacitor, gate at vdd over a channel near vdd/3. lvt keeps
-* it in strong inversion while the firing pair lifts the node: a standard unit at 1.8 v fades
-* near the top of that swing, and its threshold mismatch then moved the half unit by up to
-* 30 % of a step. the units are one 0.42 um strip weighted by gate length, so a unit's
-* off-state junction and overlap stay those of the smallest unit. neighbours share a 0.29 um
-* diffusion, and each carries half of it; the strip ends carry a full one.
-* a unit switches about cox x 0.42 um x (l - 0.03 um), so units 2, 4 and 8 are 0.27, 0.515
-* and 1 um long
-xtrim_sa0 sa trimp0 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.27 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.515 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+* it in strong inversion while the firing pair lifts the node. a unit switches about
+* cox x 0.42 um x (l - 0.03 um), and the kit has no gate short enough for the smallest unit on
+* this node, so unit 1 is the difference of two gates on the node, one on the bit and one on
+* its complement. units 2, 4 and 8 are single gates
+xtrim_sa0_on sa trimp0 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.265 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xtrim_sa0_off sa trimp0b sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.26 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.49 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.95 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 
-* half unit, trim mode only, on the same strip
-* no gate is short enough for half the smallest unit, so the half unit is a 0.2 um gate on one
-* node against a 0.15 um gate on the other, both switched by the same bit. its shift grows with
-* the code in use while the steps shrink, so the length balances its shift at code 15 against
-* the largest step, at code 4, less its shift there (trim search deciding on single reads,
-* half unit)
-xhalf_sa_long sa trimhalfp sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xhalf_sa_short sa trimhalfn sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+* half unit on sa, trim mode only
+* it opposes the sa bank by taking the difference of two gates off sa, so its shift shrinks
+* with the steps as the bank fills. a half unit on the other node kept its size and outgrew
+* half a step at the top codes
+xhalf_sa_off sa trimhalfnb sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.21 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xhalf_sa_on sa trimhalfn sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 * trim bank on sab
-xtrim_sab0 sab trimn0 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xtrim_sab1 sab trimn1 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.27 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.515 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab0_on sab trimn0 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.265 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xtrim_sab0_off sab trimn0b sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab1 sab trimn1 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.26 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.49 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.95 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 
 * half unit on sab
-xhalf_sab_long sab trimhalfn sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xhalf_sab_short sab trimhalfp sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xhalf_sab_off sab trimhalfpb sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.21 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xhalf_sab_on sab trimhalfp sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+
+* complements of unit 1 and the half units
+xinvert_trimp0_p trimp0b trimp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert_trimp0_n trimp0b trimp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert_trimn0_p trimn0b trimn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert_trimn0_n trimn0b trimn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert_trimhalfp_p trimhalfpb trimhalfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert_trimhalfp_n trimhalfpb trimhalfp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert_trimhalfn_p trimhalfnb trimhalfn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert_trimhalfn_n trimhalfnb trimhalfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffers
-* long weak nmos: threshold near 0.85 v at tt, well above vdd/3, and little current while
-* idle there
+* only a minimum gate of each type sits on the node. the nmos is stacked under a long device
+* whose gate is at vdd, which holds the trip point near 0.83 v at tt, well above vdd/3, as the
+* single 0.5 um nmos did with twice the gate area on the node
 xbuffer_sa_p sa_n sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbuffer_sa_n sa_n sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer_sa_n sa_stack sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xbuffer_sa_stack sa_n vdd sa_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 xdrive_sa_p sao sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive_sa_n sao sa_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xbuffer_sab_p sab_n sab vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbuffer_sab_n sab_n sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer_sab_n sab_stack sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xbuffer_sab_stack sab_n vdd sab_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 xdrive_sab_p sabo sab_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive_sab_n sabo sab_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
