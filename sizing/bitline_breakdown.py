@@ -26,9 +26,9 @@ LINE = {
 LATCH = {
     "firing pair": ("sense_core", r"xpair_sab?"),
     "restoring pair": ("sense_core", r"xpull_sab?"),
-    "trim bank on sa": ("sense_core", r"xtrim_sa\d"),
+    "trim bank on sa": ("sense_core", r"xtrim_sa\d\w*"),
     "half units on sa": ("sense_core", r"xhalf_sa_\w+"),
-    "output buffer": ("sense_core", r"xbuffer_sa_[pn]"),
+    "output buffer": ("sense_core", r"xbuffer_sa_\w+"),
 }
 
 
