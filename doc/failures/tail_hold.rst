@@ -84,3 +84,16 @@ reads 165.9 mV against 201.3 mV from the equation, 17.6% apart, where it read 18
 198.8 mV before the hold. With iso falling 3 ns after the wordline instead, it read 177.8 mV
 against 201.3 mV (11.7%), in a copy of the deck that was not kept. The test is kept as a listed
 miss (tests/test_charge_sharing.py, unit tests of 2026-12-21, schematics).
+
+The restoring pair's tail
+-------------------------
+
+With tail_p held, the trim bench's history reads (the note on the residual offset moved by the
+access before a read) still moved. A probe of one failing die at tt, in a copy of its deck with
+more nodes saved, showed tail_p at 0.575 V when acc rose both from the operating point and in the
+cycle after an access, but tail_n at 0.402 V from the operating point against 0.212 V after an
+access and 0.223 V after three idle cycles. The footer leaves tail_n at 0 V after every access,
+and the restoring pair recharges it only slowly in weak inversion. tail_n is now held at vpre
+through a second switch on pre (xhold_n). On the schematics, four dice at tt went from three in
+error to one (``signoff sim -j 2 signoff/meabit.toml trim --samples 4 --schematic --corner tt``
+on copies of the project with and without the switch, 2026-12-21, not kept).
