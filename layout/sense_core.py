@@ -21,29 +21,34 @@ DEVICES = {
     "pre_blb": (0.42, 0.15, 1),
     "equalize": (0.42, 0.15, 1),
     "hold": (0.84, 0.15, 2),
-    "iso_sa": (0.6, 0.15, 1),
-    "iso_sab": (0.6, 0.15, 1),
+    "hold_n": (0.84, 0.15, 2),
+    "iso_sa": (0.42, 0.15, 1),
+    "iso_sab": (0.42, 0.15, 1),
     "pair": (4.0, 0.35, 4),
     "pull": (0.84, 0.3, 2),
     "header_source": (8.0, 0.5, 4),
     "header_switch": (2.0, 0.15, 2),
     "header_full": (2.0, 0.15, 2),
     "footer": (2.0, 0.15, 2),
-    "trim0": (0.42, 0.15, 1),
-    "trim1": (0.42, 0.27, 1),
-    "trim2": (0.42, 0.515, 1),
-    "trim3": (0.42, 1.0, 1),
-    "half_long": (0.42, 0.2, 1),
-    "half_short": (0.42, 0.15, 1),
+    "trim0_on": (0.42, 0.265, 1),
+    "trim0_off": (0.42, 0.15, 1),
+    "trim1": (0.42, 0.26, 1),
+    "trim2": (0.42, 0.49, 1),
+    "trim3": (0.42, 0.95, 1),
+    "half_off": (0.42, 0.21, 1),
+    "half_on": (0.42, 0.15, 1),
+    "invert_p": (0.42, 0.15, 1),
+    "invert_n": (0.42, 0.15, 1),
     "buffer_p": (0.42, 0.15, 1),
-    "buffer_n": (0.42, 0.5, 1),
+    "buffer_n": (0.42, 0.15, 1),
+    "buffer_stack": (0.42, 0.5, 1),
     "drive_p": (0.84, 0.15, 2),
     "drive_n": (0.42, 0.15, 1),
 }
 
 # trim units of the sa bank, one strip an entry, listed from the axis outward; the strips sit
 # beside the restoring quad's two rows in turn, each further out, and the sab bank mirrors them
-TRIM_ROWS = [["trim0", "trim3", "half_long", "half_short"], ["trim2", "trim1"]]
+TRIM_ROWS = [["trim0_on", "trim0_off", "half_off", "half_on"], ["trim3", "trim2", "trim1"]]
 
 # layers beyond the shared ones
 NWELL = (64, 20)
@@ -65,8 +70,14 @@ LVT = 0.18
 DUMMY_GAP = 0.075
 STRIP_GAP = 0.5
 
-SWAP = {"sa": "sab", "sa_n": "sab_n", "sao": "sabo", "bl": "blb", "trimhalfp": "trimhalfn"}
+SWAP = {"sa": "sab", "sa_n": "sab_n", "sao": "sabo", "bl": "blb", "trimhalfp": "trimhalfn",
+        "trimhalfpb": "trimhalfnb", "trimp0b": "trimn0b", "sa_stack": "sab_stack", "vdd_sa": "vdd_sab",
+        "stack_sa": "stack_sab"}
 SWAP.update({f"trimp{k}": f"trimn{k}" for k in range(4)})
+
+# the stacked buffer's inner diffusion carries no contact
+INNER = {"sa_stack", "sab_stack"}
+INNER_GAP = 0.27
 SWAP.update({value: key for key, value in SWAP.items()})
 
 PORTS = ("bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0 trimn3 trimn2 "
@@ -86,8 +97,9 @@ def merge_close(polygons, distance, layer):
 class Strip:
     """Columns and gates on one diffusion: column, (gate net, l), column, ...; None cuts it."""
 
-    def __init__(self, sequence, width, kind, tie=None, gap=0.0, strap=False):
+    def __init__(self, sequence, width, kind, tie=None, gap=0.0, strap=False, well=None):
         self.sequence = sequence
+        self.well = well  # net of a well of its own, in place of the row's
         self.strap = strap  # every column one net, joined by li along the strip
         self.gap = gap  # extra space on its inner side
         self.width = width
@@ -104,7 +116,9 @@ class Strip:
             x += DUMMY_GAP + self.dummy
         start = x
         for index, item in enumerate(self.sequence):
-            if index % 2 == 0:
+            if index % 2 == 0 and item in INNER:
+                x += INNER_GAP
+            elif index % 2 == 0:
                 self.columns.append((x + SD / 2, item))
                 x += SD
             elif item is None:
@@ -141,7 +155,8 @@ class Strip:
                 sequence.append(None)
             else:
                 sequence.append((SWAP.get(item[0], item[0]), item[1]))
-        return Strip(sequence, self.width, self.kind, SWAP.get(self.tie, self.tie), self.gap, self.strap)
+        return Strip(sequence, self.width, self.kind, SWAP.get(self.tie, self.tie), self.gap, self.strap,
+                     SWAP.get(self.well, self.well))
 
 
 def fingers(source, gate, drain, device, halves=False):
@@ -190,8 +205,8 @@ def quad_sequences(a_drain, a_gate, b_drain, b_gate, tail, device):
     return upper, upper[::-1], w / 2
 
 
-TRIM_GATES = {"trim0": "trimp0", "trim1": "trimp1", "trim2": "trimp2", "trim3": "trimp3",
-              "half_long": "trimhalfp", "half_short": "trimhalfn"}
+TRIM_GATES = {"trim0_on": "trimp0", "trim0_off": "trimp0b", "trim1": "trimp1", "trim2": "trimp2",
+              "trim3": "trimp3", "half_off": "trimhalfnb", "half_on": "trimhalfn"}
 
 
 def trim_sequence(units):
@@ -238,7 +253,11 @@ def build(out):
     header_seq, header_w = headers()
     buffer_p_seq, buffer_p_w = fingers("sa_n", "sa", "vdd", "buffer_p")
     drive_p_seq, drive_p_w = fingers("vdd", "sa_n", "sao", "drive_p")
-    buffer_n_seq, buffer_n_w = fingers("vss", "sa", "sa_n", "buffer_n")
+    buffer_w, buffer_l, _ = DEVICES["buffer_n"]
+    stack_w, stack_l, _ = DEVICES["buffer_stack"]
+    if buffer_w != stack_w:
+        raise ValueError("buffer_n and buffer_stack: one width, on one diffusion")
+    buffer_n_seq = ["sa_n", ("stack_sa", stack_l), "sa_stack", ("sa", buffer_l), "vss"]
     drive_n_seq, drive_n_w = fingers("sao", "sa_n", "vss", "drive_n")
 
     pull = Strip(pull_upper_seq, pull_w, "n", tie="vss")
@@ -275,8 +294,25 @@ def build(out):
     for units in TRIM_ROWS:
         sequence, width = trim_sequence(units)
         trims.append(Strip(sequence, width, "nlvt", tie="vss", strap=True))
-    buffer_n = Strip(buffer_n_seq, buffer_n_w, "n")
+    buffer_n = Strip(buffer_n_seq, buffer_w, "n")
     drive_n = Strip(drive_n_seq, drive_n_w, "n")
+
+    # the hold of tail_n as two mirrored fingers beyond the isolation gates, whose line columns
+    # stay under the bitcell column's lines
+    hold_n_w, hold_n_l, hold_n_count = DEVICES["hold_n"]
+    if hold_n_count != 2:
+        raise ValueError("hold_n: two fingers, one on each side")
+    hold_n = Strip(["tail_n", ("pre", hold_n_l), "vpre"], hold_n_w / 2, "n")
+
+    # inverters of unit 1 and the half unit, the sa side's on the left, beside the precharge row;
+    # the pmos pair sits in a well of its own, tapped at its outer end
+    invert_n_w, invert_n_l, _ = DEVICES["invert_n"]
+    invert_p_w, invert_p_l, _ = DEVICES["invert_p"]
+    invert_n = Strip(["trimhalfnb", ("trimhalfn", invert_n_l), "vss", ("trimp0", invert_n_l), "trimp0b"],
+                     invert_n_w, "n")
+    invert_p = Strip(["trimhalfnb", ("trimhalfn", invert_p_l), "vdd_sa", ("trimp0", invert_p_l), "trimp0b"],
+                     invert_p_w, "p", gap=0.02, well="vdd_sa")
+    invert_tap = Strip(["vdd_sa"], 0.42, "ntap", gap=-0.2, well="vdd_sa")
     # the buffer's gate pad shares its track with the firing pair's outermost sa drain: any other
     # column of the pair above the pad would have to reach its own track past the pad's
     header = Strip(header_seq, header_w, "p")
@@ -290,15 +326,15 @@ def build(out):
     # header source sit below it, the vss tap above
     rows = [
         Row("tap_top", [], tap=("vss", "p")),
-        Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")], [iso]),
-            order=["tail_p", "vpre", "bl", "blb", "done", "vss+", "sa", "sab", "vss", "trimhalfp", "trimhalfn"],
+        Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")],
+                                [iso, hold_n, invert_n, invert_p, invert_tap]),
+            order=["tail_p", "vpre", "tail_n", "bl", "blb", "done", "vss+", "sa", "sab", "vss"],
             gate_order=["pre", "iso"]),
         # sab above sa here and sa above sab below the other rows, so that each node's li passes
         # under the other node's track as often as the other's passes under its own
-        Row("restore", around([pull], trims[0::2] + [Strip(footer_seq, footer_w, "n")]), merge=True,
-            order=["tail_n", "vss", "sab", "sa", "vss+"],
-            gate_order=["trimhalfp", "trimhalfn", "done", "vss+", "sa", "sab", "vss"]),
-        Row("restore_lower", around([pull_lower], [buffer_n] + trims[1::2] + [drive_n]), merge=True,
+        Row("restore", around([pull], trims[0::2] + [Strip(footer_seq, footer_w, "n"), drive_n]), merge=True,
+            order=["tail_n", "vss", "sab", "sa", "vss+"]),
+        Row("restore_lower", around([pull_lower], [buffer_n] + trims[1::2]), merge=True,
             order=["tail_n", "vss", "sa", "sab", "vss+"]),
         # the pair's well is tapped at the ends of its row, 0.075 um past the end dummies, so that it
         # holds no node track and stays as small as the rules allow
@@ -319,12 +355,12 @@ def build(out):
         # node capacitors sit over the spines; each plate's vss tab keeps Magic's 1.34 um from the
         # other capm
         x_sa = max(x_sa, (node_w + 1.94) / 2)
-    x_half = x_sa + 1.0
     extent = max(max(abs(s.x0), abs(s.x0 + s.length)) for row in rows for s in row.strips)
     pair_extent = max(max(abs(s.x0), abs(s.x0 + s.length)) for row in rows if row.name == "pair" for s in row.strips)
     x_sa_n = pair_extent + WELL + 0.6
     x_sao = x_sa_n + 0.5
-    x_rail = max(x_sao + 0.5, extent + 0.3)
+    x_island = x_sao + 0.5
+    x_rail = max(x_island + 0.5, extent + 0.3)
     half = x_rail + 0.3
     spines = {
         "sa": [-x_sa], "sab": [x_sa],
@@ -333,11 +369,13 @@ def build(out):
         "header": [-1.0],
         "tail_p": [0.0], "tail_n": [0.0],
         "vdd": [-x_rail, x_rail], "vss": [-x_rail, x_rail],
+        # vdd of the inverters' well and of the buffer stack's gate, down to the header's vdd
+        "vdd_sa": [-x_island], "vdd_sab": [x_island],
+        "stack_sa": [-(x_sa_n - 0.5)], "stack_sab": [x_sa_n - 0.5],
+        # the inverters' inputs, from their gates above the precharge row to the bank's below it
+        "trimp0": [-(x_sa_n - 0.5)], "trimn0": [x_sa_n - 0.5],
+        "trimhalfn": [-x_sao], "trimhalfp": [x_sao],
     }
-    # a half unit's gate net that reaches more than one row gets a spine on each side
-    for net, x in (("trimhalfp", -x_half), ("trimhalfn", x_half)):
-        if sum(any(gate == net for strip in row.strips for _, _, gate in strip.gates) for row in rows) > 1:
-            spines[net] = [x]
 
     vias = {}  # net -> list of (x, y) of via1 on its spines
     tracks = []  # (net, level y, x0, x1)
@@ -378,20 +416,45 @@ def build(out):
         for net in sorted(needs, key=rank):
             visit(net)
 
-        for net in sequence:
-            lowest = max([placed[upper][0] + 1 for upper, lower in above if lower == net], default=0)
+        def span(net):
             xs = list(needs[net]) + spines.get(net.rstrip("+"), [])
             x0, x1 = min(xs) - 0.2, max(xs) + 0.2
             if x1 - x0 < 0.45:
                 x0, x1 = (x0 + x1) / 2 - 0.225, (x0 + x1) / 2 + 0.225
-            for index, level in enumerate(levels):
-                if index >= lowest and all(x1 + 0.2 < a or x0 > b + 0.2 for a, b in level):
-                    level.append((x0, x1))
-                    placed[net] = (index, x0, x1)
+            return x0, x1
+
+        def free(level, x0, x1):
+            return all(x1 + 0.2 < a or x0 > b + 0.2 for a, b in level)
+
+        # the listed nets keep their order from the top, and a net and its mirror twin on the
+        # other side share a level, so that the sab half stays the mirror image of the sa half
+        last_listed = 0
+        for net in sequence:
+            if net in placed:
+                continue
+            lowest = max([placed[upper][0] + 1 for upper, lower in above if lower == net], default=0)
+            if net in order:
+                lowest = max(lowest, last_listed)
+            group = [net]
+            twin = SWAP.get(net)
+            if twin and twin != net and twin in needs and twin not in placed:
+                a, b = span(net), span(twin)
+                if b[1] + 0.2 < a[0] or a[1] + 0.2 < b[0]:
+                    group.append(twin)
+                    lowest = max([lowest] + [placed[upper][0] + 1 for upper, lower in above if lower == twin])
+            spans = [span(member) for member in group]
+            index = lowest
+            while True:
+                while len(levels) <= index:
+                    levels.append([])
+                if all(free(levels[index], *extent) for extent in spans):
                     break
-            else:
-                levels.append([(x0, x1)])
-                placed[net] = (len(levels) - 1, x0, x1)
+                index += 1
+            for member, extent in zip(group, spans):
+                levels[index].append(extent)
+                placed[member] = (index, *extent)
+            if net in order:
+                last_listed = index
         result = {}
         for entry, (index, x0, x1) in placed.items():
             net = entry.rstrip("+")
@@ -483,8 +546,9 @@ def build(out):
                     (devices_pmos if strip.kind.startswith("p") else devices_nmos).append(box)
                 if strip.kind.endswith("lvt"):
                     lvt.append(box)
-                if row.well and strip.kind in ("p", "plvt", "ntap"):
-                    wells.setdefault(row.well, []).append(box)
+                well = strip.well or row.well
+                if well and strip.kind in ("p", "plvt", "ntap"):
+                    wells.setdefault(well, []).append(box)
 
             # gates and their pads
             pads = []
@@ -589,6 +653,11 @@ def build(out):
                 lay.square(MCON, cx, ty, CONTACT)
         y -= 0.1
 
+    # local vdd spines down to the header's first vdd track
+    vdd_y = max(ty for net, ty, x0, x1 in tracks if net == "vdd" and x0 < -x_island < x_island < x1)
+    for net in ("vdd_sa", "vdd_sab", "stack_sa", "stack_sab"):
+        vias.setdefault(net, []).append((spines[net][0], vdd_y))
+
     # tracks and vias
     for net, ty, x0, x1 in tracks:
         lay.rect(MET1, x0, ty - TRACK_H / 2, x1, ty + TRACK_H / 2)
@@ -668,6 +737,8 @@ def build(out):
         y0 = min(b[1] for b in boxes) - WELL
         x1 = max(b[2] for b in boxes) + WELL
         y1 = max(b[3] for b in boxes) + WELL
+        grow = max(0.0, 0.84 - (y1 - y0)) / 2
+        y0, y1 = y0 - grow, y1 + grow
         lay.rect(NWELL, x0, y0, x1, y1)
         well_sizes[net] = ((x1 - x0) * (y1 - y0), 2 * (x1 - x0 + y1 - y0))
 

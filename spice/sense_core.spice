@@ -44,7 +44,8 @@ xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58
 * note on the tail hold). xhold is drawn as two mirrored fingers of 0.42 um at the ends of the
 * precharge strip, each sharing its vpre diffusion with a precharge switch
 xhold tail_p pre vpre vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.84 ps=1.42
-xhold_n tail_n pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* xhold_n is drawn as two mirrored fingers of 0.42 um beyond the isolation gates
+xhold_n tail_n pre vpre vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 
 * full-strength header and footer for the restore
 xheader_full tail_p doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

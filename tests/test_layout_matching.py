@@ -74,10 +74,12 @@ def test_translated_pair_is_caught(monkeypatch, tmp_path):
 
 
 # trim units: the gate and node of each twin
-BANK_UNITS = {f"trim{bit}": ((f"trimp{bit}", "sa"), (f"trimn{bit}", "sab")) for bit in range(4)}
+BANK_UNITS = {f"trim{bit}": ((f"trimp{bit}", "sa"), (f"trimn{bit}", "sab")) for bit in range(1, 4)}
 BANK_UNITS.update({
-    "half_long": (("trimhalfp", "sa"), ("trimhalfn", "sab")),
-    "half_short": (("trimhalfn", "sa"), ("trimhalfp", "sab")),
+    "trim0_on": (("trimp0", "sa"), ("trimn0", "sab")),
+    "trim0_off": (("trimp0b", "sa"), ("trimn0b", "sab")),
+    "half_off": (("trimhalfnb", "sa"), ("trimhalfpb", "sab")),
+    "half_on": (("trimhalfn", "sa"), ("trimhalfp", "sab")),
 })
 
 
