@@ -68,11 +68,17 @@ Sequence
    50 MHz) from ``start`` before reading ``fuse[4:0]``.
 6. Blow ``fuse[4:0]`` into the trim fuses.
 
-In trim mode the column adds half a unit to the node opposite the bank in use. A code of +k then
+In trim mode the column takes half a unit off the node of the bank in use. A code of +k then
 acts as k - 1/2 units and a code of -k as -(k - 1/2) units, so the search ends on the code whose
 shift is nearest the die's offset rather than on the last code short of it. Note that +0 and -0
-differ in trim mode by one whole unit. Outside trim mode the half units are off and both mean no
+differ in trim mode by one whole unit. Outside trim mode the half units rest and both mean no
 trim.
+
+Each bank holds units of 1, 2, 4 and 8 on its own latch node. Units 2, 4 and 8 are single lvt
+gates whose length sets their weight. Unit 1 and the half unit are each the difference of two
+gates on the same node, one switched by its bit and one by the bit's complement, which an
+inverter in the sense core makes. The half unit on a node sits with that node's bank, so its
+shift shrinks with the steps as the bank fills, and it stays near half a step at every code.
 
 Noise and the count of reads
 ----------------------------
