@@ -72,12 +72,12 @@ STRIP_GAP = 0.5
 
 SWAP = {"sa": "sab", "sa_n": "sab_n", "sao": "sabo", "bl": "blb", "trimhalfp": "trimhalfn",
         "trimhalfpb": "trimhalfnb", "trimp0b": "trimn0b", "sa_stack": "sab_stack", "vdd_sa": "vdd_sab",
-        "stack_sa": "stack_sab"}
+        "hold_sa": "hold_sab"}
 SWAP.update({f"trimp{k}": f"trimn{k}" for k in range(4)})
 
 # the stacked buffer's inner diffusion carries no contact
 INNER = {"sa_stack", "sab_stack"}
-INNER_GAP = 0.27
+INNER_GAP = 0.4
 SWAP.update({value: key for key, value in SWAP.items()})
 
 PORTS = ("bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0 trimn3 trimn2 "
@@ -257,7 +257,7 @@ def build(out):
     stack_w, stack_l, _ = DEVICES["buffer_stack"]
     if buffer_w != stack_w:
         raise ValueError("buffer_n and buffer_stack: one width, on one diffusion")
-    buffer_n_seq = ["sa_n", ("stack_sa", stack_l), "sa_stack", ("sa", buffer_l), "vss"]
+    buffer_n_seq = ["sa_n", ("vdd_sa", stack_l), "sa_stack", ("sa", buffer_l), "vss"]
     drive_n_seq, drive_n_w = fingers("sao", "sa_n", "vss", "drive_n")
 
     pull = Strip(pull_upper_seq, pull_w, "n", tie="vss")
@@ -298,11 +298,12 @@ def build(out):
     drive_n = Strip(drive_n_seq, drive_n_w, "n")
 
     # the hold of tail_n as two mirrored fingers beyond the isolation gates, whose line columns
-    # stay under the bitcell column's lines
+    # stay under the bitcell column's lines; each reaches tail_n by a spine of its own, because one
+    # on the axis would cross the node tracks above the restoring quad
     hold_n_w, hold_n_l, hold_n_count = DEVICES["hold_n"]
     if hold_n_count != 2:
         raise ValueError("hold_n: two fingers, one on each side")
-    hold_n = Strip(["tail_n", ("pre", hold_n_l), "vpre"], hold_n_w / 2, "n")
+    hold_n = Strip(["hold_sa", ("pre", hold_n_l), "vpre"], hold_n_w / 2, "n")
 
     # inverters of unit 1 and the half unit, the sa side's on the left, beside the precharge row;
     # the pmos pair sits in a well of its own, tapped at its outer end
@@ -328,7 +329,7 @@ def build(out):
         Row("tap_top", [], tap=("vss", "p")),
         Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")],
                                 [iso, hold_n, invert_n, invert_p, invert_tap]),
-            order=["tail_p", "vpre", "tail_n", "bl", "blb", "done", "vss+", "sa", "sab", "vss"],
+            order=["tail_p", "vpre", "bl", "blb", "done", "vss+", "sa", "sab", "vss"],
             gate_order=["pre", "iso"]),
         # sab above sa here and sa above sab below the other rows, so that each node's li passes
         # under the other node's track as often as the other's passes under its own
@@ -359,7 +360,8 @@ def build(out):
     pair_extent = max(max(abs(s.x0), abs(s.x0 + s.length)) for row in rows if row.name == "pair" for s in row.strips)
     x_sa_n = pair_extent + WELL + 0.6
     x_sao = x_sa_n + 0.5
-    x_island = x_sao + 0.5
+    x_hold = x_sao + 0.5
+    x_island = x_sao + 1.5
     x_rail = max(x_island + 0.5, extent + 0.3)
     half = x_rail + 0.3
     spines = {
@@ -371,10 +373,11 @@ def build(out):
         "vdd": [-x_rail, x_rail], "vss": [-x_rail, x_rail],
         # vdd of the inverters' well and of the buffer stack's gate, down to the header's vdd
         "vdd_sa": [-x_island], "vdd_sab": [x_island],
-        "stack_sa": [-(x_sa_n - 0.5)], "stack_sab": [x_sa_n - 0.5],
         # the inverters' inputs, from their gates above the precharge row to the bank's below it
         "trimp0": [-(x_sa_n - 0.5)], "trimn0": [x_sa_n - 0.5],
         "trimhalfn": [-x_sao], "trimhalfp": [x_sao],
+        # the tail_n hold's own spines, clear of the trim strips, down to the footer's tail_n track
+        "hold_sa": [-x_hold], "hold_sab": [x_hold],
     }
 
     vias = {}  # net -> list of (x, y) of via1 on its spines
@@ -655,8 +658,16 @@ def build(out):
 
     # local vdd spines down to the header's first vdd track
     vdd_y = max(ty for net, ty, x0, x1 in tracks if net == "vdd" and x0 < -x_island < x_island < x1)
-    for net in ("vdd_sa", "vdd_sab", "stack_sa", "stack_sab"):
+    for net in ("vdd_sa", "vdd_sab"):
         vias.setdefault(net, []).append((spines[net][0], vdd_y))
+    index, (_, hold_y, x0, x1) = next((index, track) for index, track in enumerate(tracks)
+                                      if track[0] == "tail_n" and track[2] < 0 < track[3])
+    x0, x1 = min(x0, -x_hold - 0.2), max(x1, x_hold + 0.2)
+    if any(ty == hold_y and a < x1 and b > x0 for net, ty, a, b in tracks[:index] + tracks[index + 1:]):
+        raise ValueError("tail_n: no room to reach the hold spines")
+    tracks[index] = ("tail_n", hold_y, x0, x1)
+    for net in ("hold_sa", "hold_sab"):
+        vias.setdefault(net, []).append((spines[net][0], hold_y))
 
     # tracks and vias
     for net, ty, x0, x1 in tracks:
