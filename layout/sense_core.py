@@ -75,7 +75,8 @@ SWAP = {"sa": "sab", "sa_n": "sab_n", "sao": "sabo", "bl": "blb", "trimhalfp": "
         "hold_sa": "hold_sab"}
 SWAP.update({f"trimp{k}": f"trimn{k}" for k in range(4)})
 
-# the stacked buffer's inner diffusion carries no contact
+# the stacked buffer's inner diffusion carries no contact; 0.4 um keeps its two gate pads on one
+# level
 INNER = {"sa_stack", "sab_stack"}
 INNER_GAP = 0.4
 SWAP.update({value: key for key, value in SWAP.items()})
