@@ -46,7 +46,7 @@ DEVICES = {
     "drive_n": (0.42, 0.15, 1),
 }
 
-# trim units of the sa bank, one strip an entry, listed from the axis outward; the strips sit
+# trim units of the sa bank, one strip an entry, listed from the outer end inward; the strips sit
 # beside the restoring quad's two rows in turn, each further out, and the sab bank mirrors them
 TRIM_ROWS = [["trim0_on", "trim0_off", "half_off", "half_on"], ["trim3", "trim2", "trim1"]]
 
@@ -74,12 +74,12 @@ SWAP = {"sa": "sab", "sa_n": "sab_n", "sao": "sabo", "bl": "blb", "trimhalfp": "
         "trimhalfpb": "trimhalfnb", "trimp0b": "trimn0b", "sa_stack": "sab_stack", "vdd_sa": "vdd_sab",
         "hold_sa": "hold_sab"}
 SWAP.update({f"trimp{k}": f"trimn{k}" for k in range(4)})
+SWAP.update({value: key for key, value in SWAP.items()})
 
 # the stacked buffer's inner diffusion carries no contact; 0.4 um keeps its two gate pads on one
 # level
 INNER = {"sa_stack", "sab_stack"}
 INNER_GAP = 0.4
-SWAP.update({value: key for key, value in SWAP.items()})
 
 PORTS = ("bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0 trimn3 trimn2 "
          "trimn1 trimn0 trimhalfp trimhalfn sao sabo vdd vss").split()
@@ -657,7 +657,8 @@ def build(out):
                 lay.square(MCON, cx, ty, CONTACT)
         y -= 0.1
 
-    # local vdd spines down to the header's first vdd track
+    # local vdd spines down to the header's first vdd track, and the hold spines onto tail_n's
+    # first track, lengthened to meet them
     vdd_y = max(ty for net, ty, x0, x1 in tracks if net == "vdd" and x0 < -x_island < x_island < x1)
     for net in ("vdd_sa", "vdd_sab"):
         vias.setdefault(net, []).append((spines[net][0], vdd_y))
@@ -749,6 +750,7 @@ def build(out):
         y0 = min(b[1] for b in boxes) - WELL
         x1 = max(b[2] for b in boxes) + WELL
         y1 = max(b[3] for b in boxes) + WELL
+        # the inverters' well is one device high, under the 0.84 um minimum width
         grow = max(0.0, 0.84 - (y1 - y0)) / 2
         y0, y1 = y0 - grow, y1 + grow
         lay.rect(NWELL, x0, y0, x1, y1)
