@@ -78,3 +78,42 @@ units in use, not the untrimmed offset, because only one bank is switched at any
 at 27 C takes that size in with everything else, and what a gradient moves between 27 C and a
 corner is a share of the code's own shift. ``tests/test_layout_matching.py`` checks the mirror
 pairs and keeps the common-centroid check of the banks as an expected failure.
+
+The bank of gate pairs on the compact core
+------------------------------------------
+
+The bank was redrawn on the compact floorplan with unit 1 and the half unit as pairs of gates on
+one node and units 2, 4 and 8 as single gates. Units 8 and 4 were then split into two gates each
+(0.49 um and 0.26 um), placed about the axis across the two trim rows so that each unit shared
+its centroid with its twin. The split needs sa and sab diffusion on both sides of the axis and
+four trim gate nets crossing it, and the crossing tracks and their links added about 1.9 fF to
+each node.
+
+=============================  ==============  ==============
+Figure                         Whole           Split
+=============================  ==============  ==============
+core_trim_range at ss_cold     52.58 mV        43.53 mV
+core_trim_range at tt          57.85 mV        48.82 mV
+core_offset at tt              0.118 mV        0.649 mV
+sa wiring                      11.43 fF        13.34 fF
+cell                           16.87 x 29.64   19.27 x 31.65
+=============================  ==============  ==============
+
+The split fell under the specification's 45 mV at ss_cold, so no unit of this bank is split. The
+split drawing also broke Magic's LU.2 rule (n diffusion more than 15 um from a p tap) because the
+cell grew taller. That was not mended, since the drawing was not kept. The figures are from
+``signoff run signoff/sense_core.toml`` on the whole bank and from ``signoff sim
+signoff/sense_core.toml core_range`` at tt and ss_cold on a copy of the script with the split,
+both extracted, 2026-12-21, with the output buffer's stacked nmos at 0.5 um. Every unit of both
+banks stays whole and side by side in its strip, and ``tests/test_layout_matching.py`` keeps each
+one as a listed miss of the common-centroid check.
+
+Drawing the gate-pair bank also met these faults, each mended before the bank was kept:
+
+- sa and sab were put on different track levels in one region, so sa coupled 0.35 fF more to
+  done than sab. The track assignment now gives a net and its mirror twin one level.
+- The well of the complement inverters' pmos was narrower than the 0.84 um minimum, and was grown.
+- A tail_n spine on the axis for the second hold crossed the node tracks and added about 0.2 fF to
+  each node. Each finger of the hold now reaches the footer's tail_n track on a spine of its own.
+- A separate gate spine for the buffer stack added about 0.3 fF to each node. The stack's gate
+  now takes vdd from the inverters' well spine.
