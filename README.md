@@ -42,9 +42,9 @@ synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
 | Block | Contents |
 |---|---|
 | bitcell_column | bl: the active cell and 31 load cells; blb: a dummy cell on dwl and 31 loads; a switch on pre resets the dummy's storage node to vpre; drawn in `layout/bitcell_column.py` |
-| precharge_source | three matched res_high_po segments give VDD/3; a five-transistor OTA with a pfet_01v8_lvt pair and a 90 uA tail (at ss_cold) and an nfet_01v8_lvt mirror follows it into a 280 fF reservoir |
+| precharge_source | three matched res_high_po segments give VDD/3; a five-transistor OTA with a pfet_01v8_lvt pair and a 45 uA tail (at ss_cold) and an nfet_01v8_lvt mirror follows it into a 280 fF reservoir |
 | write_driver | tri-state inverters drive bl and blb from the write data while wen is high |
-| sense_core | precharge and equalize switches, NMOS isolation gates, a preamplifier pair (pfet_01v8_lvt in a well of its own) fired through a header limited by vbp, a restoring NMOS pair that latches the preamplified difference when the full-strength header and footer close at done, two trim banks of binary-weighted lvt MOS capacitors with a half unit on each node for trim mode, identical output buffers; drawn in `layout/sense_core.py`, both pairs common-centroid |
+| sense_core | precharge and equalize switches, NMOS isolation gates, a preamplifier pair (pfet_01v8_lvt in a well of its own) fired through a header limited by vbp, a restoring NMOS pair that latches the preamplified difference when the full-strength header and footer close at done, switches that hold both pairs' tails at vpre while pre is high, two trim banks of lvt MOS capacitors (units 2, 4 and 8 single gates, unit 1 and the trim-mode half unit each a pair of gates on one node switched by a bit and its complement), identical output buffers with one minimum gate of each type on the node; drawn in `layout/sense_core.py`, both pairs common-centroid |
 | iso_timer | current-starved delay and Schmitt trigger from acc, iso, sae and saeb, the done detector, and the bias leg that gives vbp |
 
 ## Pins
