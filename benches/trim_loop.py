@@ -60,7 +60,11 @@ HIGH_LEVEL = 0.8
 MAGNITUDE = 15
 TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 FUSE_PINS = ("fuse4", "fuse3", "fuse2", "fuse1", "fuse0")
-LEVELS = ("vsupply", "valid_level") + tuple(f"{pin}_level" for pin in FUSE_PINS) + ("check_level", "check_position", "out_of_range")
+LEVELS = ("vsupply", "valid_level") + tuple(f"{pin}_level" for pin in FUSE_PINS) + ("check_level", "check_position", "out_of_range",
+                                                                                      "check_separation_mv")
+# the latch nodes' separation in the check access, an analog figure that the die's mismatch moves
+# even where two samples end on one code
+SEPARATION_AFTER_NS = 2.5
 
 STOPS = ("first_stop", "second_stop")
 
@@ -141,10 +145,11 @@ def stop_at(cycles):
 
 def control(vdd):
     end = START_NS + (SEARCH_CYCLES + CHECK_CYCLES) * PERIOD_NS
-    lines = [".control", "save v(vdd) v(dout) v(valid) " + " ".join(f"v({pin})" for pin in FUSE_PINS), "",
+    lines = [".control", "save v(vdd) v(dout) v(valid) v(xcol.xsense.sa) v(xcol.xsense.sab) " + " ".join(f"v({pin})" for pin in FUSE_PINS), "",
              "* vectors made before the first analysis live in the const plot and outlast every run"]
     lines += [f"let {name} = 0" for name in ("vsupply", "valid_level", "check_level", "check_position", "next_level",
-                                             "next_position", "out_of_range", "position", "negative", "magnitude",
+                                             "next_position", "out_of_range", "position", "negative", "magnitude", "check_sa", "check_sab",
+                                             "check_separation_mv",
                                              "level", "threshold", "direction", "last", "first_stop", "second_stop")]
     lines += [f"let {pin}_level = 0" for pin in FUSE_PINS]
 
@@ -185,6 +190,10 @@ def control(vdd):
               f"meas tran vsupply find v(vdd) at={read_at(SEARCH_CYCLES)}",
               f"meas tran valid_level find v(valid) at={read_at(SEARCH_CYCLES)}"]
     lines += [f"meas tran {pin}_level find v({pin}) at={read_at(SEARCH_CYCLES)}" for pin in FUSE_PINS]
+    separation_at = f"{START_NS + SEARCH_CYCLES * PERIOD_NS + SEPARATION_AFTER_NS:g}n"
+    lines += [f"meas tran check_sa find v(xcol.xsense.sa) at={separation_at}",
+              f"meas tran check_sab find v(xcol.xsense.sab) at={separation_at}",
+              "let check_separation_mv = 1000*(check_sa - check_sab)"]
     lines += [f"meas tran check_level find v(dout) at={read_at(SEARCH_CYCLES + 1)}",
               "if out_of_range = 0",
               f"  meas tran next_level find v(dout) at={read_at(SEARCH_CYCLES + 2)}",
@@ -252,6 +261,7 @@ def figures(returncode, log):
     if out_of_range not in (0, 1):
         raise ValueError(f"out_of_range read {found['out_of_range']}")
     result = {"errors": 0, "code": position_code(position), "out_of_range": out_of_range,
+              "check_separation_mv": found["check_separation_mv"],
               "check_decision": check if check is not None else int(found["check_level"] > supply / 2)}
     errors = unresolved + (pins[0] == 0)
     if not out_of_range:

@@ -41,7 +41,7 @@ DEVICES = {
     "invert_n": (0.42, 0.15, 1),
     "buffer_p": (0.42, 0.15, 1),
     "buffer_n": (0.42, 0.15, 1),
-    "buffer_stack": (0.42, 2.5, 1),
+    "buffer_stack": (0.42, 1.0, 1),
     "drive_p": (0.84, 0.15, 2),
     "drive_n": (0.42, 0.15, 1),
 }

@@ -92,19 +92,20 @@ xinvert_trimhalfn_p trimhalfnb trimhalfn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 
 xinvert_trimhalfn_n trimhalfnb trimhalfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffers
-* only a minimum gate of each type sits on the node. the nmos is stacked under a long device
-* whose gate is at vdd, off the node. 2.5 um holds the trip point where the single 0.5 um nmos
-* had it, 0.84 v at tt and 1.01 v at ff_hot, so done does not come earlier: with 0.5 um it fell
-* to about 0.89 v at ff_hot and decision_separation to 14.3 mV
+* only a minimum gate of each type sits on the node. the nmos is stacked under a device whose
+* gate is at vdd, off the node, which holds the trip point up: with 0.5 um it fell to about
+* 0.89 v at ff_hot, done came early and decision_separation fell to 14.3 mv. 2.5 um kept the
+* single 0.5 um nmos's trip (1.01 v at ff_hot) but left near-balanced accesses unresolved at
+* ss_cold, so 1 um (0.93 v at ff_hot, 0.84 v at tt)
 xbuffer_sa_p sa_n sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuffer_sa_n sa_stack sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-xbuffer_sa_stack sa_n vdd sa_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xbuffer_sa_stack sa_n vdd sa_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 xdrive_sa_p sao sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive_sa_n sao sa_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xbuffer_sab_p sab_n sab vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuffer_sab_n sab_stack sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-xbuffer_sab_stack sab_n vdd sab_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xbuffer_sab_stack sab_n vdd sab_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 xdrive_sab_p sabo sab_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive_sab_n sabo sab_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -14,8 +14,8 @@ def minus_two():
 
 def test_negative_code_from_fuse_pins():
     figures = trim_loop.figures(0, minus_two())
-    assert figures == {"errors": 0, "code": "-2", "out_of_range": 0, "check_decision": 0,
-                       "next_code": "-3", "next_decision": 1}
+    assert figures == {"errors": 0, "code": "-2", "out_of_range": 0, "check_separation_mv": -31.204,
+                       "check_decision": 0, "next_code": "-3", "next_decision": 1}
 
 
 def test_swapped_sign_is_positive_two():
