@@ -21,7 +21,6 @@ DEVICES = {
     "pre_blb": (0.42, 0.15, 1),
     "equalize": (0.42, 0.15, 1),
     "hold": (0.84, 0.15, 2),
-    "hold_n": (0.84, 0.15, 2),
     "iso_sa": (0.42, 0.15, 1),
     "iso_sab": (0.42, 0.15, 1),
     "pair": (4.0, 0.35, 4),
@@ -71,8 +70,7 @@ DUMMY_GAP = 0.075
 STRIP_GAP = 0.5
 
 SWAP = {"sa": "sab", "sa_n": "sab_n", "sao": "sabo", "bl": "blb", "trimhalfp": "trimhalfn",
-        "trimhalfpb": "trimhalfnb", "trimp0b": "trimn0b", "sa_stack": "sab_stack", "vdd_sa": "vdd_sab",
-        "hold_sa": "hold_sab"}
+        "trimhalfpb": "trimhalfnb", "trimp0b": "trimn0b", "sa_stack": "sab_stack", "vdd_sa": "vdd_sab"}
 SWAP.update({f"trimp{k}": f"trimn{k}" for k in range(4)})
 SWAP.update({value: key for key, value in SWAP.items()})
 
@@ -298,14 +296,6 @@ def build(out):
     buffer_n = Strip(buffer_n_seq, buffer_w, "n")
     drive_n = Strip(drive_n_seq, drive_n_w, "n")
 
-    # the hold of tail_n as two mirrored fingers beyond the isolation gates, whose line columns
-    # stay under the bitcell column's lines; each reaches tail_n by a spine of its own, because one
-    # on the axis would cross the node tracks above the restoring quad
-    hold_n_w, hold_n_l, hold_n_count = DEVICES["hold_n"]
-    if hold_n_count != 2:
-        raise ValueError("hold_n: two fingers, one on each side")
-    hold_n = Strip(["hold_sa", ("pre", hold_n_l), "vpre"], hold_n_w / 2, "n")
-
     # inverters of unit 1 and the half unit, the sa side's on the left, beside the precharge row;
     # the pmos pair sits in a well of its own, tapped at its outer end
     invert_n_w, invert_n_l, _ = DEVICES["invert_n"]
@@ -329,7 +319,7 @@ def build(out):
     rows = [
         Row("tap_top", [], tap=("vss", "p")),
         Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")],
-                                [iso, hold_n, invert_n, invert_p, invert_tap]),
+                                [iso, invert_n, invert_p, invert_tap]),
             order=["tail_p", "vpre", "bl", "blb", "done", "vss+", "sa", "sab", "vss"],
             gate_order=["pre", "iso"]),
         # sab above sa here and sa above sab below the other rows, so that each node's li passes
@@ -361,7 +351,6 @@ def build(out):
     pair_extent = max(max(abs(s.x0), abs(s.x0 + s.length)) for row in rows if row.name == "pair" for s in row.strips)
     x_sa_n = pair_extent + WELL + 0.6
     x_sao = x_sa_n + 0.5
-    x_hold = x_sao + 0.5
     x_island = x_sao + 1.5
     x_rail = max(x_island + 0.5, extent + 0.3)
     half = x_rail + 0.3
@@ -377,8 +366,6 @@ def build(out):
         # the inverters' inputs, from their gates above the precharge row to the bank's below it
         "trimp0": [-(x_sa_n - 0.5)], "trimn0": [x_sa_n - 0.5],
         "trimhalfn": [-x_sao], "trimhalfp": [x_sao],
-        # the tail_n hold's own spines, clear of the trim strips, down to the footer's tail_n track
-        "hold_sa": [-x_hold], "hold_sab": [x_hold],
     }
 
     vias = {}  # net -> list of (x, y) of via1 on its spines
@@ -657,19 +644,10 @@ def build(out):
                 lay.square(MCON, cx, ty, CONTACT)
         y -= 0.1
 
-    # local vdd spines down to the header's first vdd track, and the hold spines onto tail_n's
-    # first track, lengthened to meet them
+    # local vdd spines down to the header's first vdd track
     vdd_y = max(ty for net, ty, x0, x1 in tracks if net == "vdd" and x0 < -x_island < x_island < x1)
     for net in ("vdd_sa", "vdd_sab"):
         vias.setdefault(net, []).append((spines[net][0], vdd_y))
-    index, (_, hold_y, x0, x1) = next((index, track) for index, track in enumerate(tracks)
-                                      if track[0] == "tail_n" and track[2] < 0 < track[3])
-    x0, x1 = min(x0, -x_hold - 0.2), max(x1, x_hold + 0.2)
-    if any(ty == hold_y and a < x1 and b > x0 for net, ty, a, b in tracks[:index] + tracks[index + 1:]):
-        raise ValueError("tail_n: no room to reach the hold spines")
-    tracks[index] = ("tail_n", hold_y, x0, x1)
-    for net in ("hold_sa", "hold_sab"):
-        vias.setdefault(net, []).append((spines[net][0], hold_y))
 
     # tracks and vias
     for net, ty, x0, x1 in tracks:

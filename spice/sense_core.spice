@@ -36,16 +36,14 @@ xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.
 xheader_source header vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail holds
-* every access ends with the full header and the footer on, so tail_p would enter the precharge
-* at vdd and tail_n at 0 v, and the offset of the next read would depend on the access before
-* it. both are held at vpre while pre is high, which also keeps them off vpre during a write.
-* held on through the charge sharing, the pair drained the higher node into vpre instead (the
-* note on the tail hold). xhold is drawn as two mirrored fingers of 0.42 um at the ends of the
-* precharge strip, each sharing its vpre diffusion with a precharge switch
+* tail hold
+* every access ends with the full header on, so tail_p would enter the precharge at vdd and
+* bleed through the pair into the nodes and lines for some 6 ns. it is held at vpre while pre
+* is high, which also keeps it off vpre during a write. held on through the charge sharing,
+* the pair drained the higher node into vpre instead, and a like hold of tail_n left
+* near-balanced accesses unresolved at ss_cold (the note on the tail hold). xhold is drawn as
+* two mirrored fingers of 0.42 um at the ends of the precharge strip
 xhold tail_p pre vpre vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.84 ps=1.42
-* xhold_n is drawn as two mirrored fingers of 0.42 um beyond the isolation gates
-xhold_n tail_n pre vpre vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 
 * full-strength header and footer for the restore
 xheader_full tail_p doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
