@@ -93,7 +93,19 @@ access before a read) still moved. A probe of one failing die at tt, in a copy o
 more nodes saved, showed tail_p at 0.575 V when acc rose both from the operating point and in the
 cycle after an access, but tail_n at 0.402 V from the operating point against 0.212 V after an
 access and 0.223 V after three idle cycles. The footer leaves tail_n at 0 V after every access,
-and the restoring pair recharges it only slowly in weak inversion. tail_n is now held at vpre
-through a second switch on pre (xhold_n). On the schematics, four dice at tt went from three in
-error to one (``signoff sim -j 2 signoff/meabit.toml trim --samples 4 --schematic --corner tt``
-on copies of the project with and without the switch, 2026-12-21, not kept).
+and the restoring pair recharges it only slowly in weak inversion.
+
+A second switch on pre that held tail_n at vpre (xhold_n) took the history out. On the
+schematics, four dice at tt went from three in error to one (``signoff sim -j 2
+signoff/meabit.toml trim --samples 4 --schematic --corner tt``), and with the drawn core's wiring
+and the new bank in place of the old (the extraction with those devices swapped in), six dice at
+tt had none in error. It also left the restoring pair fully off when the latch fires, so a
+near-balanced access at ss_cold no longer resolved within the 7.5 ns that the trim bench allows:
+2 of 20 dice failed their residual's bisection there on the drawn core with the switch. Without
+the switch none of six failed, and with the footer doubled one of six still did. The switch was
+taken out, and the trim_history row stays open. A hold of tail_n at a level near the 0.2 to
+0.4 V where it floats, rather than at vpre, was not tried.
+
+These runs were ``signoff sim signoff/meabit.toml trim`` at ss_cold on the extracted core with
+and without the switch, and on copies of that extraction with the footer doubled or the switch
+removed, 2026-12-21; the copies were not kept.
