@@ -39,8 +39,7 @@ DEVICES = {
     "invert_p": (0.42, 0.15, 1),
     "invert_n": (0.42, 0.15, 1),
     "buffer_p": (0.42, 0.15, 1),
-    "buffer_n": (0.42, 0.15, 1),
-    "buffer_stack": (0.42, 1.0, 1),
+    "buffer_n": (0.42, 0.5, 1),
     "drive_p": (0.84, 0.15, 2),
     "drive_n": (0.42, 0.15, 1),
 }
@@ -70,14 +69,10 @@ DUMMY_GAP = 0.075
 STRIP_GAP = 0.5
 
 SWAP = {"sa": "sab", "sa_n": "sab_n", "sao": "sabo", "bl": "blb", "trimhalfp": "trimhalfn",
-        "trimhalfpb": "trimhalfnb", "trimp0b": "trimn0b", "sa_stack": "sab_stack", "vdd_sa": "vdd_sab"}
+        "trimhalfpb": "trimhalfnb", "trimp0b": "trimn0b", "vdd_sa": "vdd_sab"}
 SWAP.update({f"trimp{k}": f"trimn{k}" for k in range(4)})
 SWAP.update({value: key for key, value in SWAP.items()})
 
-# the stacked buffer's inner diffusion carries no contact; 0.4 um keeps its two gate pads on one
-# level
-INNER = {"sa_stack", "sab_stack"}
-INNER_GAP = 0.4
 
 PORTS = ("bl blb vpre pre iso saeb done doneb vbp trimp3 trimp2 trimp1 trimp0 trimn3 trimn2 "
          "trimn1 trimn0 trimhalfp trimhalfn sao sabo vdd vss").split()
@@ -115,9 +110,7 @@ class Strip:
             x += DUMMY_GAP + self.dummy
         start = x
         for index, item in enumerate(self.sequence):
-            if index % 2 == 0 and item in INNER:
-                x += INNER_GAP
-            elif index % 2 == 0:
+            if index % 2 == 0:
                 self.columns.append((x + SD / 2, item))
                 x += SD
             elif item is None:
@@ -252,11 +245,7 @@ def build(out):
     header_seq, header_w = headers()
     buffer_p_seq, buffer_p_w = fingers("sa_n", "sa", "vdd", "buffer_p")
     drive_p_seq, drive_p_w = fingers("vdd", "sa_n", "sao", "drive_p")
-    buffer_w, buffer_l, _ = DEVICES["buffer_n"]
-    stack_w, stack_l, _ = DEVICES["buffer_stack"]
-    if buffer_w != stack_w:
-        raise ValueError("buffer_n and buffer_stack: one width, on one diffusion")
-    buffer_n_seq = ["sa_n", ("vdd_sa", stack_l), "sa_stack", ("sa", buffer_l), "vss"]
+    buffer_n_seq, buffer_w = fingers("vss", "sa", "sa_n", "buffer_n")
     drive_n_seq, drive_n_w = fingers("sao", "sa_n", "vss", "drive_n")
 
     pull = Strip(pull_upper_seq, pull_w, "n", tie="vss")
@@ -361,7 +350,7 @@ def build(out):
         "header": [-1.0],
         "tail_p": [0.0], "tail_n": [0.0],
         "vdd": [-x_rail, x_rail], "vss": [-x_rail, x_rail],
-        # vdd of the inverters' well and of the buffer stack's gate, down to the header's vdd
+        # vdd of the inverters' well, down to the header's vdd
         "vdd_sa": [-x_island], "vdd_sab": [x_island],
         # the inverters' inputs, from their gates above the precharge row to the bank's below it
         "trimp0": [-(x_sa_n - 0.5)], "trimn0": [x_sa_n - 0.5],

@@ -90,20 +90,17 @@ xinvert_trimhalfn_p trimhalfnb trimhalfn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 
 xinvert_trimhalfn_n trimhalfnb trimhalfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffers
-* only a minimum gate of each type sits on the node. the nmos is stacked under a device whose
-* gate is at vdd, off the node, which holds the trip point up: with 0.5 um it fell to about
-* 0.89 v at ff_hot, done came early and decision_separation fell to 14.3 mv. 2.5 um kept the
-* single 0.5 um nmos's trip (1.01 v at ff_hot) but left near-balanced accesses unresolved at
-* ss_cold, so 1 um (0.93 v at ff_hot, 0.84 v at tt)
+* long weak nmos: threshold near 0.85 v at tt, well above vdd/3, and little current while
+* idle there. a minimum nmos on the node stacked under a device off it took some 0.6 ff off each
+* node but moved the trip with the corner, and near-balanced accesses then resolved too late at
+* ss_cold (the note on the lighter output buffer)
 xbuffer_sa_p sa_n sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbuffer_sa_n sa_stack sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-xbuffer_sa_stack sa_n vdd sa_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xbuffer_sa_n sa_n sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrive_sa_p sao sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive_sa_n sao sa_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xbuffer_sab_p sab_n sab vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbuffer_sab_n sab_stack sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-xbuffer_sab_stack sab_n vdd sab_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xbuffer_sab_n sab_n sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrive_sab_p sabo sab_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive_sab_n sabo sab_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
