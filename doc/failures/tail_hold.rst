@@ -100,10 +100,11 @@ schematics, four dice at tt went from three in error to one (``signoff sim -j 2
 signoff/meabit.toml trim --samples 4 --schematic --corner tt``), and with the drawn core's wiring
 and the new bank in place of the old (the extraction with those devices swapped in), six dice at
 tt had none in error. It also left the restoring pair fully off when the latch fires, so a
-near-balanced access at ss_cold no longer resolved within the 7.5 ns that the trim bench allows:
-2 of 20 dice failed their residual's bisection there on the drawn core with the switch. Without
-the switch none of six failed, and with the footer doubled one of six still did. The switch was
-taken out, and the trim_history row stays open. A hold of tail_n at a level near the 0.2 to
+near-balanced access at ss_cold no longer resolved within the 7.5 ns that the trim bench allows.
+With the single long nmos in the output buffer (the note on the lighter output buffer), 2 of 6
+dice failed their residual's bisection at ss_cold with the switch and none of 20 without it. With
+a stacked buffer nmos and the footer doubled, 1 of 6 still failed. The switch was taken out, and
+the trim_history row stays open. A hold of tail_n at a level near the 0.2 to
 0.4 V where it floats, rather than at vpre, was not tried.
 
 These runs were ``signoff sim signoff/meabit.toml trim`` at ss_cold on the extracted core with
