@@ -273,3 +273,94 @@ cover them:
        less the current before the step.
      - the capacitance bench; the note on the bitline capacitance, with the fourth attempt.
 
+
+The drawn column and the fourth attempt on the bitline were then read by a reviewer who had no
+part in them, and the work order that followed was itself reviewed before work began. Their
+cases and where they stand:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The route to 40 fF was closed on the premise that no trim unit could be smaller than the
+       kit's smallest lvt device, while the drawn node carried 13.8 fF of wiring a side.
+     - serious
+     - A fifth attempt. The latch rows share their track regions, so the node spans 12.4 um in
+       place of 25.5 um and carries 11.5 fF a side. Unit 1 and the half unit are each the
+       difference of two gates on one node, and the isolation gates are at the minimum width.
+       The row stays open: the firing pair's floating tail takes charge from the stepped node in
+       proportion to its own capacitance, which the well junction adds.
+     - bitline_cap (pending, worst at ff_hot); the note on the bitline capacitance with the
+       breakdown at three corners and the budget at 38 fF; the note on the latch node wiring.
+   * - 25
+     - The firing pair's tail entered each precharge at the supply and bled into the lines, which
+       the follower's tripled tail current absorbed.
+     - serious
+     - tail_p is held at vpre by a switch on pre. The follower's tail is back to 45 uA at ss_cold.
+       A hold until saeb fires was tried first and made the line heavier (the note on the tail
+       hold).
+     - follower_step at every corner and fs_hot_low; power at tt (0.221 mW, ``signoff run``
+       2026-12-21); the notes on the tail hold and on the follower after a write.
+   * - 26
+     - No read of the trim bench followed another access.
+     - moderate
+     - The trim bench reads each die at tt and ff_hot just outside its residual after an access
+       the other way and after an idle (row trim_history), two accesses and no bisection. The
+       row is open: the restoring pair's tail carries the history, and holding it at vpre left
+       near-balanced accesses unresolved at ss_cold.
+     - trim_history (pending); the notes on the residual offset moved by the access before a read
+       and on the tail hold.
+   * - 27
+     - The drawn column is no tile of an array, and the reference's pedestal was never reported.
+     - moderate
+     - The readout reports the read's own offset with dwl active (read_pedestal, positive
+       favours a one). The array tile is drawn with the bank.
+     - read_pedestal at every corner (reported).
+   * - 28
+     - Three open items had no row: the banks' centroid, the trim bench's noise constant and the
+       well junction outside the core's own bench.
+     - moderate
+     - The whole trim units stand in signoff/pending. The trim and edge benches run the latch's
+       .noise estimate on their own netlist and add it to every read. capacitance and
+       follower_step add the well junction, and the tool row names the benches that still run
+       without it.
+     - signoff/pending; latch_noise; capacitance and follower_step.
+   * - 29
+     - A switch on pre leaves tail_p floating through the share.
+     - serious
+     - Measured: a hold until saeb fires drains the higher node into vpre, 41.6 fF against
+       27.4 fF at ff_hot on the schematics and 9 mV less signal, so the hold ends with pre. pre is
+       low whenever wen is high, which keeps the tail off vpre during a write.
+     - the note on the tail hold; capacitance at every corner.
+   * - 30
+     - A lighter output buffer moves done.
+     - moderate
+     - A stacked nmos took some 0.6 fF off each node but moved the trip with the corner and left
+       near-balanced accesses unresolved at ss_cold, so the single 0.5 um nmos stays.
+     - decision_separation; trim at ss_cold; the note on the lighter output buffer.
+   * - 31
+     - A half unit made of gates on opposite nodes drifts with the code.
+     - serious
+     - Unit 1 and the half unit are pairs of gates on one node, one on the bit and one on its
+       complement from an inverter in the core. The half unit's shift now shrinks with the
+       steps, so max(H, S - H) is largest at code 1.
+     - ``make trim-steps`` at tt and ss_cold; trim_range; the residual rows.
+   * - 32
+     - Splitting the bank cost the range its margin.
+     - serious
+     - Whole and split banks compared on the compact core: splitting units 8 and 4 took
+       core_trim_range at ss_cold from 52.6 to 43.5 mV, so every unit stays whole and is listed.
+     - the layout test's listed misses; signoff/pending; the note on the split trim units.
+   * - 33
+     - The CI aim named no machine, and bisected history cases would multiply the trim bench.
+     - moderate
+     - The aim is 25 minutes on the machine of the README's figures. The history cases take two
+       accesses each at tt and ff_hot only, and the closed-loop trim resumes its transient for
+       each check and solves with KLU.
+     - the CI time recorded in the README and the note on the CI time.
