@@ -609,7 +609,7 @@ Area and layout
 ---------------
 
 The sense core, with its precharge and equalize switches, isolation gates, latch and trim bank,
-is drawn by ``layout/sense_core.py``, 15.09 um by 29.43 um (444 um2). Its firing pair has four
+is drawn by ``layout/sense_core.py``, 15.30 um by 29.64 um (454 um2). Its firing pair has four
 fingers a device in one row and its restoring pair is a cross-coupled quad over two rows, so
 both share one centroid, and the trim banks are mirror pairs. The latch rows share their track
 regions, so each latch node spans 12.4 um. The bitcell column is drawn by

@@ -16,17 +16,17 @@ The wiring of a net is the sum of the extracted capacitors that touch it.
 ======  ===========  =============
 Net     Wiring (fF)  Goal (fF)
 ======  ===========  =============
-sa      11.33        4
-sab     11.33        4
-tail_p  9.74         4
-tail_n  3.60
-bl      0.93
-blb     1.09
-done    3.57
+sa      11.46        4
+sab     11.45        4
+tail_p  9.70         4
+tail_n  3.08
+bl      0.90
+blb     1.07
+done    3.77
 saeb    0.79
 ======  ===========  =============
 
-The cell is 15.09 x 29.43 um (444.0 um2). The firing pair's nwell (tail_p) is 8.14 x 1.36 um,
+The cell is 15.30 x 29.64 um (453.6 um2). The firing pair's nwell (tail_p) is 8.14 x 1.36 um,
 11.07 um2 with a perimeter of 19.00 um. It holds the pair's diffusion and one n tap at each end
 of the row, 0.075 um beyond the end dummies, which is the poly to tap minimum, and the well
 encloses both by the 0.18 um minimum. An earlier drawing tapped the well with a row above the
@@ -89,13 +89,20 @@ with the hold             tail_p  13.41   4.47
 compact floorplan         sa      11.33   5.33    1.70
 compact floorplan         sab     11.33   5.31    1.72
 compact floorplan         tail_p  9.74    3.69
+gate-pair bank            sa      11.46   5.34    1.70
+gate-pair bank            sab     11.45   5.33    1.72
+gate-pair bank            tail_p  9.70    3.65
 ========================  ======  ======  ======  ==========
 
 All figures are in fF. The coupling of sa to sab is 2.69 fF before the hold, 2.69 fF with it and
 2.54 fF in the compact floorplan, and tail_p's coupling to each node is the figure in the last
 column. The cell was 14.07 x 38.45 um (541.1 um2) before the hold, 14.07 x 38.85 um (546.7 um2)
-with it, and is 15.09 x 29.43 um (444.0 um2) in the compact floorplan. The tail_p well is
-11.07 um2 with a perimeter of 19.00 um in all three.
+with it, and 15.09 x 29.43 um (444.0 um2) in the compact floorplan. With the bank of gate pairs,
+their four inverters beside the precharge row and the minimum isolation gates it is 15.30 x
+29.64 um (453.6 um2), and sa couples 2.55 fF to sab. The tail_p well is 11.07 um2 with a
+perimeter of 19.00 um in all four. The last rows and the present figures are from ``signoff
+extract signoff/sense_core.toml sense_core`` on the drawing at the end of the fifth attempt on
+the bitline, 2026-12-21.
 
 The hold is drawn as two mirrored fingers of 0.42 um at the ends of the precharge strip, each
 sharing its vpre diffusion with a precharge switch. tail_p reaches them on a met3 line along the
