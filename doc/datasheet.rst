@@ -229,23 +229,23 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_access
      - at most 6 ns
-     - 2.624
-     - 4.449
-     - 1.743
-     - 3.031
-     - 2.282
+     - 2.765
+     - 4.838
+     - 1.836
+     - 3.266
+     - 2.391
      - bitcell column and sense core extracted, the rest schematic
    * - signal_one
      - at least 40 mV
-     - 114.5
-     - 82.57
-     - 122.8
-     - 107.3
-     - 122.1
+     - 115.4
+     - 88.55
+     - 122.9
+     - 106
+     - 124.5
      - bitcell column and sense core extracted, the rest schematic
    * - power
      - at most 0.4 mW
-     - 0.3249
+     - 0.2192
      - not run
      - not run
      - not run
@@ -261,7 +261,7 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - offset_trimmed_typical
      - at most 3 mV
-     - 2.778 (20 runs)
+     - 1.996 (20 runs)
      - not run
      - not run
      - not run
@@ -269,15 +269,15 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - offset_trimmed
      - at most 8 mV
-     - 2.778 (20 runs)
+     - 1.996 (20 runs)
+     - 3.565 (20 runs)
+     - 4.19 (20 runs)
      - 3.25 (20 runs)
-     - 4.091 (20 runs)
-     - 3.001 (20 runs)
-     - 4.497 (20 runs)
+     - 3.629 (20 runs)
      - bitcell column and sense core extracted, the rest schematic
    * - offset_untrimmed_sigma
      - reported, mV (stretch)
-     - 9.619
+     - 8.875
      - not run
      - not run
      - not run
@@ -285,11 +285,11 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - trim_range
      - at least 45 mV
-     - 58.63
-     - 52.18
-     - 70.15
-     - 54.66
-     - 63.71
+     - 56.03
+     - 49.99
+     - 67.74
+     - 53.31
+     - 60.96
      - bitcell column and sense core extracted, the rest schematic
    * - cell_cap
      - at most 20 fF
@@ -301,51 +301,51 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - bitline_cap
      - at most 40 fF
-     - 43.5
-     - 43.13
-     - 47.48
-     - 41.7
-     - 46.26
+     - 43.11
+     - 39.01
+     - 51.49
+     - 41.34
+     - 46.9
      - bitcell column and sense core extracted, the rest schematic
    * - follower_pm_lines
      - at least 55 deg
-     - 81.19
-     - 84.34
-     - 80.01
-     - 80.95
-     - 81.5
+     - 85.29
+     - 87.46
+     - 84.82
+     - 84.94
+     - 85.8
      - bitcell column and sense core extracted, the rest schematic
    * - follower_pm_open
      - at least 55 deg
-     - 76.55
-     - 78.38
-     - 75.25
-     - 77.1
-     - 75.96
+     - 81.79
+     - 83.14
+     - 81.21
+     - 81.95
+     - 81.77
      - bitcell column and sense core extracted, the rest schematic
    * - follower_settle
      - at most 8 ns
-     - 3.049
-     - 7.435
-     - 2.011
-     - 2.958
-     - 3.04
+     - 3.721
+     - 7.086
+     - 2.881
+     - 4.291
+     - 3.495
      - bitcell column and sense core extracted, the rest schematic
    * - follower_level
      - at most 20 mV
-     - 0.8037
-     - 2.981
-     - 5.796
-     - 1.424
-     - 0.994
+     - 0.8014
+     - 2.963
+     - 5.824
+     - 1.447
+     - 0.9652
      - bitcell column and sense core extracted, the rest schematic
    * - model_signal
      - at most 15 %
-     - 2.706
-     - 1.972
-     - 7.75
-     - 0.857
-     - 3.799
+     - 3.984
+     - 3.183
+     - 9.88
+     - 4.07
+     - 3.922
      - model, from block runs (bitcell column and sense core extracted, the rest schematic)
    * - trim_logic_bench
      - at most 0 cases
@@ -421,27 +421,43 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - decision_separation
      - at least 15 mV
-     - 25.72
-     - 34.55
-     - 17.77
-     - 21.62
-     - 24.67
+     - 37.56
+     - 50.33
+     - 20.64
+     - 28.25
+     - 33.55
      - bitcell column and sense core extracted, the rest schematic
    * - latch_noise
      - reported, mV (stretch)
-     - 0.655
+     - 0.681
      - not run
      - not run
      - not run
      - not run
      - bitcell column and sense core extracted, the rest schematic
+   * - read_pedestal
+     - reported, mV (stretch)
+     - 5.129
+     - 3.653
+     - 4.84
+     - 4.822
+     - 4.822
+     - bitcell column and sense core extracted, the rest schematic
    * - trim_edge
      - at most 8 mV
-     - 0.209
-     - 4.974
-     - 5.859
-     - 0.977
-     - 6.056
+     - 1.27
+     - 6.149
+     - 3.605
+     - 2.437
+     - 4.685
+     - bitcell column and sense core extracted, the rest schematic
+   * - trim_history
+     - at most 0 errors
+     - 1 (20 runs)
+     - not run
+     - 1 (20 runs)
+     - not run
+     - not run
      - bitcell column and sense core extracted, the rest schematic
    * - trim_loop_crossing
      - at most 0 errors
@@ -455,7 +471,7 @@ from the schematic, the extracted core or the model.
      - at least 48 mV
      - not run
      - not run
-     - 131.9
+     - 134.6
      - not run
      - not run
      - model, from block runs (bitcell column and sense core extracted, the rest schematic)
@@ -479,27 +495,27 @@ The drawn sense core is also judged alone, on its extraction, by ``signoff/sense
      - Source
    * - core_trim_range
      - at least 45 mV
-     - 59.14
-     - 52.58
-     - 71.24
-     - 55.23
-     - 64.3
+     - 56.43
+     - 50.57
+     - 68.72
+     - 53.87
+     - 61.55
      - extracted
    * - core_offset
      - at most 1.5 mV
-     - 0.078
-     - 0.078
-     - 0.078
-     - 0.078
-     - 0.078
+     - 0.323
+     - 0.323
+     - 0.323
+     - 0.323
+     - 0.323
      - extracted
    * - core_trim_range_well
      - at least 45 mV
-     - 56.09
-     - 51.21
-     - 67.33
-     - 53.16
-     - 59.81
+     - 53.35
+     - 48.85
+     - 65.66
+     - 51.74
+     - 57.26
      - extracted
 
 .. end of results
@@ -521,11 +537,11 @@ The drawn bitcell column is judged alone on its extraction by ``signoff/bitcell_
      - Source
    * - line_cap
      - at most 16 fF
-     - 13.41
-     - 14.07
-     - 12.74
-     - 12.51
-     - 14.22
+     - 13.3
+     - 13.95
+     - 12.63
+     - 12.4
+     - 14.1
      - extracted
 
 .. end of results
@@ -533,12 +549,19 @@ The drawn bitcell column is judged alone on its extraction by ``signoff/bitcell_
 Open items
 ~~~~~~~~~~
 
-Bitline plus latch capacitance is over its limit. The worst figure is 47.5 fF at ff_hot against
-40 fF, on the extracted column and core with the full trim bank, after four recorded attempts.
-The devices alone take 25 to 27 fF, the drawn line's wiring 5.6 fF and the latch node's
-13.8 fF. The design-failure note on the bitline capacitance gives the breakdown, the budget at
-40 fF and why the latch node needs a trim unit smaller than the kit's smallest lvt device. The
-signal rows and the offset rows are met with this capacitance.
+Bitline plus latch capacitance is over its limit. The worst figure is 51.5 fF at ff_hot against
+40 fF, on the extracted column and compact core with the full trim bank and the firing pair's
+well junction added, after five recorded attempts. The firing pair's floating tail takes charge
+from the stepped node, the more the larger the tail's own capacitance, and the well junction
+adds to that. The design-failure note on the bitline capacitance gives the breakdown, the budget
+at 38 fF and what remains. The signal rows and the offset rows are met with this capacitance.
+
+A trimmed die read just outside its residual decides otherwise in the cycle after an access of
+the other decision or after an idle, at tt and ff_hot (row trim_history, open). The restoring
+pair's tail is left at 0 V by every access and recharges only slowly, so the first read after a
+long idle sees an offset up to some 1.5 mV away from that of back-to-back reads. The
+design-failure notes on the residual offset moved by the access before a read and on the tail
+hold give the figures.
 
 Magic extracts no junction between the firing pair's own well and the substrate. The sense core's
 rows are therefore also run with the kit's junction model added at the drawn well's size
@@ -547,18 +570,24 @@ rows are therefore also run with the kit's junction model added at the drawn wel
 Offset and trim
 ---------------
 
-Untrimmed, the latch's input offset has a sigma of 9.6 mV over 20 mismatch samples at tt (CI run
-of 2026-12-21, extracted column and core). The trim bank moves the offset by 3.3 to 4.6 mV a code
-at tt, in a slightly compressive curve, and spans at least 52.2 mV each way at every corner
-against the specification's 45 mV. The search takes each of its decisions by a majority of 15
-trim-mode reads, against the latch's noise of about 0.7 mV rms at its input (an estimate from
-.noise). After trim at 27 C and 1.8 V the residual is at most 2.78 mV at tt and 4.50 mV at the
-worst corner (fs_cold), against 3 mV and 8 mV, with that noise added to every read of the search.
-Two dice at the edge of the range, with a fixed threshold shift on one firing-pair device worth
-+45 and -45 mV at 27 C and 1.8 V, keep at most 6.06 mV at any corner (fs_cold). The plot gives
-the offset at every code without mismatch at three corners (run ``make datasheet-plots``,
-2026-12-21, extracted core and column). Because the code is found at 27 C, the residual at
-another corner follows from the change of the step between the trim conditions and that corner.
+Untrimmed, the latch's input offset has a sigma of 8.9 mV over 20 mismatch samples at tt (CI run
+of 2026-12-21, extracted column and core). The trim bank moves the offset by STEPS a code at tt,
+in a slightly compressive curve, and spans at least 50.0 mV each way at every corner against the
+specification's 45 mV. The search takes each of its decisions by a majority of 15 trim-mode
+reads, against the latch's noise of about 0.7 mV rms at its input (an estimate from .noise,
+0.68 mV at tt, which the trim bench runs on its own netlist and adds to every read). After trim
+at 27 C and 1.8 V the residual is at most 2.00 mV at tt and 4.19 mV at the worst corner
+(ff_hot), against 3 mV and 8 mV. Two dice at the edge of the range, with a fixed threshold shift
+on one firing-pair device worth +45 and -45 mV at 27 C and 1.8 V, keep at most 6.15 mV at any
+corner (ss_cold). The plot gives the offset at every code without mismatch at three corners
+(run ``make datasheet-plots``, PLOTDATE, extracted core and column). Because the code is found
+at 27 C, the residual at another corner follows from the change of the step between the trim
+conditions and that corner.
+
+A read also carries its own pedestal, which the trim does not see because trim mode raises
+neither wordline: with wl and dwl raised and the active cell held at the precharge level, bl
+leads blb by 3.7 to 5.1 mV when iso falls (row read_pedestal, CI run of 2026-12-21), in the
+direction of a one.
 
 The column model estimates the same quantities from block runs (``make model-plots``,
 2026-12-21). Its offset before trim, from the mismatch of the firing and restoring pairs, has a
@@ -600,9 +629,9 @@ signal of a one lies within 4 mV of that of a fresh one at every corner.
 Power
 -----
 
-The column draws 0.325 mW from its supply at tt while it writes and reads the checkerboard and
+The column draws 0.219 mW from its supply at tt while it writes and reads the checkerboard and
 its inverse at 50 MHz (column bench, CI run of 2026-12-21), against 0.4 mW. The figure includes
-the precharge follower's bias, whose tail takes 90 uA at ss_cold so that the lines settle after a
+the precharge follower's bias, whose tail takes 45 uA at ss_cold so that the lines settle after a
 write within the 8 ns of precharge, the isolation timer's bias leg and the control logic.
 
 Area and layout

@@ -3,9 +3,11 @@ Bitline capacitance over 40 fF
 
 The bitline plus latch capacitance is over the specification's 40 fF. It is the charge that the
 line takes for a 100 mV step with iso open, so it holds the line and the latch node behind the
-isolation gate, at trim code 0 and with the full bank of 15 units on sa. After four recorded
-attempts the row stands at 47.5 fF at ff_hot, 46.3 fF at fs_cold and 43.1 fF at ss_cold, on the
-extracted sense core and bitcell column.
+isolation gate, at trim code 0 and with the full bank of 15 units on sa. After five recorded
+attempts the row stands at 51.5 fF at ff_hot, 46.9 fF at fs_cold, 43.1 fF at tt, 41.3 fF at
+sf_hot and 39.0 fF at ss_cold, on the extracted compact sense core and bitcell column with the
+firing pair's well junction added (CI run of 2026-12-21). Without the junction the fourth attempt
+read 47.5 fF at ff_hot; with it, 51.3 fF.
 
 The bench
 ---------
@@ -261,16 +263,34 @@ The figures are from ``signoff sim signoff/meabit.toml capacitance --corner tt``
 ff_hot`` on 2026-12-21, extracted sense core and bitcell column and the other blocks schematic,
 before and after the junction was added.
 
+The fifth attempt
+-----------------
+
+The fifth attempt redraws the sense core around a short node and lightens the devices on it.
+
+- The latch rows share their track regions, so each node spans 12.4 um in place of 25.5 um and
+  carries 11.5 fF of wiring in place of 13.9 fF (the note on the latch node wiring). The firing
+  pair's row and its two track regions hold about 5.9 fF of that, so a node of 6.5 fF or less
+  needs fewer or narrower pair fingers, which is a change of the schematic.
+- The isolation gates are at the minimum width, 0.42 um.
+- Unit 1 and the half unit are each the difference of two gates on one node, so the bank's
+  smallest step no longer needs a device smaller than the kit's. Units 2, 4 and 8 are single
+  gates of 0.26, 0.49 and 0.95 um. The node got no lighter from the bank: the half unit's gate
+  that rests on outside trim mode stays on the node.
+- tail_p is held at vpre while pre is high. A hold until saeb fires made the line heavier, by
+  14 fF at ff_hot on the schematics (the note on the tail hold).
+- A stacked output buffer took some 0.6 fF off each node but was taken back (the note on the
+  lighter output buffer).
+- The line's run from the column to the core's pins is 7.8 um in place of 9.1 um.
+
+BREAKDOWN
+
+Budget at 38 fF
+---------------
+
+BUDGET
+
 What remains
 ------------
 
-The line is drawn as short as the plates allow, and its wiring is under a third of it. What
-remains is the latch node, which needs the smaller unit and a node drawn with about 4 fF of
-wiring. That is a new sense core, and the row stays pending with its best figure, 47.5 fF at
-ff_hot.
-
-The first and second attempts' figures are from the schematic, from their ``signoff run`` and
-from ``signoff sim`` of the capacitance and trim_range benches. The third attempt's figures on
-the mended bench and the fourth attempt's are from ``signoff sim signoff/meabit.toml capacitance``
-at each corner on 2026-12-21. The step figures come from development decks of the trim fixture,
-which were not kept.
+REMAINS

@@ -83,5 +83,17 @@ and all are of 2026-12-21 on the extracted sense core and bitcell column. Both s
 row, at codes +2 and -4. At -4 the check now decides down and -5 up, where the former bench,
 whose checks were each the first access after a fresh start, decided up at -4 and down at -3.
 
+The compact core with the bank of gate pairs then ran in a clean-clone CI run on 2026-12-21, on
+a machine on which the former design (main at ea00be8) had taken 1,906 s and 9,292 CPU s. It took
+1,997 s and 11,043 CPU s there, over the 30 minutes allowed. Of the simulation time, the trim
+bench took 5,369 s over its 100 samples, 54 s a sample on average, because each sample now runs
+the latch's .noise estimate on its own netlist and, on the tt and ff processes, four reads after a
+history following the residual. The closed-loop samples took 155 and 161 s against some 380 s
+for the former bench on that machine. The longest single simulation was a column run, 143 to
+264 s a corner with every other run sharing the machine. That is under the 300 s budget but not
+well under it, and on this machine a column run that had to carry more cycles would pass it. The
+figures are the file times of each run's folder in that CI run. No run was made on the machine of
+the former figures, so the scaled estimate in the README (about 1,150 s there) was not measured.
+
 The figures before the drawn column are from the schematic. The CI time after the fixes is in
 the README.

@@ -121,21 +121,21 @@ table is named in its last column.
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 bits | 0 bits | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 | function | at most 0 bits | 0 bits | all 5 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| read_access | at most 6 ns | 4.449 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| signal_one | at least 40 mV | 82.57 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| power | at most 0.4 mW | 0.3249 mW | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| read_access | at most 6 ns | 4.838 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| signal_one | at least 40 mV | 88.55 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| power | at most 0.4 mW | 0.2192 mW | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 | hold_10us | at most 0 bits | 0 bits | ff_hot hold_us=10 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| offset_trimmed_typical | at most 3 mV | 2.778 mV | tt sample 5 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| offset_trimmed | at most 8 mV | 4.497 mV | fs_cold sample 20 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| offset_untrimmed_sigma | reported mV | 9.619 mV | tt, sigma of 20 samples | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
-| trim_range | at least 45 mV | 52.18 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| offset_trimmed_typical | at most 3 mV | 1.996 mV | tt sample 14 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| offset_trimmed | at most 8 mV | 4.19 mV | ff_hot sample 16 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| offset_untrimmed_sigma | reported mV | 8.875 mV | tt, sigma of 20 samples | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
+| trim_range | at least 45 mV | 49.99 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 | cell_cap | at most 20 fF | 19.85 fF | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| bitline_cap | at most 40 fF | 47.48 fF | ff_hot | bitcell column and sense core extracted, the rest schematic | missed, pending | CI, 2026-12-21, signoff run |
-| follower_pm_lines | at least 55 deg | 80.01 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| follower_pm_open | at least 55 deg | 75.25 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| follower_settle | at most 8 ns | 7.435 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| follower_level | at most 20 mV | 5.796 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| model_signal | at most 15 % | 7.75 % | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
+| bitline_cap | at most 40 fF | 51.49 fF | ff_hot | bitcell column and sense core extracted, the rest schematic | missed, pending | CI, 2026-12-21, signoff run |
+| follower_pm_lines | at least 55 deg | 84.82 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| follower_pm_open | at least 55 deg | 81.21 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| follower_settle | at most 8 ns | 7.086 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| follower_level | at most 20 mV | 5.824 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| model_signal | at most 15 % | 9.88 % | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
 | trim_logic_bench | at most 0 cases | 0 cases | one run, no analog corner | RTL and kit-cell netlist in Icarus | met | CI, 2026-12-21, signoff run |
 | trim_logic_reset | at most 0 bits | 0 bits | one run, no analog corner | RTL and kit-cell netlist in Icarus | met | CI, 2026-12-21, signoff run |
 | trim_setup_slow | at least 0 ns | 0.3198 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
@@ -145,11 +145,13 @@ table is named in its last column.
 | trim_route | at most 0 markers | 0 markers | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
 | hold_50us | at most 0 bits | 0 bits | ff_hot hold_us=50 | bitcell column and sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-21, signoff run |
 | function_100mhz | at most 0 bits | 0 bits | tt clock_mhz=100 | bitcell column and sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-21, signoff run |
-| decision_separation | at least 15 mV | 17.77 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| latch_noise | reported mV | 0.655 mV | tt | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
-| trim_edge | at most 8 mV | 6.056 mV | fs_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| decision_separation | at least 15 mV | 20.64 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| latch_noise | reported mV | 0.681 mV | tt | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
+| read_pedestal | reported mV | 5.129 mV | tt | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
+| trim_edge | at most 8 mV | 6.149 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| trim_history | at most 0 errors | 1 errors | tt sample 1 | bitcell column and sense core extracted, the rest schematic | missed, pending | CI, 2026-12-21, signoff run |
 | trim_loop_crossing | at most 0 errors | 0 errors | all 2 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| model_signal_10us | at least 48 mV | 131.9 mV | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
+| model_signal_10us | at least 48 mV | 134.6 mV | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 Each drawn block is judged alone by a configuration of its own: DRC in the kit's KLayout deck
@@ -160,9 +162,9 @@ cells, its systematic offset and its range with the well junction that Magic lea
 <!-- results: made by doc/results.py from signoff/sense_core.toml and build/signoff/sense_core/spec/values.csv -->
 | Row | Limit | Figure | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| core_trim_range | at least 45 mV | 52.58 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
-| core_offset | at most 1.5 mV | 0.078 mV | all 5 runs | extracted | met | CI, 2026-12-21, signoff run |
-| core_trim_range_well | at least 45 mV | 51.21 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
+| core_trim_range | at least 45 mV | 50.57 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
+| core_offset | at most 1.5 mV | 0.323 mV | all 5 runs | extracted | met | CI, 2026-12-21, signoff run |
+| core_trim_range_well | at least 45 mV | 48.85 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 ![The drawn sense core](doc/sense_core_layout.png)
@@ -174,7 +176,7 @@ take eight rows and the line 39 um of met2, clear of the grounded bottom plates.
 <!-- results: made by doc/results.py from signoff/bitcell_column.toml and build/signoff/bitcell_column/spec/values.csv -->
 | Row | Limit | Figure | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| line_cap | at most 16 fF | 14.22 fF | fs_cold | extracted | met | CI, 2026-12-21, signoff run |
+| line_cap | at most 16 fF | 14.1 fF | fs_cold | extracted | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 ![The drawn bitcell column](doc/bitcell_column_layout.png)
@@ -188,10 +190,10 @@ CI and is recorded in `doc/crossings.rst`.
 |---|---|---|---|---|---|---|
 | fs_hot_low_function | at most 0 bits | 0 bits | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 | fs_hot_low_read_errors | at most 0 bits | 0 bits | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_signal_one | at least 40 mV | 62.39 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_read_access | at most 6 ns | 2.904 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_follower_settle | at most 8 ns | 6.846 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_follower_level | at most 20 mV | 6.383 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_signal_one | at least 40 mV | 70.26 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_read_access | at most 6 ns | 3.018 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_follower_settle | at most 8 ns | 5.64 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_follower_level | at most 20 mV | 6.316 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 The bitline-signal measurement (`benches/bitline_signal.py`) is checked against
@@ -252,7 +254,7 @@ packages that it can and stops if a tool is missing.
 CI time, from a run of `.ci/run` on a clean clone:
 
 <!-- ci time -->
-A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the project (so that the lock was compared) on a machine of 8 cores, took 1,094 s of wall time and 5,610 CPU seconds (5,545 s user and 66 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all four configurations, under the 30 minutes of wall time allowed. Its longest single simulation was a closed-loop trim sample, 219 s of wall time from the creation of its first file to its last write, with the other runs sharing the machine, under the 300 s budget. A column run took 107 to 121 s a corner, the model bench 77 to 108 s a corner and the trim search's flow 141 s. The planted faults of the column's configuration took 103 s together. An earlier clean-clone run of the same design that day took 1,050 s and 5,593 CPU s, its closed-loop samples 193 s. A clean-clone run of the former design took 2.9 times as long on another machine of 8 cores, and a closed-loop trim sample slowed as much would pass 300 s there; the note on the CI time gives the earlier runs and the fixes.
+A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the project (so that the lock was compared) on this project's machine of 8 cores, took 1,997 s of wall time and 11,043 CPU seconds (10,890 s user and 152 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all four configurations. That is over the 30 minutes of wall time allowed and the 25 minutes aimed at. The same machine is slower than the one of the figures before: the former design took 1,906 s and 9,292 CPU s on it (clean-clone run of main at ea00be8, 2026-12-21), against 1,094 s and 5,610 CPU s on the other machine, so this design would take about 1,150 s there, an estimate that was not measured. The trim bench took 5,369 s of the run's simulation time over its 100 samples, 81 s at most, because it now runs the latch's .noise estimate on its own netlist and, at tt and ff_hot, the reads after a history. Its longest single simulation was a column run, 264 s of wall time from the creation of its first file to its last write with the other runs sharing the machine, under the 300 s budget but not far under it. A column run took 143 to 264 s, the model bench 125 s at most, a closed-loop trim sample 155 to 161 s (it took some 380 s on this machine before it resumed its transient), and the planted faults of the column's configuration 198 s together. The note on the CI time gives the earlier runs and the fixes.
 
 | Folder | Contents |
 |---|---|
