@@ -283,14 +283,116 @@ The fifth attempt redraws the sense core around a short node and lightens the de
   lighter output buffer).
 - The line's run from the column to the core's pins is 7.8 um in place of 9.1 um.
 
-BREAKDOWN
+Breakdown of the fifth attempt, in fF: each group of devices is removed in turn from the
+schematics, which carry no wiring (``python3 sizing/bitline_breakdown.py``, 2026-12-21, the final
+schematics), and the extracted totals are those of the CI run of 2026-12-21. The shares are
+differences by removal, so they do not add up exactly, and at ss_cold the isolation gate's
+channel takes part of what the firing pair gives up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Part
+     - ss_cold
+     - fs_cold
+     - ff_hot
+   * - line's devices with iso closed
+     - 10.48
+     - 10.58
+     - 8.85
+   * - firing pair, code 0
+     - 1.52
+     - 4.50
+     - 6.27
+   * - restoring pair
+     - 0.94
+     - 1.30
+     - 1.32
+   * - trim bank at code 0
+     - 1.73
+     - 2.50
+     - 2.23
+   * - half units
+     - 0.98
+     - 1.43
+     - 1.34
+   * - output buffer
+     - 1.08
+     - 1.67
+     - 1.94
+   * - isolation gate channel and the rest
+     - 3.14
+     - 1.56
+     - 1.13
+   * - **latch node's devices, code 0**
+     - **9.38**
+     - **12.97**
+     - **14.22**
+   * - full bank on sa, added
+     - 3.57
+     - 4.78
+     - 5.17
+   * - **devices, full bank**
+     - **23.43**
+     - **28.33**
+     - **28.25**
+   * - wiring, well junction and the tail's share through them
+     - 15.58
+     - 18.57
+     - 23.24
+   * - **bitline plus latch, full bank, extracted**
+     - **39.01**
+     - **46.90**
+     - **51.49**
+
+With the tail held during precharge, the firing pair's share is 1.5 fF at ss_cold, 4.5 fF at
+fs_cold and 6.3 fF at ff_hot on the schematics, against 2.8, 3.7 and 5.5 fF with the floating tail
+of the fourth attempt. On the extraction the tail also carries its wiring (9.7 fF) and the well
+junction, and the junction alone added 3.8 fF at ff_hot to the fourth attempt's figure.
 
 Budget at 38 fF
 ---------------
 
-BUDGET
+The target is 38 fF, which leaves 2 fF of the 40 fF for the wordlines that will cross the line
+in the drawn array. The line side is the drawn line with its 32 cells (line_cap: 13.95, 14.10
+and 12.63 fF at ss_cold, fs_cold and ff_hot, ``signoff run signoff/bitcell_column.toml`` in the
+CI run of 2026-12-21) and the write driver, the precharge and equalize switches and the isolation
+gate's line side (2.08, 2.01 and 1.75 fF from the breakdown). The node's devices other than the
+firing pair take 12.65, 13.83 and 13.46 fF with the full bank. What is left of 38 fF for the
+node's wiring and the firing pair's share, through its tail and well, is then:
+
+==========  ==============  ==================  ======================  ==========
+Corner      Line side (fF)  Node devices (fF)   Left of 38 fF (fF)      Now (fF)
+==========  ==============  ==================  ======================  ==========
+ss_cold     16.03           12.65               9.32                    10.33
+fs_cold     16.11           13.83               8.06                    16.96
+ff_hot      14.38           13.46               10.16                   23.65
+==========  ==============  ==================  ======================  ==========
+
+The node's wiring alone is 11.5 fF a side in the drawing, so it must come to about 6 fF, and the
+firing pair must then take little more than 2 fF at fs_cold and 4 fF at ff_hot, against the
+16.96 and 23.65 fF that wiring and pair take together now.
 
 What remains
 ------------
 
-REMAINS
+The line is drawn as short as the plates allow. What remains is in the sense core's
+schematic, not its drawing:
+
+- The node's wiring. The firing pair's row and its track regions hold about 5.9 fF of each
+  node's 11.5 fF. A node of about 6 fF needs fewer or narrower pair fingers, which raises the
+  pair's mismatch, or a pair with fewer terminals on the node.
+- The firing pair's share. Its tail floats through the charge sharing and follows the stepped
+  node through the pair, so the line also charges the tail's wiring and the well junction, the
+  more at ff_hot where the pair leaks most. A hold of the tail at vpre makes it worse (the note
+  on the tail hold). The tail's capacitance must shrink (a smaller well), or the pair's sources
+  must be cut from the tail until saeb fires, which costs headroom at 1.62 V.
+
+The row stays pending with its best figure, 51.5 fF at ff_hot, and is met at ss_cold (39.0 fF).
+
+The first and second attempts' figures are from the schematic, from their ``signoff run`` and
+from ``signoff sim`` of the capacitance and trim_range benches. The third attempt's figures on
+the mended bench and the fourth attempt's are from ``signoff sim signoff/meabit.toml capacitance``
+at each corner on 2026-12-21. The fifth attempt's totals are from the CI run of 2026-12-21. The
+step figures come from development decks of the trim fixture, which were not kept.
