@@ -87,20 +87,19 @@ Running
 at a time and each on one thread. The configuration is kept outside ``signoff/`` so that CI does
 not run it. Each run leaves its log and its folder under ``build/crossings/``, and
 ``build/crossings/table.md`` collects the rows of every run with the specification's limits.
-The target fails if a run leaves no table. The 28 runs take about 3 minutes of wall time on the
-shared 8-core machine.
+The target fails if a run leaves no table. The 28 runs took 3.6 and 12 minutes of wall time in the
+two recorded sweeps, on a machine of 8 cores shared with other runs.
 
 Results
 -------
 
 Every figure below is made by ``make crossings`` on 2026-12-21, with the extractions of the
 sense core and the bitcell column in place of their schematics and the other blocks as
-schematics, on the common-centroid core, the drawn column, the mended capacitance bench and the
-follower with its 90 uA tail. The half units were resized after this run. They are switched only
-in trim mode, which no bench of the sweep uses, and their off-state capacitance on the latch node
-moved by a small fraction of a femtofarad. The cell capacitance is reported only, because the
-specification bounds the drawn capacitor at its typical value. The 28 runs took 3.6 minutes of
-wall time.
+schematics, on the compact core with the bank of gate pairs and the tail hold, the drawn column
+and the follower with its 45 uA tail. The capacitance and follower_step benches add the firing
+pair's well junction. The cell capacitance is reported only, because the specification bounds the
+drawn capacitor at its typical value. The 28 runs took about 12 minutes of wall time, with other
+runs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -121,11 +120,11 @@ wall time.
      - 19.84
    * - capacitance bitline_ff (fF)
      - at most 40
-     - 43.55, missed
-     - 46.69, missed
-     - 46.03, missed
-     - 42.36, missed
-     - 49.02, missed
+     - 39.34
+     - 49.48, missed
+     - 48.64, missed
+     - 42.33, missed
+     - 45.96, missed
    * - retention errors, 10 us (bits)
      - at most 0
      - not run
@@ -135,39 +134,39 @@ wall time.
      - 0
    * - follower_ac pm_lines_deg
      - at least 55
-     - 83.91
-     - 81.64
-     - 82.77
-     - 79.97
-     - 86.47
+     - 86.75
+     - 85.75
+     - 87.10
+     - 84.31
+     - 89.75
    * - follower_ac pm_open_deg
      - at least 55
-     - 76.57
-     - 76.47
-     - 78.70
-     - 76.54
-     - 79.03
+     - 80.95
+     - 82.00
+     - 84.30
+     - 81.42
+     - 84.76
    * - follower_step settle_ns
      - at most 8
-     - 7.28
-     - 2.97
-     - 3.21
-     - 1.99
-     - 6.85
+     - 6.37
+     - 3.43
+     - 4.38
+     - 3.25
+     - 5.64
    * - follower_step level_error_mv
      - at most 20
-     - 3.79
-     - 0.96
-     - 0.57
-     - 4.90
-     - 6.38
+     - 3.78
+     - 0.92
+     - 0.60
+     - 4.91
+     - 6.32
    * - trim_range range_mv
      - at least 45
-     - 53.55
-     - 60.00
-     - 58.05
-     - 60.78
-     - 64.81
+     - 51.35
+     - 58.04
+     - 56.27
+     - 59.99
+     - 66.38
    * - readout data_errors (bits)
      - at most 0
      - 0
@@ -177,31 +176,32 @@ wall time.
      - 0
    * - readout access_ns
      - at most 6
-     - 3.56
-     - 2.24
-     - 2.83
-     - 2.34
-     - 2.90
+     - 3.94
+     - 2.37
+     - 3.00
+     - 2.61
+     - 3.02
    * - readout signal_one_mv
      - at least 40
-     - 64.97
-     - 80.76
-     - 94.87
-     - 161.90
-     - 62.39
+     - 72.94
+     - 82.71
+     - 94.86
+     - 162.97
+     - 70.26
 
 Misses
 ------
 
-The line and latch capacitance misses the specification's 40 fF at every crossing, as it does at
-every locked corner. It is an open row of the main configuration. Its largest figure, 49.0 fF at
-fs_hot_low, is 1.5 fF over the largest at a locked corner (47.5 fF at ff_hot). There, as at
-ff_hot, the firing pair passes charge to its floating tail within the bench's window at 85 C
-(the note on the bitline capacitance). The former bench read 61.9 fF at that corner, because
-the tail and the reference line floated for 70 ns and leaked into its 15 ns windows.
+The line and latch capacitance misses the specification's 40 fF at four of the five crossings,
+as it does at four of the five locked corners, and is met at ss_cold_passives_low (39.34 fF). It
+is an open row of the main configuration. Its largest figure at a crossing, 49.48 fF at
+ff_hot_low_passives_low, is under the largest at a locked corner (51.49 fF at ff_hot). There the
+firing pair passes charge to its floating tail and well within the bench's window at 85 C (the
+note on the bitline capacitance). The former bench read 61.9 fF at fs_hot_low, because the tail
+and the reference line floated for 70 ns and leaked into its 15 ns windows.
 
-Every other figure is met at every crossing. The follower settles in 7.28 ns at
-ss_cold_passives_low from the state a write leaves, 0.72 ns inside its limit.
+Every other figure is met at every crossing. The follower settles in 6.37 ns at
+ss_cold_passives_low from the state a write leaves, 1.63 ns inside its limit.
 
 Mended
 ------

@@ -148,17 +148,19 @@ figures for a 5.3 mV step err on the safe side.
 The ``trim`` bench of the project's configuration, behind the residual offset rows, takes each
 decision by a majority of 15 reads and adds to every read its own draw of the noise above,
 seeded by the mismatch sample. The residual that it reports is then measured with the code kept,
-by noiseless bisection, so that it is the offset that the fused code leaves on the die. Over
-its 20 samples at tt the residual was 0.10 to 2.78 mV, worst at sample 5, both with the former
-constant of 0.8 mV and with the noise of each run's own estimate (0.770 to 0.775 mV rms)
-(``signoff sim -j 2 signoff/meabit.toml trim --corner tt``, 2026-12-21, sense core and bitcell
-column extracted). At the other four corners, run with the constant alone, it was at most
-4.50 mV (fs_cold, sample 20), within the 8 mV limit (the same command at each corner,
-2026-12-21). A sample took at most 35 s with the constant. With the estimate a sample at tt took
-53 to 77 s, two at a time on a machine shared with other runs, of which the noise analysis took
-1.0 to 2.3 s. The half unit's length sets where the decision
-points lie between codes, and the note on the trim search deciding on single reads gives its
-choice.
+by noiseless bisection, so that it is the offset that the fused code leaves on the die. On the
+compact core with the bank of gate pairs, over its 20 samples, the residual was 0.06 to 2.00 mV
+at tt and at most 4.19 mV at any corner (ff_hot, sample 16), within the 3 mV and 8 mV limits
+(CI run of 2026-12-21, sense core and bitcell column extracted). On the former core it was at
+most 2.78 mV at tt and 4.50 mV at fs_cold. A sample took 54 s on average in that run, with every
+other run sharing the machine, of which the noise analysis took a few seconds and, at tt and
+ff_hot, the reads after a history about 19 s.
+
+The half unit's shift H against the step S to each code, and the search's bound max(H, S - H),
+come from ``make trim-steps``, which bisects the offset at every code of the sa bank in and out
+of trim mode on the latch fixture:
+
+STEPTABLE
 
 The ``trim_loop`` bench synthesises the search with three reads a decision in place of 15, so
 that its 15 accesses keep one ngspice run within the time budget of a simulation. Its two check
