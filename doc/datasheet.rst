@@ -571,7 +571,7 @@ Offset and trim
 ---------------
 
 Untrimmed, the latch's input offset has a sigma of 8.9 mV over 20 mismatch samples at tt (CI run
-of 2026-12-21, extracted column and core). The trim bank moves the offset by STEPS a code at tt,
+of 2026-12-21, extracted column and core). The trim bank moves the offset by 3.1 to 4.3 mV a code at tt (``make trim-steps``),
 in a slightly compressive curve, and spans at least 50.0 mV each way at every corner against the
 specification's 45 mV. The search takes each of its decisions by a majority of 15 trim-mode
 reads, against the latch's noise of about 0.7 mV rms at its input (an estimate from .noise,

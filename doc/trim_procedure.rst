@@ -160,7 +160,33 @@ The half unit's shift H against the step S to each code, and the search's bound 
 come from ``make trim-steps``, which bisects the offset at every code of the sa bank in and out
 of trim mode on the latch fixture:
 
-STEPTABLE
+==== ============  ==========  ==========  ==========
+Code Offset (mV)   S (mV)      H (mV)      Bound (mV)
+==== ============  ==========  ==========  ==========
+   0        0.377           -       2.231           -
+   1        4.686       4.310       2.142       2.167
+   2        8.804       4.118       2.061       2.061
+   3       12.892       4.088       2.042       2.046
+   4       17.012       4.119       2.059       2.060
+   5       21.015       4.003       1.963       2.041
+   6       24.705       3.691       1.943       1.943
+   7       28.528       3.823       1.867       1.956
+   8       32.246       3.717       1.856       1.861
+   9       35.943       3.698       1.846       1.852
+  10       39.372       3.429       1.785       1.785
+  11       42.977       3.605       1.748       1.858
+  12       46.493       3.516       1.653       1.863
+  13       49.888       3.395       1.639       1.756
+  14       53.030       3.141       1.563       1.578
+  15       56.339       3.310       1.552       1.758
+==== ============  ==========  ==========  ==========
+
+At tt the steps run from 4.31 mV at code 1 to 3.14 mV at code 14, and the half unit's shift stays
+near half of each, so the bound is at most 2.17 mV (code 1) against 2.85 mV for the former half
+unit on the other node. The figures are from ``make trim-steps`` at tt on 2026-12-21 (extracted
+core and column, the other blocks as schematics). Its run at ss_cold did not complete: its 0.1 mV
+bisections reached accesses so near balance that they did not resolve within the 7.5 ns that the
+fixture allows, and the make target stops at the first run that fails.
 
 The ``trim_loop`` bench synthesises the search with three reads a decision in place of 15, so
 that its 15 accesses keep one ngspice run within the time budget of a simulation. Its two check
