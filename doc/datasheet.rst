@@ -591,7 +591,7 @@ direction of a one.
 
 The column model estimates the same quantities from block runs (``make model-plots``,
 2026-12-21). Its offset before trim, from the mismatch of the firing and restoring pairs, has a
-sigma of 9.8 to 11.1 mV over the corners, against the 9.6 mV of the transistor samples at tt. Its
+sigma of 9.8 to 11.1 mV over the corners, against the 8.9 mV of the transistor samples at tt. Its
 residual after a trim at 27 C and 1.8 V has a sigma of 1.1 mV at tt and at most 1.9 mV (ff_hot).
 
 .. image:: trim_offset.png
@@ -604,23 +604,25 @@ Retention and the fail rate against the refresh interval come from the column mo
 block runs at each corner with the extracted sense core and bitcell column and the other blocks as
 schematics. The
 model's read signal is held within 15% of the transistors' at every corner (row model_signal).
-The figures below are from ``make model-plots``, 2026-12-21.
+The figures below are from ``make model-plots``, 2026-12-21, on the compact core.
 
 A one is stored at 806 mV (ss_cold) to 1219 mV (ff_hot). With the wordline and bitline at 0 V
 its storage node leaks 3.6 pA at ff_hot and 6.1 pA at sf_hot, and less than 0.1 pA at the
-other corners. After a 10 us hold the model's signal of a one at ff_hot is 131.9 mV, against the
+other corners. After a 10 us hold the model's signal of a one at ff_hot is 134.6 mV, against the
 48 mV of the project's row (the 40 mV signal limit plus the 8 mV trimmed-offset limit). The
 transistor run of the same hold (row hold_10us) reads the one correctly, and so does its 50 us
-goal. The signal at sf_hot, the corner that leaks most, stays above 48 mV up to about 800 us.
+goal. The cell, its stored level and its leakage are those of the former core, on which the signal
+at sf_hot, the corner that leaks most, stayed above 48 mV up to about 800 us (``make model-plots``
+on the former core, 2026-12-21); that hold was not read off the present run.
 
 A read fails when the signal and its noise do not exceed the residual offset after trim. The
 offset is taken as Gaussian, with a sigma of 1.1 to 1.9 mV after trim, and the noise of this
 clocked circuit is an estimate from .noise (kT/C of the lines and the latch nodes, the
 follower's output noise), about 0.8 mV rms. At a refresh interval of 10 us or of 50 us the
-predicted fail probability of a read is below 1e-640 at every corner (least margin at ss_cold,
+predicted fail probability of a read is below 1e-680 at every corner (least margin at ss_cold,
 where the signal of a fresh one is smallest). These figures rest on the Gaussian tails and say
-only that the hold is not what limits the column at these intervals. After a 50 us hold the model's
-signal of a one lies within 4 mV of that of a fresh one at every corner.
+only that the hold is not what limits the column at these intervals. On the former core, after a
+50 us hold the model's signal of a one lay within 4 mV of that of a fresh one at every corner.
 
 .. image:: model_fail_rate.png
 
