@@ -179,12 +179,14 @@ fall, and precharge returns only after wl, dwl and wen are low.
    dout   XXXXXXXXXXXXXXXXXXXXXX> new data, held until the next access
               |<-- read access -->|
 
-At tt the isolation gates close 2.0 ns after clk rises and reopen about 1.2 ns later. The read
-access, from the wordline at 50% to dout at 50%, is 2.62 ns at tt and 4.45 ns at ss_cold, the
-slowest corner, against 6 ns. The read of a one and of a zero at tt are plotted below (run
-``make datasheet-plots``, 2026-12-21, extracted sense core and bitcell column, the other blocks
-schematic). bl and
-blb are the line nodes at the sense core.
+On the former core at tt the isolation gates closed 2.0 ns after clk rose and reopened about
+1.2 ns later. The read
+access, from the wordline at 50% to dout at 50%, is 2.77 ns at tt and 4.84 ns at ss_cold, the
+slowest corner, against 6 ns (CI run of 2026-12-21). The read of a one and of a zero at tt on the
+former core are plotted below (run ``make datasheet-plots``, 2026-12-21, extracted sense core and
+bitcell column, the other blocks schematic), because that target's run on the present core
+stopped at ss_cold (the design-failure note on near-balanced accesses). bl and blb are the line
+nodes at the sense core.
 
 .. image:: read_waveforms.png
 
@@ -579,8 +581,10 @@ reads, against the latch's noise of about 0.7 mV rms at its input (an estimate f
 at 27 C and 1.8 V the residual is at most 2.00 mV at tt and 4.19 mV at the worst corner
 (ff_hot), against 3 mV and 8 mV. Two dice at the edge of the range, with a fixed threshold shift
 on one firing-pair device worth +45 and -45 mV at 27 C and 1.8 V, keep at most 6.15 mV at any
-corner (ss_cold). The plot gives the offset at every code without mismatch at three corners
-(run ``make datasheet-plots``, PLOTDATE, extracted core and column). Because the code is found
+corner (ss_cold). The plot gives the offset at every code without mismatch at three corners on
+the former core (run ``make datasheet-plots``, 2026-12-21, extracted core and column). Its run on
+the present core stopped at ss_cold, where an access very near balance did not resolve in the
+sweep's window (the design-failure note on near-balanced accesses). Because the code is found
 at 27 C, the residual at another corner follows from the change of the step between the trim
 conditions and that corner.
 
