@@ -243,6 +243,7 @@ run that misses nothing else ends SIGNOFF OPEN.
 | `make logic` | runs the trim search's testbench and reset test in Icarus |
 | `make flow` | places and routes the trim search with the stock OpenROAD flow into `build/flow` |
 | `make model-plots` | runs the model bench at the five corners and writes the model's plots of fail rate against refresh interval and of signal against hold time |
+| `make trim-steps` | bisects the offset at every code of the sa bank in and out of trim mode at tt and ss_cold and writes the steps, the half unit's shifts and the search's bound into `build/trim-steps/table.txt`; its ss_cold runs do not complete on the present core (the note on near-balanced accesses) |
 | `make datasheet-plots` | runs the read and the offset sweep of `benches/datasheet.toml` and writes the datasheet's plots |
 
 The tools are ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD with the
