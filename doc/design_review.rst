@@ -305,8 +305,9 @@ cases and where they stand:
      - tail_p is held at vpre by a switch on pre. The follower's tail is back to 45 uA at ss_cold.
        A hold until saeb fires was tried first and made the line heavier (the note on the tail
        hold).
-     - follower_step at every corner and fs_hot_low; power at tt (0.221 mW, ``signoff run``
-       2026-12-21); the notes on the tail hold and on the follower after a write.
+     - follower_step at every corner (7.09 ns at ss_cold) and fs_hot_low (5.64 ns); power at tt
+       (0.219 mW); CI run of 2026-12-21; the notes on the tail hold and on the follower after a
+       write.
    * - 26
      - No read of the trim bench followed another access.
      - moderate
