@@ -249,7 +249,9 @@ cover them:
        codes could keep up to about 4 mV at 27 C.
      - serious
      - Each decision is the majority of 15 reads. The trim bench adds the latch's input-referred
-       noise (0.686 mV rms from .noise, taken as 0.8 mV) to every read from a seeded source. The
+       noise to every read from a seeded source, at first 0.686 mV rms from .noise taken as
+       0.8 mV, now the estimate on each run's own netlist with an allowance for the firing pair
+       (0.80 mV at tt on the compact core, finding 28). The
        closed-loop bench synthesises the search with three reads a decision, to stay within the
        time of one simulation.
      - trim_noise (reported); the offset rows, whose worst residual at tt is 2.78 mV after the
