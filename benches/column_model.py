@@ -6,7 +6,6 @@ of the fail rate against the refresh interval."""
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import gen_decks  # noqa: E402
 import trim  # noqa: E402
+from deck_bench import run  # noqa: E402
 from bitline_signal import MeasureError, crossing, read_wrdata, signal_at_isolation  # noqa: E402
 from model import column as model  # noqa: E402
 from sizing import offset_budget  # noqa: E402
@@ -332,14 +332,6 @@ def step_deck(header, netlist, corner_vdd, corner_temp):
 
 
 # runs and their results
-
-def run(work, name, deck):
-    (work / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (work / f"{name}.log").write_text(log)
-    return done.returncode, log
-
 
 def figures(returncode, log, names):
     """The named figures of a run that exited cleanly and reported no error or failed measure."""

@@ -10,10 +10,10 @@ import os
 import random
 import re
 from functools import partial
-import subprocess
 import sys
 from pathlib import Path
 
+from deck_bench import run as deck_run
 from tail_well import well_junction
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -611,12 +611,8 @@ def main():
 
 
 def run_deck(work, name, deck):
-    """Exit code and output of ngspice on the deck, both kept in the run's folder."""
-    (work / f"{name}.sp").write_text("\n".join(deck) + "\n")
-    # the configuration's .spiceinit, one thread among them, reaches ngspice through signoff's environment
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    (work / f"{name}.log").write_text(run.stdout + run.stderr)
-    return run.returncode, run.stdout + run.stderr
+    """Exit code and output of ngspice on the deck lines, both kept in the run's folder."""
+    return deck_run(work, name, "\n".join(deck) + "\n")
 
 
 def trim_noise(header, netlist, work):
