@@ -95,5 +95,11 @@ well under it, and on this machine a column run that had to carry more cycles wo
 figures are the file times of each run's folder in that CI run. No run was made on the machine of
 the former figures, so the scaled estimate in the README (about 1,150 s there) was not measured.
 
+In the first sign-off run of the compact core both closed-loop samples ended on code +1 and
+printed the same counts, and ``signoff run`` refused the row because nothing showed that mismatch
+acted. The bench now also prints the latch nodes' separation 2.5 ns into the check access
+(check_separation_mv), an analog figure that the die's mismatch moves even where two samples end
+on one code (``signoff run signoff/meabit.toml``, 2026-12-21).
+
 The figures before the drawn column are from the schematic. The CI time after the fixes is in
 the README.
