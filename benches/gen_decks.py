@@ -211,8 +211,33 @@ def retention():
                 extra=guard)
 
 
+def history():
+    """Each read follows a write of the other data to another row, so the access before it has left
+    the latch nodes split the other way."""
+    cycles = [Cycle(), Cycle()]
+    for bit in (1, 0, 1, 0):
+        cycles += [Cycle(we=1, din=1 - bit, sel=0), Cycle(we=1, din=bit, sel=1), Cycle(sel=1, expect=bit),
+                   Cycle(we=1, din=1 - bit, sel=0), Cycle(sel=1, expect=bit), Cycle(sel=1, expect=bit)]
+    cycles.append(Cycle())
+    timeline = Timeline(cycles)
+    # taken as the clock rises, before pre falls, so that the charge that the precharge switches
+    # leave on the lines as they open, the same in every access, is not counted
+    body = read_checks(timeline) + ["* sa minus sab at the end of each precharge that follows an access",
+                                    "let worst = 0"]
+    for k in range(3, len(cycles)):
+        body += [f"let at = {time_of(timeline, k)}",
+                 f"meas tran sa{k} find v(xcol.xsense.sa) at=$&at",
+                 f"meas tran sab{k} find v(xcol.xsense.sab) at=$&at",
+                 f"let worst = (worst + abs(sa{k} - sab{k}) + abs(worst - abs(sa{k} - sab{k})))/2"]
+    body += ["let node_difference_mv = worst*1000", "let errors = data_errors", "print errors node_difference_mv"]
+    saves = "v(xcol.xsense.sa) v(xcol.xsense.sab)"
+    return deck("* Meabit latch history, reads after a write of the other data at {clock_mhz} MHz", timeline, "",
+                saves, body, largest="100p")
+
+
 def main():
-    for name, lines in (("column", column()), ("readout", readout()), ("retention", retention())):
+    for name, lines in (("column", column()), ("readout", readout()), ("retention", retention()),
+                        ("latch_history", history())):
         (HERE / f"{name}.sp").write_text("\n".join(lines) + "\n")
 
 

@@ -6,7 +6,8 @@ BENCHES = pathlib.Path(gen_decks.__file__).resolve().parent
 
 
 def test_committed_decks_are_generated():
-    for name, lines in (("column", gen_decks.column()), ("readout", gen_decks.readout()), ("retention", gen_decks.retention())):
+    for name, lines in (("column", gen_decks.column()), ("readout", gen_decks.readout()), ("retention", gen_decks.retention()),
+                        ("latch_history", gen_decks.history())):
         assert (BENCHES / f"{name}.sp").read_text() == "\n".join(lines) + "\n", f"benches/{name}.sp is stale: run make decks"
 
 
