@@ -23,6 +23,8 @@ DEVICES = {
     "hold": (0.84, 0.15, 2),
     "iso_sa": (0.42, 0.15, 1),
     "iso_sab": (0.42, 0.15, 1),
+    "pre_sa": (0.42, 0.15, 1),
+    "pre_sab": (0.42, 0.15, 1),
     "pair": (4.0, 0.35, 4),
     "pull": (0.84, 0.3, 2),
     "header_source": (8.0, 0.5, 4),
@@ -55,6 +57,7 @@ LVTN = (125, 44)
 # rules
 CONTACT = 0.17
 SD = 0.29  # source or drain column, one licon and its gate spacing
+LVT_STEP = 0.42  # a column between an lvt gate and a standard one (Magic's lvtn.3b, 0.415 um)
 ENDCAP = 0.13
 PAD_W = 0.27
 PAD_H = 0.33
@@ -89,10 +92,13 @@ def merge_close(polygons, distance, layer):
 # strips
 
 class Strip:
-    """Columns and gates on one diffusion: column, (gate net, l), column, ...; None cuts it."""
+    """Columns and gates on one diffusion: column, (gate net, l), column, ...; None cuts it. A
+    column given as (net, width) is that wide. lvt = (first, last) marks the part of a standard
+    strip from the centre of column first, or its start, to the centre of column last, or its end."""
 
-    def __init__(self, sequence, width, kind, tie=None, gap=0.0, strap=False, well=None):
+    def __init__(self, sequence, width, kind, tie=None, gap=0.0, strap=False, well=None, lvt=None):
         self.sequence = sequence
+        self.lvt = lvt
         self.well = well  # net of a well of its own, in place of the row's
         self.strap = strap  # every column one net, joined by li along the strip
         self.gap = gap  # extra space on its inner side
@@ -111,8 +117,9 @@ class Strip:
         start = x
         for index, item in enumerate(self.sequence):
             if index % 2 == 0:
-                self.columns.append((x + SD / 2, item))
-                x += SD
+                net, column = item if isinstance(item, tuple) else (item, SD)
+                self.columns.append((x + column / 2, net))
+                x += column
             elif item is None:
                 self.islands.append((start, x))
                 if self.dummies:
@@ -141,14 +148,26 @@ class Strip:
     def mirrored(self):
         sequence = []
         for index, item in enumerate(reversed(self.sequence)):
-            if index % 2 == 0:
+            if index % 2 == 0 and isinstance(item, tuple):
+                sequence.append((SWAP.get(item[0], item[0]), item[1]))
+            elif index % 2 == 0:
                 sequence.append(SWAP.get(item, item))
             elif item is None:
                 sequence.append(None)
             else:
                 sequence.append((SWAP.get(item[0], item[0]), item[1]))
+        last = len(self.sequence[::2]) - 1
+        lvt = (last - self.lvt[1], last - self.lvt[0]) if self.lvt else None
         return Strip(sequence, self.width, self.kind, SWAP.get(self.tie, self.tie), self.gap, self.strap,
-                     SWAP.get(self.well, self.well))
+                     SWAP.get(self.well, self.well), lvt)
+
+    def lvt_span(self):
+        """x range of the lvt part, each end at a column's centre or at the strip's end."""
+        first, last = self.lvt
+        centres = [cx for cx, _ in self.columns]
+        x0 = self.x0 if first == 0 else centres[first]
+        x1 = self.x0 + self.length if last == len(centres) - 1 else centres[last]
+        return x0, x1
 
 
 def fingers(source, gate, drain, device, halves=False):
@@ -277,7 +296,11 @@ def build(out):
             left -= strip.length + STRIP_GAP
         return placed
 
-    iso = Strip(["bl", ("iso", DEVICES["iso_sa"][1]), "sa"], DEVICES["iso_sa"][0], "n")
+    # the node's precharge switch beyond each isolation gate, lvt on a standard strip
+    if DEVICES["pre_sa"][0] != DEVICES["iso_sa"][0]:
+        raise ValueError("pre_sa: as wide as the isolation gate it shares a strip with")
+    iso = Strip(["bl", ("iso", DEVICES["iso_sa"][1]), ("sa", LVT_STEP), ("pre", DEVICES["pre_sa"][1]), "vpre"],
+                DEVICES["iso_sa"][0], "n", lvt=(1, 2))
     trims = []
     for units in TRIM_ROWS:
         sequence, width = trim_sequence(units)
@@ -307,7 +330,7 @@ def build(out):
     # header source sit below it, the vss tap above
     rows = [
         Row("tap_top", [], tap=("vss", "p")),
-        Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "n")],
+        Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "nlvt")],
                                 [iso, invert_n, invert_p, invert_tap]),
             order=["tail_p", "vpre", "bl", "blb", "done", "vss+", "sa", "sab", "vss"],
             gate_order=["pre", "iso"]),
@@ -526,6 +549,13 @@ def build(out):
                     (devices_pmos if strip.kind.startswith("p") else devices_nmos).append(box)
                 if strip.kind.endswith("lvt"):
                     lvt.append(box)
+                elif strip.lvt:
+                    # the lvt boxes grow by LVT below, so an edge inside the strip is set back
+                    x0, x1 = strip.lvt_span()
+                    x0 = x0 + LVT if x0 > a else a
+                    x1 = x1 - LVT if x1 < b else b
+                    if x0 < x1:
+                        lvt.append((x0, yb, x1, diff_top))
                 well = strip.well or row.well
                 if well and strip.kind in ("p", "plvt", "ntap"):
                     wells.setdefault(well, []).append(box)

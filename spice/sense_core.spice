@@ -2,17 +2,26 @@
 + trimn3 trimn2 trimn1 trimn0 trimhalfp trimhalfn sao sabo vdd vss
 
 * precharge and equalize
-* minimum width: about 3 kohm into the 55 ff of line and latch at ss_cold, settled in under
-* 1 ns of the 10 ns precharge half, and each drain on a line costs about 0.3 ff
-xpre_bl bl pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpre_blb blb pre vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xequalize bl pre blb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum width: each drain on a line costs about 0.3 ff. lvt, because a standard gate at vdd
+* over a source at vdd/3 keeps some 0.1 v of overdrive at ss_cold, and the lines that a write
+* leaves at the rails settle through these switches
+xpre_bl bl pre vpre vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpre_blb blb pre vpre vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xequalize bl pre blb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* latch node precharge
+* every access leaves one node at vdd. through the isolation gates alone it came back with
+* the same 0.1 v of overdrive, and on a die with one slow gate at ss_cold it still stood some
+* 60 mv high when the next access began (the note on the latch node precharge). lvt, drawn in
+* the isolation gates' strips, sharing the node's column
+xpre_sa sa pre vpre vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=0.84 ps=1.42
+xpre_sab sab pre vpre vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=0.84 ps=1.42
 
 * isolation gates
 * minimum width: the channel that sits on the latch node while they are open counts in the
 * bitline's capacitance, and the restore through them has the rest of the access half
-xiso_sa bl iso sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xiso_sab blb iso sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xiso_sa bl iso sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=0.84
+xiso_sab blb iso sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=0.84
 
 * firing pair, the preamplifier
 * lvt in its own well at tail_p: 1.62 v leaves no room for a standard or body-raised pmos
@@ -42,8 +51,8 @@ xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58
 * is high, which also keeps it off vpre during a write. held on through the charge sharing,
 * the pair drained the higher node into vpre instead, and a like hold of tail_n left
 * near-balanced accesses unresolved at ss_cold (the note on the tail hold). xhold is drawn as
-* two mirrored fingers of 0.42 um at the ends of the precharge strip
-xhold tail_p pre vpre vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.84 ps=1.42
+* two mirrored fingers of 0.42 um at the ends of the precharge strip, lvt as the strip is
+xhold tail_p pre vpre vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.84 ps=1.42
 
 * full-strength header and footer for the restore
 xheader_full tail_p doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

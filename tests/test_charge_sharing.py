@@ -15,7 +15,7 @@ TOLERANCE_PCT = 10
 
 # a listed miss: since the tail hold, the firing pair's tail enters the share at vpre and floats,
 # and over the 14 ns that the read develops here the high latch node charges it through the pair,
-# so the read gives 165.9 mV against 201.3 mV from the equation, 17.6% apart (the note on the
+# so the read gives 164.2 mV against 200.5 mV from the equation, 18.1% apart (the note on the
 # tail hold). A read closes iso 1.5 ns after the wordline, where that charge is small.
 @pytest.mark.xfail(strict=True, reason="the floating tail takes charge from the high node over the 14 ns development")
 def test_signal_follows_charge_sharing(tmp_path):

@@ -80,7 +80,7 @@ access before it did.
 The hold on pre alone still leaves a floating tail through the share, and that tail now starts
 at vpre rather than near the supply. The charge-sharing unit test develops its read for 14 ns
 before iso falls, and over that time the high latch node charges the tail through the pair. It
-reads 165.9 mV against 201.3 mV from the equation, 17.6% apart, where it read 184.8 mV against
+read 165.9 mV against 201.3 mV from the equation, 17.6% apart, where it read 184.8 mV against
 198.8 mV before the hold. With iso falling 3 ns after the wordline instead, it read 177.8 mV
 against 201.3 mV (11.7%), in a copy of the deck that was not kept. The test is kept as a listed
 miss (tests/test_charge_sharing.py, unit tests of 2026-12-21, schematics).

@@ -202,7 +202,7 @@ on a read of a one at tt that is left to develop fully before iso falls, with Cs
 as the capacitance bench takes them, Cbl with the active cell's transfer gate open as a read
 has it (`tests/test_charge_sharing.py`, on the schematics, which carry no wiring). Before the
 firing pair's tail was held during precharge it read 184.8 mV against 198.8 mV from the
-equation, 7.0% apart, where the test allows 10%. It now reads 165.9 mV against 201.3 mV, 17.6%
+equation, 7.0% apart, where the test allows 10%. It now reads 164.2 mV against 200.5 mV, 18.1%
 apart, because the tail enters the share at vpre and the high latch node charges it through the
 pair over the 14 ns that this read develops, and the test stands as a listed miss (the note on
 the tail hold). Unit tests run on 2026-12-21. The planted faults on the measurement are caught by
