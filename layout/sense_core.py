@@ -147,15 +147,13 @@ class Strip:
 
     def mirrored(self):
         sequence = []
-        for index, item in enumerate(reversed(self.sequence)):
-            if index % 2 == 0 and isinstance(item, tuple):
-                sequence.append((SWAP.get(item[0], item[0]), item[1]))
-            elif index % 2 == 0:
-                sequence.append(SWAP.get(item, item))
-            elif item is None:
+        for item in reversed(self.sequence):
+            if item is None:
                 sequence.append(None)
-            else:
+            elif isinstance(item, tuple):
                 sequence.append((SWAP.get(item[0], item[0]), item[1]))
+            else:
+                sequence.append(SWAP.get(item, item))
         last = len(self.sequence[::2]) - 1
         lvt = (last - self.lvt[1], last - self.lvt[0]) if self.lvt else None
         return Strip(sequence, self.width, self.kind, SWAP.get(self.tie, self.tie), self.gap, self.strap,
