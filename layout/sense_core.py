@@ -27,7 +27,7 @@ DEVICES = {
     "pre_sab": (0.42, 0.15, 1),
     "pair": (4.0, 0.35, 4),
     "pull": (0.84, 0.3, 2),
-    "header_source": (8.0, 0.5, 4),
+    "header_source": (10.0, 0.5, 4),
     "header_switch": (2.0, 0.15, 2),
     "header_full": (2.0, 0.15, 2),
     "footer": (2.0, 0.15, 2),

@@ -39,10 +39,12 @@ xpull_sa sa sab tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2
 xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bias-limited header
-* 4x the bias diode in iso_timer, 32 ua at tt. the nodes rise together with the tail before
+* 5x the bias diode in iso_timer, 40 ua at tt. the nodes rise together with the tail before
 * the pair regenerates, and a unit's shift follows that rise more than the current: a quarter
-* of the current took only 12 % off the step
-xheader_source header vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* of the current took only 12 % off the step. at 4x an access within 0.1 mv of balance on a
+* die at ss_cold was still unresolved 7.5 ns after acc, and 5x resolved it 0.95 ns sooner
+* (the note on near-balanced accesses)
+xheader_source header vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail hold
