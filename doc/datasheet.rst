@@ -157,15 +157,16 @@ Cycle
 -----
 
 Each clock cycle is one access. While clk is low the lines are precharged and equalized to
-VDD/3, the dummy cell is reset to the precharge level and the inputs pass into their hold
-latches. When clk rises, precharge falls, and only then does ``acc`` rise. The wordline of the
-selected row and the dummy wordline rise with it, and the cell shares its charge with bl while
-the dummy holds blb at the precharge level. The isolation timer lets the signal develop for a
-fixed delay and then closes the isolation gates, which cuts the line's capacitance off the latch
-and fires it. The dummy wordline falls as the latch fires. Once the latch has decided, done rises,
-dout takes the decision, and the isolation gates reopen so that the latch restores the cell (or,
-in a write, the write driver sets the line and the latch follows). When clk falls the wordlines
-fall, and precharge returns only after wl, dwl and wen are low.
+VDD/3, the latch nodes are precharged to the same level by switches of their own, the dummy cell
+is reset to the precharge level and the inputs pass into their hold latches. When clk rises,
+precharge falls, and only then does ``acc`` rise. The wordline of the selected row and the dummy
+wordline rise with it, and the cell shares its charge with bl while the dummy holds blb at the
+precharge level. The isolation timer lets the signal develop for a fixed delay and then closes
+the isolation gates, which cuts the line's capacitance off the latch and fires it. The dummy
+wordline falls as the latch fires. Once the latch has decided, done rises, dout takes the
+decision, and the isolation gates reopen so that the latch restores the cell (or, in a write,
+the write driver sets the line and the latch follows). When clk falls the wordlines fall, and
+precharge returns only after wl, dwl and wen are low.
 
 ::
 
@@ -179,14 +180,11 @@ fall, and precharge returns only after wl, dwl and wen are low.
    dout   XXXXXXXXXXXXXXXXXXXXXX> new data, held until the next access
               |<-- read access -->|
 
-On the former core at tt the isolation gates closed 2.0 ns after clk rose and reopened about
-1.2 ns later. The read
-access, from the wordline at 50% to dout at 50%, is 2.77 ns at tt and 4.84 ns at ss_cold, the
-slowest corner, against 6 ns (CI run of 2026-12-21). The read of a one and of a zero at tt on the
-former core are plotted below (run ``make datasheet-plots``, 2026-12-21, extracted sense core and
-bitcell column, the other blocks schematic), because that target's run on the present core
-stopped at ss_cold (the design-failure note on near-balanced accesses). bl and blb are the line
-nodes at the sense core.
+At tt the isolation gates close 2.0 ns after clk rises and reopen 1.3 ns later. The read access,
+from the wordline at 50% to dout at 50%, is 2.67 ns at tt and 4.65 ns at ss_cold, the slowest
+corner, against 6 ns (CI run of 2026-12-21). The read of a one and of a zero at tt are plotted
+below (run ``make datasheet-plots``, 2026-12-21, extracted sense core and bitcell column, the
+other blocks schematic). bl and blb are the line nodes at the sense core.
 
 .. image:: read_waveforms.png
 
@@ -231,23 +229,23 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_access
      - at most 6 ns
-     - 2.765
-     - 4.838
-     - 1.836
-     - 3.266
-     - 2.391
+     - 2.669
+     - 4.645
+     - 1.746
+     - 3.158
+     - 2.259
      - bitcell column and sense core extracted, the rest schematic
    * - signal_one
      - at least 40 mV
-     - 115.4
-     - 88.55
+     - 115.5
+     - 88.68
      - 122.9
-     - 106
-     - 124.5
+     - 105.7
+     - 126.8
      - bitcell column and sense core extracted, the rest schematic
    * - power
      - at most 0.4 mW
-     - 0.2192
+     - 0.2196
      - not run
      - not run
      - not run
@@ -272,14 +270,14 @@ from the schematic, the extracted core or the model.
    * - offset_trimmed
      - at most 8 mV
      - 1.996 (20 runs)
-     - 3.565 (20 runs)
-     - 4.19 (20 runs)
-     - 3.25 (20 runs)
-     - 3.629 (20 runs)
+     - 3.871 (20 runs)
+     - 3.871 (20 runs)
+     - 2.387 (20 runs)
+     - 3.936 (20 runs)
      - bitcell column and sense core extracted, the rest schematic
    * - offset_untrimmed_sigma
      - reported, mV (stretch)
-     - 8.875
+     - 11.38
      - not run
      - not run
      - not run
@@ -287,11 +285,11 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - trim_range
      - at least 45 mV
-     - 56.03
-     - 49.99
-     - 67.74
-     - 53.31
-     - 60.96
+     - 56.42
+     - 49.42
+     - 68.92
+     - 53.15
+     - 62.48
      - bitcell column and sense core extracted, the rest schematic
    * - cell_cap
      - at most 20 fF
@@ -303,51 +301,51 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - bitline_cap
      - at most 40 fF
-     - 43.11
-     - 39.01
-     - 51.49
-     - 41.34
-     - 46.9
+     - 41.51
+     - 36.38
+     - 50.8
+     - 39.48
+     - 45.57
      - bitcell column and sense core extracted, the rest schematic
    * - follower_pm_lines
      - at least 55 deg
-     - 85.29
-     - 87.46
-     - 84.82
-     - 84.94
-     - 85.8
+     - 84.46
+     - 85.92
+     - 84.16
+     - 84.37
+     - 84.73
      - bitcell column and sense core extracted, the rest schematic
    * - follower_pm_open
      - at least 55 deg
-     - 81.79
-     - 83.14
-     - 81.21
-     - 81.95
-     - 81.77
+     - 81.82
+     - 83.16
+     - 81.24
+     - 81.97
+     - 81.8
      - bitcell column and sense core extracted, the rest schematic
    * - follower_settle
      - at most 8 ns
-     - 3.721
-     - 7.086
-     - 2.881
-     - 4.291
-     - 3.495
+     - 3.424
+     - 5.014
+     - 2.812
+     - 4.042
+     - 3.131
      - bitcell column and sense core extracted, the rest schematic
    * - follower_level
      - at most 20 mV
-     - 0.8014
+     - 0.8012
      - 2.963
-     - 5.824
-     - 1.447
-     - 0.9652
+     - 5.82
+     - 1.443
+     - 0.9651
      - bitcell column and sense core extracted, the rest schematic
    * - model_signal
      - at most 15 %
-     - 3.984
-     - 3.183
-     - 9.88
-     - 4.07
-     - 3.922
+     - 3.474
+     - 3.703
+     - 9.464
+     - 4.172
+     - 1.836
      - model, from block runs (bitcell column and sense core extracted, the rest schematic)
    * - trim_logic_bench
      - at most 0 cases
@@ -423,15 +421,15 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - decision_separation
      - at least 15 mV
-     - 37.56
-     - 50.33
-     - 20.64
-     - 28.25
-     - 33.55
+     - 34.28
+     - 49.53
+     - 20.88
+     - 29.34
+     - 33.71
      - bitcell column and sense core extracted, the rest schematic
    * - latch_noise
      - reported, mV (stretch)
-     - 0.681
+     - 0.657
      - not run
      - not run
      - not run
@@ -439,25 +437,41 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_pedestal
      - reported, mV (stretch)
-     - 5.129
-     - 3.653
-     - 4.84
-     - 4.822
-     - 4.822
+     - 5.178
+     - 3.869
+     - 4.743
+     - 4.852
+     - 4.998
      - bitcell column and sense core extracted, the rest schematic
    * - trim_edge
      - at most 8 mV
-     - 1.27
-     - 6.149
-     - 3.605
-     - 2.437
-     - 4.685
+     - 1.074
+     - 6.637
+     - 5.859
+     - 2.144
+     - 6.941
      - bitcell column and sense core extracted, the rest schematic
    * - trim_history
      - at most 0 errors
      - 1 (20 runs)
      - not run
      - 1 (20 runs)
+     - not run
+     - not run
+     - bitcell column and sense core extracted, the rest schematic
+   * - latch_start
+     - at most 1 mV
+     - not run
+     - 0.0169 (20 runs)
+     - not run
+     - not run
+     - not run
+     - bitcell column and sense core extracted, the rest schematic
+   * - function_history
+     - at most 0 bits
+     - not run
+     - 4 (20 runs)
+     - not run
      - not run
      - not run
      - bitcell column and sense core extracted, the rest schematic
@@ -473,7 +487,7 @@ from the schematic, the extracted core or the model.
      - at least 48 mV
      - not run
      - not run
-     - 134.6
+     - 134.1
      - not run
      - not run
      - model, from block runs (bitcell column and sense core extracted, the rest schematic)
@@ -497,27 +511,27 @@ The drawn sense core is also judged alone, on its extraction, by ``signoff/sense
      - Source
    * - core_trim_range
      - at least 45 mV
-     - 56.43
-     - 50.57
-     - 68.72
-     - 53.87
-     - 61.55
+     - 56.67
+     - 50.21
+     - 70.07
+     - 53.74
+     - 63.05
      - extracted
    * - core_offset
      - at most 1.5 mV
      - 0.323
      - 0.323
+     - 0.118
      - 0.323
-     - 0.323
-     - 0.323
+     - 0.118
      - extracted
    * - core_trim_range_well
      - at least 45 mV
-     - 53.35
-     - 48.85
-     - 65.66
-     - 51.74
-     - 57.26
+     - 53.87
+     - 48.46
+     - 66.94
+     - 51.59
+     - 58.74
      - extracted
 
 .. end of results
@@ -539,11 +553,11 @@ The drawn bitcell column is judged alone on its extraction by ``signoff/bitcell_
      - Source
    * - line_cap
      - at most 16 fF
-     - 13.3
-     - 13.95
-     - 12.63
-     - 12.4
-     - 14.1
+     - 13.24
+     - 13.9
+     - 12.58
+     - 12.35
+     - 14.05
      - extracted
 
 .. end of results
@@ -551,12 +565,21 @@ The drawn bitcell column is judged alone on its extraction by ``signoff/bitcell_
 Open items
 ~~~~~~~~~~
 
-Bitline plus latch capacitance is over its limit. The worst figure is 51.5 fF at ff_hot against
+Bitline plus latch capacitance is over its limit. The worst figure is 50.8 fF at ff_hot against
 40 fF, on the extracted column and compact core with the full trim bank and the firing pair's
 well junction added, after five recorded attempts. The firing pair's floating tail takes charge
 from the stepped node, the more the larger the tail's own capacitance, and the well junction
 adds to that. The design-failure note on the bitline capacitance gives the breakdown, the budget
 at 38 fF and what remains. The signal rows and the offset rows are met with this capacitance.
+The bench's figure also reads low, by 2.6 to 5.8 fF, because it subtracts the recovery current
+of the precharge switches as if it were a constant leak, so the figures at ss_cold and sf_hot
+meet 40 fF only through that error (the design-failure note on the latch node precharge).
+
+An untrimmed die reads a one as zero when its offset exceeds the signal of a one that a read has
+restored. The restore passes through the isolation gate, which returns a one to 0.70 V at ss_cold
+against 0.80 V from a write, and the next read then gives about 53 mV. One of the 20 untrimmed
+dice of row function_history, with some 48 mV of offset at ss_cold, failed so (open). Trimmed,
+as every die is in production, it reads without error.
 
 A trimmed die read just outside its residual decides otherwise in the cycle after an access of
 the other decision or after an idle, at tt and ff_hot (row trim_history, open). The restoring
@@ -572,30 +595,28 @@ rows are therefore also run with the kit's junction model added at the drawn wel
 Offset and trim
 ---------------
 
-Untrimmed, the latch's input offset has a sigma of 8.9 mV over 20 mismatch samples at tt (CI run
-of 2026-12-21, extracted column and core). The trim bank moves the offset by 3.1 to 4.3 mV a code at tt (``make trim-steps``),
-in a slightly compressive curve, and spans at least 50.0 mV each way at every corner against the
-specification's 45 mV. The search takes each of its decisions by a majority of 15 trim-mode
-reads, against the latch's noise of about 0.7 mV rms at its input (an estimate from .noise,
-0.68 mV at tt, which the trim bench runs on its own netlist and adds to every read). After trim
-at 27 C and 1.8 V the residual is at most 2.00 mV at tt and 4.19 mV at the worst corner
-(ff_hot), against 3 mV and 8 mV. Two dice at the edge of the range, with a fixed threshold shift
-on one firing-pair device worth +45 and -45 mV at 27 C and 1.8 V, keep at most 6.15 mV at any
-corner (ss_cold). The plot gives the offset at every code without mismatch at three corners on
-the former core (run ``make datasheet-plots``, 2026-12-21, extracted core and column). Its run on
-the present core stopped at ss_cold, where an access very near balance did not resolve in the
-sweep's window (the design-failure note on near-balanced accesses). Because the code is found
-at 27 C, the residual at another corner follows from the change of the step between the trim
-conditions and that corner.
+Untrimmed, the latch's input offset has a sigma of 11.4 mV over 20 mismatch samples at tt (CI
+run of 2026-12-21, extracted column and core). The trim bank moves the offset by 3.3 to 4.4 mV a
+code at tt and 2.5 to 3.9 mV at ss_cold (``make trim-steps``), in a slightly compressive curve,
+and spans at least 49.4 mV each way at every corner against the specification's 45 mV. The
+search takes each of its decisions by a majority of 15 trim-mode reads, against the latch's
+noise of about 0.7 mV rms at its input (an estimate from .noise, 0.66 mV at tt, which the trim
+bench runs on its own netlist and adds to every read). After trim at 27 C and 1.8 V the residual
+is at most 2.00 mV at tt and 3.94 mV at the worst corner (fs_cold), against 3 mV and 8 mV. Two
+dice at the edge of the range, with a fixed threshold shift on one firing-pair device worth +45
+and -45 mV at 27 C and 1.8 V, keep at most 6.94 mV at any corner (fs_cold). The plot gives the
+offset at every code without mismatch at three corners (run ``make datasheet-plots``,
+2026-12-21, extracted core and column). Because the code is found at 27 C, the residual at
+another corner follows from the change of the step between the trim conditions and that corner.
 
 A read also carries its own pedestal, which the trim does not see because trim mode raises
 neither wordline: with wl and dwl raised and the active cell held at the precharge level, bl
-leads blb by 3.7 to 5.1 mV when iso falls (row read_pedestal, CI run of 2026-12-21), in the
+leads blb by 3.9 to 5.2 mV when iso falls (row read_pedestal, CI run of 2026-12-21), in the
 direction of a one.
 
 The column model estimates the same quantities from block runs (``make model-plots``,
 2026-12-21). Its offset before trim, from the mismatch of the firing and restoring pairs, has a
-sigma of 9.8 to 11.1 mV over the corners, against the 8.9 mV of the transistor samples at tt. Its
+sigma of 9.8 to 11.1 mV over the corners, against the 11.4 mV of the transistor samples at tt. Its
 residual after a trim at 27 C and 1.8 V has a sigma of 1.1 mV at tt and at most 1.9 mV (ff_hot).
 
 .. image:: trim_offset.png
@@ -608,11 +629,11 @@ Retention and the fail rate against the refresh interval come from the column mo
 block runs at each corner with the extracted sense core and bitcell column and the other blocks as
 schematics. The
 model's read signal is held within 15% of the transistors' at every corner (row model_signal).
-The figures below are from ``make model-plots``, 2026-12-21, on the compact core.
+The figures below are from ``make model-plots``, 2026-12-21, on the present core.
 
 A one is stored at 806 mV (ss_cold) to 1219 mV (ff_hot). With the wordline and bitline at 0 V
 its storage node leaks 3.6 pA at ff_hot and 6.1 pA at sf_hot, and less than 0.1 pA at the
-other corners. After a 10 us hold the model's signal of a one at ff_hot is 134.6 mV, against the
+other corners. After a 10 us hold the model's signal of a one at ff_hot is 134.1 mV, against the
 48 mV of the project's row (the 40 mV signal limit plus the 8 mV trimmed-offset limit). The
 transistor run of the same hold (row hold_10us) reads the one correctly, and so does its 50 us
 goal. The cell, its stored level and its leakage are those of the former core, on which the signal
@@ -623,7 +644,7 @@ A read fails when the signal and its noise do not exceed the residual offset aft
 offset is taken as Gaussian, with a sigma of 1.1 to 1.9 mV after trim, and the noise of this
 clocked circuit is an estimate from .noise (kT/C of the lines and the latch nodes, the
 follower's output noise), about 0.8 mV rms. At a refresh interval of 10 us or of 50 us the
-predicted fail probability of a read is below 1e-680 at every corner (least margin at ss_cold,
+predicted fail probability of a read is below 1e-667 at every corner (least margin at ss_cold,
 where the signal of a fresh one is smallest). These figures rest on the Gaussian tails and say
 only that the hold is not what limits the column at these intervals. On the former core, after a
 50 us hold the model's signal of a one lay within 4 mV of that of a fresh one at every corner.
@@ -635,7 +656,7 @@ only that the hold is not what limits the column at these intervals. On the form
 Power
 -----
 
-The column draws 0.219 mW from its supply at tt while it writes and reads the checkerboard and
+The column draws 0.220 mW from its supply at tt while it writes and reads the checkerboard and
 its inverse at 50 MHz (column bench, CI run of 2026-12-21), against 0.4 mW. The figure includes
 the precharge follower's bias, whose tail takes 45 uA at ss_cold so that the lines settle after a
 write within the 8 ns of precharge, the isolation timer's bias leg and the control logic.
@@ -643,15 +664,15 @@ write within the 8 ns of precharge, the isolation timer's bias leg and the contr
 Area and layout
 ---------------
 
-The sense core, with its precharge and equalize switches, isolation gates, latch and trim bank,
-is drawn by ``layout/sense_core.py``, 15.30 um by 29.64 um (454 um2). Its firing pair has four
-fingers a device in one row and its restoring pair is a cross-coupled quad over two rows, so
-both share one centroid, and the trim banks are mirror pairs. The latch rows share their track
-regions, so each latch node spans 12.4 um. The bitcell column is drawn by
-``layout/bitcell_column.py``, 40.0 um by 32.8 um (1,312 um2). Each line runs up a channel with
-two plates abreast on either side, so its 32 cells take eight rows and 39 um of met2. Both
-extractions are clean in DRC (KLayout and Magic) and match their schematics in LVS. The write
-driver, isolation timer, precharge source and control logic are not drawn.
+The sense core, with its precharge and equalize switches, the latch nodes' precharge switches,
+isolation gates, latch and trim bank, is drawn by ``layout/sense_core.py``, 15.55 um by 30.95 um
+(481 um2). Its firing pair has four fingers a device in one row and its restoring pair is a
+cross-coupled quad over two rows, so both share one centroid, and the trim banks are mirror
+pairs. The latch rows share their track regions, so each latch node spans 12.8 um. The bitcell
+column is drawn by ``layout/bitcell_column.py``, 40.0 um by 32.8 um (1,312 um2). Each line runs
+up a channel with two plates abreast on either side, so its 32 cells take eight rows and 38 um
+of met2. Both extractions are clean in DRC (KLayout and Magic) and match their schematics in
+LVS. The write driver, isolation timer, precharge source and control logic are not drawn.
 
 .. image:: sense_core_layout.png
 

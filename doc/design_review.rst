@@ -367,3 +367,9 @@ cases and where they stand:
        accesses each at tt and ff_hot only, and the closed-loop trim resumes its transient for
        each check and solves with KLU.
      - the CI time recorded in the README and the note on the CI time.
+   * - 34
+     - Latch nodes precharged only through the isolation gates. A slow gate left one 60 mV high
+       at ss_cold.
+     - serious
+     - lvt switches on pre tie sa and sab to vpre.
+     - latch_start and function_history (20 samples, ss_cold).

@@ -110,47 +110,47 @@ other blocks as schematics.
      - sf_hot
      - fs_cold
    * - signal, model (mV)
-     - 117.58
-     - 84.20
-     - 132.31
-     - 108.25
-     - 126.73
+     - 119.53
+     - 85.40
+     - 134.56
+     - 110.10
+     - 129.12
    * - signal, transistors (mV)
-     - 114.48
-     - 82.57
-     - 122.79
-     - 107.33
-     - 122.09
+     - 115.51
+     - 88.68
+     - 122.93
+     - 105.69
+     - 126.79
    * - signal_error_pct (%)
-     - 2.7
-     - 2.0
-     - 7.8
-     - 0.9
-     - 3.8
+     - 3.5
+     - 3.7
+     - 9.5
+     - 4.2
+     - 1.8
    * - signal after 10 us (mV)
-     - 117.57
-     - 84.20
-     - 131.87
-     - 107.48
-     - 126.73
+     - 119.52
+     - 85.40
+     - 134.12
+     - 109.32
+     - 129.12
    * - log10 fail, 10 us refresh
-     - -1587
-     - -646
-     - -895
-     - -1004
-     - -1445
+     - -1715
+     - -668
+     - -898
+     - -1065
+     - -1578
    * - log10 fail, 50 us refresh
-     - -1586
-     - -646
-     - -871
-     - -947
-     - -1445
+     - -1713
+     - -668
+     - -875
+     - -1006
+     - -1578
    * - Vs1 (mV)
      - 1005
      - 806
      - 1219
      - 918
-     - 1106
+     - 1105
    * - Cs (fF)
      - 21.47
      - 25.14
@@ -158,17 +158,17 @@ other blocks as schematics.
      - 21.43
      - 21.51
    * - Cbl, differential (fF)
-     - 46.73
-     - 47.68
-     - 49.79
-     - 45.21
-     - 48.92
+     - 45.84
+     - 46.79
+     - 48.63
+     - 44.32
+     - 47.97
    * - Cbl, single line (fF)
-     - 40.06
-     - 41.04
-     - 41.20
-     - 38.44
-     - 42.16
+     - 40.37
+     - 41.23
+     - 41.67
+     - 38.70
+     - 42.75
    * - tau (ns)
      - 0.48
      - 0.80
@@ -177,10 +177,10 @@ other blocks as schematics.
      - 0.39
    * - development time (ns)
      - 1.26
-     - 2.15
-     - 0.76
+     - 2.14
+     - 0.75
      - 1.41
-     - 1.08
+     - 1.09
    * - leak at Vs1 (pA)
      - 0.0859
      - 0.008
@@ -190,8 +190,8 @@ other blocks as schematics.
    * - noise, estimate (mV rms)
      - 0.79
      - 0.74
-     - 0.84
-     - 0.87
+     - 0.85
+     - 0.88
      - 0.74
    * - offset before trim (mV sigma)
      - 10.7
@@ -200,16 +200,16 @@ other blocks as schematics.
      - 10.9
      - 10.4
    * - residual offset (mV sigma)
-     - 1.13
-     - 1.36
-     - 1.88
+     - 1.09
+     - 1.35
+     - 1.90
+     - 1.29
      - 1.32
-     - 1.37
 
-The model reads high at every corner, by 0.9 mV at sf_hot to 9.5 mV at ff_hot. The rows
-model_signal (at most 15%) and model_signal_10us (at least 48 mV at ff_hot) were met in these runs.
-The fail probabilities are far below anything that a test could see, and they rest on the
-Gaussian tails of the offset and the noise estimate.
+The model reads high by 2.3 mV at fs_cold to 11.6 mV at ff_hot, and low by 3.3 mV at ss_cold.
+The rows model_signal (at most 15%) and model_signal_10us (at least 48 mV at ff_hot) were met in
+these runs. The fail probabilities are far below anything that a test could see, and they rest
+on the Gaussian tails of the offset and the noise estimate.
 
 The planted fault fault_model leaves the storage plates of the active cell and the dummy out of
 the drawn column, and the same two capacitors out of its schematic, so that LVS still matches.

@@ -149,44 +149,48 @@ The ``trim`` bench of the project's configuration, behind the residual offset ro
 decision by a majority of 15 reads and adds to every read its own draw of the noise above,
 seeded by the mismatch sample. The residual that it reports is then measured with the code kept,
 by noiseless bisection, so that it is the offset that the fused code leaves on the die. On the
-compact core with the bank of gate pairs, over its 20 samples, the residual was 0.06 to 2.00 mV
-at tt and at most 4.19 mV at any corner (ff_hot, sample 16), within the 3 mV and 8 mV limits
-(CI run of 2026-12-21, sense core and bitcell column extracted). On the former core it was at
-most 2.78 mV at tt and 4.50 mV at fs_cold. A sample took 54 s on average in that run, with every
-other run sharing the machine, of which the noise analysis took a few seconds and, at tt and
-ff_hot, the reads after a history about 19 s.
+present core, over its 20 samples, the residual was 0.06 to 2.00 mV at tt and at most 3.94 mV
+at any corner (fs_cold, sample 2), within the 3 mV and 8 mV limits (CI run of 2026-12-21, sense
+core and bitcell column extracted). On the compact core before the latch nodes' precharge it was
+at most 2.00 mV at tt and 4.19 mV at ff_hot, and on the former core at most 2.78 mV at tt and
+4.50 mV at fs_cold. A sample took 17 to 30 s in the present core's CI run, with every other run
+sharing the machine, of which the noise analysis takes a few seconds and, at tt and ff_hot, the
+reads after a history about a quarter.
 
 The half unit's shift H against the step S to each code, and the search's bound max(H, S - H),
 come from ``make trim-steps``, which bisects the offset at every code of the sa bank in and out
 of trim mode on the latch fixture:
 
-==== ============  ==========  ==========  ==========
-Code Offset (mV)   S (mV)      H (mV)      Bound (mV)
-==== ============  ==========  ==========  ==========
-   0        0.377           -       2.231           -
-   1        4.686       4.310       2.142       2.167
-   2        8.804       4.118       2.061       2.061
-   3       12.892       4.088       2.042       2.046
-   4       17.012       4.119       2.059       2.060
-   5       21.015       4.003       1.963       2.041
-   6       24.705       3.691       1.943       1.943
-   7       28.528       3.823       1.867       1.956
-   8       32.246       3.717       1.856       1.861
-   9       35.943       3.698       1.846       1.852
-  10       39.372       3.429       1.785       1.785
-  11       42.977       3.605       1.748       1.858
-  12       46.493       3.516       1.653       1.863
-  13       49.888       3.395       1.639       1.756
-  14       53.030       3.141       1.563       1.578
-  15       56.339       3.310       1.552       1.758
-==== ============  ==========  ==========  ==========
+==== ========  ======  ======  ======  ========  ======  ======  ======
+Code Offset    S       H       Bound   Offset    S       H       Bound
+==== ========  ======  ======  ======  ========  ======  ======  ======
+   0    0.176       -   2.127       -     0.279       -   2.034       -
+   1    4.597   4.420   2.157   2.264     4.211   3.932   1.960   1.972
+   2    8.700   4.104   2.154   2.154     7.434   3.222   1.865   1.865
+   3   12.795   4.094   2.039   2.056    11.243   3.809   1.870   1.939
+   4   16.912   4.117   1.960   2.158    14.952   3.710   1.858   1.858
+   5   20.919   4.007   1.969   2.038    18.564   3.612   1.843   1.843
+   6   24.705   3.786   1.943   1.943    21.498   2.934   1.755   1.755
+   7   28.628   3.922   1.966   1.966    24.984   3.485   1.634   1.851
+   8   32.246   3.618   1.856   1.856    28.528   3.545   1.659   1.885
+   9   36.041   3.795   1.845   1.950    31.950   3.422   1.657   1.765
+  10   39.567   3.527   1.770   1.770    34.684   2.734   1.658   1.658
+  11   43.177   3.610   1.759   1.851    37.895   3.211   1.553   1.658
+  12   46.688   3.510   1.753   1.757    41.029   3.134   1.561   1.574
+  13   50.074   3.386   1.642   1.745    44.246   3.217   1.555   1.662
+  14   53.323   3.250   1.669   1.669    46.781   2.535   1.555   1.555
+  15   56.646   3.323   1.557   1.766    49.796   3.015   1.546   1.546
+==== ========  ======  ======  ======  ========  ======  ======  ======
 
-At tt the steps run from 4.31 mV at code 1 to 3.14 mV at code 14, and the half unit's shift stays
-near half of each, so the bound is at most 2.17 mV (code 1) against 2.85 mV for the former half
-unit on the other node. The figures are from ``make trim-steps`` at tt on 2026-12-21 (extracted
-core and column, the other blocks as schematics). Its run at ss_cold did not complete: its 0.1 mV
-bisections reached accesses so near balance that they did not resolve within the 7.5 ns that the
-fixture allows, and the make target stops at the first run that fails.
+The first four columns are at tt and the last four at ss_cold, all in mV: the offset at each
+code, the step S to it, the half unit's shift H and the bound. At tt the steps run from 4.42 mV at code 1 to 3.25 mV at code 14 and the bound is at
+most 2.26 mV (code 1), against 2.85 mV for the former half unit on the other node. At ss_cold
+the steps run from 3.93 to 2.53 mV and the bound is at most 1.97 mV. The figures are from ``make
+trim-steps`` on 2026-12-21 on the present core (extracted core and column, the other blocks as
+schematics). On the compact core before the latch nodes' precharge and the larger header, the
+run at ss_cold did not complete, because its 0.1 mV bisections reached accesses so near balance
+that they did not resolve within the 7.5 ns that the fixture allows (the note on near-balanced
+accesses).
 
 The ``trim_loop`` bench synthesises the search with three reads a decision in place of 15, so
 that its 15 accesses keep one ngspice run within the time budget of a simulation. Its two check
@@ -342,7 +346,8 @@ about 2 s of each sample, and the history reads took 19 s of a deck of tt sample
 69 s with them and in 50 s without. Every ngspice run of the bench stayed under 100 s. The other
 17 samples at ff_hot were not run.
 
-The row fails. The firing pair's tail floats between accesses and fires from about 0.74 V in the
+The row fails, with 17 of the 20 dice in error at tt and 17 of 20 at ff_hot in the CI run of the
+present core (2026-12-21). The firing pair's tail floats between accesses and fires from about 0.74 V in the
 cycle after an access, against 0.60 V at the operating point, which moved the residual of a die by
 up to 1.6 mV at tt and took one die from 1.69 mV to 3.24 mV. The note on the residual offset moved
 by the access before a read gives the bisected shifts and the fix, a tail hold switch that is not

@@ -4,10 +4,13 @@ Bitline capacitance over 40 fF
 The bitline plus latch capacitance is over the specification's 40 fF. It is the charge that the
 line takes for a 100 mV step with iso open, so it holds the line and the latch node behind the
 isolation gate, at trim code 0 and with the full bank of 15 units on sa. After five recorded
-attempts the row stands at 51.5 fF at ff_hot, 46.9 fF at fs_cold, 43.1 fF at tt, 41.3 fF at
+attempts the row stood at 51.5 fF at ff_hot, 46.9 fF at fs_cold, 43.1 fF at tt, 41.3 fF at
 sf_hot and 39.0 fF at ss_cold, on the extracted compact sense core and bitcell column with the
 firing pair's well junction added (CI run of 2026-12-21). Without the junction the fourth attempt
-read 47.5 fF at ff_hot; with it, 51.3 fF.
+read 47.5 fF at ff_hot; with it, 51.3 fF. With the latch nodes' precharge switches it reads
+50.8, 45.6, 41.5, 39.5 and 36.4 fF at those corners (CI run of 2026-12-21), but the bench's
+baseline makes these figures low by 2.6 to 5.8 fF, so that the figures at sf_hot and ss_cold
+meet the limit only through that error (the note on the latch node precharge).
 
 The bench
 ---------

@@ -103,3 +103,11 @@ on one code (``signoff run signoff/meabit.toml``, 2026-12-21).
 
 The figures before the drawn column are from the schematic. The CI time after the fixes is in
 the README.
+
+The latch nodes' precharge added the ``latch_history`` bench, 20 column runs at ss_cold. Its
+clean-clone CI run on 2026-12-21 took 901 s of wall time and 5,385 CPU s on a machine of 8 cores
+of the same kind, within the 25 minutes aimed at. Every bench ran about twice as fast as in the
+run before it (a closed-loop trim sample 77 and 82 s against 155 and 161 s, a column run 62 to
+67 s against 143 to 264 s, a trim sample 17 to 30 s), so the machine was less loaded or faster
+that day. The latch_history runs took 36 to 45 s each. No run of this design was made on the
+machine of the 1,997 s figure, so its time there is not known.

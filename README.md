@@ -44,7 +44,7 @@ synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
 | bitcell_column | bl: the active cell and 31 load cells; blb: a dummy cell on dwl and 31 loads; a switch on pre resets the dummy's storage node to vpre; drawn in `layout/bitcell_column.py` |
 | precharge_source | three matched res_high_po segments give VDD/3; a five-transistor OTA with a pfet_01v8_lvt pair and a 45 uA tail (at ss_cold) and an nfet_01v8_lvt mirror follows it into a 280 fF reservoir |
 | write_driver | tri-state inverters drive bl and blb from the write data while wen is high |
-| sense_core | precharge and equalize switches, NMOS isolation gates, a preamplifier pair (pfet_01v8_lvt in a well of its own) fired through a header limited by vbp, a restoring NMOS pair that latches the preamplified difference when the full-strength header and footer close at done, switches that hold both pairs' tails at vpre while pre is high, two trim banks of lvt MOS capacitors (units 2, 4 and 8 single gates, unit 1 and the trim-mode half unit each a pair of gates on one node switched by a bit and its complement), identical output buffers with one minimum gate of each type on the node; drawn in `layout/sense_core.py`, both pairs common-centroid |
+| sense_core | lvt precharge and equalize switches for the lines and lvt switches that precharge the latch nodes to vpre, NMOS isolation gates, a preamplifier pair (pfet_01v8_lvt in a well of its own) fired through a header limited by vbp, a restoring NMOS pair that latches the preamplified difference when the full-strength header and footer close at done, a switch that holds the firing pair's tail at vpre while pre is high, two trim banks of lvt MOS capacitors (units 2, 4 and 8 single gates, unit 1 and the trim-mode half unit each a pair of gates on one node switched by a bit and its complement), identical output buffers with one minimum gate of each type on the node; drawn in `layout/sense_core.py`, both pairs common-centroid |
 | iso_timer | current-starved delay and Schmitt trigger from acc, iso, sae and saeb, the done detector, and the bias leg that gives vbp |
 
 ## Pins
@@ -106,7 +106,10 @@ trims two dice whose firing pair carries a fixed threshold shift worth +45 mV an
 27 C and 1.8 V, and holds what they keep at every corner to the 8 mV limit. trim_history, the
 project's own, reads each trimmed die of the offset rows at tt and ff_hot just outside its
 residual, in the cycle after an access that decided the other way and after an idle, and counts
-the dice that then decide otherwise than when fresh. latch_noise reports
+the dice that then decide otherwise than when fresh. latch_start and function_history, the
+project's own, run the column on 20 untrimmed dice at ss_cold through reads that follow writes of
+the other data to another row: the first holds the difference of sa and sab as each access
+starts to 1 mV, and the second counts read errors. latch_noise reports
 the latch's input-referred noise from .noise. The trim and trim_edge benches run the same estimate
 on their own netlist at 27 C and 1.8 V, and add it to each of their reads with an allowance for
 the firing pair. read_pedestal reports the difference that a read develops on its own, with wl
@@ -121,21 +124,21 @@ table is named in its last column.
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 bits | 0 bits | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 | function | at most 0 bits | 0 bits | all 5 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| read_access | at most 6 ns | 4.838 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| signal_one | at least 40 mV | 88.55 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| power | at most 0.4 mW | 0.2192 mW | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| read_access | at most 6 ns | 4.645 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| signal_one | at least 40 mV | 88.68 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| power | at most 0.4 mW | 0.2196 mW | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 | hold_10us | at most 0 bits | 0 bits | ff_hot hold_us=10 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| offset_trimmed_typical | at most 3 mV | 1.996 mV | tt sample 14 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| offset_trimmed | at most 8 mV | 4.19 mV | ff_hot sample 16 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| offset_untrimmed_sigma | reported mV | 8.875 mV | tt, sigma of 20 samples | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
-| trim_range | at least 45 mV | 49.99 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| offset_trimmed_typical | at most 3 mV | 1.996 mV | tt sample 15 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| offset_trimmed | at most 8 mV | 3.936 mV | fs_cold sample 2 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| offset_untrimmed_sigma | reported mV | 11.38 mV | tt, sigma of 20 samples | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
+| trim_range | at least 45 mV | 49.42 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 | cell_cap | at most 20 fF | 19.85 fF | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| bitline_cap | at most 40 fF | 51.49 fF | ff_hot | bitcell column and sense core extracted, the rest schematic | missed, pending | CI, 2026-12-21, signoff run |
-| follower_pm_lines | at least 55 deg | 84.82 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| follower_pm_open | at least 55 deg | 81.21 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| follower_settle | at most 8 ns | 7.086 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| follower_level | at most 20 mV | 5.824 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| model_signal | at most 15 % | 9.88 % | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
+| bitline_cap | at most 40 fF | 50.8 fF | ff_hot | bitcell column and sense core extracted, the rest schematic | missed, pending | CI, 2026-12-21, signoff run |
+| follower_pm_lines | at least 55 deg | 84.16 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| follower_pm_open | at least 55 deg | 81.24 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| follower_settle | at most 8 ns | 5.014 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| follower_level | at most 20 mV | 5.82 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| model_signal | at most 15 % | 9.464 % | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
 | trim_logic_bench | at most 0 cases | 0 cases | one run, no analog corner | RTL and kit-cell netlist in Icarus | met | CI, 2026-12-21, signoff run |
 | trim_logic_reset | at most 0 bits | 0 bits | one run, no analog corner | RTL and kit-cell netlist in Icarus | met | CI, 2026-12-21, signoff run |
 | trim_setup_slow | at least 0 ns | 0.3198 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
@@ -145,13 +148,15 @@ table is named in its last column.
 | trim_route | at most 0 markers | 0 markers | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-21, signoff run |
 | hold_50us | at most 0 bits | 0 bits | ff_hot hold_us=50 | bitcell column and sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-21, signoff run |
 | function_100mhz | at most 0 bits | 0 bits | tt clock_mhz=100 | bitcell column and sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-21, signoff run |
-| decision_separation | at least 15 mV | 20.64 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| latch_noise | reported mV | 0.681 mV | tt | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
-| read_pedestal | reported mV | 5.129 mV | tt | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
-| trim_edge | at most 8 mV | 6.149 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| decision_separation | at least 15 mV | 20.88 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| latch_noise | reported mV | 0.657 mV | tt | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
+| read_pedestal | reported mV | 5.178 mV | tt | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-21, signoff run |
+| trim_edge | at most 8 mV | 6.941 mV | fs_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 | trim_history | at most 0 errors | 1 errors | tt sample 1 | bitcell column and sense core extracted, the rest schematic | missed, pending | CI, 2026-12-21, signoff run |
+| latch_start | at most 1 mV | 0.0169 mV | ss_cold sample 3 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| function_history | at most 0 bits | 4 bits | ss_cold sample 13 | bitcell column and sense core extracted, the rest schematic | missed, pending | CI, 2026-12-21, signoff run |
 | trim_loop_crossing | at most 0 errors | 0 errors | all 2 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| model_signal_10us | at least 48 mV | 134.6 mV | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
+| model_signal_10us | at least 48 mV | 134.1 mV | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 Each drawn block is judged alone by a configuration of its own: DRC in the kit's KLayout deck
@@ -162,21 +167,21 @@ cells, its systematic offset and its range with the well junction that Magic lea
 <!-- results: made by doc/results.py from signoff/sense_core.toml and build/signoff/sense_core/spec/values.csv -->
 | Row | Limit | Figure | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| core_trim_range | at least 45 mV | 50.57 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
-| core_offset | at most 1.5 mV | 0.323 mV | all 5 runs | extracted | met | CI, 2026-12-21, signoff run |
-| core_trim_range_well | at least 45 mV | 48.85 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
+| core_trim_range | at least 45 mV | 50.21 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
+| core_offset | at most 1.5 mV | 0.323 mV | tt | extracted | met | CI, 2026-12-21, signoff run |
+| core_trim_range_well | at least 45 mV | 48.46 mV | ss_cold | extracted | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 ![The drawn sense core](doc/sense_core_layout.png)
 
 The bitcell column (`signoff/bitcell_column.toml`) is judged on the capacitance of one line with
 its 32 cells. Each line runs up a channel with two plates abreast on either side, so its cells
-take eight rows and the line 39 um of met2, clear of the grounded bottom plates.
+take eight rows and the line 38 um of met2, clear of the grounded bottom plates.
 
 <!-- results: made by doc/results.py from signoff/bitcell_column.toml and build/signoff/bitcell_column/spec/values.csv -->
 | Row | Limit | Figure | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| line_cap | at most 16 fF | 14.1 fF | fs_cold | extracted | met | CI, 2026-12-21, signoff run |
+| line_cap | at most 16 fF | 14.05 fF | fs_cold | extracted | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 ![The drawn bitcell column](doc/bitcell_column_layout.png)
@@ -190,10 +195,10 @@ CI and is recorded in `doc/crossings.rst`.
 |---|---|---|---|---|---|---|
 | fs_hot_low_function | at most 0 bits | 0 bits | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 | fs_hot_low_read_errors | at most 0 bits | 0 bits | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_signal_one | at least 40 mV | 70.26 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_read_access | at most 6 ns | 3.018 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_follower_settle | at most 8 ns | 5.64 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
-| fs_hot_low_follower_level | at most 20 mV | 6.316 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_signal_one | at least 40 mV | 68.81 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_read_access | at most 6 ns | 2.909 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_follower_settle | at most 8 ns | 4.223 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
+| fs_hot_low_follower_level | at most 20 mV | 6.297 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-21, signoff run |
 <!-- end of results -->
 
 The bitline-signal measurement (`benches/bitline_signal.py`) is checked against
@@ -224,7 +229,7 @@ run that misses nothing else ends SIGNOFF OPEN.
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/meabit.toml` | every row of the specification on the whole column, the model and the trim search, and the project's rows on the latch's decision, the model's held signal, the closed-loop trim, the residual of a die at the edge of the trim range and the reads of a trimmed die after an access and after an idle |
+| `signoff/meabit.toml` | every row of the specification on the whole column, the model and the trim search, and the project's rows on the latch's decision, the model's held signal, the closed-loop trim, the residual of a die at the edge of the trim range, the reads of a trimmed die after an access and after an idle, and the latch nodes' precharge and the reads after writes of the other data on 20 untrimmed dice |
 | `signoff/sense_core.toml` | the drawn sense core alone: DRC, LVS, extraction, its trim range, its systematic offset and its range with the well junction that Magic leaves out |
 | `signoff/bitcell_column.toml` | the drawn bitcell column alone: DRC, LVS, extraction and the capacitance of one line with its cells |
 | `signoff/crossings.toml` | the rows kept from the crossings of the ranges |
@@ -243,7 +248,7 @@ run that misses nothing else ends SIGNOFF OPEN.
 | `make logic` | runs the trim search's testbench and reset test in Icarus |
 | `make flow` | places and routes the trim search with the stock OpenROAD flow into `build/flow` |
 | `make model-plots` | runs the model bench at the five corners and writes the model's plots of fail rate against refresh interval and of signal against hold time |
-| `make trim-steps` | bisects the offset at every code of the sa bank in and out of trim mode at tt and ss_cold and writes the steps, the half unit's shifts and the search's bound into `build/trim-steps/table.txt`; its ss_cold runs do not complete on the present core (the note on near-balanced accesses) |
+| `make trim-steps` | bisects the offset at every code of the sa bank in and out of trim mode at tt and ss_cold and writes the steps, the half unit's shifts and the search's bound into `build/trim-steps/table.txt` |
 | `make datasheet-plots` | runs the read and the offset sweep of `benches/datasheet.toml` and writes the datasheet's plots |
 
 The tools are ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD with the
@@ -255,7 +260,7 @@ packages that it can and stops if a tool is missing.
 CI time, from a run of `.ci/run` on a clean clone:
 
 <!-- ci time -->
-A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the project (so that the lock was compared) on this project's machine of 8 cores, took 1,997 s of wall time and 11,043 CPU seconds (10,890 s user and 152 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all four configurations. That is over the 30 minutes of wall time allowed and the 25 minutes aimed at. The same machine is slower than the one of the figures before: the former design took 1,906 s and 9,292 CPU s on it (clean-clone run of main at ea00be8, 2026-12-21), against 1,094 s and 5,610 CPU s on the other machine, so this design would take about 1,150 s there, an estimate that was not measured. The trim bench took 5,369 s of the run's simulation time over its 100 samples, 81 s at most, because it now runs the latch's .noise estimate on its own netlist and, at tt and ff_hot, the reads after a history. Its longest single simulation was a column run, 264 s of wall time from the creation of its first file to its last write with the other runs sharing the machine, under the 300 s budget but not far under it. A column run took 143 to 264 s, the model bench 125 s at most, a closed-loop trim sample 155 to 161 s (it took some 380 s on this machine before it resumed its transient), and the planted faults of the column's configuration 198 s together. The note on the CI time gives the earlier runs and the fixes.
+A CI run of this design on 2026-12-21, `.ci/run` on a clean clone beside the project (so that the lock was compared) on this project's machine of 8 cores, took 901 s of wall time and 5,385 CPU seconds (5,281 s user and 105 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all four configurations, within the 25 minutes aimed at. The same benches ran about twice as fast as in the run of the design before this one, on a machine of the same kind: a closed-loop trim sample took 77 and 82 s against 155 and 161 s, and a column run 62 to 67 s against 143 to 264 s. That earlier run took 1,997 s and 11,043 CPU s, and no run of this design was made on its machine. The latch_history bench adds 20 runs of 36 to 45 s. The longest single run was the trim search's OpenROAD flow, 99 s, and the longest ngspice run a closed-loop trim sample, 82 s, each from the creation of its folder's first file to its last write with the other runs sharing the machine. The note on the CI time gives the earlier runs and the fixes.
 
 | Folder | Contents |
 |---|---|
