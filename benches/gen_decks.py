@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the column, readout and retention decks from their cycle lists."""
+"""Write the column, readout, retention and latch history decks from their cycle lists."""
 
 import dataclasses
 import pathlib

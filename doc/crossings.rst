@@ -87,19 +87,19 @@ Running
 at a time and each on one thread. The configuration is kept outside ``signoff/`` so that CI does
 not run it. Each run leaves its log and its folder under ``build/crossings/``, and
 ``build/crossings/table.md`` collects the rows of every run with the specification's limits.
-The target fails if a run leaves no table. The 28 runs took 3.6 and 12 minutes of wall time in the
-two recorded sweeps, on a machine of 8 cores shared with other runs.
+The target fails if a run leaves no table. The 28 runs took 3.6, 12 and 3.1 minutes of wall time in
+the three recorded sweeps, on a machine of 8 cores shared with other runs.
 
 Results
 -------
 
 Every figure below is made by ``make crossings`` on 2026-12-21, with the extractions of the
 sense core and the bitcell column in place of their schematics and the other blocks as
-schematics, on the compact core with the bank of gate pairs and the tail hold, the drawn column
-and the follower with its 45 uA tail. The capacitance and follower_step benches add the firing
-pair's well junction. The cell capacitance is reported only, because the specification bounds the
-drawn capacitor at its typical value. The 28 runs took about 12 minutes of wall time, with other
-runs sharing the machine.
+schematics, on the core with the latch nodes' precharge and the header at five times the bias
+diode, the drawn column and the follower with its 45 uA tail. The capacitance and follower_step
+benches add the firing pair's well junction. The cell capacitance is reported only, because the
+specification bounds the drawn capacitor at its typical value. The 28 runs took about 3 minutes
+of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +120,11 @@ runs sharing the machine.
      - 19.84
    * - capacitance bitline_ff (fF)
      - at most 40
-     - 39.34
-     - 49.48, missed
-     - 48.64, missed
-     - 42.33, missed
-     - 45.96, missed
+     - 36.86
+     - 48.25, missed
+     - 47.06, missed
+     - 41.52, missed
+     - 44.06, missed
    * - retention errors, 10 us (bits)
      - at most 0
      - not run
@@ -134,39 +134,39 @@ runs sharing the machine.
      - 0
    * - follower_ac pm_lines_deg
      - at least 55
-     - 86.75
-     - 85.75
-     - 87.10
-     - 84.31
-     - 89.75
+     - 84.44
+     - 84.89
+     - 86.59
+     - 83.83
+     - 88.05
    * - follower_ac pm_open_deg
      - at least 55
-     - 80.95
-     - 82.00
-     - 84.30
-     - 81.42
-     - 84.76
+     - 80.98
+     - 82.03
+     - 84.32
+     - 81.45
+     - 84.79
    * - follower_step settle_ns
      - at most 8
-     - 6.37
-     - 3.43
-     - 4.38
-     - 3.25
-     - 5.64
+     - 3.72
+     - 3.20
+     - 4.20
+     - 3.14
+     - 4.22
    * - follower_step level_error_mv
      - at most 20
      - 3.78
      - 0.92
      - 0.60
      - 4.91
-     - 6.32
+     - 6.30
    * - trim_range range_mv
      - at least 45
-     - 51.35
-     - 58.04
-     - 56.27
-     - 59.99
-     - 66.38
+     - 50.80
+     - 58.75
+     - 57.00
+     - 59.75
+     - 66.37
    * - readout data_errors (bits)
      - at most 0
      - 0
@@ -176,32 +176,33 @@ runs sharing the machine.
      - 0
    * - readout access_ns
      - at most 6
-     - 3.94
-     - 2.37
-     - 3.00
-     - 2.61
-     - 3.02
+     - 3.75
+     - 2.28
+     - 2.90
+     - 2.51
+     - 2.91
    * - readout signal_one_mv
      - at least 40
-     - 72.94
-     - 82.71
-     - 94.86
-     - 162.97
-     - 70.26
+     - 73.23
+     - 82.95
+     - 95.00
+     - 162.37
+     - 68.81
 
 Misses
 ------
 
 The line and latch capacitance misses the specification's 40 fF at four of the five crossings,
-as it does at four of the five locked corners, and is met at ss_cold_passives_low (39.34 fF). It
-is an open row of the main configuration. Its largest figure at a crossing, 49.48 fF at
-ff_hot_low_passives_low, is under the largest at a locked corner (51.49 fF at ff_hot). There the
+as it does at three of the five locked corners, and is met at ss_cold_passives_low (36.86 fF). It
+is an open row of the main configuration, and the bench reads it low by the error of its
+baseline (the note on the latch node precharge). Its largest figure at a crossing, 48.25 fF at
+ff_hot_low_passives_low, is under the largest at a locked corner (50.80 fF at ff_hot). There the
 firing pair passes charge to its floating tail and well within the bench's window at 85 C (the
 note on the bitline capacitance). The former bench read 61.9 fF at fs_hot_low, because the tail
 and the reference line floated for 70 ns and leaked into its 15 ns windows.
 
-Every other figure is met at every crossing. The follower settles in 6.37 ns at
-ss_cold_passives_low from the state a write leaves, 1.63 ns inside its limit.
+Every other figure is met at every crossing. The follower settles from the state a write leaves
+in 4.22 ns at most (fs_hot_low), 3.78 ns inside its limit.
 
 Mended
 ------

@@ -243,7 +243,7 @@ run that misses nothing else ends SIGNOFF OPEN.
 | `make layout` | writes `build/layout/sense_core.gds` and `build/layout/bitcell_column.gds` from their scripts in `layout/` |
 | `make layout-png` | writes `doc/sense_core_layout.png` and `doc/bitcell_column_layout.png` from the GDS |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, into `build/crossings/table.md` |
-| `make decks` | writes the column, readout and retention decks from `benches/gen_decks.py` |
+| `make decks` | writes the column, readout, retention and latch history decks from `benches/gen_decks.py` |
 | `make sar` | synthesises the trim search to kit cells for the closed-loop trim bench |
 | `make logic` | runs the trim search's testbench and reset test in Icarus |
 | `make flow` | places and routes the trim search with the stock OpenROAD flow into `build/flow` |
