@@ -21,6 +21,7 @@ DEVICES = {
     "pre_blb": (0.42, 0.15, 1),
     "equalize": (0.42, 0.15, 1),
     "hold": (0.84, 0.15, 2),
+    "hold_n": (0.84, 0.15, 2),
     "iso_sa": (0.42, 0.15, 1),
     "iso_sab": (0.42, 0.15, 1),
     "pre_sa": (0.42, 0.15, 1),
@@ -248,13 +249,16 @@ def build(out):
     lay = Layout(cell)
 
     # strips, left half drawn and mirrored for the right
-    # the tail hold as two mirrored fingers at the ends of the precharge strip, sharing its vpre
-    hold_w, hold_l, hold_count = DEVICES["hold"]
-    if hold_count != 2 or hold_w / 2 != DEVICES["pre_bl"][0]:
-        raise ValueError("hold: two fingers, each as wide as the precharge switches")
-    pre_seq = ["tail_p", ("pre", hold_l), "vpre", ("pre", DEVICES["pre_bl"][1]), "bl",
-               ("pre", DEVICES["equalize"][1]), "blb", ("pre", DEVICES["pre_blb"][1]), "vpre",
-               ("pre", hold_l), "tail_p"]
+    # the tail holds as two mirrored fingers each at the ends of the precharge strip, tail_p's
+    # sharing its vpre and tail_n's beyond them sharing their tail_p
+    for device in ("hold", "hold_n"):
+        w, _, count = DEVICES[device]
+        if count != 2 or w / 2 != DEVICES["pre_bl"][0]:
+            raise ValueError(f"{device}: two fingers, each as wide as the precharge switches")
+    hold_l, hold_n_l = DEVICES["hold"][1], DEVICES["hold_n"][1]
+    pre_seq = ["tail_n", ("pre", hold_n_l), "tail_p", ("pre", hold_l), "vpre", ("pre", DEVICES["pre_bl"][1]),
+               "bl", ("pre", DEVICES["equalize"][1]), "blb", ("pre", DEVICES["pre_blb"][1]), "vpre",
+               ("pre", hold_l), "tail_p", ("pre", hold_n_l), "tail_n"]
     pull_upper_seq, pull_lower_seq, pull_w = quad_sequences("sa", "sab", "sab", "sa", "tail_n", "pull")
     pair_seq, pair_w = pair_sequence("sa", "sab", "sab", "sa", "tail_p", "pair")
     footer_seq, footer_w = fingers("vss", "done", "tail_n", "footer", halves=True)
@@ -328,9 +332,12 @@ def build(out):
     # header source sit below it, the vss tap above
     rows = [
         Row("tap_top", [], tap=("vss", "p")),
+        # the isolation gate's sa column beside a trimp0b pad, and the inverter's trimp0b column
+        # beside a vss dummy pad, hold trimp0b's track between sa's and vss's, so a second vss
+        # track shields sab; tail_n lies between vss tracks, its spine clear of tail_p's via above
         Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "nlvt")],
                                 [iso, invert_n, invert_p, invert_tap]),
-            order=["tail_p", "vpre", "bl", "blb", "done", "vss+", "sa", "sab", "vss"],
+            order=["tail_p", "vpre", "bl", "blb", "vss+", "sa", "sab", "vss++", "tail_n", "vss", "done"],
             gate_order=["pre", "iso"]),
         # sab above sa here and sa above sab below the other rows, so that each node's li passes
         # under the other node's track as often as the other's passes under its own
@@ -391,8 +398,8 @@ def build(out):
         levels = []
         placed = {}
 
-        # a shield ("net+") is a second track of net with no contacts, as long as the latch
-        # node tracks, so that sa and sab see the same net on their outer sides
+        # a shield ("net+", "net++") is a further track of net with no contacts, as long as the
+        # latch node tracks, so that sa and sab see the same net on their outer sides
         needs = dict(needs)
         for entry in order:
             if entry.endswith("+"):

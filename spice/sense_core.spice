@@ -47,14 +47,18 @@ xpull_sab sab sa tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.
 xheader_source header vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xheader_switch tail_p saeb header vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail hold
+* tail holds
 * every access ends with the full header on, so tail_p would enter the precharge at vdd and
 * bleed through the pair into the nodes and lines for some 6 ns. it is held at vpre while pre
 * is high, which also keeps it off vpre during a write. held on through the charge sharing,
-* the pair drained the higher node into vpre instead, and a like hold of tail_n left
-* near-balanced accesses unresolved at ss_cold (the note on the tail hold). xhold is drawn as
-* two mirrored fingers of 0.42 um at the ends of the precharge strip, lvt as the strip is
-xhold tail_p pre vpre vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.84 ps=1.42
+* the pair drained the higher node into vpre instead (the note on the tail hold)
+xhold tail_p pre vpre vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* the footer leaves tail_n at 0 v after every access, and the restoring pair lifts it back only
+* in weak inversion, over microseconds, so a read after an idle fired from another tail than a
+* read after an access. tail_n is tied to tail_p, and so to vpre, while pre is high. both holds
+* are drawn as two mirrored lvt fingers of 0.42 um at the ends of the precharge strip
+xhold_n tail_n pre tail_p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.84 ps=1.42
 
 * full-strength header and footer for the restore
 xheader_full tail_p doneb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -95,18 +95,19 @@ cycle after an access, but tail_n at 0.402 V from the operating point against 0.
 access and 0.223 V after three idle cycles. The footer leaves tail_n at 0 V after every access,
 and the restoring pair recharges it only slowly in weak inversion.
 
-A second switch on pre that held tail_n at vpre (xhold_n) took the history out. On the
-schematics, four dice at tt went from three in error to one (``signoff sim -j 2
-signoff/meabit.toml trim --samples 4 --schematic --corner tt``), and with the drawn core's wiring
-and the new bank in place of the old (the extraction with those devices swapped in), six dice at
-tt had none in error. It also left the restoring pair fully off when the latch fires, so a
-near-balanced access at ss_cold no longer resolved within the 7.5 ns that the trim bench allows.
-With the single long nmos in the output buffer (the note on the lighter output buffer), 2 of 6
-dice failed their residual's bisection at ss_cold with the switch and none of 20 without it. With
-a stacked buffer nmos and the footer doubled, 1 of 6 still failed. The switch was taken out, and
-the trim_history row stays open. A hold of tail_n at a level near the 0.2 to
-0.4 V where it floats, rather than at vpre, was not tried.
+A switch on pre that held tail_n at vpre took the history out. On the schematics, four dice at
+tt went from three in error to one (``signoff sim -j 2 signoff/meabit.toml trim --samples 4
+--schematic --corner tt``), and with the drawn core's wiring and the new bank in place of the old
+(the extraction with those devices swapped in), six dice at tt had none in error. It also left
+the restoring pair fully off when the latch fires, and with the header then at four times the
+bias diode, a near-balanced access at ss_cold no longer resolved within the 7.5 ns that the trim
+bench allows. With the single long nmos in the output buffer (the note on the lighter output
+buffer), 2 of 6 dice failed their residual's bisection at ss_cold with the switch and none of 20
+without it. With a stacked buffer nmos and the footer doubled, 1 of 6 still failed, and the
+switch was taken out. These runs were ``signoff sim signoff/meabit.toml trim`` at ss_cold on the
+extracted core with and without the switch, and on copies of that extraction with the footer
+doubled or the switch removed, 2026-12-21; the copies were not kept.
 
-These runs were ``signoff sim signoff/meabit.toml trim`` at ss_cold on the extracted core with
-and without the switch, and on copies of that extraction with the footer doubled or the switch
-removed, 2026-12-21; the copies were not kept.
+Once the header was raised to five times the bias diode (the note on near-balanced accesses),
+the hold went back in as xhold_n, which ties tail_n to tail_p, and through xhold to vpre, while
+pre is high. The note on the residual offset in the first read after an idle gives its figures.

@@ -61,7 +61,9 @@ the input. A trim unit's shift follows the rise of the latch nodes with the tail
 shift changes as well, which fits the failing reads at codes other than 0. Together they moved
 the offset by up to 1.6 mV.
 
-The fix is a tail hold switch that holds tail_p at vpre until saeb falls, so that every access
-fires from the tail voltage of the operating point. It is being added to the sense core on the
-main line and is not on this branch. The row is listed in the open items until then, and must be
-run again at tt and ff_hot once the switch is in.
+The fix came in two parts. xhold holds tail_p at vpre while pre is high (the note on the tail
+hold), which did not clear the row, because the restoring pair's tail (tail_n) still started each
+access from a level that its history set. xhold_n now ties tail_n to tail_p while pre is high as
+well (the note on the residual offset in the first read after an idle), and with both holds the
+row found no die in error at tt or ff_hot (``signoff sim -j 4 signoff/meabit.toml trim --corner
+tt`` and ``--corner ff_hot``, 2026-12-22, sense core and bitcell column extracted).
