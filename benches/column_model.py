@@ -104,6 +104,8 @@ def write_deck(header, netlist, vdd, wordline_s):
     """A write of a one through the transfer gate, the wordline high for the column's write time."""
     rise, fall = 3e-9, 3e-9 + wordline_s
     end = fall + 4e-9
+    # read 0.1 ns before the stop: a find at the stop time itself can fall outside the last step
+    read = end - 1e-10
     return f"""* Meabit model bench, a write of a one
 .include {header}
 .include {netlist}
@@ -138,8 +140,8 @@ vdone done 0 0
 .control
 save v(xcells.cell) v(wl)
 run
-meas tran stored_one find v(xcells.cell) at={end:.6g}
-meas tran wordline_low find v(wl) at={end:.6g}
+meas tran stored_one find v(xcells.cell) at={read:.6g}
+meas tran wordline_low find v(wl) at={read:.6g}
 print stored_one wordline_low
 .endc
 

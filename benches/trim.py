@@ -95,11 +95,10 @@ ANALYSIS_TEMP = re.compile(r"(?m)^Doing analysis at TEMP = (\S+)")
 EDGE_OFFSET = 45.0
 EDGE_TOLERANCE = 1.0
 EDGE_PROCESS = "tt"
-# shifts of delvto in volts, which read +45.03 and -45.11 mV untrimmed on the compact core with
-# the gate-pair bank (signoff sim signoff/meabit.toml trim_edge --corner tt, 2026-12-21, sense
-# core extracted), scaled from the former core's -0.0548 and +0.0555 V, which read +46.97 and
-# -46.38 mV there
-EDGE_SHIFTS = (("plus", -0.0525), ("minus", 0.0539))
+# shifts of delvto in volts, set on the core with both tail holds from a line through the offsets
+# that -0.0525 and +0.0539 V gave there, +44.15 and -43.85 mV untrimmed (CI run of 2026-12-22,
+# sense core extracted)
+EDGE_SHIFTS = (("plus", -0.0535), ("minus", 0.0553))
 EDGE_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 # the kit's subcircuit holds one BSIM4 device of this name, whose delvto carries the kit's own
 # corner and mismatch shift of the threshold, so the bench adds to it rather than setting it

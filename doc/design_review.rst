@@ -373,3 +373,9 @@ cases and where they stand:
      - serious
      - lvt switches on pre tie sa and sab to vpre.
      - latch_start and function_history (20 samples, ss_cold).
+   * - 35
+     - A first read after an idle kept 3.6 mV, because the restoring pair's tail crept back
+       over microseconds.
+     - serious
+     - xhold_n ties tail_n to tail_p while pre is high.
+     - the read_residual rows; trim_history.
