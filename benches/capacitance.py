@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """The capacitance bench on the netlist that the run holds: the deck benches/capacitance.sp, its
 probe of the storage capacitor's current renamed to that capacitor's instance there, and the firing
-pair's well junction added to the sense core."""
+pair's well junction added to the sense core. With ac, the small-signal deck benches/capacitance_ac.sp
+on the same netlist and junction."""
 
 import os
 import re
@@ -14,8 +15,10 @@ from tail_well import well_junction
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "capacitance.sp"
+AC_DECK = ROOT / "benches" / "capacitance_ac.sp"
 SCHEMATIC_NAME = "xcap_cell"
 NAMES = ("cell_ff", "bitline_code0_ff", "bitline_full_bank_ff", "bitline_ff", "bitline_selected_ff")
+AC_NAMES = ("bl_ff", "blb_ff", "bitline_code0_ff")
 
 
 def storage_capacitor(netlist_text, node="cell"):
@@ -47,9 +50,14 @@ def figures(returncode, log):
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
+    small_signal = sys.argv[1:] == ["ac"]
     try:
         extra, netlist = well_junction(os.environ["SIGNOFF_NETLIST"], work, os.environ["SIGNOFF_PROCESS"])
-        result = figures(*deck_bench.run(work, "capacitance", deck(netlist, os.environ["SIGNOFF_HEADER"], extra)))
+        if small_signal:
+            text = deck_bench.deck(AC_DECK, os.environ["SIGNOFF_HEADER"], netlist, extra)
+            result = deck_bench.figures(*deck_bench.run(work, "capacitance_ac", text), AC_NAMES)
+        else:
+            result = figures(*deck_bench.run(work, "capacitance", deck(netlist, os.environ["SIGNOFF_HEADER"], extra)))
     except (OSError, ValueError, BenchError) as error:
         print(f"capacitance: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,7 @@ import sys
 from pathlib import Path
 
 import trim_loop
+from tail_well import well_junction
 from trim import EDGE_DEVICE, firing_fingers
 
 TRIM_VDD = 1.8
@@ -41,10 +42,18 @@ SEARCH_CYCLES = SEARCH_READS * (1 + len(MAGNITUDE_BITS))
 STEP_AT_NS = 0.7
 STEP_RAMP_NS = 0.05
 STEP_CAP = "1f"
-# bisection of the step's source level in volts: through 1 fF onto some 41 fF the window is about
-# 24 mV each way on bl, and nine reads bracket the decision to about 0.1 mV
+# bisection of the step's source level in volts: through 1 fF onto bl, which a read joins to the
+# cell, 1 V of step is some 14 mV on bl, and nine reads bracket the decision to about 0.06 mV
 WINDOW = 1.0
 BISECTIONS = 9
+# the trim range in a read: each bank's shift from code 0 to its full code, with the firing pair's
+# well junction added as the core_well bench adds it. The window reaches some 85 mV on bl, twelve
+# reads bracket each code to about 0.04 mV, and the line is fitted through the reads within 0.25 V
+# of step of the decision, where bl's charge is still linear in the step
+RANGE_CODES = (("zero", "+0"), ("plus", "+15"), ("minus", "-15"))
+RANGE_WINDOW = 6.0
+RANGE_BISECTIONS = 12
+RANGE_NEAR = 0.25
 # After an access: back-to-back reads in one transient, the first at zero step and each after it a
 # bisection, so that every bisected read follows an access of one decision or the other.
 # After an idle: each bisected read starts from the operating point with the clock low, which is
@@ -106,7 +115,7 @@ def code_levels(code):
     return [int(negative)] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def deck(header, netlist, mode, vdd, code, probe_names):
+def deck(header, netlist, mode, vdd, code, probe_names, window=WINDOW, bisections=BISECTIONS):
     """One netlist for every run of a die, so that each draws the same mismatch; the modes differ in
     their sources alone. search: trim-mode accesses from a supply ramp, the code set by the control;
     access: reads from a supply ramp at the fused code; idle: one read from the operating point."""
@@ -114,7 +123,7 @@ def deck(header, netlist, mode, vdd, code, probe_names):
     if mode == "idle":
         starts = [IDLE_CLOCK_NS]
     else:
-        starts = [START_NS + cycle * PERIOD_NS for cycle in range(SEARCH_CYCLES if mode == "search" else BISECTIONS + 1)]
+        starts = [START_NS + cycle * PERIOD_NS for cycle in range(SEARCH_CYCLES if mode == "search" else bisections + 1)]
     clock, shape, hold, guard = [(0, 0)], [(0, 0)], [(0, 1)], [(0, 0)]
     count = round((GUARD_TO_NS - GUARD_FROM_NS) * 1000 / GUARD_STEP_PS)
     for at in starts:
@@ -143,7 +152,10 @@ def deck(header, netlist, mode, vdd, code, probe_names):
               "vlevel level 0 dc 0", f"vshape shape 0 {pwl(shape)}", "bstep step 0 v=v(level)*v(shape)",
               f"cstep_bl step xcol.bl {STEP_CAP}", f"cstep_blb 0 xcol.blb {STEP_CAP}", "",
               "* step guard through each access", f"vguard guard 0 {pwl(guard)}"]
-    control = {"search": search_control, "access": access_control, "idle": idle_control}[mode](vdd, starts)
+    if mode == "search":
+        control = search_control(vdd, starts)
+    else:
+        control = {"access": access_control, "idle": idle_control}[mode](starts, window, bisections)
     return "\n".join([f"* Meabit trimmed residual in a read, {mode} run, one mismatch sample",
                       f".include {header}", f".include {KIT}", f".include {netlist}", *trim_loop.column_lines(),
                       f".include {trim_loop.CONTROL_LOGIC}", "", *lines, "", trim_loop.SOLVER, "",
@@ -197,13 +209,13 @@ def search_control(vdd, starts):
     return lines
 
 
-def access_control(vdd, starts):
+def access_control(starts, window, bisections):
     """Back-to-back reads at the corner, each bisected read's level set from the reads before it."""
     lines = ["save v(vdd) v(dout) v(xcol.iso) v(xcol.pre) v(xcol.bl) v(xcol.blb)"]
     lines += [f"let {name} = 0" for name in ("low", "high", "level", "last", "vh", "dout_level", "unresolved", "iso_at",
                                              "pre_at", "bl_at", "blb_at")]
     lines += [f"let {name}{k} = 0" for k in range(len(starts)) for name in ("level", "dout", "iso", "pre", "difference")]
-    lines += [f"let low = -{WINDOW}", f"let high = {WINDOW}", "alter vlevel dc = 0"]
+    lines += [f"let low = -{window}", f"let high = {window}", "alter vlevel dc = 0"]
     end = starts[-1] + PERIOD_NS
     for k, at in enumerate(starts):
         lines += stop(at, end if k == 0 else None) + read_figures(k, at)
@@ -226,22 +238,22 @@ def read_figures(k, at):
             f"let difference{k} = (bl_at - blb_at)*1000"]
 
 
-def idle_control(vdd, starts):
+def idle_control(starts, window, bisections):
     """Reads from the operating point at the corner, one transient each, bisected as the access series."""
     at = starts[0]
     lines = ["save v(vdd) v(dout) v(xcol.iso) v(xcol.pre) v(xcol.bl) v(xcol.blb)"]
     lines += [f"let {name} = 0" for name in ("low", "high", "level", "last", "vh", "dout_level", "unresolved", "iso_at",
                                              "pre_at", "bl_at", "blb_at")]
-    lines += [f"let {name}{k} = 0" for k in range(BISECTIONS + 1) for name in ("level", "dout", "iso", "pre", "difference")]
-    lines += [f"let low = -{WINDOW}", f"let high = {WINDOW}"]
-    for k in range(1, BISECTIONS + 1):
+    lines += [f"let {name}{k} = 0" for k in range(bisections + 1) for name in ("level", "dout", "iso", "pre", "difference")]
+    lines += [f"let low = -{window}", f"let high = {window}"]
+    for k in range(1, bisections + 1):
         lines += ["let level = (low + high)/2 + 1e-6", "alter vlevel dc = $&level",
                   f"tran {STEP} {at + PERIOD_NS / 2 + STOP_AFTER_FALL_NS:g}n 0 {LARGEST}",
                   "let last = length(time) - 1", "let vh = v(vdd)[last]/2", "let dout_level = v(dout)[last]/v(vdd)[last]",
                   f"let unresolved = unresolved + (dout_level gt {LOW_LEVEL})*(dout_level lt {HIGH_LEVEL})"]
         lines += read_figures(k, at)
         lines += [f"if dout{k} gt 0.5", "  let high = level", "else", "  let low = level", "end"]
-    return lines + [f"print {' '.join(f'level{k} dout{k} iso{k} pre{k} difference{k}' for k in range(1, BISECTIONS + 1))}",
+    return lines + [f"print {' '.join(f'level{k} dout{k} iso{k} pre{k} difference{k}' for k in range(1, bisections + 1))}",
                     "print low high unresolved"]
 
 
@@ -303,10 +315,11 @@ def searched_code(found):
     return f"{'-' if negative else '+'}{int(magnitude)}"
 
 
-def residual(found, reads, series):
+def residual(found, reads, series, window=WINDOW, near=None):
     """bl minus blb at the decision point, from a line through the bisected reads' differences
     against the step's level, at the middle of the final bracket; and the largest departure of a
-    read from that line."""
+    read from that line. With near, the line goes through the reads within that many volts of
+    the middle alone."""
     points = []
     for k in reads:
         level, dout, iso, pre, difference = need(found, [f"{name}{k}" for name in ("level", "dout", "iso", "pre", "difference")], series)
@@ -327,12 +340,16 @@ def residual(found, reads, series):
     zeros = [level for level, decision, _ in bisected if decision == 0]
     if not ones or not zeros:
         raise ValueError(f"every bisected read of the {series} series decided {'one' if ones else 'zero'}: "
-                         f"the offset lies outside the window of {WINDOW:g} V of step")
+                         f"the offset lies outside the window of {window:g} V of step")
     low, high = max(zeros), min(ones)
     if not low < high:
         raise ValueError(f"the {series} series decided one at {high:.4f} V and zero at {low:.4f} V")
     if abs(low - found["low"]) > 1e-9 or abs(high - found["high"]) > 1e-9:
         raise ValueError(f"the {series} series' bracket is not that of its reads")
+    if near is not None:
+        bisected = [point for point in bisected if abs(point[0] - (low + high) / 2) <= near]
+        if len(bisected) < 3:
+            raise ValueError(f"fewer than three reads of the {series} series lie near its decision point")
     count = len(bisected)
     mean_level = sum(level for level, _, _ in bisected) / count
     mean_difference = sum(difference for _, _, difference in bisected) / count
@@ -347,6 +364,41 @@ def residual(found, reads, series):
     return value, slope * (high - low), departure
 
 
+def trimmed(header, netlist, work, vdd, temp, probe_names):
+    """The search's code, and the residual it leaves after an access and after an idle."""
+    probe_keys = [f"probe{index}" for index in range(len(probe_names))]
+    found, log = run(work, "search", deck(header, netlist, "search", TRIM_VDD, "+0", probe_names))
+    temps(log, TRIM_TEMP, "the search")
+    code = searched_code(found)
+    die = need(found, probe_keys, "the search")
+    result = {"code": code}
+    for series in SERIES:
+        found, log = run(work, series, deck(header, netlist, series, vdd, code, probe_names))
+        temps(log, temp, f"the {series} series")
+        if need(found, probe_keys, series) != die:
+            raise ValueError(f"the {series} series holds another die than the search")
+        reads = range(BISECTIONS + 1) if series == "access" else range(1, BISECTIONS + 1)
+        value, bracket, departure = residual(found, reads, series)
+        result |= {f"{series}_mv": value, f"{series}_bracket_mv": bracket, f"{series}_fit_mv": departure}
+    result["residual_mv"] = max(abs(result["access_mv"]), abs(result["idle_mv"]))
+    return result
+
+
+def trim_range(header, netlist, work, temp, vdd, probe_names):
+    """Offset in back-to-back reads at codes 0, +15 and -15, and the shift of each bank."""
+    result = {}
+    for name, code in RANGE_CODES:
+        found, log = run(work, f"range_{name}", deck(header, netlist, "access", vdd, code, probe_names, RANGE_WINDOW,
+                                                     RANGE_BISECTIONS))
+        temps(log, temp, f"the read at {code}")
+        value, _, _ = residual(found, range(RANGE_BISECTIONS + 1), f"read at {code}", RANGE_WINDOW, RANGE_NEAR)
+        result[f"offset_{name}_mv"] = value
+    result["range_sa_mv"] = abs(result["offset_plus_mv"] - result["offset_zero_mv"])
+    result["range_sab_mv"] = abs(result["offset_minus_mv"] - result["offset_zero_mv"])
+    result["range_mv"] = min(result["range_sa_mv"], result["range_sab_mv"])
+    return result
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -354,32 +406,33 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     work.mkdir(parents=True, exist_ok=True)
+    bench = sys.argv[1] if len(sys.argv) > 1 else "residual"
+    if bench not in ("residual", "range"):
+        print(f"trim_read: no bench named {bench}; use residual or range", file=sys.stderr)
+        return 1
     if not trim_loop.CONTROL_LOGIC.is_file():
         print(f"trim_read: {trim_loop.CONTROL_LOGIC} is missing; run make ctrl", file=sys.stderr)
         return 1
     try:
-        probe_names = probes(Path(netlist).read_text())
-        probe_keys = [f"probe{index}" for index in range(len(probe_names))]
-        found, log = run(work, "search", deck(header, netlist, "search", TRIM_VDD, "+0", probe_names))
-        temps(log, TRIM_TEMP, "the search")
-        code = searched_code(found)
-        die = need(found, probe_keys, "the search")
-        result = {"code": code}
-        for series in SERIES:
-            found, log = run(work, series, deck(header, netlist, series, vdd, code, probe_names))
-            temps(log, temp, f"the {series} series")
-            if need(found, probe_keys, series) != die:
-                raise ValueError(f"the {series} series holds another die than the search")
-            reads = range(BISECTIONS + 1) if series == "access" else range(1, BISECTIONS + 1)
-            value, bracket, departure = residual(found, reads, series)
-            result |= {f"{series}_mv": value, f"{series}_bracket_mv": bracket, f"{series}_fit_mv": departure}
+        if bench == "range":
+            extra, netlist = well_junction(netlist, work, os.environ["SIGNOFF_PROCESS"])
+            header = write_header(work, header, extra)
+            result = trim_range(header, netlist, work, temp, vdd, probes(Path(netlist).read_text()))
+        else:
+            result = trimmed(header, netlist, work, vdd, temp, probes(Path(netlist).read_text()))
     except (OSError, ValueError) as error:
         print(f"trim_read: {error}, see {work}", file=sys.stderr)
         return 1
-    result["residual_mv"] = max(abs(result["access_mv"]), abs(result["idle_mv"]))
     for name, value in result.items():
         print(f"{name} = {value}" if name == "code" else f"{name} = {value:.3f}")
     return 0
+
+
+def write_header(work, header, extra):
+    """The run's header followed by the well junction's model lines, as one file to include."""
+    path = Path(work) / "header_well.spice"
+    path.write_text(f".include {header}\n" + "\n".join(extra) + "\n")
+    return path
 
 
 if __name__ == "__main__":

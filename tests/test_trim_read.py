@@ -91,3 +91,12 @@ def test_every_run_of_a_die_holds_one_netlist():
 
     first = elements(decks[0])
     assert first and all(elements(text) == first for text in decks[1:])
+
+
+def test_line_through_the_reads_near_the_decision():
+    found = trim_read.figures(access_log(), "access")
+    value, _, departure = trim_read.residual(found, range(10), "access", near=0.05)
+    assert value == pytest.approx(0.122, abs=0.1)
+    assert departure < trim_read.FIT_TOLERANCE_MV
+    with pytest.raises(ValueError, match="fewer than three"):
+        trim_read.residual(found, range(10), "access", near=0.001)
