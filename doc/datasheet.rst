@@ -573,20 +573,15 @@ adds to that. The design-failure note on the bitline capacitance gives the break
 at 38 fF and what remains. The signal rows and the offset rows are met with this capacitance.
 The bench's figure also reads low, by 2.6 to 5.8 fF, because it subtracts the recovery current
 of the precharge switches as if it were a constant leak, so the figures at ss_cold and sf_hot
-meet 40 fF only through that error (the design-failure note on the latch node precharge).
+meet 40 fF only through that error (the design-failure note on the latch node precharge). At
+code 0, as a small-signal figure at 10 MHz with the well junction, the line and latch come to
+39.9 fF at sf_hot and 41.4 to 44.5 fF at the other corners (row bitline_cap_code0, open).
 
-An untrimmed die reads a one as zero when its offset exceeds the signal of a one that a read has
-restored. The restore passes through the isolation gate, which returns a one to 0.70 V at ss_cold
-against 0.80 V from a write, and the next read then gives about 53 mV. One of the 20 untrimmed
-dice of row function_history, with some 48 mV of offset at ss_cold, failed so (open). Trimmed,
-as every die is in production, it reads without error.
-
-A trimmed die read just outside its residual decides otherwise in the cycle after an access of
-the other decision or after an idle, at tt and ff_hot (row trim_history, open). The restoring
-pair's tail is left at 0 V by every access and recharges only slowly, so the first read after a
-long idle sees an offset up to some 1.5 mV away from that of back-to-back reads. The
-design-failure notes on the residual offset moved by the access before a read and on the tail
-hold give the figures.
+A read restores a one through the isolation gate, which returns it to 0.70 V at ss_cold against
+0.80 V from a write, and the next read then gives about 53 mV. An untrimmed die whose offset
+exceeds that reads the restored one as zero. None of the 20 untrimmed dice of row
+function_history does so at ss_cold (CI run of 2026-12-22), but a die with some 48 mV of offset
+there would. Trimmed, as every die is in production, the offset is far under the signal.
 
 Magic extracts no junction between the firing pair's own well and the substrate. The sense core's
 rows are therefore also run with the kit's junction model added at the drawn well's size
@@ -595,28 +590,40 @@ rows are therefore also run with the kit's junction model added at the drawn wel
 Offset and trim
 ---------------
 
-Untrimmed, the latch's input offset has a sigma of 11.4 mV over 20 mismatch samples at tt (CI
-run of 2026-12-21, extracted column and core). The trim bank moves the offset by 3.3 to 4.4 mV a
-code at tt and 2.5 to 3.9 mV at ss_cold (``make trim-steps``), in a slightly compressive curve,
-and spans at least 49.4 mV each way at every corner against the specification's 45 mV. The
+Untrimmed, the latch's input offset has a sigma of 12.4 mV over 20 mismatch samples at tt (CI
+run of 2026-12-22, extracted column and core). The trim bank moves the offset by 3.3 to 4.4 mV a
+code at tt and 2.5 to 3.9 mV at ss_cold (``make trim-steps`` on the core before the restoring
+pair's tail hold, 2026-12-21), in a slightly compressive curve, and spans at least 49.2 mV each
+way at every corner against the specification's 45 mV (CI run of 2026-12-22), measured on the
+latch fixture with the wordlines low. In a read with wl and dwl raised the sa bank moves the
+offset by only 44.8 mV at ss_cold, with the firing pair's well junction added (row
+read_trim_range, open). The
 search takes each of its decisions by a majority of 15 trim-mode reads, against the latch's
 noise of about 0.7 mV rms at its input (an estimate from .noise, 0.66 mV at tt, which the trim
 bench runs on its own netlist and adds to every read). After trim at 27 C and 1.8 V the residual
-is at most 2.00 mV at tt and 3.94 mV at the worst corner (fs_cold), against 3 mV and 8 mV. Two
+is at most 2.06 mV at tt and 4.56 mV at the worst corner (ss_cold), against 3 mV and 8 mV. Two
 dice at the edge of the range, with a fixed threshold shift on one firing-pair device worth +45
 and -45 mV at 27 C and 1.8 V, keep at most 6.94 mV at any corner (fs_cold). The plot gives the
 offset at every code without mismatch at three corners (run ``make datasheet-plots``,
-2026-12-21, extracted core and column). Because the code is found at 27 C, the residual at
+2026-12-21, extracted core and column, on the core before the restoring pair's tail hold). Because the code is found at 27 C, the residual at
 another corner follows from the change of the step between the trim conditions and that corner.
+
+In use, the offset that the code leaves is that of a read of a row, with wl and dwl raised. Trimmed
+in closed loop by back-to-back trim-mode accesses at 27 C and 1.8 V, as in production, 20 dice
+keep at most 2.51 mV in a read at tt and 4.17 mV at the worst corner (ff_hot), after an access or
+in the first read after an idle (rows read_residual_typical and read_residual, CI run of
+2026-12-22). Both of the latch's tails are held at vpre while pre is high, so a read fires from
+the same state after an access and after an idle, and no die moves by more than 0.40 mV between
+the two.
 
 A read also carries its own pedestal, which the trim does not see because trim mode raises
 neither wordline: with wl and dwl raised and the active cell held at the precharge level, bl
-leads blb by 3.9 to 5.2 mV when iso falls (row read_pedestal, CI run of 2026-12-21), in the
+leads blb by 3.8 to 5.0 mV when iso falls (row read_pedestal, CI run of 2026-12-22), in the
 direction of a one.
 
 The column model estimates the same quantities from block runs (``make model-plots``,
-2026-12-21). Its offset before trim, from the mismatch of the firing and restoring pairs, has a
-sigma of 9.8 to 11.1 mV over the corners, against the 11.4 mV of the transistor samples at tt. Its
+2026-12-21, on the core before the restoring pair's tail hold). Its offset before trim, from the mismatch of the firing and restoring pairs, has a
+sigma of 9.8 to 11.1 mV over the corners, against the 12.4 mV of the transistor samples at tt. Its
 residual after a trim at 27 C and 1.8 V has a sigma of 1.1 mV at tt and at most 1.9 mV (ff_hot).
 
 .. image:: trim_offset.png
@@ -664,9 +671,9 @@ write within the 8 ns of precharge, the isolation timer's bias leg and the contr
 Area and layout
 ---------------
 
-The sense core, with its precharge and equalize switches, the latch nodes' precharge switches,
-isolation gates, latch and trim bank, is drawn by ``layout/sense_core.py``, 15.55 um by 30.95 um
-(481 um2). Its firing pair has four fingers a device in one row and its restoring pair is a
+The sense core, with its precharge and equalize switches, the latch nodes' precharge switches, tail holds,
+isolation gates, latch and trim bank, is drawn by ``layout/sense_core.py``, 16.43 um by 31.35 um
+(515 um2). Its firing pair has four fingers a device in one row and its restoring pair is a
 cross-coupled quad over two rows, so both share one centroid, and the trim banks are mirror
 pairs. The latch rows share their track regions, so each latch node spans 12.8 um. The bitcell
 column is drawn by ``layout/bitcell_column.py``, 40.0 um by 32.8 um (1,312 um2). Each line runs

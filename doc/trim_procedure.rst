@@ -319,38 +319,34 @@ unresolved, counts as one error, and the row allows none. The 0.3 mV allowance i
 smallest trim step at tt (3.31 mV) and under half the rms noise of a read, so that a smaller
 shift of the decision point is not counted.
 
-.. list-table::
-   :header-rows: 1
+The history reads took 19 s of a deck of tt sample 2 that ran in 69 s with them and in 50 s
+without, and every ngspice run of the bench stayed under 100 s (``signoff sim -j 2
+signoff/meabit.toml trim trim_history --corner tt``, 2026-12-21, two runs at a time).
 
-   * - Corner
-     - Samples
-     - Dice in error
-     - Reads against the fresh die (opposite, idle)
-     - Wall time per sample
-   * - tt
-     - 20
-     - 15
-     - 15, 5
-     - 68 to 96 s
-   * - ff_hot
-     - 3
-     - 2
-     - 2, 1
-     - 63 to 72 s
+With both tails held while pre is high (xhold and xhold_n), the row finds no die in error at tt
+or ff_hot (CI run in the README). The notes on the residual offset moved by the access before a
+read and on the first read after an idle give the figures before the holds.
 
-The tt figures come from ``signoff sim -j 2 signoff/meabit.toml trim trim_history --corner tt``
-and the ff_hot figures from ``signoff sim -j 1 signoff/meabit.toml trim_history --corner ff_hot
---samples 3`` (2026-12-21, sense core and bitcell column extracted, the other blocks as
-schematics), two runs at a time on a machine shared with other runs. The noise analysis takes
-about 2 s of each sample, and the history reads took 19 s of a deck of tt sample 2 that ran in
-69 s with them and in 50 s without. Every ngspice run of the bench stayed under 100 s. The other
-17 samples at ff_hot were not run.
+Residual in a read
+------------------
 
-The row fails, with 17 of the 20 dice in error at tt and 17 of 20 at ff_hot in the CI run of the
-present core (2026-12-21). The firing pair's tail floats between accesses and fires from about 0.74 V in the
-cycle after an access, against 0.60 V at the operating point, which moved the residual of a die by
-up to 1.6 mV at tt and took one die from 1.69 mV to 3.24 mV. The note on the residual offset moved
-by the access before a read gives the bisected shifts and the fix, a tail hold switch that is not
-yet on this design. Until it is in, the residual rows judge a first read after power-up and not a
-read in use. The search's own trim-mode reads at 27 C and 1.8 V are also fresh transients, and
-no bench reads them after an access or an idle.
+The ``trim`` bench measures on the latch fixture, with the input held on the line pins, the
+wordlines low and every access fresh from the operating point. The ``trim_read`` bench measures
+the residual as a user of the column sees it. It trims each of 20 dice in closed loop at 27 C and
+1.8 V on the corner's process, by back-to-back trim-mode accesses of the column, three a decision,
+whose dout sets the next code in the order of ``rtl/trim_sar.sv``. The bench's control makes the
+search's decisions, since the synthesised netlist in the loop took 111 s a die against 27 s for ten
+reads without it, and ``trim_loop`` runs that netlist itself. At the corner it then reads the
+active row with the fused code, with wl and dwl raised and the active cell held at the precharge
+level until each read, and steps charge onto bl through 1 fF (1 fF on blb) once pre has fallen.
+The offset is bl minus blb at the sense core's pins when iso falls through half the supply, at
+which the read decides one and zero equally, found by nine bisections of the step, each a read.
+It is taken once in back-to-back reads, each after an access of one decision or the other, and
+once in reads that each start from the operating point with the clock low, which is where an
+idle in precharge ends. The rows read_residual_typical (tt, 3 mV) and read_residual (every
+corner, 8 mV) judge the larger of the two.
+
+The same reads, at codes 0, +15 and -15 on nominal devices with the firing pair's well junction
+added, give each bank's shift in a read (row read_trim_range). The window of these reads reaches
+some 85 mV on bl, and the line through the reads is fitted near each decision alone.
+

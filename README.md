@@ -44,7 +44,7 @@ synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
 | bitcell_column | bl: the active cell and 31 load cells; blb: a dummy cell on dwl and 31 loads; a switch on pre resets the dummy's storage node to vpre; drawn in `layout/bitcell_column.py` |
 | precharge_source | three matched res_high_po segments give VDD/3; a five-transistor OTA with a pfet_01v8_lvt pair and a 45 uA tail (at ss_cold) and an nfet_01v8_lvt mirror follows it into a 280 fF reservoir |
 | write_driver | tri-state inverters drive bl and blb from the write data while wen is high |
-| sense_core | lvt precharge and equalize switches for the lines and lvt switches that precharge the latch nodes to vpre, NMOS isolation gates, a preamplifier pair (pfet_01v8_lvt in a well of its own) fired through a header limited by vbp, a restoring NMOS pair that latches the preamplified difference when the full-strength header and footer close at done, a switch that holds the firing pair's tail at vpre while pre is high, two trim banks of lvt MOS capacitors (units 2, 4 and 8 single gates, unit 1 and the trim-mode half unit each a pair of gates on one node switched by a bit and its complement), identical output buffers with one minimum gate of each type on the node; drawn in `layout/sense_core.py`, both pairs common-centroid |
+| sense_core | lvt precharge and equalize switches for the lines and lvt switches that precharge the latch nodes to vpre, NMOS isolation gates, a preamplifier pair (pfet_01v8_lvt in a well of its own) fired through a header limited by vbp, a restoring NMOS pair that latches the preamplified difference when the full-strength header and footer close at done, switches that hold the firing pair's tail at vpre and the restoring pair's tail with it while pre is high, two trim banks of lvt MOS capacitors (units 2, 4 and 8 single gates, unit 1 and the trim-mode half unit each a pair of gates on one node switched by a bit and its complement), identical output buffers with one minimum gate of each type on the node; drawn in `layout/sense_core.py`, both pairs common-centroid |
 | iso_timer | current-starved delay and Schmitt trigger from acc, iso, sae and saeb, the done detector, and the bias leg that gives vbp |
 
 ## Pins
@@ -106,7 +106,14 @@ trims two dice whose firing pair carries a fixed threshold shift worth +45 mV an
 27 C and 1.8 V, and holds what they keep at every corner to the 8 mV limit. trim_history, the
 project's own, reads each trimmed die of the offset rows at tt and ff_hot just outside its
 residual, in the cycle after an access that decided the other way and after an idle, and counts
-the dice that then decide otherwise than when fresh. latch_start and function_history, the
+the dice that then decide otherwise than when fresh. read_residual_typical and read_residual,
+the project's own, trim 20 dice of the column in closed loop at 27 C and 1.8 V on each corner's
+process, by back-to-back trim-mode accesses, and hold the offset that the code leaves in a read
+of the active row at the corner, after an access and in the first read after an idle, to 3 mV at
+tt and 8 mV at every corner. read_trim_range, the project's own, holds each bank's shift of that
+offset from code 0 to its full code to the specification's 45 mV, with the firing pair's well
+junction added, and bitline_cap_code0 holds the line and latch capacitance at code 0, a
+small-signal figure at 10 MHz with the same junction, to its 40 fF. latch_start and function_history, the
 project's own, run the column on 20 untrimmed dice at ss_cold through reads that follow writes of
 the other data to another row: the first holds the difference of sa and sab as each access
 starts to 1 mV, and the second counts read errors. latch_noise reports
@@ -229,7 +236,7 @@ run that misses nothing else ends SIGNOFF OPEN.
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/meabit.toml` | every row of the specification on the whole column, the model and the trim search, and the project's rows on the latch's decision, the model's held signal, the closed-loop trim, the residual of a die at the edge of the trim range, the reads of a trimmed die after an access and after an idle, and the latch nodes' precharge and the reads after writes of the other data on 20 untrimmed dice |
+| `signoff/meabit.toml` | every row of the specification on the whole column, the model and the trim search, and the project's rows on the latch's decision, the model's held signal, the closed-loop trim, the residual of a die at the edge of the trim range, the reads of a trimmed die after an access and after an idle on the latch fixture and in reads of the column, and the latch nodes' precharge and the reads after writes of the other data on 20 untrimmed dice |
 | `signoff/sense_core.toml` | the drawn sense core alone: DRC, LVS, extraction, its trim range, its systematic offset and its range with the well junction that Magic leaves out |
 | `signoff/bitcell_column.toml` | the drawn bitcell column alone: DRC, LVS, extraction and the capacitance of one line with its cells |
 | `signoff/crossings.toml` | the rows kept from the crossings of the ranges |
