@@ -200,7 +200,7 @@ from the schematic, the extracted core or the model.
 
 .. results: made by doc/results.py from signoff/meabit.toml and build/signoff/meabit/spec/values.csv
 
-.. list-table:: Figures of meabit.toml (CI, 2026-12-21, signoff run)
+.. list-table:: Figures of meabit.toml (CI, 2026-12-22, signoff run)
    :header-rows: 1
 
    * - Row
@@ -229,23 +229,23 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_access
      - at most 6 ns
-     - 2.669
-     - 4.645
-     - 1.746
-     - 3.158
-     - 2.259
+     - 2.71
+     - 4.652
+     - 1.797
+     - 3.172
+     - 2.302
      - bitcell column and sense core extracted, the rest schematic
    * - signal_one
      - at least 40 mV
-     - 115.5
-     - 88.68
-     - 122.9
-     - 105.7
-     - 126.8
+     - 114.8
+     - 88.06
+     - 121.3
+     - 105.4
+     - 126.4
      - bitcell column and sense core extracted, the rest schematic
    * - power
      - at most 0.4 mW
-     - 0.2196
+     - 0.2199
      - not run
      - not run
      - not run
@@ -261,7 +261,7 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - offset_trimmed_typical
      - at most 3 mV
-     - 1.996 (20 runs)
+     - 2.064 (20 runs)
      - not run
      - not run
      - not run
@@ -269,15 +269,15 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - offset_trimmed
      - at most 8 mV
-     - 1.996 (20 runs)
-     - 3.871 (20 runs)
-     - 3.871 (20 runs)
-     - 2.387 (20 runs)
+     - 2.064 (20 runs)
+     - 4.564 (20 runs)
      - 3.936 (20 runs)
+     - 3.156 (20 runs)
+     - 2.778 (20 runs)
      - bitcell column and sense core extracted, the rest schematic
    * - offset_untrimmed_sigma
      - reported, mV (stretch)
-     - 11.38
+     - 12.39
      - not run
      - not run
      - not run
@@ -285,11 +285,11 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - trim_range
      - at least 45 mV
-     - 56.42
-     - 49.42
-     - 68.92
-     - 53.15
-     - 62.48
+     - 55.87
+     - 49.2
+     - 67.79
+     - 52.74
+     - 61.89
      - bitcell column and sense core extracted, the rest schematic
    * - cell_cap
      - at most 20 fF
@@ -301,51 +301,51 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - bitline_cap
      - at most 40 fF
-     - 41.51
-     - 36.38
-     - 50.8
-     - 39.48
-     - 45.57
+     - 40.65
+     - 34.58
+     - 51.05
+     - 38.36
+     - 45.23
      - bitcell column and sense core extracted, the rest schematic
    * - follower_pm_lines
      - at least 55 deg
-     - 84.46
-     - 85.92
-     - 84.16
-     - 84.37
-     - 84.73
+     - 84.6
+     - 86.03
+     - 84.32
+     - 84.5
+     - 84.87
      - bitcell column and sense core extracted, the rest schematic
    * - follower_pm_open
      - at least 55 deg
      - 81.82
      - 83.16
-     - 81.24
-     - 81.97
-     - 81.8
+     - 81.25
+     - 81.98
+     - 81.81
      - bitcell column and sense core extracted, the rest schematic
    * - follower_settle
      - at most 8 ns
-     - 3.424
-     - 5.014
-     - 2.812
-     - 4.042
-     - 3.131
+     - 3.435
+     - 5.01
+     - 2.838
+     - 4.062
+     - 3.138
      - bitcell column and sense core extracted, the rest schematic
    * - follower_level
      - at most 20 mV
-     - 0.8012
-     - 2.963
-     - 5.82
-     - 1.443
-     - 0.9651
+     - 0.8011
+     - 2.964
+     - 5.815
+     - 1.439
+     - 0.965
      - bitcell column and sense core extracted, the rest schematic
    * - model_signal
      - at most 15 %
-     - 3.474
-     - 3.703
-     - 9.464
-     - 4.172
-     - 1.836
+     - 3.58
+     - 3.621
+     - 10.42
+     - 3.789
+     - 1.62
      - model, from block runs (bitcell column and sense core extracted, the rest schematic)
    * - trim_logic_bench
      - at most 0 cases
@@ -421,15 +421,15 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - decision_separation
      - at least 15 mV
-     - 34.28
-     - 49.53
-     - 20.88
-     - 29.34
-     - 33.71
+     - 33.41
+     - 46.51
+     - 17.6
+     - 25.68
+     - 27.8
      - bitcell column and sense core extracted, the rest schematic
    * - latch_noise
      - reported, mV (stretch)
-     - 0.657
+     - 0.652
      - not run
      - not run
      - not run
@@ -437,32 +437,32 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_pedestal
      - reported, mV (stretch)
-     - 5.178
-     - 3.869
-     - 4.743
-     - 4.852
-     - 4.998
+     - 5.029
+     - 3.813
+     - 4.418
+     - 4.765
+     - 4.895
      - bitcell column and sense core extracted, the rest schematic
    * - trim_edge
      - at most 8 mV
-     - 1.074
-     - 6.637
-     - 5.859
-     - 2.144
-     - 6.941
+     - 1.27
+     - 4.78
+     - 4.386
+     - 3.224
+     - 5.379
      - bitcell column and sense core extracted, the rest schematic
    * - trim_history
      - at most 0 errors
-     - 1 (20 runs)
+     - 0 (20 runs)
      - not run
-     - 1 (20 runs)
+     - 0 (20 runs)
      - not run
      - not run
      - bitcell column and sense core extracted, the rest schematic
    * - latch_start
      - at most 1 mV
      - not run
-     - 0.0169 (20 runs)
+     - 0.0155 (20 runs)
      - not run
      - not run
      - not run
@@ -470,7 +470,7 @@ from the schematic, the extracted core or the model.
    * - function_history
      - at most 0 bits
      - not run
-     - 4 (20 runs)
+     - 0 (20 runs)
      - not run
      - not run
      - not run
@@ -483,11 +483,43 @@ from the schematic, the extracted core or the model.
      - not run
      - not run
      - bitcell column and sense core extracted, the rest schematic
+   * - read_residual_typical
+     - at most 3 mV
+     - 2.508 (20 runs)
+     - not run
+     - not run
+     - not run
+     - not run
+     - bitcell column and sense core extracted, the rest schematic
+   * - read_residual
+     - at most 8 mV
+     - 2.508 (20 runs)
+     - 3.152 (20 runs)
+     - 4.166 (20 runs)
+     - 3.032 (20 runs)
+     - 3.576 (20 runs)
+     - bitcell column and sense core extracted, the rest schematic
+   * - read_trim_range
+     - at least 45 mV
+     - 51.22
+     - 44.84
+     - 59.35
+     - 47.93
+     - 55.09
+     - bitcell column and sense core extracted, the rest schematic
+   * - bitline_cap_code0
+     - at most 40 fF
+     - 41.45
+     - 42.56
+     - 44.5
+     - 39.87
+     - 44.14
+     - bitcell column and sense core extracted, the rest schematic
    * - model_signal_10us
      - at least 48 mV
      - not run
      - not run
-     - 134.1
+     - 133.5
      - not run
      - not run
      - model, from block runs (bitcell column and sense core extracted, the rest schematic)
@@ -498,7 +530,7 @@ The drawn sense core is also judged alone, on its extraction, by ``signoff/sense
 
 .. results: made by doc/results.py from signoff/sense_core.toml and build/signoff/sense_core/spec/values.csv
 
-.. list-table:: Figures of sense_core.toml (CI, 2026-12-21, signoff run)
+.. list-table:: Figures of sense_core.toml (CI, 2026-12-22, signoff run)
    :header-rows: 1
 
    * - Row
@@ -511,27 +543,27 @@ The drawn sense core is also judged alone, on its extraction, by ``signoff/sense
      - Source
    * - core_trim_range
      - at least 45 mV
-     - 56.67
-     - 50.21
-     - 70.07
-     - 53.74
-     - 63.05
+     - 56.28
+     - 49.81
+     - 69.17
+     - 53.15
+     - 62.52
      - extracted
    * - core_offset
      - at most 1.5 mV
-     - 0.323
-     - 0.323
-     - 0.118
-     - 0.323
-     - 0.118
+     - 0.523
+     - 0.523
+     - 0.523
+     - 0.523
+     - 0.523
      - extracted
    * - core_trim_range_well
      - at least 45 mV
-     - 53.87
-     - 48.46
-     - 66.94
-     - 51.59
-     - 58.74
+     - 53.49
+     - 48.21
+     - 66.44
+     - 51.19
+     - 58.24
      - extracted
 
 .. end of results
@@ -540,7 +572,7 @@ The drawn bitcell column is judged alone on its extraction by ``signoff/bitcell_
 
 .. results: made by doc/results.py from signoff/bitcell_column.toml and build/signoff/bitcell_column/spec/values.csv
 
-.. list-table:: Figures of bitcell_column.toml (CI, 2026-12-21, signoff run)
+.. list-table:: Figures of bitcell_column.toml (CI, 2026-12-22, signoff run)
    :header-rows: 1
 
    * - Row
@@ -553,11 +585,11 @@ The drawn bitcell column is judged alone on its extraction by ``signoff/bitcell_
      - Source
    * - line_cap
      - at most 16 fF
-     - 13.24
-     - 13.9
-     - 12.58
-     - 12.35
-     - 14.05
+     - 13.21
+     - 13.86
+     - 12.54
+     - 12.31
+     - 14.01
      - extracted
 
 .. end of results
@@ -603,7 +635,7 @@ noise of about 0.7 mV rms at its input (an estimate from .noise, 0.66 mV at tt, 
 bench runs on its own netlist and adds to every read). After trim at 27 C and 1.8 V the residual
 is at most 2.06 mV at tt and 4.56 mV at the worst corner (ss_cold), against 3 mV and 8 mV. Two
 dice at the edge of the range, with a fixed threshold shift on one firing-pair device worth +45
-and -45 mV at 27 C and 1.8 V, keep at most 6.94 mV at any corner (fs_cold). The plot gives the
+and -45 mV at 27 C and 1.8 V, keep at most 5.38 mV at any corner (fs_cold, CI run of 2026-12-22). The plot gives the
 offset at every code without mismatch at three corners (run ``make datasheet-plots``,
 2026-12-21, extracted core and column, on the core before the restoring pair's tail hold). Because the code is found at 27 C, the residual at
 another corner follows from the change of the step between the trim conditions and that corner.

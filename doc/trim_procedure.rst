@@ -344,7 +344,9 @@ which the read decides one and zero equally, found by nine bisections of the ste
 It is taken once in back-to-back reads, each after an access of one decision or the other, and
 once in reads that each start from the operating point with the clock low, which is where an
 idle in precharge ends. The rows read_residual_typical (tt, 3 mV) and read_residual (every
-corner, 8 mV) judge the larger of the two.
+corner, 8 mV) judge the larger of the two. Each access is held to steps near 100 ps. One die at ss_cold, run again
+with a largest step of 50 ps, ended on the same code and its two residuals moved by 0.07 and
+0.14 mV (sample 11, on the core before the restoring pair's tail hold, 2026-12-22).
 
 The same reads, at codes 0, +15 and -15 on nominal devices with the firing pair's well junction
 added, give each bank's shift in a read (row read_trim_range). The window of these reads reaches

@@ -111,3 +111,15 @@ run before it (a closed-loop trim sample 77 and 82 s against 155 and 161 s, a co
 67 s against 143 to 264 s, a trim sample 17 to 30 s), so the machine was less loaded or faster
 that day. The latch_history runs took 36 to 45 s each. No run of this design was made on the
 machine of the 1,997 s figure, so its time there is not known.
+
+The residual in a read added the ``trim_read`` bench, 100 column runs a CI run, each a search of
+15 trim-mode accesses, ten back-to-back reads and nine reads from the operating point, and the
+``read_range`` and ``capacitance_ac`` benches, five runs each. The clean-clone CI run of
+2026-12-22 took 4,327 s of wall time and 30,441 CPU s on a machine of 8 cores of the same kind,
+far over the 25 minutes aimed at. A trim_read sample took 108 to 189 s from the first file of its
+folder to its last write, and a closed-loop trim sample 195 and 200 s against 77 and 82 s in the
+run of 2026-12-21, so the machine was also more loaded or slower that day. The first clean-clone
+run of the same core, which failed on two bench errors, took 4,737 s and 32,327 CPU s. The bench's
+search is made by its own control rather than by the synthesised netlist, which would take
+about four times as long a sample, and nothing else has been cut yet. No run was made on a slower
+machine, where the longest runs would come near the 300 s budget.

@@ -77,14 +77,38 @@ the bitcell column's line pins moved to 3.34 um from the axis so that they stay 
 
 A hold of tail_n at vpre was tried before, with the header at four times the bias diode, and
 left near-balanced accesses at ss_cold unresolved (the note on the tail hold). With the header
-at five times, the trim bench resolved every access of all 20 dice at ss_cold with the hold
-added to the run's netlist at the top level (2026-12-22, copies of the decks, not kept).
+at five times, the trim bench resolved every access of 20 dice at ss_cold with the hold added to
+the run's netlist at the top level, 18 of them with the switch to tail_p and two with one
+straight to vpre (2026-12-22, copies of the decks, not kept), and every access of the CI run
+on the drawn core resolved.
 
-On the drawn core, 20 dice at tt keep at most 2.51 mV in a read, and no die moves by more than
-0.40 mV between a read after an access and a first read after an idle (``signoff sim -j 4
-signoff/meabit.toml trim_read --corner tt``, 2026-12-22). The trim bench's history reads
-(row trim_history) found no die in error at tt or ff_hot, against 17 of 20 at each before, and
-the residual of its fresh reads is at most 2.06 mV at tt. The untrimmed sigma at tt is
-12.39 mV against 11.38 mV, because the restoring pair's offset no longer reaches the input
-through its conduction before done. The figures of every corner are those of the CI run in the
-README.
+On the drawn core the bench gives, over 20 dice at each corner (CI run of 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst residual, mV
+     - Largest move of a die between a read after an access and a first read after an idle, mV
+   * - tt
+     - 2.51
+     - 0.40
+   * - ss_cold
+     - 3.15
+     - 0.27
+   * - ff_hot
+     - 4.17
+     - 0.32
+   * - sf_hot
+     - 3.03
+     - 0.16
+   * - fs_cold
+     - 3.58
+     - 0.14
+
+The trim bench's history reads (row trim_history) find no die in error at tt or ff_hot, against
+17 of 20 at each before. The restoring pair now stays off until done, and the figures that
+depend on the decision before done moved: decision_separation at ff_hot fell from 20.9 to
+17.6 mV against its 15 mV, the untrimmed sigma at tt rose from 11.4 to 12.4 mV, and the worst
+residual of the trim bench rose from 3.94 mV (fs_cold) to 4.56 mV (ss_cold), in the CI runs of
+2026-12-21 and 2026-12-22.
