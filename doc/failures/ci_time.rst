@@ -120,6 +120,6 @@ far over the 25 minutes aimed at. A trim_read sample took 108 to 189 s from the 
 folder to its last write, and a closed-loop trim sample 195 and 200 s against 77 and 82 s in the
 run of 2026-12-21, so the machine was also more loaded or slower that day. The first clean-clone
 run of the same core, which failed on two bench errors, took 4,737 s and 32,327 CPU s. The bench's
-search is made by its own control rather than by the synthesised netlist, which would take
-about four times as long a sample, and nothing else has been cut yet. No run was made on a slower
+search is made by its own control rather than by the synthesised netlist, which took 111 s a
+die at tt in the loop against 27 s for ten reads without it, and nothing else has been cut yet. No run was made on a slower
 machine, where the longest runs would come near the 300 s budget.
