@@ -14,11 +14,12 @@ input is a step of charge onto bl through 1 fF once precharge has ended, with 1 
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+import deck_bench
 import trim_loop
+from deck_bench import ERROR, FAILED_MEASURE
 from tail_well import well_junction
 from trim import EDGE_DEVICE, firing_fingers
 
@@ -83,8 +84,6 @@ FIT_TOLERANCE_MV = 0.5
 KIT = trim_loop.KIT_CELLS
 
 FIGURE = re.compile(r"^(?:[a-z]+\d*\.)?(\w+)\s*=\s*(\S+)$", re.M)
-ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix")
-FAILED_MEASURE = re.compile(r"(?mi)^\s*meas\w*\b.*failed|measure .* failed")
 ANALYSIS_TEMP = re.compile(r"(?m)^Doing analysis at TEMP = (\S+)")
 
 
@@ -259,12 +258,9 @@ def idle_control(starts, window, bisections):
 
 def run(work, name, text):
     """The figures and log of ngspice on the deck text, both kept in the run's folder."""
-    (work / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (work / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise ValueError(f"ngspice exited with {done.returncode} in {name}")
+    returncode, log = deck_bench.run(work, name, text)
+    if returncode != 0:
+        raise ValueError(f"ngspice exited with {returncode} in {name}")
     return figures(log, name), log
 
 
