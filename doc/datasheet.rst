@@ -607,7 +607,8 @@ The bench's figure also reads low, by 2.6 to 5.8 fF, because it subtracts the re
 of the precharge switches as if it were a constant leak, so the figures at ss_cold and sf_hot
 meet 40 fF only through that error (the design-failure note on the latch node precharge). At
 code 0, as a small-signal figure at 10 MHz with the well junction, the line and latch come to
-39.9 fF at sf_hot and 41.4 to 44.5 fF at the other corners (row bitline_cap_code0, open).
+41.06 fF at tt (row bitline_cap_code0, open, ``signoff sim signoff/meabit.toml capacitance_ac
+--corner tt``, 2026-12-22).
 
 A read restores a one through the isolation gate, which returns it to 0.70 V at ss_cold against
 0.80 V from a write, and the next read then gives about 53 mV. An untrimmed die whose offset
@@ -627,10 +628,10 @@ run of 2026-12-22, extracted column and core). The trim bank moves the offset by
 code at tt and 2.5 to 3.9 mV at ss_cold (``make trim-steps`` on the core before the restoring
 pair's tail hold, 2026-12-21), in a slightly compressive curve, and spans at least 49.2 mV each
 way at every corner against the specification's 45 mV (CI run of 2026-12-22), measured on the
-latch fixture with the wordlines low. In a read with wl and dwl raised the sa bank moves the
-offset by only 44.8 mV at ss_cold, with the firing pair's well junction added (row
-read_trim_range, open). The
-search takes each of its decisions by a majority of 15 trim-mode reads, against the latch's
+latch fixture with the wordlines low. In a read with wl and dwl raised, with the firing pair's
+well junction added, the sa bank moves the offset by 47.5 mV at ss_cold, the smaller of the two
+banks there (row read_trim_range, ``signoff sim signoff/meabit.toml read_range --corner
+ss_cold``, 2026-12-22). The search takes each of its decisions by a majority of 15 trim-mode reads, against the latch's
 noise of about 0.7 mV rms at its input (an estimate from .noise, 0.66 mV at tt, which the trim
 bench runs on its own netlist and adds to every read). After trim at 27 C and 1.8 V the residual
 is at most 2.06 mV at tt and 4.56 mV at the worst corner (ss_cold), against 3 mV and 8 mV. Two
@@ -703,15 +704,16 @@ write within the 8 ns of precharge, the isolation timer's bias leg and the contr
 Area and layout
 ---------------
 
-The sense core, with its precharge and equalize switches, the latch nodes' precharge switches, tail holds,
-isolation gates, latch and trim bank, is drawn by ``layout/sense_core.py``, 16.43 um by 31.35 um
-(515 um2). Its firing pair has four fingers a device in one row and its restoring pair is a
-cross-coupled quad over two rows, so both share one centroid, and the trim banks are mirror
-pairs. The latch rows share their track regions, so each latch node spans 12.8 um. The bitcell
-column is drawn by ``layout/bitcell_column.py``, 40.0 um by 32.8 um (1,312 um2). Each line runs
-up a channel with two plates abreast on either side, so its 32 cells take eight rows and 38 um
-of met2. Both extractions are clean in DRC (KLayout and Magic) and match their schematics in
-LVS. The write driver, isolation timer, precharge source and control logic are not drawn.
+The sense core, with its precharge and equalize switches, the latch nodes' precharge switches,
+tail holds, isolation gates, latch and trim bank, is drawn by ``layout/sense_core.py``, 16.43 um
+by 30.95 um (508 um2). Its firing pair has four fingers a device in one row and its restoring
+pair is a cross-coupled quad over two rows, so both share one centroid, and the trim banks are
+mirror pairs. The latch rows share their track regions, so each latch node runs from the
+isolation gates' track to the output buffer's gate track. The bitcell column is drawn by
+``layout/bitcell_column.py``, 40.0 um by 32.8 um (1,312 um2). Each line runs up a channel with
+two plates abreast on either side, so its 32 cells take eight rows and 38 um of met2. Both
+extractions are clean in DRC (KLayout and Magic) and match their schematics in LVS. The write
+driver, isolation timer, precharge source and control logic are not drawn.
 
 .. image:: sense_core_layout.png
 

@@ -34,9 +34,9 @@ DEVICES = {
     "footer": (2.0, 0.15, 2),
     "trim0_on": (0.42, 0.265, 1),
     "trim0_off": (0.42, 0.15, 1),
-    "trim1": (0.42, 0.26, 1),
-    "trim2": (0.42, 0.49, 1),
-    "trim3": (0.42, 0.95, 1),
+    "trim1": (0.42, 0.27, 1),
+    "trim2": (0.42, 0.51, 1),
+    "trim3": (0.42, 0.99, 1),
     "half_off": (0.42, 0.21, 1),
     "half_on": (0.42, 0.15, 1),
     "invert_p": (0.42, 0.15, 1),
@@ -308,6 +308,9 @@ def build(out):
         sequence, width = trim_sequence(units)
         trims.append(Strip(sequence, width, "nlvt", tie="vss", strap=True))
     buffer_n = Strip(buffer_n_seq, buffer_w, "n")
+    # the footer stands 0.25 um further out, so that its done pad keeps li spacing from the
+    # inverter's trimhalfnb column, which would otherwise hold done's track below the latch nodes
+    footer = Strip(footer_seq, footer_w, "n", gap=0.25)
     drive_n = Strip(drive_n_seq, drive_n_w, "n")
 
     # inverters of unit 1 and the half unit, the sa side's on the left, beside the precharge row;
@@ -333,15 +336,17 @@ def build(out):
     rows = [
         Row("tap_top", [], tap=("vss", "p")),
         # the isolation gate's sa column beside a trimp0b pad, and the inverter's trimp0b column
-        # beside a vss dummy pad, hold trimp0b's track between sa's and vss's, so a second vss
-        # track shields sab; tail_n lies between vss tracks, its spine clear of tail_p's via above
+        # beside a vss dummy pad, hold trimp0b's track between sa's and vss's. tail_n's track lies
+        # above sa and a shield of it below sab on trimp0b's level, so both nodes see tail_n alike.
+        # done lies above them, clear of the pull quad's gate pads, and trimhalfn below vss, as
+        # beside sa's track it would load sa alone
         Row("precharge", around([Strip(pre_seq, DEVICES["pre_bl"][0], "nlvt")],
                                 [iso, invert_n, invert_p, invert_tap]),
-            order=["tail_p", "vpre", "bl", "blb", "vss+", "sa", "sab", "vss++", "tail_n", "vss", "done"],
+            order=["tail_p", "vpre", "bl", "blb", "done", "tail_n", "sa", "sab", "tail_n+", "vss", "trimhalfn"],
             gate_order=["pre", "iso"]),
         # sab above sa here and sa above sab below the other rows, so that each node's li passes
         # under the other node's track as often as the other's passes under its own
-        Row("restore", around([pull], trims[0::2] + [Strip(footer_seq, footer_w, "n"), drive_n]), merge=True,
+        Row("restore", around([pull], trims[0::2] + [footer, drive_n]), merge=True,
             order=["tail_n", "vss", "sab", "sa", "vss+"]),
         Row("restore_lower", around([pull_lower], [buffer_n] + trims[1::2]), merge=True,
             order=["tail_n", "vss", "sa", "sab", "vss+"]),
@@ -399,11 +404,15 @@ def build(out):
         placed = {}
 
         # a shield ("net+", "net++") is a further track of net with no contacts, as long as the
-        # latch node tracks, so that sa and sab see the same net on their outer sides
+        # latch node tracks or as the net's own track where that is shorter, so that sa and sab
+        # see the same net on their outer sides
         needs = dict(needs)
         for entry in order:
             if entry.endswith("+"):
-                needs[entry] = needs["sa"] + needs["sab"] + spines["sa"] + spines["sab"]
+                net = entry.rstrip("+")
+                nodes = needs["sa"] + needs["sab"] + spines["sa"] + spines["sab"]
+                own = needs[net] + spines.get(net, []) if net in needs else nodes
+                needs[entry] = [min(max(x, min(own)), max(own)) for x in nodes]
 
         def rank(net):
             first = order.index(net) if net in order else len(order)

@@ -69,12 +69,14 @@ xfooter tail_n done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * it in strong inversion while the firing pair lifts the node. a unit switches about
 * cox x 0.42 um x (l - 0.03 um), and the kit has no gate short enough for the smallest unit on
 * this node, so unit 1 is the difference of two gates on the node, one on the bit and one on
-* its complement. units 2, 4 and 8 are single gates
+* its complement. units 2, 4 and 8 are single gates of 0.24, 0.48 and 0.96 um of switched
+* length, sized for the range in a read of a row, whose shift is 7 to 14 % below the latch
+* fixture's. unit 1 switches 0.115 um, since a longer gate on its bit crowds the drawn contacts
 xtrim_sa0_on sa trimp0 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.265 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xtrim_sa0_off sa trimp0b sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.26 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.49 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.95 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.27 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sa2 sa trimp2 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.51 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sa3 sa trimp3 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.99 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 
 * half unit on sa, trim mode only
 * it opposes the sa bank by taking the difference of two gates off sa, so its shift shrinks
@@ -86,9 +88,9 @@ xhalf_sa_on sa trimhalfn sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1
 * trim bank on sab
 xtrim_sab0_on sab trimn0 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.265 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xtrim_sab0_off sab trimn0b sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sab1 sab trimn1 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.26 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.49 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.95 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab1 sab trimn1 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.27 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab2 sab trimn2 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.51 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xtrim_sab3 sab trimn3 sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.99 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 
 * half unit on sab
 xhalf_sab_off sab trimhalfpb sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.21 ad=0.0609 as=0.0609 pd=0.71 ps=0.71

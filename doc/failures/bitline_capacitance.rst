@@ -399,3 +399,37 @@ from ``signoff sim`` of the capacitance and trim_range benches. The third attemp
 the mended bench and the fourth attempt's are from ``signoff sim signoff/meabit.toml capacitance``
 at each corner on 2026-12-21. The fifth attempt's totals are from the CI run of 2026-12-21. The
 step figures come from development decks of the trim fixture, which were not kept.
+
+At code 0
+---------
+
+The project's row bitline_cap_code0 holds the line and latch at code 0 to 40 fF, as the
+small-signal capacitance of one line at VDD/3 at 10 MHz, with the other line held there, the
+wordlines, pre, acc and the write enable low, and the firing pair's well junction added
+(``capacitance_ac``). On the core with both tail holds it read 41.45 fF at tt, 42.56 fF at
+ss_cold, 44.50 fF at ff_hot, 39.87 fF at sf_hot and 44.14 fF at fs_cold, and 40.80 fF at tt
+without the junction (``signoff sim signoff/meabit.toml capacitance_ac``, 2026-12-22, sense core
+and bitcell column extracted, the other blocks schematic).
+
+Two additions raised it above 40 fF at tt. The drains of xpre_sa and xpre_sab sit on the latch
+nodes, which count while the isolation gates are open, and added 0.35 to 0.5 fF at every corner.
+The drawing of xhold_n added some 0.45 fF of wiring on sa (0.29 fF to tail_n, 0.13 fF to vss
+and 0.07 fF to done, from the summed capacitors of the two extractions). The precharge switches
+are of the kit's smallest width, they share one diffusion with the isolation gates on each node,
+and they stay, because they mend the misreads at ss_cold (the note on the latch node precharge).
+
+The attempt redraws the precharge row's tracks. Rerouting tail_n alone would win back about
+0.05 fF, because most of what xhold_n's drawing added came from the wider precharge strip, which
+had pushed an extra vss shield between the latch nodes' tracks and done's track below them. The
+footer now stands 0.25 um further out, so that done's track can run above the latch nodes, a
+tail_n track above sa and one below sab replace the second vss shield, and trimhalfn's track
+moves below vss, where it no longer loads sa alone. Each node carries some 0.34 fF less
+(11.80 fF of wiring on sa against 12.15 fF, and 11.81 fF on sab against 12.14 fF), and the core
+is 30.95 um tall against 31.35 um. The row reads 41.06 fF at tt against 41.46 fF (``signoff sim
+signoff/meabit.toml capacitance_ac --corner tt``, 2026-12-22, extracted), and core_offset at tt
+fell from 0.52 to 0.12 mV. Seven other track orders passed DRC and LVS. Each left the nodes
+heavier or less alike, and the six that were simulated gave offsets of 0.26 to 1.31 mV at tt.
+
+The row still needs about 1.1 fF at tt. At code 0 the node's trim devices cannot be lighter, since
+unit 1 and the half unit each keep one gate selected outside trim mode, and the rest lies in the
+firing pair's share and the node's wiring, as above. The row stays open with these figures.
