@@ -623,31 +623,43 @@ rows are therefore also run with the kit's junction model added at the drawn wel
 Offset and trim
 ---------------
 
+Unless a figure names a read, the offsets of this section are those of the latch fixture, the
+difference of bl and blb, held on the sense core's line pins through 10 kohm, at which the latch
+decides one and zero equally, with the wordlines low and every access fresh from the operating
+point. The untrimmed sigma, the steps, the trim range and the residual below, and the rows
+offset_untrimmed_sigma, trim_range, offset_trimmed_typical, offset_trimmed and trim_edge of the
+table above, are taken that way. A read of a row with wl and dwl raised gives other figures,
+which the next paragraph gives.
+
 Untrimmed, the latch's input offset has a sigma of 12.4 mV over 20 mismatch samples at tt (CI
 run of 2026-12-22, extracted column and core). The trim bank moves the offset by 3.3 to 4.4 mV a
 code at tt and 2.5 to 3.9 mV at ss_cold (``make trim-steps`` on the core before the restoring
-pair's tail hold, 2026-12-21), in a slightly compressive curve, and spans at least 49.2 mV each
-way at every corner against the specification's 45 mV (CI run of 2026-12-22), measured on the
-latch fixture with the wordlines low. In a read with wl and dwl raised, with the firing pair's
-well junction added, the sa bank moves the offset by 47.5 mV at ss_cold, the smaller of the two
-banks there (row read_trim_range, ``signoff sim signoff/meabit.toml read_range --corner
-ss_cold``, 2026-12-22). The search takes each of its decisions by a majority of 15 trim-mode reads, against the latch's
-noise of about 0.7 mV rms at its input (an estimate from .noise, 0.66 mV at tt, which the trim
-bench runs on its own netlist and adds to every read). After trim at 27 C and 1.8 V the residual
-is at most 2.06 mV at tt and 4.56 mV at the worst corner (ss_cold), against 3 mV and 8 mV. Two
-dice at the edge of the range, with a fixed threshold shift on one firing-pair device worth +45
-and -45 mV at 27 C and 1.8 V, keep at most 5.38 mV at any corner (fs_cold, CI run of 2026-12-22). The plot gives the
-offset at every code without mismatch at three corners (run ``make datasheet-plots``,
-2026-12-21, extracted core and column, on the core before the restoring pair's tail hold). Because the code is found at 27 C, the residual at
-another corner follows from the change of the step between the trim conditions and that corner.
+pair's tail hold and the present trim units, 2026-12-21), in a slightly compressive curve, and
+spans at least 49.2 mV each way at every corner against the specification's 45 mV (CI run of
+2026-12-22). The search takes each of its decisions by a majority of 15 trim-mode reads, against
+the latch's noise of about 0.7 mV rms at its input (an estimate from .noise, 0.66 mV at tt,
+which the trim bench runs on its own netlist and adds to every read). After trim at 27 C and 1.8
+V the residual is at most 2.06 mV at tt and 4.56 mV at the worst corner (ss_cold), against 3 mV
+and 8 mV. Two dice at the edge of the range, with a fixed threshold shift on one firing-pair
+device worth +45 and -45 mV at 27 C and 1.8 V, keep at most 5.38 mV at any corner (fs_cold, CI
+run of 2026-12-22). The plot gives the offset at every code without mismatch at three corners
+(run ``make datasheet-plots``, 2026-12-21, extracted core and column, on the core before the
+restoring pair's tail hold and the present trim units). Because the code is found at 27 C, the
+residual at another corner follows from the change of the step between the trim conditions and
+that corner.
 
-In use, the offset that the code leaves is that of a read of a row, with wl and dwl raised. Trimmed
-in closed loop by back-to-back trim-mode accesses at 27 C and 1.8 V, as in production, 20 dice
-keep at most 2.51 mV in a read at tt and 4.17 mV at the worst corner (ff_hot), after an access or
-in the first read after an idle (rows read_residual_typical and read_residual, CI run of
-2026-12-22). Both of the latch's tails are held at vpre while pre is high, so a read fires from
-the same state after an access and after an idle, and no die moves by more than 0.40 mV between
-the two.
+In use, the offset that the code leaves is that of a read of a row, with wl and dwl raised,
+taken as bl minus blb at the sense core's pins when iso falls, at which the read decides one and
+zero equally. Trimmed in closed loop by back-to-back trim-mode accesses at 27 C and 1.8 V, as in
+production, 20 dice keep at most 2.51 mV in a read at tt and 4.17 mV at the worst corner
+(ff_hot), after an access or in the first read after an idle (rows read_residual_typical and
+read_residual, CI run of 2026-12-22). The search decides in trim mode, so the code is the one
+nearest zero offset in trim mode, and need not be the nearest in a read. Both of the latch's
+tails are held at vpre while pre is high, so a read fires from the same state after an access
+and after an idle, and no die moves by more than 0.40 mV between the two (the same runs). In a
+read, with the firing pair's well junction added, the bank moves the offset less than on the
+fixture, and the smaller bank spans 47.5 mV at ss_cold (the sa bank, row read_trim_range,
+``signoff sim signoff/meabit.toml read_range --corner ss_cold``, 2026-12-22).
 
 A read also carries its own pedestal, which the trim does not see because trim mode raises
 neither wordline: with wl and dwl raised and the active cell held at the precharge level, bl

@@ -70,9 +70,11 @@ Sequence
 
 In trim mode the column takes half a unit off the node of the bank in use. A code of +k then
 acts as k - 1/2 units and a code of -k as -(k - 1/2) units, so the search ends on the code whose
-shift is nearest the die's offset rather than on the last code short of it. Note that +0 and -0
-differ in trim mode by one whole unit. Outside trim mode the half units rest and both mean no
-trim.
+shift is nearest the die's offset in trim mode rather than on the last code short of it. A read
+of a row with wl and dwl raised has another offset and a smaller shift a code, so the code need
+not be the nearest in a read, and the section on the residual in a read gives what it leaves.
+Note that +0 and -0 differ in trim mode by one whole unit. Outside trim mode the half units rest
+and both mean no trim.
 
 Each bank holds units of 1, 2, 4 and 8 on its own latch node. Units 2, 4 and 8 are single lvt
 gates whose length sets their weight. Unit 1 and the half unit are each the difference of two
@@ -148,14 +150,15 @@ figures for a 5.3 mV step err on the safe side.
 The ``trim`` bench of the project's configuration, behind the residual offset rows, takes each
 decision by a majority of 15 reads and adds to every read its own draw of the noise above,
 seeded by the mismatch sample. The residual that it reports is then measured with the code kept,
-by noiseless bisection, so that it is the offset that the fused code leaves on the die. On the
-present core, over its 20 samples, the residual was 0.06 to 2.00 mV at tt and at most 3.94 mV
-at any corner (fs_cold, sample 2), within the 3 mV and 8 mV limits (CI run of 2026-12-21, sense
-core and bitcell column extracted). On the compact core before the latch nodes' precharge it was
-at most 2.00 mV at tt and 4.19 mV at ff_hot, and on the former core at most 2.78 mV at tt and
-4.50 mV at fs_cold. A sample took 17 to 30 s in the present core's CI run, with every other run
-sharing the machine, of which the noise analysis takes a few seconds and, at tt and ff_hot, the
-reads after a history about a quarter.
+by noiseless bisection, so that it is the offset that the fused code leaves on the die, on the
+latch fixture as the datasheet's section on offset and trim defines it. On the present core,
+over its 20 samples, the residual was 0.06 to 2.00 mV at tt and at most 3.94 mV at any corner
+(fs_cold, sample 2), within the 3 mV and 8 mV limits (CI run of 2026-12-21, sense core and
+bitcell column extracted). On the compact core before the latch nodes' precharge it was at most
+2.00 mV at tt and 4.19 mV at ff_hot, and on the former core at most 2.78 mV at tt and 4.50 mV at
+fs_cold. A sample took 17 to 30 s in the present core's CI run, with every other run sharing the
+machine, of which the noise analysis takes a few seconds and, at tt and ff_hot, the reads after
+a history about a quarter.
 
 The half unit's shift H against the step S to each code, and the search's bound max(H, S - H),
 come from ``make trim-steps``, which bisects the offset at every code of the sa bank in and out
@@ -216,13 +219,14 @@ makes one access at each of the two codes.
 Range limit
 -----------
 
-The bank spans codes -15 to +15, at least 45 mV of offset each way at every corner (the
-specification's trim range row). A search that ends at +15 or -15 has found either the code
-nearest the offset or the end of the bank. The check above tells them apart. At +15 a dout of one
-(or at -15 a zero) points past the bank, so the die's offset lies beyond the trim range. Its
-residual offset is then not bounded by the specification's limits, so the die fails the trim and
-must be rejected. A die that ends at +15 with a dout of zero, and whose access at +14 reads one, is in
-range.
+The bank spans codes -15 to +15, at least 45 mV of offset each way at every corner, on the latch
+fixture (the specification's trim range row) and in a read of a row with the firing pair's well
+junction added (row read_trim_range). A search that ends at +15 or -15 has found either the code
+nearest the offset in trim mode or the end of the bank. The check above tells them apart. At +15
+a dout of one (or at -15 a zero) points past the bank, so the die's offset lies beyond the trim
+range. Its residual offset is then not bounded by the specification's limits, so the die fails
+the trim and must be rejected. A die that ends at +15 with a dout of zero, and whose access at
++14 reads one, is in range.
 
 Dice at the edge of the range
 -----------------------------

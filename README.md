@@ -55,7 +55,7 @@ synthesised by Yosys from `rtl/column_ctrl.sv` to sky130_fd_sc_hd cells.
 | we | in | Write enable. Sampled when clk rises by a latch that is transparent while clk is low, and held through the access half. |
 | din | in | Write data, sampled as we is. |
 | sel | in | Row select of the active row, sampled as we is. |
-| tm | in | Trim mode, sampled as we is: an access with no wordline, in which the latch decides on its own offset. Half a trim unit is switched onto the node opposite the bank in use, so that a search ends on the code nearest to zero offset. |
+| tm | in | Trim mode, sampled as we is: an access with no wordline, in which the latch decides on its own offset. Half a trim unit is taken off the node of the bank in use, so that a search ends on the code nearest to zero offset in trim mode. A read's offset differs, and the code need not be the nearest in a read. |
 | trim[4:0] | in | Sign and magnitude of the trim code. trim[4] low puts trim[3:0] units on sa (the bl side), which raises the input offset; trim[4] high puts them on sab, which lowers it. Static, from fuses. |
 | dout | out | Data of the last access, read or write, taken when done rises and held until the next access. In trim mode a one means that the latch favours a one at zero input, so the code must rise. |
 | vdd, vss | supply | 1.62 to 1.98 V. |
