@@ -33,7 +33,7 @@ CHANNEL = 2.88  # line to the inner plates
 STRIP_Y = {"inner": 0.75, "outer": 2.25}  # strip above its row's lower plate edge
 ROW0 = 2.0  # lower plate edge of row 0
 JOG = 0.4  # level of the run to the pins
-PIN_X = {"bl": -3.34, "blb": 3.34}  # the sense core's bl and blb labels
+PIN_X = {"bl": -3.21, "blb": 3.21}  # the sense core's bl and blb labels
 HALF = CHANNEL + 2 * PLATE + PLATE_GAP + PLATE_GAP / 2  # axis to each line
 ENCLOSE = 0.14  # met3 around a plate
 

@@ -58,7 +58,6 @@ LVTN = (125, 44)
 # rules
 CONTACT = 0.17
 SD = 0.29  # source or drain column, one licon and its gate spacing
-LVT_STEP = 0.42  # a column between an lvt gate and a standard one (Magic's lvtn.3b, 0.415 um)
 ENDCAP = 0.13
 PAD_W = 0.27
 PAD_H = 0.33
@@ -298,11 +297,11 @@ def build(out):
             left -= strip.length + STRIP_GAP
         return placed
 
-    # the node's precharge switch beyond each isolation gate, lvt on a standard strip
+    # the node's precharge switch beyond each isolation gate, sharing its sa column
     if DEVICES["pre_sa"][0] != DEVICES["iso_sa"][0]:
         raise ValueError("pre_sa: as wide as the isolation gate it shares a strip with")
-    iso = Strip(["bl", ("iso", DEVICES["iso_sa"][1]), ("sa", LVT_STEP), ("pre", DEVICES["pre_sa"][1]), "vpre"],
-                DEVICES["iso_sa"][0], "n", lvt=(1, 2))
+    iso = Strip(["bl", ("iso", DEVICES["iso_sa"][1]), "sa", ("pre", DEVICES["pre_sa"][1]), "vpre"],
+                DEVICES["iso_sa"][0], "nlvt")
     trims = []
     for units in TRIM_ROWS:
         sequence, width = trim_sequence(units)

@@ -14,14 +14,16 @@ xequalize bl pre blb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=
 * the same 0.1 v of overdrive, and on a die with one slow gate at ss_cold it still stood some
 * 60 mv high when the next access began (the note on the latch node precharge). lvt, drawn in
 * the isolation gates' strips, sharing the node's column
-xpre_sa sa pre vpre vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=0.84 ps=1.42
-xpre_sab sab pre vpre vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0882 as=0.1218 pd=0.84 ps=1.42
+xpre_sa sa pre vpre vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xpre_sab sab pre vpre vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 * isolation gates
 * minimum width: the channel that sits on the latch node while they are open counts in the
-* bitline's capacitance, and the restore through them has the rest of the access half
-xiso_sa bl iso sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=0.84
-xiso_sab blb iso sab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0882 pd=1.42 ps=0.84
+* bitline's capacitance, and the restore through them has the rest of the access half. lvt,
+* because a standard gate over a source near vdd/3 keeps some 0.1 v of overdrive at ss_cold,
+* and on a die with one slow gate the node lagged its line by 9 mv when iso fell in a read
+xiso_sa bl iso sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xiso_sab blb iso sab vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 * firing pair, the preamplifier
 * lvt in its own well at tail_p: 1.62 v leaves no room for a standard or body-raised pmos
