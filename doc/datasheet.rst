@@ -229,23 +229,23 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_access
      - at most 6 ns
-     - 2.71
-     - 4.652
-     - 1.797
-     - 3.172
-     - 2.302
+     - 2.67
+     - 4.632
+     - 1.744
+     - 3.146
+     - 2.3
      - bitcell column and sense core extracted, the rest schematic
    * - signal_one
      - at least 40 mV
-     - 114.8
-     - 88.06
-     - 121.3
-     - 105.4
-     - 126.4
+     - 114.4
+     - 83.73
+     - 119.9
+     - 105.3
+     - 123.3
      - bitcell column and sense core extracted, the rest schematic
    * - power
      - at most 0.4 mW
-     - 0.2199
+     - 0.2201
      - not run
      - not run
      - not run
@@ -261,7 +261,7 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - offset_trimmed_typical
      - at most 3 mV
-     - 2.064 (20 runs)
+     - 2.155 (20 runs)
      - not run
      - not run
      - not run
@@ -269,15 +269,15 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - offset_trimmed
      - at most 8 mV
-     - 2.064 (20 runs)
-     - 4.564 (20 runs)
-     - 3.936 (20 runs)
-     - 3.156 (20 runs)
-     - 2.778 (20 runs)
+     - 2.155 (20 runs)
+     - 4.807 (20 runs)
+     - 3.786 (20 runs)
+     - 3.093 (20 runs)
+     - 4.251 (20 runs)
      - bitcell column and sense core extracted, the rest schematic
    * - offset_untrimmed_sigma
      - reported, mV (stretch)
-     - 12.39
+     - 11.98
      - not run
      - not run
      - not run
@@ -285,11 +285,11 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - trim_range
      - at least 45 mV
-     - 55.87
-     - 49.2
-     - 67.79
-     - 52.74
-     - 61.89
+     - 59.55
+     - 52.32
+     - 71.66
+     - 55.85
+     - 65.65
      - bitcell column and sense core extracted, the rest schematic
    * - cell_cap
      - at most 20 fF
@@ -301,19 +301,19 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - bitline_cap
      - at most 40 fF
-     - 40.65
-     - 34.58
-     - 51.05
-     - 38.36
-     - 45.23
+     - 41.84
+     - 39.03
+     - 51.84
+     - 38.82
+     - 47.46
      - bitcell column and sense core extracted, the rest schematic
    * - follower_pm_lines
      - at least 55 deg
-     - 84.6
-     - 86.03
-     - 84.32
-     - 84.5
-     - 84.87
+     - 84.55
+     - 85.99
+     - 84.27
+     - 84.46
+     - 84.82
      - bitcell column and sense core extracted, the rest schematic
    * - follower_pm_open
      - at least 55 deg
@@ -325,27 +325,27 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - follower_settle
      - at most 8 ns
-     - 3.435
-     - 5.01
-     - 2.838
-     - 4.062
-     - 3.138
+     - 3.405
+     - 4.963
+     - 2.816
+     - 4.025
+     - 3.111
      - bitcell column and sense core extracted, the rest schematic
    * - follower_level
      - at most 20 mV
-     - 0.8011
-     - 2.964
+     - 0.801
+     - 2.963
      - 5.815
-     - 1.439
-     - 0.965
+     - 1.438
+     - 0.9649
      - bitcell column and sense core extracted, the rest schematic
    * - model_signal
      - at most 15 %
-     - 3.58
-     - 3.621
-     - 10.42
-     - 3.789
-     - 1.62
+     - 4.991
+     - 2.355
+     - 12.48
+     - 4.932
+     - 5.104
      - model, from block runs (bitcell column and sense core extracted, the rest schematic)
    * - trim_logic_bench
      - at most 0 cases
@@ -421,15 +421,15 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - decision_separation
      - at least 15 mV
-     - 33.41
-     - 46.51
-     - 17.6
-     - 25.68
-     - 27.8
+     - 30.56
+     - 45.62
+     - 16.37
+     - 26.57
+     - 27.5
      - bitcell column and sense core extracted, the rest schematic
    * - latch_noise
      - reported, mV (stretch)
-     - 0.652
+     - 0.646
      - not run
      - not run
      - not run
@@ -437,19 +437,19 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_pedestal
      - reported, mV (stretch)
-     - 5.029
-     - 3.813
-     - 4.418
-     - 4.765
-     - 4.895
+     - 5.201
+     - 3.885
+     - 4.353
+     - 4.855
+     - 5.025
      - bitcell column and sense core extracted, the rest schematic
    * - trim_edge
      - at most 8 mV
-     - 1.27
-     - 4.78
-     - 4.386
-     - 3.224
-     - 5.379
+     - 1.175
+     - 7.431
+     - 5.67
+     - 3.114
+     - 7.431
      - bitcell column and sense core extracted, the rest schematic
    * - trim_history
      - at most 0 errors
@@ -462,7 +462,7 @@ from the schematic, the extracted core or the model.
    * - latch_start
      - at most 1 mV
      - not run
-     - 0.0155 (20 runs)
+     - 0.0213 (20 runs)
      - not run
      - not run
      - not run
@@ -485,7 +485,7 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_residual_typical
      - at most 3 mV
-     - 2.508 (20 runs)
+     - 2.11 (20 runs)
      - not run
      - not run
      - not run
@@ -493,33 +493,33 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_residual
      - at most 8 mV
-     - 2.508 (20 runs)
-     - 3.152 (20 runs)
-     - 4.166 (20 runs)
-     - 3.032 (20 runs)
-     - 3.576 (20 runs)
+     - 2.11 (20 runs)
+     - 3.061 (20 runs)
+     - 5.229 (20 runs)
+     - 4.159 (20 runs)
+     - 2.963 (20 runs)
      - bitcell column and sense core extracted, the rest schematic
    * - read_trim_range
      - at least 45 mV
-     - 51.22
-     - 44.84
-     - 59.35
-     - 47.93
-     - 55.09
+     - 54.28
+     - 48.45
+     - 62.07
+     - 50.86
+     - 58.09
      - bitcell column and sense core extracted, the rest schematic
    * - bitline_cap_code0
      - at most 40 fF
-     - 41.45
-     - 42.56
-     - 44.5
-     - 39.87
-     - 44.14
+     - 40.7
+     - 41.79
+     - 43.87
+     - 39.15
+     - 43.4
      - bitcell column and sense core extracted, the rest schematic
    * - model_signal_10us
      - at least 48 mV
      - not run
      - not run
-     - 133.5
+     - 134.4
      - not run
      - not run
      - model, from block runs (bitcell column and sense core extracted, the rest schematic)
@@ -543,27 +543,27 @@ The drawn sense core is also judged alone, on its extraction, by ``signoff/sense
      - Source
    * - core_trim_range
      - at least 45 mV
-     - 56.28
-     - 49.81
-     - 69.17
-     - 53.15
-     - 62.52
+     - 59.93
+     - 52.91
+     - 72.83
+     - 56.61
+     - 66.44
      - extracted
    * - core_offset
      - at most 1.5 mV
-     - 0.523
-     - 0.523
-     - 0.523
-     - 0.523
-     - 0.523
+     - 0.453
+     - 0.263
+     - 0.649
+     - 0.263
+     - 0.453
      - extracted
    * - core_trim_range_well
      - at least 45 mV
-     - 53.49
-     - 48.21
-     - 66.44
-     - 51.19
-     - 58.24
+     - 56.8
+     - 50.95
+     - 69.89
+     - 54.27
+     - 61.7
      - extracted
 
 .. end of results
@@ -585,11 +585,11 @@ The drawn bitcell column is judged alone on its extraction by ``signoff/bitcell_
      - Source
    * - line_cap
      - at most 16 fF
-     - 13.21
-     - 13.86
-     - 12.54
-     - 12.31
-     - 14.01
+     - 13.22
+     - 13.87
+     - 12.55
+     - 12.32
+     - 14.02
      - extracted
 
 .. end of results
@@ -597,24 +597,25 @@ The drawn bitcell column is judged alone on its extraction by ``signoff/bitcell_
 Open items
 ~~~~~~~~~~
 
-Bitline plus latch capacitance is over its limit. The worst figure is 50.8 fF at ff_hot against
-40 fF, on the extracted column and compact core with the full trim bank and the firing pair's
-well junction added, after five recorded attempts. The firing pair's floating tail takes charge
-from the stepped node, the more the larger the tail's own capacitance, and the well junction
-adds to that. The design-failure note on the bitline capacitance gives the breakdown, the budget
-at 38 fF and what remains. The signal rows and the offset rows are met with this capacitance.
-The bench's figure also reads low, by 2.6 to 5.8 fF, because it subtracts the recovery current
-of the precharge switches as if it were a constant leak, so the figures at ss_cold and sf_hot
-meet 40 fF only through that error (the design-failure note on the latch node precharge). At
-code 0, as a small-signal figure at 10 MHz with the well junction, the line and latch come to
-41.06 fF at tt (row bitline_cap_code0, open, ``signoff sim signoff/meabit.toml capacitance_ac
---corner tt``, 2026-12-22).
+Bitline plus latch capacitance is over its limit. The worst figure is 51.8 fF at ff_hot (CI run
+in the README) against 40 fF, on the extracted column and compact core with the full trim bank
+and the firing pair's well junction added, after five recorded attempts. The firing pair's
+floating tail takes charge from the stepped node, the more the larger the tail's own
+capacitance, and the well junction adds to that. The design-failure note on the bitline
+capacitance gives the breakdown, the budget at 38 fF and what remains. The signal rows and the
+offset rows are met with this capacitance. The bench's figure also reads low, by 2.6 to 5.8 fF,
+because it subtracts the recovery current of the precharge switches as if it were a constant
+leak, so the figures at ss_cold and sf_hot meet 40 fF only through that error (the design-
+failure note on the latch node precharge). At code 0, as a small-signal figure at 10 MHz with
+the well junction, the line and latch come to 39.2 fF at sf_hot, 40.7 fF at tt and 41.8 to 43.9
+fF at the other corners (row bitline_cap_code0, open, the same run).
 
-A read restores a one through the isolation gate, which returns it to 0.70 V at ss_cold against
-0.80 V from a write, and the next read then gives about 53 mV. An untrimmed die whose offset
-exceeds that reads the restored one as zero. None of the 20 untrimmed dice of row
-function_history does so at ss_cold (CI run of 2026-12-22), but a die with some 48 mV of offset
-there would. Trimmed, as every die is in production, the offset is far under the signal.
+A read restores a one through the isolation gate. With standard gates it returned to 0.70 V at
+ss_cold against 0.80 V from a write, and the next read then gave about 53 mV (the note on the
+latch node precharge). The lvt gates of the present core pass a higher level, which has not been
+measured. An untrimmed die whose offset exceeds the signal of such a read reads the restored one
+as zero. None of the 20 untrimmed dice of row function_history does so at ss_cold (CI run in the
+README). Trimmed, as every die is in production, the offset is far under the signal.
 
 Magic extracts no junction between the firing pair's own well and the substrate. The sense core's
 rows are therefore also run with the kit's junction model added at the drawn well's size
@@ -631,45 +632,46 @@ offset_untrimmed_sigma, trim_range, offset_trimmed_typical, offset_trimmed and t
 table above, are taken that way. A read of a row with wl and dwl raised gives other figures,
 which the next paragraph gives.
 
-Untrimmed, the latch's input offset has a sigma of 12.4 mV over 20 mismatch samples at tt (CI
-run of 2026-12-22, extracted column and core). The trim bank moves the offset by 3.3 to 4.4 mV a
+Untrimmed, the latch's input offset has a sigma of 12.0 mV over 20 mismatch samples at tt (CI
+run in the README, extracted column and core). The trim bank moves the offset by 3.3 to 4.4 mV a
 code at tt and 2.5 to 3.9 mV at ss_cold (``make trim-steps`` on the core before the restoring
 pair's tail hold and the present trim units, 2026-12-21), in a slightly compressive curve, and
-spans at least 49.2 mV each way at every corner against the specification's 45 mV (CI run of
-2026-12-22). The search takes each of its decisions by a majority of 15 trim-mode reads, against
-the latch's noise of about 0.7 mV rms at its input (an estimate from .noise, 0.66 mV at tt,
+spans at least 52.3 mV each way at every corner against the specification's 45 mV (ss_cold, the
+same run). The search takes each of its decisions by a majority of 15 trim-mode reads, against
+the latch's noise of about 0.7 mV rms at its input (an estimate from .noise, 0.65 mV at tt,
 which the trim bench runs on its own netlist and adds to every read). After trim at 27 C and 1.8
-V the residual is at most 2.06 mV at tt and 4.56 mV at the worst corner (ss_cold), against 3 mV
+V the residual is at most 2.16 mV at tt and 4.81 mV at the worst corner (ss_cold), against 3 mV
 and 8 mV. Two dice at the edge of the range, with a fixed threshold shift on one firing-pair
-device worth +45 and -45 mV at 27 C and 1.8 V, keep at most 5.38 mV at any corner (fs_cold, CI
-run of 2026-12-22). The plot gives the offset at every code without mismatch at three corners
-(run ``make datasheet-plots``, 2026-12-21, extracted core and column, on the core before the
-restoring pair's tail hold and the present trim units). Because the code is found at 27 C, the
-residual at another corner follows from the change of the step between the trim conditions and
-that corner.
+device worth +45 and -45 mV at 27 C and 1.8 V, keep at most 7.43 mV at any corner (ss_cold and
+fs_cold, the same run). The plot gives the offset at every code without mismatch at three
+corners (run ``make datasheet-plots``, 2026-12-21, extracted core and column, on the core before
+the restoring pair's tail hold and the present trim units). Because the code is found at 27 C,
+the residual at another corner follows from the change of the step between the trim conditions
+and that corner.
 
 In use, the offset that the code leaves is that of a read of a row, with wl and dwl raised,
 taken as bl minus blb at the sense core's pins when iso falls, at which the read decides one and
 zero equally. Trimmed in closed loop by back-to-back trim-mode accesses at 27 C and 1.8 V, as in
-production, 20 dice keep at most 2.51 mV in a read at tt and 4.17 mV at the worst corner
+production, 20 dice keep at most 2.11 mV in a read at tt and 5.23 mV at the worst corner
 (ff_hot), after an access or in the first read after an idle (rows read_residual_typical and
-read_residual, CI run of 2026-12-22). The search decides in trim mode, so the code is the one
+read_residual, CI run in the README). The search decides in trim mode, so the code is the one
 nearest zero offset in trim mode, and need not be the nearest in a read. Both of the latch's
 tails are held at vpre while pre is high, so a read fires from the same state after an access
-and after an idle, and no die moves by more than 0.40 mV between the two (the same runs). In a
-read, with the firing pair's well junction added, the bank moves the offset less than on the
-fixture, and the smaller bank spans 47.5 mV at ss_cold (the sa bank, row read_trim_range,
-``signoff sim signoff/meabit.toml read_range --corner ss_cold``, 2026-12-22).
+and after an idle, and no die moves by more than 0.44 mV between the two (the same runs, 0.32 mV
+at tt). In a read, with the firing pair's well junction added, the bank moves the offset 7 to
+13% less than on the fixture, and the smaller bank spans at least 48.5 mV at every corner
+(ss_cold, row read_trim_range, the same run).
 
 A read also carries its own pedestal, which the trim does not see because trim mode raises
 neither wordline: with wl and dwl raised and the active cell held at the precharge level, bl
-leads blb by 3.8 to 5.0 mV when iso falls (row read_pedestal, CI run of 2026-12-22), in the
+leads blb by 3.9 to 5.2 mV when iso falls (row read_pedestal, CI run in the README), in the
 direction of a one.
 
 The column model estimates the same quantities from block runs (``make model-plots``,
-2026-12-21, on the core before the restoring pair's tail hold). Its offset before trim, from the mismatch of the firing and restoring pairs, has a
-sigma of 9.8 to 11.1 mV over the corners, against the 12.4 mV of the transistor samples at tt. Its
-residual after a trim at 27 C and 1.8 V has a sigma of 1.1 mV at tt and at most 1.9 mV (ff_hot).
+2026-12-21, on the core before the restoring pair's tail hold). Its offset before trim, from the
+mismatch of the firing and restoring pairs, has a sigma of 9.8 to 11.1 mV over the corners,
+against the 12.0 mV of the transistor samples at tt. Its residual after a trim at 27 C and 1.8 V
+has a sigma of 1.1 mV at tt and at most 1.9 mV (ff_hot).
 
 .. image:: trim_offset.png
 
@@ -717,8 +719,8 @@ Area and layout
 ---------------
 
 The sense core, with its precharge and equalize switches, the latch nodes' precharge switches,
-tail holds, isolation gates, latch and trim bank, is drawn by ``layout/sense_core.py``, 16.43 um
-by 30.95 um (508 um2). Its firing pair has four fingers a device in one row and its restoring
+tail holds, isolation gates, latch and trim bank, is drawn by ``layout/sense_core.py``, 16.17 um
+by 30.95 um (500 um2). Its firing pair has four fingers a device in one row and its restoring
 pair is a cross-coupled quad over two rows, so both share one centroid, and the trim banks are
 mirror pairs. The latch rows share their track regions, so each latch node runs from the
 isolation gates' track to the output buffer's gate track. The bitcell column is drawn by

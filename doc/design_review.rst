@@ -380,7 +380,8 @@ cases and where they stand:
      - xhold_n ties tail_n to tail_p while pre is high.
      - the read_residual rows; trim_history.
    * - 36
-     - A read's trim range was 44.8 mV at ss_cold, and the code-0 line capacitance over 40 fF at tt.
-     - minor
-     - Units 2, 4 and 8 grew 4.3%. Redrawn precharge tracks took 0.34 fF off each node.
-     - read_trim_range, bitline_cap_code0 (pending).
+     - Read trim range 44.8 mV and a slow isolation gate's 9.9 mV read residual at ss_cold.
+       Code-0 capacitance over 40 fF.
+     - moderate
+     - Units 2, 4, 8 grew 4.3%. Precharge tracks redrawn. lvt isolation gates.
+     - read_trim_range, read_residual, bitline_cap_code0 (pending).

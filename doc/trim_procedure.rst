@@ -152,11 +152,11 @@ decision by a majority of 15 reads and adds to every read its own draw of the no
 seeded by the mismatch sample. The residual that it reports is then measured with the code kept,
 by noiseless bisection, so that it is the offset that the fused code leaves on the die, on the
 latch fixture as the datasheet's section on offset and trim defines it. On the present core,
-over its 20 samples, the residual was 0.06 to 2.00 mV at tt and at most 3.94 mV at any corner
-(fs_cold, sample 2), within the 3 mV and 8 mV limits (CI run of 2026-12-21, sense core and
+over its 20 samples, the residual is 0.06 to 2.16 mV at tt and at most 4.81 mV at any corner
+(ss_cold, sample 7), within the 3 mV and 8 mV limits (CI run in the README, sense core and
 bitcell column extracted). On the compact core before the latch nodes' precharge it was at most
 2.00 mV at tt and 4.19 mV at ff_hot, and on the former core at most 2.78 mV at tt and 4.50 mV at
-fs_cold. A sample took 17 to 30 s in the present core's CI run, with every other run sharing the
+fs_cold. A sample took 17 to 30 s in the CI run of 2026-12-21, with every other run sharing the
 machine, of which the noise analysis takes a few seconds and, at tt and ff_hot, the reads after
 a history about a quarter.
 
@@ -235,14 +235,14 @@ The residual offset rows trim 20 mismatch samples, which reach about two sigma o
 offset, and the trim step grows from ss_cold to ff_hot. A die near the edge of the range carries
 more of its offset to the corners than any of those samples, so the ``trim_edge`` row of the
 project's configuration trims two such dice without mismatch. The threshold of one firing-pair
-device (``xpair_sa``, found in the netlist by its nets) is moved in each of its fingers by adding
-to the ``delvto`` of the kit's device, which already carries the kit's corner shift, by -54.8 mV
-for a die at +45 mV and by +55.5 mV for a die at -45 mV. These shifts were set on the typical
-process at 27 C and 1.8 V, where the bench reads the untrimmed offsets as +45.03 and -44.91 mV,
-and they are kept at every corner. Each die is trimmed at 27 C and 1.8 V on its corner's process
-by the search of the ``trim`` bench, with its noise and majority reads, and its residual is then
-measured at the corner. The row holds the larger residual of the two to the specification's
-8 mV limit on the trimmed offset.
+device (``xpair_sa``, found in the netlist by its nets) is moved in each of its fingers by
+adding to the ``delvto`` of the kit's device, which already carries the kit's corner shift, by
+-53.5 mV for a die at +45 mV and by +55.3 mV for a die at -45 mV. These shifts were set on the
+typical process at 27 C and 1.8 V, where the bench now reads the untrimmed offsets as +44.25 and
+-45.78 mV, and they are kept at every corner. Each die is trimmed at 27 C and 1.8 V on its
+corner's process by the search of the ``trim`` bench, with its noise and majority reads, and its
+residual is then measured at the corner. The row holds the larger residual of the two to the
+specification's 8 mV limit on the trimmed offset.
 
 .. list-table::
    :header-rows: 1
@@ -253,39 +253,35 @@ measured at the corner. The row holds the larger residual of the two to the spec
      - Residual at the corner (mV)
      - Larger residual (mV)
    * - tt
-     - +45.03, -44.91
+     - +44.25, -45.78
      - -11, +11
-     - +0.18, -0.21
-     - 0.21
+     - -1.18, -0.21
+     - 1.18
    * - ss_cold
-     - +46.97, -47.16
-     - -12, +12
-     - +4.60, -4.97
-     - 4.97
+     - +46.40, -47.94
+     - -11, +12
+     - +7.43, -5.76
+     - 7.43
    * - ff_hot
-     - +42.40, -42.96
-     - -10, +10
-     - -5.86, +5.18
-     - 5.86
+     - +41.91, -43.85
+     - -9, +10
+     - -3.51, +5.67
+     - 5.67
    * - sf_hot
-     - +45.92, -45.78
-     - -12, +12
-     - +0.97, -0.98
-     - 0.98
+     - +46.10, -47.74
+     - -11, +12
+     - +3.11, -1.27
+     - 3.11
    * - fs_cold
-     - +44.25, -45.88
-     - -11, +11
-     - -5.86, +6.06
-     - 6.06
+     - +42.79, -46.78
+     - -10, +11
+     - -4.49, +7.43
+     - 7.43
 
-The figures come from ``signoff sim signoff/meabit.toml trim_edge --corner CORNER`` at each
-corner, 2026-12-21, with the sense core and the bitcell column extracted and the timer and the
-precharge source as schematics. Each run took 85 to 92 s of wall time, two at a time on a shared
-machine. Every corner meets the row, and the largest residual (6.06 mV at fs_cold) lies 1.94 mV
-inside the limit. These runs drew the former constant noise of 0.8 mV rms. With the noise drawn
-from each run's own estimate (0.773 mV rms at tt and 0.761 mV at ff_hot), tt and ff_hot gave the
-same codes and residuals, in 156 s of wall time each on a busier machine (the same command,
-2026-12-21). The other three corners were not run again.
+The figures come from the CI run recorded in the README, with the sense core and the bitcell
+column extracted and the timer and the precharge source as schematics, and each run draws the
+latch's noise from its own estimate. Every corner meets the row, and the largest residual
+(7.43 mV at ss_cold and at fs_cold) lies 0.57 mV inside the limit.
 
 The residual follows the supply. At 1.98 V (ff_hot, fs_cold) the code takes
 away more than the die's offset, and at 1.62 V (ss_cold, sf_hot) it takes away less, in both

@@ -430,6 +430,11 @@ signoff/meabit.toml capacitance_ac --corner tt``, 2026-12-22, extracted), and co
 fell from 0.52 to 0.12 mV. Seven other track orders passed DRC and LVS. Each left the nodes
 heavier or less alike, and the six that were simulated gave offsets of 0.26 to 1.31 mV at tt.
 
-The row still needs about 1.1 fF at tt. At code 0 the node's trim devices cannot be lighter, since
-unit 1 and the half unit each keep one gate selected outside trim mode, and the rest lies in the
-firing pair's share and the node's wiring, as above. The row stays open with these figures.
+In the CI run with the redrawn row (2026-12-22) the row read 41.06 fF at tt, 42.17 fF at
+ss_cold, 44.10 fF at ff_hot, 39.48 fF at sf_hot and 43.76 fF at fs_cold. With the lvt isolation
+gates that followed, whose strip has a narrower sa column (the note on the isolation gate
+overdrive), it reads 40.70, 41.79, 43.87, 39.15 and 43.40 fF (CI run recorded in the README). It
+still needs about 0.7 fF at tt and 3.9 fF at ff_hot. At code 0 the node's trim devices cannot be
+lighter, since unit 1 and the half unit each keep one gate selected outside trim mode, and the
+rest lies in the firing pair's share and the node's wiring, as above. The row stays open with
+these figures.

@@ -123,3 +123,10 @@ run of the same core, which failed on two bench errors, took 4,737 s and 32,327 
 search is made by its own control rather than by the synthesised netlist, which took 111 s a
 die at tt in the loop against 27 s for ten reads without it, and nothing else has been cut yet. No run was made on a slower
 machine, where the longest runs would come near the 300 s budget.
+
+The clean-clone CI run of the core with lvt isolation gates, later on 2026-12-22, took 1,551 s of
+wall time and 10,667 CPU s on a machine of 8 cores of the same kind, with the same benches. A
+trim_read sample took at most 68 s and a closed-loop trim sample 104 and 110 s from the first
+file of its folder to its last write, so the machine was again less loaded or faster. The run
+before it, of the core with the redrawn precharge row and standard isolation gates, took under
+34 minutes of wall time, and its CPU time was not kept.

@@ -82,7 +82,8 @@ the run's netlist at the top level, 18 of them with the switch to tail_p and two
 straight to vpre (2026-12-22, copies of the decks, not kept), and every access of the CI run
 on the drawn core resolved.
 
-On the drawn core the bench gives, over 20 dice at each corner (CI run of 2026-12-22):
+On the drawn core the bench gave, over 20 dice at each corner (CI run of 2026-12-22, before the
+trim units grew and the isolation gates became lvt):
 
 .. list-table::
    :header-rows: 1

@@ -47,3 +47,11 @@ On the drawn and extracted core, the sa bank moves a read's offset by 46.42 mV a
 signoff/meabit.toml read_range --corner ss_cold``, 2026-12-22, extracted). The untrimmed offsets
 of the trim_edge bench's planted dice moved to +44.64 and -45.31 mV at tt (``signoff sim
 signoff/meabit.toml trim_edge --corner tt``, 2026-12-22), still within the bench's 1 mV of 45 mV.
+
+Over the five corners, the read's range of the smaller bank is 54.28 mV at tt, 48.46 mV at
+ss_cold, 62.07 mV at ff_hot, 50.86 mV at sf_hot and 58.09 mV at fs_cold, 7 to 13% below the
+column's trim_range on the fixture (CI run of 2026-12-22 recorded in the README, with the lvt
+isolation gates of the note on the isolation gate overdrive). The run before it, with standard
+isolation gates, gave 54.07, 47.50, 62.40, 50.44 and 58.15 mV. The full bank adds 4% more
+switched gate to the node, and bitline_cap, whose step is taken with the full bank, reads 51.84 fF
+at ff_hot in that run.
