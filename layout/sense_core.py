@@ -93,12 +93,10 @@ def merge_close(polygons, distance, layer):
 
 class Strip:
     """Columns and gates on one diffusion: column, (gate net, l), column, ...; None cuts it. A
-    column given as (net, width) is that wide. lvt = (first, last) marks the part of a standard
-    strip from the centre of column first, or its start, to the centre of column last, or its end."""
+    column given as (net, width) is that wide."""
 
-    def __init__(self, sequence, width, kind, tie=None, gap=0.0, strap=False, well=None, lvt=None):
+    def __init__(self, sequence, width, kind, tie=None, gap=0.0, strap=False, well=None):
         self.sequence = sequence
-        self.lvt = lvt
         self.well = well  # net of a well of its own, in place of the row's
         self.strap = strap  # every column one net, joined by li along the strip
         self.gap = gap  # extra space on its inner side
@@ -154,18 +152,8 @@ class Strip:
                 sequence.append((SWAP.get(item[0], item[0]), item[1]))
             else:
                 sequence.append(SWAP.get(item, item))
-        last = len(self.sequence[::2]) - 1
-        lvt = (last - self.lvt[1], last - self.lvt[0]) if self.lvt else None
         return Strip(sequence, self.width, self.kind, SWAP.get(self.tie, self.tie), self.gap, self.strap,
-                     SWAP.get(self.well, self.well), lvt)
-
-    def lvt_span(self):
-        """x range of the lvt part, each end at a column's centre or at the strip's end."""
-        first, last = self.lvt
-        centres = [cx for cx, _ in self.columns]
-        x0 = self.x0 if first == 0 else centres[first]
-        x1 = self.x0 + self.length if last == len(centres) - 1 else centres[last]
-        return x0, x1
+                     SWAP.get(self.well, self.well))
 
 
 def fingers(source, gate, drain, device, halves=False):
@@ -562,13 +550,6 @@ def build(out):
                     (devices_pmos if strip.kind.startswith("p") else devices_nmos).append(box)
                 if strip.kind.endswith("lvt"):
                     lvt.append(box)
-                elif strip.lvt:
-                    # the lvt boxes grow by LVT below, so an edge inside the strip is set back
-                    x0, x1 = strip.lvt_span()
-                    x0 = x0 + LVT if x0 > a else a
-                    x1 = x1 - LVT if x1 < b else b
-                    if x0 < x1:
-                        lvt.append((x0, yb, x1, diff_top))
                 well = strip.well or row.well
                 if well and strip.kind in ("p", "plvt", "ntap"):
                     wells.setdefault(well, []).append(box)

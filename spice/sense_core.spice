@@ -72,8 +72,9 @@ xfooter tail_n done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * cox x 0.42 um x (l - 0.03 um), and the kit has no gate short enough for the smallest unit on
 * this node, so unit 1 is the difference of two gates on the node, one on the bit and one on
 * its complement. units 2, 4 and 8 are single gates of 0.24, 0.48 and 0.96 um of switched
-* length, sized for the range in a read of a row, whose shift is 7 to 14 % below the latch
-* fixture's. unit 1 switches 0.115 um, since a longer gate on its bit crowds the drawn contacts
+* length, sized for the range in a read of a row, where the bank shifts the offset less than
+* on the latch fixture. unit 1 switches 0.115 um, since a longer gate on its bit crowds the
+* drawn contacts
 xtrim_sa0_on sa trimp0 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.265 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xtrim_sa0_off sa trimp0b sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 xtrim_sa1 sa trimp1 sa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.27 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
