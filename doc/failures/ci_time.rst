@@ -130,3 +130,5 @@ trim_read sample took at most 68 s and a closed-loop trim sample 104 and 110 s f
 file of its folder to its last write, so the machine was again less loaded or faster. The run
 before it, of the core with the redrawn precharge row and standard isolation gates, took under
 34 minutes of wall time, and its CPU time was not kept.
+A further clean-clone run of the same design, after a layout script change that leaves the
+drawing as it was, gave the same figures in 1,986 s of wall time and 13,486 CPU s.
