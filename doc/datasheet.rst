@@ -597,7 +597,7 @@ The drawn bitcell column is judged alone on its extraction by ``signoff/bitcell_
 Open items
 ~~~~~~~~~~
 
-Bitline plus latch capacitance is over its limit. The worst figure is 51.8 fF at ff_hot (CI run
+Bitline plus latch capacitance is over its limit. The worst figure is 51.3 fF at ff_hot (CI run
 in the README) against 40 fF, on the extracted column and compact core with the full trim bank
 and the firing pair's well junction added, after five recorded attempts. The firing pair's
 floating tail takes charge from the stepped node, the more the larger the tail's own
@@ -607,7 +607,7 @@ offset rows are met with this capacitance. The bench's figure also reads low, by
 because it subtracts the recovery current of the precharge switches as if it were a constant
 leak, so the figures at ss_cold and sf_hot meet 40 fF only through that error (the design-
 failure note on the latch node precharge). At code 0, as a small-signal figure at 10 MHz with
-the well junction, the line and latch come to 39.2 fF at sf_hot, 40.7 fF at tt and 41.8 to 43.9
+the well junction, the line and latch come to 38.1 fF at sf_hot, 39.7 fF at tt and 40.8 to 42.9
 fF at the other corners (row bitline_cap_code0, open, the same run).
 
 A read restores a one through the isolation gate. With standard gates it returned to 0.70 V at
@@ -723,11 +723,13 @@ tail holds, isolation gates, latch and trim bank, is drawn by ``layout/sense_cor
 by 30.95 um (500 um2). Its firing pair has four fingers a device in one row and its restoring
 pair is a cross-coupled quad over two rows, so both share one centroid, and the trim banks are
 mirror pairs. The latch rows share their track regions, so each latch node runs from the
-isolation gates' track to the output buffer's gate track. The bitcell column is drawn by
-``layout/bitcell_column.py``, 40.0 um by 32.8 um (1,312 um2). Each line runs up a channel with
-two plates abreast on either side, so its 32 cells take eight rows and 38 um of met2. Both
-extractions are clean in DRC (KLayout and Magic) and match their schematics in LVS. The write
-driver, isolation timer, precharge source and control logic are not drawn.
+isolation gates' track to the output buffer's gate track. The core's tracks, but for the tap rows', and
+the latch nodes' met2 spines are of the minimum width between their contacts, which lightens the
+nodes. The bitcell column is drawn by ``layout/bitcell_column.py``, 40.0 um by 32.8 um (1,312
+um2). Each line runs up a channel with two plates abreast on either side, so its 32 cells take
+eight rows and 38 um of met2. Both extractions are clean in DRC (KLayout and Magic) and match
+their schematics in LVS. The write driver, isolation timer, precharge source and control logic
+are not drawn.
 
 .. image:: sense_core_layout.png
 

@@ -385,3 +385,8 @@ cases and where they stand:
      - moderate
      - Units 2, 4, 8 grew 4.3%. Precharge tracks redrawn. lvt isolation gates.
      - read_trim_range, read_residual, bitline_cap_code0 (pending).
+   * - 37
+     - Code-0 line and latch 40.7 fF at tt: the nodes' precharge switches and xhold_n's wiring.
+     - minor
+     - Tracks of the minimum width between contacts.
+     - bitline_cap_code0 (met at tt and sf_hot, pending elsewhere).

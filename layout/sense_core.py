@@ -63,6 +63,7 @@ PAD_W = 0.27
 PAD_H = 0.33
 PAD_GAP = 0.2  # diffusion to the first poly pad; a pad licon keeps 0.235 um from p diffusion
 TRACK_H = 0.26
+NARROW = 0.14  # the minimum width of met1 and met2, for tracks and node spines between their contacts
 TRACK_PITCH = 0.40
 SPINE_W = 0.3
 IMPLANT = 0.125
@@ -378,6 +379,8 @@ def build(out):
     }
 
     vias = {}  # net -> list of (x, y) of via1 on its spines
+    landings = []  # (net, x, y) of each mcon on a track
+    rails = set()  # (net, y) of the tap rows' tracks
     tracks = []  # (net, level y, x0, x1)
     devices_nmos, devices_pmos, lvt, taps_n, taps_p = [], [], [], [], []
     wells = {}
@@ -500,6 +503,7 @@ def build(out):
             for index in range(count_m):
                 lay.square(MCON, first_m + index * 0.36, cy, CONTACT)
             tracks.append((net, cy, -tap_half + 0.05, tap_half - 0.05))
+            rails.add((net, cy))
             for sx in spines.get(net, []):
                 vias.setdefault(net, []).append((sx, cy))
             if row.well:
@@ -583,6 +587,7 @@ def build(out):
                         lay.rect(LI, min(cx, column[0]) - 0.085, ty - 0.085, max(cx, column[0]) + 0.085, ty + 0.085)
                     else:
                         lay.square(MCON, cx, ty, CONTACT)
+                        landings.append((net, cx, ty))
 
             if pads:
                 npc.append(gdstk.rectangle((min(p[0] for p in pads), min(p[1] for p in pads)),
@@ -627,6 +632,7 @@ def build(out):
             ty = sd_y[net]
             lay.rect(LI, cx - 0.085, ty - 0.085, cx + 0.085, cy + 0.165)
             lay.square(MCON, cx, ty, CONTACT)
+            landings.append((net, cx, ty))
         for strip in row.strips:
             yb = diff_top - strip.width
             count = max(1, int((strip.width - 0.12 + CONTACT) / 0.34))
@@ -655,6 +661,7 @@ def build(out):
                 ty = sd_y[net]
                 lay.rect(LI, cx - 0.085, ty - 0.085, cx + 0.085, top)
                 lay.square(MCON, cx, ty, CONTACT)
+                landings.append((net, cx, ty))
         y -= 0.1
 
     # local vdd spines down to the header's first vdd track
@@ -663,12 +670,32 @@ def build(out):
         vias.setdefault(net, []).append((spines[net][0], vdd_y))
 
     # tracks and vias
+    # tracks other than the tap rows' are of the minimum width between their contacts, which
+    # leaves 0.26 um between neighbouring tracks in place of 0.14 um, so the latch nodes carry
+    # less wiring to the other node, the supplies and the tails. each contact lands on a patch of
+    # the full width, and patches closer than 0.2 um are drawn as one
     for net, ty, x0, x1 in tracks:
-        lay.rect(MET1, x0, ty - TRACK_H / 2, x1, ty + TRACK_H / 2)
+        width = TRACK_H if (net, ty) in rails else NARROW
+        lay.rect(MET1, x0, ty - width / 2, x1, ty + width / 2)
+    spots = {}
+    for net, x, ty in landings:
+        spots.setdefault((net, ty), []).append((x - 0.145, x + 0.145))
+    for net, points in vias.items():
+        for x, ty in points:
+            spots.setdefault((net, ty), []).append((x - 0.16, x + 0.16))
+    for (net, ty), spans in spots.items():
+        spans.sort()
+        merged = [list(spans[0])]
+        for a, b in spans[1:]:
+            if a - merged[-1][1] < 0.2:
+                merged[-1][1] = max(merged[-1][1], b)
+            else:
+                merged.append([a, b])
+        for a, b in merged:
+            lay.rect(MET1, a, ty - TRACK_H / 2, b, ty + TRACK_H / 2)
     for net, points in vias.items():
         for x, ty in points:
             lay.square(VIA1, x, ty, 0.15)
-            lay.rect(MET1, x - 0.16, ty - TRACK_H / 2, x + 0.16, ty + TRACK_H / 2)
     # tail_p climbs from the firing pair to the hold on met3 along the axis, over tail_n's met2
     # spine in the restore rows
     pair_row = next(row for row in rows if row.name == "pair")
@@ -724,8 +751,14 @@ def build(out):
             low, high = spine_ends[(net, cx)]
             spine_ends[(net, cx)] = (min(low, landing), max(high, landing))
 
+    # the latch nodes' spines are of the minimum width between their vias, each via on a patch
     for (net, x), (low, high) in spine_ends.items():
-        lay.rect(MET2, x - SPINE_W / 2, low - 0.2, x + SPINE_W / 2, high + 0.2)
+        if net in ("sa", "sab"):
+            lay.rect(MET2, x - NARROW / 2, low - 0.16, x + NARROW / 2, high + 0.16)
+            for vx, vy in vias[net]:
+                lay.rect(MET2, vx - 0.13, vy - 0.16, vx + 0.13, vy + 0.16)
+        else:
+            lay.rect(MET2, x - SPINE_W / 2, low - 0.2, x + SPINE_W / 2, high + 0.2)
 
     # implants and wells
     implant_n = [gdstk.rectangle((a - IMPLANT, b - IMPLANT), (c + IMPLANT, d + IMPLANT)) for a, b, c, d in devices_nmos + taps_n]

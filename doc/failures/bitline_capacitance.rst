@@ -6,11 +6,14 @@ line takes for a 100 mV step with iso open, so it holds the line and the latch n
 isolation gate, at trim code 0 and with the full bank of 15 units on sa. After five recorded
 attempts the row stood at 51.5 fF at ff_hot, 46.9 fF at fs_cold, 43.1 fF at tt, 41.3 fF at
 sf_hot and 39.0 fF at ss_cold, on the extracted compact sense core and bitcell column with the
-firing pair's well junction added (CI run of 2026-12-21). Without the junction the fourth attempt
-read 47.5 fF at ff_hot; with it, 51.3 fF. With the latch nodes' precharge switches it reads
-50.8, 45.6, 41.5, 39.5 and 36.4 fF at those corners (CI run of 2026-12-21), but the bench's
-baseline makes these figures low by 2.6 to 5.8 fF, so that the figures at sf_hot and ss_cold
-meet the limit only through that error (the note on the latch node precharge).
+firing pair's well junction added (CI run of 2026-12-21). Without the junction the fourth
+attempt read 47.5 fF at ff_hot; with it, 51.3 fF. With the latch nodes' precharge switches it
+read 50.8, 45.6, 41.5, 39.5 and 36.4 fF at those corners (CI run of 2026-12-21), but the
+bench's baseline makes these figures low by 2.6 to 5.8 fF, so that the figures at sf_hot and
+ss_cold meet the limit only through that error (the note on the latch node precharge). With the
+core's tracks drawn at the minimum width between their contacts (At code 0, below) it reads
+51.3, 47.0, 41.2, 38.3 and 38.5 fF at ff_hot, fs_cold, tt, sf_hot and ss_cold (``signoff sim
+signoff/meabit.toml capacitance`` at each corner, 2026-12-23, extracted), low by the same error.
 
 The bench
 ---------
@@ -433,8 +436,60 @@ heavier or less alike, and the six that were simulated gave offsets of 0.26 to 1
 In the CI run with the redrawn row (2026-12-22) the row read 41.06 fF at tt, 42.17 fF at
 ss_cold, 44.10 fF at ff_hot, 39.48 fF at sf_hot and 43.76 fF at fs_cold. With the lvt isolation
 gates that followed, whose strip has a narrower sa column (the note on the isolation gate
-overdrive), it reads 40.70, 41.79, 43.87, 39.15 and 43.40 fF (CI run recorded in the README). It
-still needs about 0.7 fF at tt and 3.9 fF at ff_hot. At code 0 the node's trim devices cannot be
-lighter, since unit 1 and the half unit each keep one gate selected outside trim mode, and the
-rest lies in the firing pair's share and the node's wiring, as above. The row stays open with
-these figures.
+overdrive), it read 40.70, 41.79, 43.87, 39.15 and 43.40 fF (CI run of 2026-12-22), and again
+40.70 fF at tt, 40.68 fF on bl and 40.70 fF on blb, on that drawing before the second attempt
+(``signoff sim signoff/meabit.toml capacitance_ac --corner tt``, 2026-12-23, extracted).
+
+The second attempt
+~~~~~~~~~~~~~~~~~~
+
+Where 0.70 fF could come from was measured by removal in a copy of that run's deck at tt, on
+the extracted core: the output buffer's nmos gate takes 1.24 fF of the figure and its pmos gate
+0.44 fF, the devices of xpre_sa and xpre_sab 0.20 fF, the extracted coupling of the nodes to
+each other 2.50 fF, to vss 4.95 fF, to tail_p 1.14 fF and to tail_n 0.83 fF (ngspice on the
+copy, not kept). The tracks were drawn 0.26 um wide at a pitch of 0.4 um, 0.14 um apart, so each
+node track coupled to its neighbours along its whole run.
+
+Every track but the tap rows' is now drawn at the minimum width of 0.14 um between its
+contacts, each contact on a patch of the full 0.26 um, so neighbouring tracks stand 0.26 um
+apart. The latch nodes' met2 spines are likewise 0.14 um wide between their vias. The schematic,
+the floorplan, the track order, the core's size (16.17 by 30.95 um) and the order of the
+extracted devices, which the mismatch draws follow, are unchanged. The wiring on sa fell from
+11.83 to 10.79 fF, on sab from 11.87 to 10.81 fF, and on tail_p from 10.01 to 9.44 fF (summed
+capacitors of the two extractions).
+
+Steps tried at tt, each extracted and run with ``signoff sim signoff/meabit.toml capacitance_ac
+--corner tt`` on 2026-12-23, in turn:
+
+==================================================================  ==========
+Drawing                                                             Row (fF)
+==================================================================  ==========
+before the attempt                                                  40.70
+an empty level between sa's and sab's tracks in two rows (a)        40.47
+(a), and the node tracks 0.14 um between contacts                   40.17
+(a), and the node tracks and spines 0.14 um                         39.98
+(a), and every track but the tap rows' and the node spines 0.14 um  39.58
+every track but the tap rows' and the node spines 0.14 um (kept)    39.68
+==================================================================  ==========
+
+The empty levels (a), in the restoring pair's lower row and the firing pair's row, gave 0.10 fF
+once the tracks were narrow and cost 0.8 um of height, so they were left out. A thick-oxide nmos
+(nfet_g5v0d10v5, 0.42/0.5 um) in the output buffer would carry 0.57 fF of gate at VDD/3 against
+1.17 fF, but it raises the buffer's trip by 25 to 145 mV across the corners (DC sweeps of the
+inverter alone, scratch decks not kept), which moves done; it was not tried in the circuit.
+
+With the narrow tracks the row reads 39.68 fF at tt, 40.78 fF at ss_cold, 42.87 fF at ff_hot,
+38.13 fF at sf_hot and 42.41 fF at fs_cold (``signoff sim signoff/meabit.toml capacitance_ac``
+at each corner, 2026-12-23, extracted). The case at tt is met, and the three other corners stay
+open, 0.8 to 2.9 fF over. At code 0 the node's trim devices cannot be lighter, since unit 1 and
+the half unit each keep one gate selected outside trim mode, and the rest lies in the firing
+pair's share, the output buffer's gates and the node's wiring, as above.
+
+What the two repairs mended holds on the narrow tracks in single-bench runs of 2026-12-23
+(``signoff sim signoff/meabit.toml BENCH --corner CORNER``, extracted core and column, the other
+blocks schematic): latch_start 0.024 mV and function_history 0 bits on the 20 samples at
+ss_cold, read_residual 1.90 mV at tt and 5.03 mV at ff_hot, trim_history 0 errors at tt and
+ff_hot, and read_trim_range 50.19 mV at ss_cold with the junction. The lighter node also gives
+decision_separation 16.63 mV at ff_hot, trim_edge 5.67 mV at ss_cold and 5.28 mV at fs_cold,
+core_offset 0.45 and 0.65 mV at ss_cold and ff_hot, and bitline_cap 51.29 fF at ff_hot. The
+other corners and rows are in the CI run recorded in the README.
