@@ -200,7 +200,7 @@ from the schematic, the extracted core or the model.
 
 .. results: made by doc/results.py from signoff/meabit.toml and build/signoff/meabit/spec/values.csv
 
-.. list-table:: Figures of meabit.toml (CI, 2026-12-22, signoff run)
+.. list-table:: Figures of meabit.toml (CI, 2026-12-23, signoff run)
    :header-rows: 1
 
    * - Row
@@ -229,23 +229,23 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_access
      - at most 6 ns
-     - 2.67
-     - 4.632
-     - 1.744
-     - 3.146
-     - 2.3
+     - 2.639
+     - 4.546
+     - 1.74
+     - 3.094
+     - 2.255
      - bitcell column and sense core extracted, the rest schematic
    * - signal_one
      - at least 40 mV
-     - 114.4
-     - 83.73
-     - 119.9
-     - 105.3
-     - 123.3
+     - 116.5
+     - 85.27
+     - 121.6
+     - 107.3
+     - 125.2
      - bitcell column and sense core extracted, the rest schematic
    * - power
      - at most 0.4 mW
-     - 0.2201
+     - 0.2196
      - not run
      - not run
      - not run
@@ -261,7 +261,7 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - offset_trimmed_typical
      - at most 3 mV
-     - 2.155 (20 runs)
+     - 2.223 (20 runs)
      - not run
      - not run
      - not run
@@ -269,15 +269,15 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - offset_trimmed
      - at most 8 mV
-     - 2.155 (20 runs)
-     - 4.807 (20 runs)
-     - 3.786 (20 runs)
-     - 3.093 (20 runs)
+     - 2.223 (20 runs)
+     - 4.497 (20 runs)
      - 4.251 (20 runs)
+     - 4.497 (20 runs)
+     - 3.629 (20 runs)
      - bitcell column and sense core extracted, the rest schematic
    * - offset_untrimmed_sigma
      - reported, mV (stretch)
-     - 11.98
+     - 11.96
      - not run
      - not run
      - not run
@@ -285,11 +285,11 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - trim_range
      - at least 45 mV
-     - 59.55
-     - 52.32
-     - 71.66
-     - 55.85
-     - 65.65
+     - 61.72
+     - 54.28
+     - 74.23
+     - 58.18
+     - 67.96
      - bitcell column and sense core extracted, the rest schematic
    * - cell_cap
      - at most 20 fF
@@ -301,39 +301,39 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - bitline_cap
      - at most 40 fF
-     - 41.84
-     - 39.03
-     - 51.84
-     - 38.82
-     - 47.46
+     - 41.24
+     - 38.46
+     - 51.29
+     - 38.25
+     - 46.96
      - bitcell column and sense core extracted, the rest schematic
    * - follower_pm_lines
      - at least 55 deg
-     - 84.55
-     - 85.99
-     - 84.27
-     - 84.46
-     - 84.82
+     - 84.52
+     - 85.96
+     - 84.23
+     - 84.42
+     - 84.79
      - bitcell column and sense core extracted, the rest schematic
    * - follower_pm_open
      - at least 55 deg
      - 81.82
      - 83.16
-     - 81.25
+     - 81.24
      - 81.98
-     - 81.81
+     - 81.8
      - bitcell column and sense core extracted, the rest schematic
    * - follower_settle
      - at most 8 ns
-     - 3.405
-     - 4.963
-     - 2.816
-     - 4.025
-     - 3.111
+     - 3.382
+     - 4.916
+     - 2.799
+     - 3.992
+     - 3.093
      - bitcell column and sense core extracted, the rest schematic
    * - follower_level
      - at most 20 mV
-     - 0.801
+     - 0.8009
      - 2.963
      - 5.815
      - 1.438
@@ -341,11 +341,11 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - model_signal
      - at most 15 %
-     - 4.991
-     - 2.355
-     - 12.48
-     - 4.932
-     - 5.104
+     - 5.15
+     - 2.417
+     - 13.1
+     - 5.062
+     - 5.582
      - model, from block runs (bitcell column and sense core extracted, the rest schematic)
    * - trim_logic_bench
      - at most 0 cases
@@ -421,15 +421,15 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - decision_separation
      - at least 15 mV
-     - 30.56
-     - 45.62
-     - 16.37
-     - 26.57
-     - 27.5
+     - 32.16
+     - 45.42
+     - 16.63
+     - 25.98
+     - 27.2
      - bitcell column and sense core extracted, the rest schematic
    * - latch_noise
      - reported, mV (stretch)
-     - 0.646
+     - 0.659
      - not run
      - not run
      - not run
@@ -437,19 +437,19 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_pedestal
      - reported, mV (stretch)
-     - 5.201
-     - 3.885
-     - 4.353
-     - 4.855
-     - 5.025
+     - 5.229
+     - 3.958
+     - 4.454
+     - 4.944
+     - 5.11
      - bitcell column and sense core extracted, the rest schematic
    * - trim_edge
      - at most 8 mV
-     - 1.175
-     - 7.431
+     - 1.461
      - 5.67
-     - 3.114
-     - 7.431
+     - 5.657
+     - 3.039
+     - 5.284
      - bitcell column and sense core extracted, the rest schematic
    * - trim_history
      - at most 0 errors
@@ -462,7 +462,7 @@ from the schematic, the extracted core or the model.
    * - latch_start
      - at most 1 mV
      - not run
-     - 0.0213 (20 runs)
+     - 0.0237 (20 runs)
      - not run
      - not run
      - not run
@@ -485,7 +485,7 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_residual_typical
      - at most 3 mV
-     - 2.11 (20 runs)
+     - 1.9 (20 runs)
      - not run
      - not run
      - not run
@@ -493,33 +493,33 @@ from the schematic, the extracted core or the model.
      - bitcell column and sense core extracted, the rest schematic
    * - read_residual
      - at most 8 mV
-     - 2.11 (20 runs)
-     - 3.061 (20 runs)
-     - 5.229 (20 runs)
-     - 4.159 (20 runs)
-     - 2.963 (20 runs)
+     - 1.9 (20 runs)
+     - 3.086 (20 runs)
+     - 5.025 (20 runs)
+     - 3.538 (20 runs)
+     - 3.654 (20 runs)
      - bitcell column and sense core extracted, the rest schematic
    * - read_trim_range
      - at least 45 mV
-     - 54.28
-     - 48.45
-     - 62.07
-     - 50.86
-     - 58.09
+     - 56.28
+     - 50.19
+     - 64.29
+     - 52.87
+     - 59.99
      - bitcell column and sense core extracted, the rest schematic
    * - bitline_cap_code0
      - at most 40 fF
-     - 40.7
-     - 41.79
-     - 43.87
-     - 39.15
-     - 43.4
+     - 39.68
+     - 40.77
+     - 42.87
+     - 38.13
+     - 42.41
      - bitcell column and sense core extracted, the rest schematic
    * - model_signal_10us
      - at least 48 mV
      - not run
      - not run
-     - 134.4
+     - 137.1
      - not run
      - not run
      - model, from block runs (bitcell column and sense core extracted, the rest schematic)
@@ -530,7 +530,7 @@ The drawn sense core is also judged alone, on its extraction, by ``signoff/sense
 
 .. results: made by doc/results.py from signoff/sense_core.toml and build/signoff/sense_core/spec/values.csv
 
-.. list-table:: Figures of sense_core.toml (CI, 2026-12-22, signoff run)
+.. list-table:: Figures of sense_core.toml (CI, 2026-12-23, signoff run)
    :header-rows: 1
 
    * - Row
@@ -543,27 +543,27 @@ The drawn sense core is also judged alone, on its extraction, by ``signoff/sense
      - Source
    * - core_trim_range
      - at least 45 mV
-     - 59.93
-     - 52.91
-     - 72.83
-     - 56.61
-     - 66.44
+     - 62.28
+     - 54.86
+     - 75.76
+     - 58.82
+     - 68.72
      - extracted
    * - core_offset
      - at most 1.5 mV
      - 0.453
-     - 0.263
-     - 0.649
-     - 0.263
      - 0.453
+     - 0.649
+     - 0.453
+     - 0.649
      - extracted
    * - core_trim_range_well
      - at least 45 mV
-     - 56.8
-     - 50.95
-     - 69.89
-     - 54.27
-     - 61.7
+     - 58.96
+     - 52.72
+     - 72.43
+     - 56.42
+     - 63.83
      - extracted
 
 .. end of results
@@ -572,7 +572,7 @@ The drawn bitcell column is judged alone on its extraction by ``signoff/bitcell_
 
 .. results: made by doc/results.py from signoff/bitcell_column.toml and build/signoff/bitcell_column/spec/values.csv
 
-.. list-table:: Figures of bitcell_column.toml (CI, 2026-12-22, signoff run)
+.. list-table:: Figures of bitcell_column.toml (CI, 2026-12-23, signoff run)
    :header-rows: 1
 
    * - Row

@@ -478,12 +478,12 @@ once the tracks were narrow and cost 0.8 um of height, so they were left out. A 
 1.17 fF, but it raises the buffer's trip by 25 to 145 mV across the corners (DC sweeps of the
 inverter alone, scratch decks not kept), which moves done; it was not tried in the circuit.
 
-With the narrow tracks the row reads 39.68 fF at tt, 40.78 fF at ss_cold, 42.87 fF at ff_hot,
-38.13 fF at sf_hot and 42.41 fF at fs_cold (``signoff sim signoff/meabit.toml capacitance_ac``
-at each corner, 2026-12-23, extracted). The case at tt is met, and the three other corners stay
-open, 0.8 to 2.9 fF over. At code 0 the node's trim devices cannot be lighter, since unit 1 and
-the half unit each keep one gate selected outside trim mode, and the rest lies in the firing
-pair's share, the output buffer's gates and the node's wiring, as above.
+With the narrow tracks the row reads 39.68 fF at tt, 40.77 fF at ss_cold, 42.87 fF at ff_hot,
+38.13 fF at sf_hot and 42.41 fF at fs_cold (CI run of 2026-12-23 recorded in the README,
+extracted). The case at tt is met, and the three other corners stay open, 0.8 to 2.9 fF over. At
+code 0 the node's trim devices cannot be lighter, since unit 1 and the half unit each keep one
+gate selected outside trim mode, and the rest lies in the firing pair's share, the output
+buffer's gates and the node's wiring, as above.
 
 What the two repairs mended holds on the narrow tracks in single-bench runs of 2026-12-23
 (``signoff sim signoff/meabit.toml BENCH --corner CORNER``, extracted core and column, the other

@@ -132,3 +132,10 @@ before it, of the core with the redrawn precharge row and standard isolation gat
 34 minutes of wall time, and its CPU time was not kept.
 A further clean-clone run of the same design, after a layout script change that leaves the
 drawing as it was, gave the same figures in 1,986 s of wall time and 13,486 CPU s.
+
+The clean-clone CI run of the core with tracks of the minimum width between contacts, on
+2026-12-23, took 3,878 s of wall time and 27,211 CPU s on a machine of 8 cores of the same kind,
+with the same benches, and the meabit configuration's rows alone 3,256 s. A first run of the
+same design that day, which failed only because the planted probe rail no longer applied to the
+layout script, took 3,510 s and 24,488 CPU s. The cause of the difference from the 1,551 s of
+2026-12-22 was not probed.

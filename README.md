@@ -129,45 +129,45 @@ table is named in its last column.
 <!-- results: made by doc/results.py from signoff/meabit.toml and build/signoff/meabit/spec/values.csv -->
 | Row | Limit | Figure | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| function_typical | at most 0 bits | 0 bits | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| function | at most 0 bits | 0 bits | all 5 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| read_access | at most 6 ns | 4.632 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| signal_one | at least 40 mV | 83.73 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| power | at most 0.4 mW | 0.2201 mW | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| hold_10us | at most 0 bits | 0 bits | ff_hot hold_us=10 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| offset_trimmed_typical | at most 3 mV | 2.155 mV | tt sample 10 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| offset_trimmed | at most 8 mV | 4.807 mV | ss_cold sample 7 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| offset_untrimmed_sigma | reported mV | 11.98 mV | tt, sigma of 20 samples | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-22, signoff run |
-| trim_range | at least 45 mV | 52.32 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| cell_cap | at most 20 fF | 19.85 fF | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| bitline_cap | at most 40 fF | 51.84 fF | ff_hot | bitcell column and sense core extracted, the rest schematic | missed, pending | CI, 2026-12-22, signoff run |
-| follower_pm_lines | at least 55 deg | 84.27 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| follower_pm_open | at least 55 deg | 81.25 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| follower_settle | at most 8 ns | 4.963 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| follower_level | at most 20 mV | 5.815 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| model_signal | at most 15 % | 12.48 % | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-22, signoff run |
-| trim_logic_bench | at most 0 cases | 0 cases | one run, no analog corner | RTL and kit-cell netlist in Icarus | met | CI, 2026-12-22, signoff run |
-| trim_logic_reset | at most 0 bits | 0 bits | one run, no analog corner | RTL and kit-cell netlist in Icarus | met | CI, 2026-12-22, signoff run |
-| trim_setup_slow | at least 0 ns | 0.3198 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-22, signoff run |
-| trim_setup_fast | at least 0 ns | 2.37 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-22, signoff run |
-| trim_hold_slow | at least 0 ns | 0.5239 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-22, signoff run |
-| trim_hold_fast | at least 0 ns | 0.1247 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-22, signoff run |
-| trim_route | at most 0 markers | 0 markers | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-22, signoff run |
-| hold_50us | at most 0 bits | 0 bits | ff_hot hold_us=50 | bitcell column and sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-22, signoff run |
-| function_100mhz | at most 0 bits | 0 bits | tt clock_mhz=100 | bitcell column and sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-22, signoff run |
-| decision_separation | at least 15 mV | 16.37 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| latch_noise | reported mV | 0.646 mV | tt | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-22, signoff run |
-| read_pedestal | reported mV | 5.201 mV | tt | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-22, signoff run |
-| trim_edge | at most 8 mV | 7.431 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| trim_history | at most 0 errors | 0 errors | all 40 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| latch_start | at most 1 mV | 0.0213 mV | ss_cold sample 20 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| function_history | at most 0 bits | 0 bits | all 20 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| trim_loop_crossing | at most 0 errors | 0 errors | all 2 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| read_residual_typical | at most 3 mV | 2.11 mV | tt sample 12 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| read_residual | at most 8 mV | 5.229 mV | ff_hot sample 19 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| read_trim_range | at least 45 mV | 48.45 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| bitline_cap_code0 | at most 40 fF | 43.87 fF | ff_hot | bitcell column and sense core extracted, the rest schematic | missed, pending | CI, 2026-12-22, signoff run |
-| model_signal_10us | at least 48 mV | 134.4 mV | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-22, signoff run |
+| function_typical | at most 0 bits | 0 bits | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| function | at most 0 bits | 0 bits | all 5 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| read_access | at most 6 ns | 4.546 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| signal_one | at least 40 mV | 85.27 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| power | at most 0.4 mW | 0.2196 mW | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| hold_10us | at most 0 bits | 0 bits | ff_hot hold_us=10 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| offset_trimmed_typical | at most 3 mV | 2.223 mV | tt sample 9 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| offset_trimmed | at most 8 mV | 4.497 mV | ss_cold sample 17 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| offset_untrimmed_sigma | reported mV | 11.96 mV | tt, sigma of 20 samples | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-23, signoff run |
+| trim_range | at least 45 mV | 54.28 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| cell_cap | at most 20 fF | 19.85 fF | tt | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| bitline_cap | at most 40 fF | 51.29 fF | ff_hot | bitcell column and sense core extracted, the rest schematic | missed, pending | CI, 2026-12-23, signoff run |
+| follower_pm_lines | at least 55 deg | 84.23 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| follower_pm_open | at least 55 deg | 81.24 deg | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| follower_settle | at most 8 ns | 4.916 ns | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| follower_level | at most 20 mV | 5.815 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| model_signal | at most 15 % | 13.1 % | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-23, signoff run |
+| trim_logic_bench | at most 0 cases | 0 cases | one run, no analog corner | RTL and kit-cell netlist in Icarus | met | CI, 2026-12-23, signoff run |
+| trim_logic_reset | at most 0 bits | 0 bits | one run, no analog corner | RTL and kit-cell netlist in Icarus | met | CI, 2026-12-23, signoff run |
+| trim_setup_slow | at least 0 ns | 0.3198 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-23, signoff run |
+| trim_setup_fast | at least 0 ns | 2.37 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-23, signoff run |
+| trim_hold_slow | at least 0 ns | 0.5239 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-23, signoff run |
+| trim_hold_fast | at least 0 ns | 0.1247 ns | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-23, signoff run |
+| trim_route | at most 0 markers | 0 markers | one run, no analog corner | routed layout, OpenROAD | met | CI, 2026-12-23, signoff run |
+| hold_50us | at most 0 bits | 0 bits | ff_hot hold_us=50 | bitcell column and sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-23, signoff run |
+| function_100mhz | at most 0 bits | 0 bits | tt clock_mhz=100 | bitcell column and sense core extracted, the rest schematic | met (stretch) | CI, 2026-12-23, signoff run |
+| decision_separation | at least 15 mV | 16.63 mV | ff_hot | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| latch_noise | reported mV | 0.659 mV | tt | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-23, signoff run |
+| read_pedestal | reported mV | 5.229 mV | tt | bitcell column and sense core extracted, the rest schematic | reported (stretch) | CI, 2026-12-23, signoff run |
+| trim_edge | at most 8 mV | 5.67 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| trim_history | at most 0 errors | 0 errors | all 40 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| latch_start | at most 1 mV | 0.0237 mV | ss_cold sample 19 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| function_history | at most 0 bits | 0 bits | all 20 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| trim_loop_crossing | at most 0 errors | 0 errors | all 2 runs | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| read_residual_typical | at most 3 mV | 1.9 mV | tt sample 4 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| read_residual | at most 8 mV | 5.025 mV | ff_hot sample 2 | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| read_trim_range | at least 45 mV | 50.19 mV | ss_cold | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| bitline_cap_code0 | at most 40 fF | 42.87 fF | ff_hot | bitcell column and sense core extracted, the rest schematic | missed, pending | CI, 2026-12-23, signoff run |
+| model_signal_10us | at least 48 mV | 137.1 mV | ff_hot | model, from block runs (bitcell column and sense core extracted, the rest schematic) | met | CI, 2026-12-23, signoff run |
 <!-- end of results -->
 
 Each drawn block is judged alone by a configuration of its own: DRC in the kit's KLayout deck
@@ -178,9 +178,9 @@ cells, its systematic offset and its range with the well junction that Magic lea
 <!-- results: made by doc/results.py from signoff/sense_core.toml and build/signoff/sense_core/spec/values.csv -->
 | Row | Limit | Figure | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| core_trim_range | at least 45 mV | 52.91 mV | ss_cold | extracted | met | CI, 2026-12-22, signoff run |
-| core_offset | at most 1.5 mV | 0.649 mV | ff_hot | extracted | met | CI, 2026-12-22, signoff run |
-| core_trim_range_well | at least 45 mV | 50.95 mV | ss_cold | extracted | met | CI, 2026-12-22, signoff run |
+| core_trim_range | at least 45 mV | 54.86 mV | ss_cold | extracted | met | CI, 2026-12-23, signoff run |
+| core_offset | at most 1.5 mV | 0.649 mV | ff_hot | extracted | met | CI, 2026-12-23, signoff run |
+| core_trim_range_well | at least 45 mV | 52.72 mV | ss_cold | extracted | met | CI, 2026-12-23, signoff run |
 <!-- end of results -->
 
 ![The drawn sense core](doc/sense_core_layout.png)
@@ -192,7 +192,7 @@ take eight rows and the line 38 um of met2, clear of the grounded bottom plates.
 <!-- results: made by doc/results.py from signoff/bitcell_column.toml and build/signoff/bitcell_column/spec/values.csv -->
 | Row | Limit | Figure | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| line_cap | at most 16 fF | 14.02 fF | fs_cold | extracted | met | CI, 2026-12-22, signoff run |
+| line_cap | at most 16 fF | 14.02 fF | fs_cold | extracted | met | CI, 2026-12-23, signoff run |
 <!-- end of results -->
 
 ![The drawn bitcell column](doc/bitcell_column_layout.png)
@@ -204,12 +204,12 @@ CI and is recorded in `doc/crossings.rst`.
 <!-- results: made by doc/results.py from signoff/crossings.toml and build/signoff/crossings/spec/values.csv -->
 | Row | Limit | Figure | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| fs_hot_low_function | at most 0 bits | 0 bits | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| fs_hot_low_read_errors | at most 0 bits | 0 bits | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| fs_hot_low_signal_one | at least 40 mV | 58.11 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| fs_hot_low_read_access | at most 6 ns | 2.901 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| fs_hot_low_follower_settle | at most 8 ns | 4.182 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
-| fs_hot_low_follower_level | at most 20 mV | 6.308 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-22, signoff run |
+| fs_hot_low_function | at most 0 bits | 0 bits | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| fs_hot_low_read_errors | at most 0 bits | 0 bits | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| fs_hot_low_signal_one | at least 40 mV | 58.81 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| fs_hot_low_read_access | at most 6 ns | 2.897 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| fs_hot_low_follower_settle | at most 8 ns | 4.155 ns | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
+| fs_hot_low_follower_level | at most 20 mV | 6.308 mV | fs_hot_low | bitcell column and sense core extracted, the rest schematic | met | CI, 2026-12-23, signoff run |
 <!-- end of results -->
 
 The bitline-signal measurement (`benches/bitline_signal.py`) is checked against
@@ -271,7 +271,7 @@ packages that it can and stops if a tool is missing.
 CI time, from a run of `.ci/run` on a clean clone:
 
 <!-- ci time -->
-A CI run of this design on 2026-12-22, `.ci/run` on a clean clone beside the project (so that the lock was compared) on this project's machine of 8 cores, took 1,551 s of wall time and 10,667 CPU seconds (10,451 s user and 216 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all four configurations, just over the 25 minutes aimed at. An earlier run of the same day, on the core before the trim units grew, took 4,327 s and 30,441 CPU seconds; its benches all ran slower, and the cause of the difference was not probed. The longest ngspice run was a closed-loop trim sample, some 110 s from the creation of its folder's first file to its last write. The note on the CI time gives the earlier runs and the fixes.
+A CI run of this design on 2026-12-23, `.ci/run` on a clean clone beside the project (so that the lock was compared) on this project's machine of 8 cores, took 3,878 s of wall time and 27,211 CPU seconds (26,901 s user and 310 s system) for the build, the unit tests, the sizing scripts and `signoff run` on all four configurations, far over the 25 minutes aimed at; the same benches took 1,551 s and 10,667 CPU seconds on 2026-12-22 on the core before the narrow tracks, and the cause of the difference was not probed. The note on the CI time gives the earlier runs and the fixes.
 
 | Folder | Contents |
 |---|---|
